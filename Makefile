@@ -1,0 +1,46 @@
+PYTHON311 ?= python3.11
+PYTHON = .venv/bin/python
+STAMP = .venv/installed
+
+BLOCK = mixer
+BUILD = build/$(BLOCK)
+VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef
+SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
+	ninversionsizer/devices.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
+	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
+
+.PHONY: all setup views layout-check signoff update-views test
+.DELETE_ON_ERROR:
+
+all: views layout-check signoff
+
+# python environment
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	test -x $(PYTHON) || $(PYTHON311) -m venv .venv
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# views
+views: $(VIEWS)
+
+$(VIEWS) &: $(SOURCES) | $(STAMP)
+	$(PYTHON) -m ninversionsizer.cli views $(BLOCK)
+
+update-views: views
+	mkdir -p views/$(BLOCK)
+	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef views/$(BLOCK)/
+
+# checks
+layout-check: views
+	$(PYTHON) -m ninversionsizer.layout_check $(BLOCK)
+
+signoff: export PDK = ihp-sg13g2
+signoff: views
+	signoff run signoff/$(BLOCK).toml
+
+test: setup views
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory layout-check
+	$(MAKE) --no-print-directory signoff

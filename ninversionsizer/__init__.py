@@ -1,0 +1,1 @@
+"""Sizing of weak- and moderate-inversion RF blocks on IHP SG13G2."""

@@ -1,0 +1,95 @@
+"""Where the process kit and its tools are found."""
+
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = "signoff/mixer.limits.toml"
+
+# The kit's corner libraries name these sections res_typ and cap_typ
+TYPICAL = "typ"
+
+LOG_TAIL = 20
+
+
+class KitError(RuntimeError):
+    pass
+
+
+class KlayoutError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(value)
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT {path} is not a folder")
+    return path
+
+
+def kit_dir(name=KIT):
+    path = pdk_root() / name
+    if not path.is_dir():
+        raise KitError(f"kit {name} is missing: {path} is not a folder")
+    return path
+
+
+def environment(name=KIT):
+    kit = kit_dir(name)
+    ngspice = kit / "libs.tech" / "ngspice"
+    klayout_path = kit / "libs.tech" / "klayout"
+    for needed in (ngspice / "osdi" / "psp103.osdi",
+                   klayout_path / "python" / "sg13g2_pycell_lib"):
+        if not needed.exists():
+            raise KitError(f"kit {name} is incomplete: {needed} is missing")
+
+    # The machine's PDK names another kit, and the kit's .spiceinit expands $PDK.
+    env = dict(os.environ)
+    env.update(PDK=name, PDK_ROOT=str(kit.parent), SPICE_USERINIT_DIR=str(ngspice),
+               KLAYOUT_PATH=str(klayout_path), OMP_NUM_THREADS="1")
+    return env
+
+
+def corners(limits_path=LIMITS):
+    path = ROOT / limits_path
+    try:
+        with path.open("rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise KitError(f"limits file {path} is missing") from error
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"limits file {path} is garbled: {error}") from error
+
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise KitError(f"limits file {path} has no [[corner]]")
+    try:
+        return [{"name": entry["name"], "process": entry["process"],
+                 "vdd": entry["vdd"], "temp": entry["temp"],
+                 "res": entry.get("res", TYPICAL), "cap": entry.get("cap", TYPICAL),
+                 "params": dict(entry.get("params", {}))}
+                for entry in entries]
+    except (KeyError, TypeError) as error:
+        raise KitError(f"limits file {path} has a corner without {error}") from error
+
+
+def klayout(script, variables, env):
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in variables.items():
+        command += ["-rd", f"{key}={value}"]
+    if shutil.which("klayout", path=env.get("PATH")) is None:
+        raise KlayoutError("klayout is not on PATH")
+
+    result = subprocess.run(command, env=env, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-LOG_TAIL:])
+        raise KlayoutError(f"klayout {script} exited with {result.returncode}\n{tail}")
+    return result.stdout

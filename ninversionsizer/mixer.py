@@ -1,0 +1,97 @@
+"""Double-balanced switched-transconductance mixer."""
+
+import tomllib
+from pathlib import Path
+
+from .devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor
+
+NAME = "mixer"
+PINS = ("RFP", "RFN", "LOP", "LON", "IBIAS", "IFP", "IFN", "VDD", "VSS")
+SIZING = Path(__file__).resolve().parent.parent / "designs" / NAME / "sizing.toml"
+
+MAX_LO_AMPLITUDE = 0.4
+MIN_QUAD_LENGTH = 0.35
+
+# Quad switches: drain, gate, source
+SWITCHES = {
+    "MA1": ("IFP", "GP", "LON"),
+    "MA2": ("IFN", "GN", "LON"),
+    "MB1": ("IFN", "GP", "LOP"),
+    "MB2": ("IFP", "GN", "LOP"),
+}
+
+# Replica: the IBIAS pin is the VB node
+REPLICAS = {"MR1": "LOP", "MR2": "LON"}
+
+
+def load_sizing(path=SIZING):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise DescriptionError(f"sizing file {path} is missing") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"sizing file {path} is garbled: {error}") from error
+
+
+def check_sizing(sizing):
+    try:
+        length = sizing["quad"]["length_um"]
+        common_mode = sizing["bias"]["lo_common_mode_v"]
+        amplitude = sizing["bias"]["lo_amplitude_v"]
+    except KeyError as error:
+        raise DescriptionError(f"sizing lacks {error}") from error
+    if length < MIN_QUAD_LENGTH - 1e-9:
+        raise DescriptionError(f"quad L = {length} um is under {MIN_QUAD_LENGTH} um")
+    if common_mode - amplitude < -1e-9:
+        raise DescriptionError(
+            f"LO trough {common_mode - amplitude:.3f} V is under 0 V and forward biases the sources")
+    if amplitude > MAX_LO_AMPLITUDE + 1e-9:
+        raise DescriptionError(f"LO amplitude {amplitude} V is over {MAX_LO_AMPLITUDE} V peak")
+
+
+def description(sizing=None):
+    if sizing is None:
+        sizing = load_sizing()
+    check_sizing(sizing)
+    try:
+        quad = sizing["quad"]
+        replica = sizing["replica"]
+        load = sizing["load"]
+        gate_bias = sizing["gate_bias"]
+        coupling = sizing["coupling"]["side_um"]
+        decoupling = sizing["decoupling"]["side_um"]
+        devices = []
+
+        # quad, one instance a drawn unit
+        for name, (drain, gate, source) in SWITCHES.items():
+            for unit in range(1, quad["units_per_switch"] + 1):
+                devices.append(Mos(f"{name}_{unit}", drain, gate, source, "VSS",
+                                   TABLE_FINGER, quad["length_um"], quad["fingers_per_unit"],
+                                   group="quad"))
+
+        # LO-driven replica
+        for name, source in REPLICAS.items():
+            for unit in range(1, replica["units_per_side"] + 1):
+                devices.append(Mos(f"{name}_{unit}", "IBIAS", "IBIAS", source, "VSS",
+                                   TABLE_FINGER, quad["length_um"], replica["fingers_per_unit"],
+                                   group="quad"))
+
+        # loads and gate bias
+        for name, low in (("RLP", "IFP"), ("RLN", "IFN")):
+            devices.append(Resistor(name, "VDD", low, load["width_um"], load["segment_length_um"],
+                                    load["segments"], group="loads"))
+        for name, gate in (("RBP", "GP"), ("RBN", "GN")):
+            devices.append(Resistor(name, "IBIAS", gate, gate_bias["width_um"],
+                                    gate_bias["segment_length_um"], gate_bias["segments"],
+                                    group="gate_bias"))
+
+        # coupling and decoupling
+        devices.append(Capacitor("CCP", "GP", "RFP", coupling, coupling, group="coupling"))
+        devices.append(Capacitor("CCN", "GN", "RFN", coupling, coupling, group="coupling"))
+        devices.append(Capacitor("CD", "IBIAS", "VSS", decoupling, decoupling, group="decoupling"))
+    except KeyError as error:
+        raise DescriptionError(f"sizing lacks {error}") from error
+
+    return Block(NAME, PINS, tuple(devices)).check()

@@ -1,0 +1,22 @@
+# ninversionsizer
+
+ninversionsizer sizes RF blocks whose transistors run in weak or moderate inversion on IHP SG13G2.
+From one typed description of every device it writes the SPICE netlist, the GDS (drawn with the kit's KLayout PCells) and the LEF abstract, so schematic and layout cannot drift apart.
+The first block is a double-balanced switched-transconductance mixer for a 2.4 GHz receiver.
+
+## Use
+
+    make          # builds the mixer's views with the kit installed on the machine, then checks and signs them off
+    make test     # runs the unit tests, the layout check and sign-off
+
+Both commands first create the Python environment in `.venv`.
+The kit is found under `$PDK_ROOT/ihp-sg13g2`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of the project.
+It runs the kit's DRC and LVS, extracts parasitics, simulates our benches at every corner and checks each figure against the specification.
+Only its last line `SIGNOFF PASS` means the block is signed off.
+Items that are not met yet are listed in `signoff/pending`.
+
+ngspice, KLayout, Magic and Netgen are also taken from the machine.
