@@ -136,6 +136,17 @@ class Capacitor:
                 raise DescriptionError(f"{self.name}: {label} {value} um is off the 5 nm grid")
 
 
+def check_types(kind, entry):
+    for item in fields(kind):
+        if item.name not in entry:
+            continue
+        value = entry[item.name]
+        expected = (int, float) if item.type is float else item.type
+        if isinstance(value, bool) and item.type is not bool or not isinstance(value, expected):
+            raise DescriptionError(
+                f"{entry.get('name')}: {item.name} = {value!r} is not of type {item.type.__name__}")
+
+
 CLASSES = {kind: Mos for kind in MOS_KINDS}
 CLASSES.update({"rppd": Resistor, "cap_cmim": Capacitor})
 
@@ -194,6 +205,8 @@ class Block:
         try:
             devices = []
             for entry in data["devices"]:
+                if not isinstance(entry, dict):
+                    raise DescriptionError(f"device entry {entry!r} is not an object")
                 kind = entry.get("kind")
                 if kind not in CLASSES:
                     raise DescriptionError(f"device kind {kind!r} is not one of {', '.join(KINDS)}")
@@ -202,6 +215,7 @@ class Block:
                 if extra:
                     raise DescriptionError(
                         f"{entry.get('name')}: unknown fields {', '.join(sorted(extra))}")
+                check_types(CLASSES[kind], entry)
                 devices.append(CLASSES[kind](**entry))
             block = cls(name=data["name"], pins=tuple(data["pins"]), devices=tuple(devices))
         except (KeyError, TypeError) as error:

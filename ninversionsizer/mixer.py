@@ -23,6 +23,11 @@ SWITCHES = {
 # Replica: the IBIAS pin is the VB node
 REPLICAS = {"MR1": "LOP", "MR2": "LON"}
 
+# Layout style checked by the layout check
+LAYOUT_RINGS = ("quad",)
+LAYOUT_MATCHED = ("quad", "loads")
+LAYOUT_MIRRORED = (("IFP", "IFN"),)
+
 
 def load_sizing(path=SIZING):
     path = Path(path)

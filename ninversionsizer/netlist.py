@@ -4,7 +4,8 @@ from .devices import Capacitor, Mos, Resistor
 
 
 def number(value_um):
-    return f"{value_um:.4g}u"
+    text = f"{value_um:.3f}".rstrip("0").rstrip(".")
+    return f"{text}u"
 
 
 def device_lines(device, bulk):

@@ -64,15 +64,11 @@ def test_garbled_json():
         Block.from_json(block(nmos()).to_json()[:-20])
 
 
-@pytest.mark.xfail(reason="from_dict lets AttributeError out for a device entry that is no object",
-                   strict=True)
 def test_device_entry_not_an_object():
     with pytest.raises(DescriptionError):
         Block.from_json('{"name": "test", "pins": ["D"], "devices": [1]}')
 
 
-@pytest.mark.xfail(reason="a size given as a string reaches check() and raises TypeError",
-                   strict=True)
 def test_size_given_as_text():
     data = block(nmos()).to_dict()
     data["devices"][0]["length"] = "0.35"

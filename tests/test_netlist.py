@@ -46,8 +46,6 @@ def test_quad_length():
     assert all(float(length.removesuffix("u")) >= 0.35 for length in lengths)
 
 
-@pytest.mark.xfail(reason="netlist.number keeps 4 significant digits, so 20.125 um is written 20.12u",
-                   strict=True)
 def test_sizes_written_exactly():
     block = Block("test", ("A", "B"), (Capacitor("C1", "A", "B", 20.125, 12.345),)).check()
     words = instances(netlist.subcircuit(block))[0]

@@ -38,6 +38,7 @@ CAP_GAP = 2200
 CAP_PLATE_TM_Y = 5000
 DECOUPLING_GAP = 2900
 LANDING_DROP = 1600
+PLATE_OVERLAP = 1000
 
 SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1", "MR1": "MR2", "MR2": "MR1"}
 
@@ -160,6 +161,8 @@ class Mixer:
         for net, x in (("GP", -GATE_JOIN), ("GN", GATE_JOIN)):
             for row in (0, 1):
                 self.reach(("middle", net, row), x)
+        self.reach(("middle", "GP", 0), -BIAS_FIRST)
+        self.reach(("middle", "GN", 0), BIAS_FIRST)
         for row in (0, 1):
             self.reach(("outer", "IFP", row), -RISER)
             self.reach(("outer", "IFN", row), RISER)
@@ -279,11 +282,12 @@ class Mixer:
         width, height = nm(cap.width), nm(cap.length)
         inner = BIAS_FIRST + BIAS_PITCH + CAP_GAP
         for side, name, rf, gate in ((-1, "CCP", "RFP", "GP"), (1, "CCN", "RFN", "GN")):
-            cell = passive.cmim_cell(canvas, name, cap.width, cap.length)
+            cell, plate = passive.cmim_cell(canvas, name, cap.width, cap.length)
             x = -inner - width if side < 0 else inner
             canvas.place(cell, x, -height // 2)
             join = side * GATE_JOIN
-            canvas.box("TopMetal1", side * (inner + 500), CAP_PLATE_TM_Y - 820, join - side * 820,
+            reach = inner + plate.left + PLATE_OVERLAP
+            canvas.box("TopMetal1", side * reach, CAP_PLATE_TM_Y - 820, join - side * 820,
                        CAP_PLATE_TM_Y + 820)
             canvas.via(join, CAP_PLATE_TM_Y, "Metal4", "TopMetal1")
             outer = side * (inner + width + 600)
@@ -295,13 +299,14 @@ class Mixer:
         cap = self.block.device("CD")
         width, height = nm(cap.width), nm(cap.length)
         top = -(self.ring_extent[1] + DECOUPLING_GAP)
-        cell = passive.cmim_cell(canvas, "CD", cap.width, cap.length)
+        cell, plate = passive.cmim_cell(canvas, "CD", cap.width, cap.length)
         canvas.place(cell, -width // 2, top - height)
 
         # bias node onto the top plate
         landing = -(self.ring_extent[1] + LANDING_DROP)
         canvas.via(0, landing, "Metal4", "TopMetal1")
-        canvas.box("TopMetal1", -820, top - 40, 820, landing + 820)
+        plate_top = top - height + plate.top
+        canvas.box("TopMetal1", -820, plate_top - PLATE_OVERLAP, 820, landing + 820)
 
         # supply plate to the ring
         tab_x = -width // 4

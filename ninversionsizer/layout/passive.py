@@ -2,7 +2,7 @@
 
 import pya
 
-from .draw import nm
+from .draw import nm, shapes_of
 
 TERMINAL_OFFSET = 280
 RING_CONTACT_PITCH = 400
@@ -23,11 +23,15 @@ def rppd_cell(canvas, name, width, length):
 
 
 def cmim_cell(canvas, name, width, length):
-    """Wrapper NAME around one cap_cmim; the MIM spans (0, 0) to (width, length)."""
+    """Wrapper NAME around one cap_cmim, with the TopMetal1 box of its top plate.
+
+    The MIM spans (0, 0) to (width, length); the PCell draws the top plate's TopMetal1 inset
+    from the MIM edge.
+    """
     pcell = canvas.pcell("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"})
     cell = canvas.layout.create_cell(name)
     cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans()))
-    return cell
+    return cell, shapes_of(canvas.layout, pcell, "TopMetal1").bbox()
 
 
 def ring_sides(x1, y1, x2, y2, width):
