@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, mixer, netlist
+from . import kit, lef, mixer, netlist
 from .devices import DescriptionError
 
 BLOCKS = {"mixer": mixer}
@@ -31,8 +31,6 @@ def write_views(name, out):
     gds = out / f"{name}.gds"
     kit.klayout(str(LAYOUT).format(block=name),
                 {"description": description.resolve(), "gds": gds.resolve()}, env)
-
-    from . import lef
     lef.write_lef(gds, out / f"{name}.lef", block)
 
 
@@ -49,7 +47,7 @@ def main(arguments=None):
             write_views(options.block, out)
         else:
             write_netlist(options.block, out)
-    except (DescriptionError, kit.KitError, kit.KlayoutError) as error:
+    except (DescriptionError, kit.KitError, kit.KlayoutError, lef.LefError) as error:
         print(f"{parser.prog} {options.command} {options.block}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -22,7 +22,6 @@ LABEL_DATATYPES = (25, 2, 0)
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Tolerances in um
-ROW_TOLERANCE = 0.005
 CONTACT_REACH = 0.6
 GRID_FORGIVENESS = 0.003
 
@@ -147,10 +146,10 @@ def placed_units(layout, top, names, groups):
 
 
 def row_problems(group, units, dbu):
-    tolerance = round(ROW_TOLERANCE / dbu)
+    # Units share a row where their outlines overlap in y; dummies may be a little shorter.
     rows = []
-    for unit in sorted(units, key=lambda unit: unit.y):
-        if rows and unit.y - rows[-1][0].y <= tolerance:
+    for unit in sorted(units, key=lambda unit: unit.box.bottom):
+        if rows and unit.box.bottom < max(member.box.top for member in rows[-1]):
             rows[-1].append(unit)
         else:
             rows.append([unit])

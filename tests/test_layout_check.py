@@ -35,7 +35,7 @@ def describe(path, name="tiny"):
 
 
 def draw(path, name="tiny", gaps=None, contact_gap=None, omit=None, reverse=False, shift=0,
-         labels=("IFP", "IFN")):
+         labels=("IFP", "IFN"), dummy_height=2000):
     gaps = gaps or {}
     layout = db.Layout()
     layout.dbu = 0.001
@@ -49,7 +49,7 @@ def draw(path, name="tiny", gaps=None, contact_gap=None, omit=None, reverse=Fals
     units = [(unit, x) for unit, x in ROW if unit != omit]
     for unit, x in reversed(units) if reverse else units:
         wrapper = layout.create_cell(unit)
-        box(wrapper, POLY, 0, 0, 1000, 2000)
+        box(wrapper, POLY, 0, 0, 1000, dummy_height if unit.startswith("DUMMY") else 2000)
         row.insert(db.CellInstArray(wrapper.cell_index(), db.Trans(db.Vector(x, 0))))
     top.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Vector(0, 500))))
 
@@ -116,6 +116,11 @@ def test_contact_gap(tmp_path):
 def test_missing_dummy(tmp_path, omit, message, reverse):
     problems = run(tmp_path, omit=omit, reverse=reverse)
     assert problems == [f"quad row at y=1.500 um: {message}"]
+
+
+@pytest.mark.parametrize("dummy_height", [1980, 2020])
+def test_dummies_of_another_height(tmp_path, dummy_height):
+    assert run(tmp_path, dummy_height=dummy_height) == []
 
 
 @pytest.mark.parametrize("shift, passes", [(0, True), (5, True), (10, False)])
