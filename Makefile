@@ -9,7 +9,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/devices.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
 
-.PHONY: all setup views layout-check signoff update-views test
+.PHONY: all setup views layout-check signoff update-views test lo-load
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -39,6 +39,15 @@ layout-check: views
 signoff: export PDK = ihp-sg13g2
 signoff: views
 	signoff run signoff/$(BLOCK).toml
+
+# studies
+lo-load: export PDK = ihp-sg13g2
+lo-load: export SPICE_USERINIT_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+lo-load: export OMP_NUM_THREADS = 1
+lo-load: views
+	mkdir -p build/runs/lo_load
+	ngspice -b benches/mixer/lo_load.sp > build/runs/lo_load/lo_load.out 2>&1
+	grep -E '^(v\(ibias\)|i\(vdd\)|c_ac|c_tran|p_side) =' build/runs/lo_load/lo_load.out
 
 test: setup views
 	$(PYTHON) -m pytest -q tests

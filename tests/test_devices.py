@@ -40,6 +40,8 @@ def test_mos_limits(device, good):
 @pytest.mark.parametrize("device, good", [
     (Resistor("R1", "D", "S", 0.5, 10.0), True),
     (Resistor("R1", "D", "S", 0.495, 10.0), False),
+    (Resistor("R1", "D", "S", 0.5, 0.5), True),
+    (Resistor("R1", "D", "S", 0.5, 0.495), False),
     (Capacitor("C1", "D", "S", 1.14, 1.14), True),
     (Capacitor("C1", "D", "S", 1.135, 5.0), False),
     (Capacitor("C1", "D", "S", 5.0, 1.135), False),

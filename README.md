@@ -9,8 +9,11 @@ The first block is a double-balanced switched-transconductance mixer for a 2.4 G
     make          # builds the mixer's views with the kit installed on the machine, then checks and signs them off
     make test     # runs the unit tests, the layout check and sign-off
 
-Both commands first create the Python environment in `.venv`.
+Both commands first create the Python environment in `.venv`, with numpy, scipy, pandas, spicelib, scikit-rf, matplotlib and KLayout's Python module from PyPI, which serves all of them.
 The kit is found under `$PDK_ROOT/ihp-sg13g2`.
+
+`make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` measures the load that the mixer's LO pins present to an LO buffer.
+The design notes are in `doc/`.
 
 ## Sign-off
 
