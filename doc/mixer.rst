@@ -12,7 +12,7 @@ current flows into IBIAS, so the bias node settles where the replica's average c
 real LO equals the reference. CD filters the ripple at twice the LO frequency, and RBP and RBN carry
 the bias to the switch gates behind the RF coupling capacitors CCP and CCN.
 
-Sizes are a first cut written by hand in designs/mixer/sizing.toml. The table-driven sizing study
+Sizes are a first cut in designs/mixer/sizing.toml, chosen without the device tables. The sizing study
 replaces them in a later release.
 
 Pins
