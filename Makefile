@@ -6,7 +6,7 @@ BLOCK = mixer
 BUILD = build/$(BLOCK)
 VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
-	ninversionsizer/devices.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
+	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load

@@ -6,18 +6,19 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import layers
 from .devices import Block, DescriptionError, Resistor
+from .layers import LAYERS
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 OPTIONS = ("LAYOUT_RINGS", "LAYOUT_MATCHED", "LAYOUT_MIRRORED")
 
 # GDS layers
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
-          ("TopMetal1", 126))
-VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66), ("TopVia1", 125))
+ACTIV = LAYERS["Activ"]
+PSD = LAYERS["pSD"]
+CONT = LAYERS["Cont"]
+METALS = tuple((name, LAYERS[name][0]) for name in layers.METALS)
+VIAS = tuple((name, LAYERS[name][0]) for name in layers.VIAS)
 LABEL_DATATYPES = (25, 2, 0)
 GDS_HEADER = b"\x00\x06\x00\x02"
 

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67),
-          ("TopMetal1", 126))
+from . import layers
+from .layers import LAYERS, PIN_DATATYPE
+
+METALS = tuple((name, LAYERS[name][0]) for name in layers.METALS)
 DRAWING = 0
-PIN = 2
 
 # Pin directions and uses of the blocks' pins
 DIRECTIONS = {"IFP": "OUTPUT", "IFN": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -42,7 +43,7 @@ def region(layout, top, number, datatype, recursive=True):
 
 
 def labels(layout, top, number):
-    index = layout.find_layer(number, PIN)
+    index = layout.find_layer(number, PIN_DATATYPE)
     if index is None:
         return []
     return [(shape.text_string, shape.text_pos) for shape in top.shapes(index).each()
@@ -74,7 +75,7 @@ def abstract(layout, top, pins):
     # pin shapes under each label
     ports = {pin: {} for pin in pins}
     for metal, number in METALS:
-        boxes = region(layout, top, number, PIN, recursive=False)
+        boxes = region(layout, top, number, PIN_DATATYPE, recursive=False)
         for net, point in labels(layout, top, number):
             if net not in ports:
                 raise LefError(f"label {net} on {metal} is not a pin of {top.name}")
