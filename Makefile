@@ -9,7 +9,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
 
-.PHONY: all setup views layout-check signoff update-views test lo-load
+.PHONY: all setup views layout-check signoff update-views test lo-load tables
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -31,6 +31,15 @@ $(VIEWS) &: $(SOURCES) | $(STAMP)
 update-views: views
 	mkdir -p views/$(BLOCK)
 	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef views/$(BLOCK)/
+
+# device tables
+TABLES = build/tables/.built
+
+tables: $(TABLES)
+
+$(TABLES): ninversionsizer/tables.py ninversionsizer/kit.py | $(STAMP)
+	$(PYTHON) -m ninversionsizer.tables build
+	touch $@
 
 # checks
 layout-check: views
