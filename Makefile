@@ -9,7 +9,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
 
-.PHONY: all setup views layout-check signoff update-views test lo-load tables
+.PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -41,6 +41,16 @@ $(TABLES): ninversionsizer/tables.py ninversionsizer/kit.py | $(STAMP)
 	$(PYTHON) -m ninversionsizer.tables build
 	touch $@
 
+# The proof and the charts only need tables to exist, so a fault's copy does not rebuild them.
+proof: | $(TABLES)
+	$(PYTHON) -m ninversionsizer.proof
+
+charts: | $(TABLES)
+	$(PYTHON) -m ninversionsizer.charts
+
+speed: | $(STAMP)
+	$(PYTHON) -m ninversionsizer.speed
+
 # checks
 layout-check: views
 	$(PYTHON) -m ninversionsizer.layout_check $(BLOCK)
@@ -58,7 +68,8 @@ lo-load: views
 	ngspice -b benches/mixer/lo_load.sp > build/runs/lo_load/lo_load.out 2>&1
 	grep -E '^(v\(ibias\)|i\(vdd\)|c_ac|c_tran|p_side) =' build/runs/lo_load/lo_load.out
 
-test: setup views
+test: setup views tables
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory proof
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff
