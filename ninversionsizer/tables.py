@@ -63,10 +63,10 @@ def file_name(device, corner, temperature):
     return f"{device}_{corner}_{temperature}C.npz"
 
 
-def kit_version():
+def kit_version(name=kit.KIT):
     """Digest of the model files that the tables come from."""
     digest = hashlib.sha256()
-    tech = kit.kit_dir() / "libs.tech"
+    tech = kit.kit_dir(name) / "libs.tech"
     for name in MODEL_FILES:
         path = tech / name
         if not path.is_file():
@@ -199,7 +199,7 @@ def read_table(path, device=None, corner=None, temperature=None):
             TypeError) as error:
         raise TableError(f"table {path} is truncated or garbled: {error}") from error
 
-    asked = {"device": device, "corner": corner, "temperature_c": temperature}
+    asked = {"kit": kit.KIT, "device": device, "corner": corner, "temperature_c": temperature}
     for key, value in asked.items():
         if value is not None and info.get(key) != value:
             raise TableError(f"table {path} holds {key} {info.get(key)!r}, not {value!r}")
