@@ -39,13 +39,16 @@ Findings 9 and 10 come from a second reading of the plan and the specification.
      - high
      - The tables store total Cgg, Cgs and Cdd, and the proof drives the source and reads
        Im(i_gate)/omega, which is the stored Cgs.
-     - Not built yet. The device tables and their proof are release 0.1 (planned:tables:sweeps,
-       planned:tables:proof).
+     - `make proof` in every CI run (Cgs within 10 % of Im(i_gate)/omega at ten points off the
+       grid), and tests/test_proof.py, test_cgg_against_gate_drive (stored Cgg within 5 % of a
+       gate-driven AC run for both devices).
    * - 4
      - A table taken at 2 um fingers misses the current of 1 um and 5 um fingers by 11 to 63 %.
      - high
      - Every table-sized MOS device uses 2 um fingers and varies only the finger count.
-     - tests/test_devices.py, test_mos_limits: 2 um passes and 1.99 um fails.
+     - tests/test_devices.py, test_mos_limits, and tests/test_lookup.py, test_finger_width: in
+       both, 2 um passes and 1.99 um fails. `make proof` checks finger counts from 1 to 12
+       against ngspice.
    * - 5
      - The kit draws a 2 nm length deviation for each instance, which sets an offset floor that
        width does not remove (5.8 mV sigma for a quad at L = 0.13 um).

@@ -14,6 +14,11 @@ TOLERANCE = 1e-9
 # Quantities that scale with the finger count
 EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd")
 
+# PMOS gm and gmb turn negative near VGS = 0 at high VDS and VSB (drain leakage), so no log of
+# them. A linear gm goes wrong by tens of percent across a VSB cell in weak inversion, where
+# gm/ID hardly moves.
+CONDUCTANCES = ("gm", "gds", "gmb")
+
 # EKV: the point on the weak-inversion side where gm/ID has fallen to this share of its maximum
 # fixes the specific current of each curve.
 WEAK_SHARE = 0.9
@@ -39,17 +44,23 @@ class Table:
         self.axes = {name: np.asarray(info["axes"][name], dtype=float) for name in AXIS_NAMES}
         self.thermal_voltage = BOLTZMANN_OVER_CHARGE * (self.temperature + ZERO_CELSIUS)
 
-        # currents, conductances and capacitances go as their log, in log L
+        # ID and capacitances go as their log, conductances as their ratio to ID, all in log L
         grid = (np.log(self.axes["length_um"]),) + tuple(self.axes[name] for name in AXIS_NAMES[1:])
-        self.logarithmic = {quantity: quantity in EXTENSIVE and bool(np.all(arrays[quantity] > 0))
-                            for quantity in QUANTITIES}
-        stacked = np.stack([np.log(arrays[quantity]) if self.logarithmic[quantity] else arrays[quantity]
-                            for quantity in QUANTITIES], axis=-1)
+        stacked = np.stack([self.stored(quantity, arrays) for quantity in QUANTITIES], axis=-1)
         self.interpolator = RegularGridInterpolator(grid, stacked)
         self.slope, log_specific = self.ekv(arrays)
         curve_grid = (grid[0], grid[2], grid[3])
         self.slope_interpolator = RegularGridInterpolator(curve_grid, self.slope)
         self.specific_interpolator = RegularGridInterpolator(curve_grid, log_specific)
+
+    def stored(self, quantity, arrays):
+        if quantity in CONDUCTANCES:
+            return arrays[quantity] / arrays["id"]
+        if quantity in EXTENSIVE:
+            if not np.all(arrays[quantity] > 0):
+                raise TableError(f"table {self.path}: {quantity} is not positive everywhere")
+            return np.log(arrays[quantity])
+        return arrays[quantity]
 
     def ekv(self, arrays):
         """Slope factor n and log specific current of each (L, VDS, VSB) curve."""
@@ -112,9 +123,14 @@ class Table:
         interpolated = self.interpolator(points)
         for column, quantity in enumerate(QUANTITIES):
             value = interpolated[:, column]
-            if self.logarithmic[quantity]:
-                value = np.exp(value)
-            values[quantity] = value * scale if quantity in EXTENSIVE else value
+            if quantity in CONDUCTANCES:
+                values[quantity] = value
+            elif quantity in EXTENSIVE:
+                values[quantity] = np.exp(value) * scale
+            else:
+                values[quantity] = value
+        for quantity in CONDUCTANCES:
+            values[quantity] = values[quantity] * values["id"]
 
         # derived
         curve = points[:, [0, 2, 3]]

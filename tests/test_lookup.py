@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -113,3 +115,34 @@ def test_table_of_another_corner_under_the_asked_name(tmp_path):
     (tmp_path / "sg13_lv_nmos_mos_ss_27C.npz").write_bytes(source.read_bytes())
     with pytest.raises(TableError, match="holds corner 'mos_tt', not 'mos_ss'"):
         lookup.load("sg13_lv_nmos", "mos_ss", 27, tmp_path)
+
+
+def test_conductances_follow_current_across_a_vsb_cell(nmos):
+    ends = [nmos.at(**point(vgs=0.2, vsb=vsb)) for vsb in (0.0, 0.4)]
+    middle = nmos.at(**point(vgs=0.2, vsb=0.2))
+    assert middle["id"] == pytest.approx(np.sqrt(ends[0]["id"] * ends[1]["id"]))
+    for name in ("gm", "gds", "gmb"):
+        ratio = (ends[0][name] / ends[0]["id"] + ends[1][name] / ends[1]["id"]) / 2
+        assert middle[name] == pytest.approx(ratio * middle["id"])
+
+
+def rewritten(tmp_path, device, change):
+    info, arrays = lookup.read_table(CASES / f"{device}_mos_tt_27C.npz")
+    change(arrays)
+    path = tmp_path / f"{device}_mos_tt_27C.npz"
+    np.savez_compressed(path, header=np.array(json.dumps(info)), **arrays)
+    return tmp_path
+
+
+def test_negative_gm_near_vgs_zero_is_kept(tmp_path):
+    def leak(arrays):
+        arrays["gm"][:, 0, -1, -1] = -1e-12
+    table = lookup.load("sg13_lv_pmos", "mos_tt", 27, rewritten(tmp_path, "sg13_lv_pmos", leak))
+    assert float(table.at(0.25, 0.0, 1.2, 0.4)["gm"]) == pytest.approx(-1e-12)
+
+
+def test_capacitance_that_is_not_positive_fails(tmp_path):
+    def zero(arrays):
+        arrays["cgs"][1, 3, 0, 0] = 0.0
+    with pytest.raises(TableError, match="cgs is not positive everywhere"):
+        lookup.load("sg13_lv_nmos", "mos_tt", 27, rewritten(tmp_path, "sg13_lv_nmos", zero))
