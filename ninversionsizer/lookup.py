@@ -14,9 +14,9 @@ TOLERANCE = 1e-9
 # Quantities that scale with the finger count
 EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd")
 
-# PMOS gm and gmb turn negative near VGS = 0 at high VDS and VSB (drain leakage), so no log of
-# them. A linear gm goes wrong by tens of percent across a VSB cell in weak inversion, where
-# gm/ID hardly moves.
+# gm and gmb turn zero or negative at leakage-level currents (VGS under about 0.15 V, mostly PMOS
+# and cold corners), so no log of them. A linear gm goes wrong by tens of percent across a VSB
+# cell in weak inversion, where gm/ID hardly moves.
 CONDUCTANCES = ("gm", "gds", "gmb")
 
 # EKV: the point on the weak-inversion side where gm/ID has fallen to this share of its maximum
