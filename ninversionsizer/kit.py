@@ -93,3 +93,8 @@ def klayout(script, variables, env):
         tail = "\n".join(result.stdout.splitlines()[-LOG_TAIL:])
         raise KlayoutError(f"klayout {script} exited with {result.returncode}\n{tail}")
     return result.stdout
+
+
+def cores():
+    """Cores this process may run on, which taskset can narrow below os.cpu_count()."""
+    return len(os.sched_getaffinity(0))

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -323,7 +322,7 @@ def main(arguments=None):
 
     try:
         check_points(POINTS)
-        workers = min(len(POINTS), os.cpu_count() or 1)
+        workers = min(len(POINTS), kit.cores())
         with ThreadPoolExecutor(max_workers=workers) as pool:
             runs = [pool.submit(simulate, deck(point, number),
                                 run_folder(options.runs, point, number))

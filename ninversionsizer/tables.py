@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import json
-import os
 import subprocess
 import sys
 import time
@@ -233,7 +232,7 @@ def build(out, runs, corners=CORNERS, temperatures=TEMPERATURES, axes=AXES, jobs
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     version = kit_version()
-    jobs = max(1, min(jobs or os.cpu_count() or 1, os.cpu_count() or 1))
+    jobs = max(1, min(jobs or kit.cores(), kit.cores()))
     work = [(corner, temperature) for corner in corners for temperature in temperatures]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(build_one, corner, temperature, out, runs, axes, version, command)

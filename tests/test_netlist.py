@@ -1,5 +1,3 @@
-import pytest
-
 from ninversionsizer import mixer, netlist
 from ninversionsizer.devices import KINDS, Block, Capacitor, Resistor
 
