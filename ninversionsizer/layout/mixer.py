@@ -20,13 +20,18 @@ TRACK_PITCH = 600
 TRACK_WIDTH = 300
 STUB_WIDTH = 200
 VIA_END = 145
-MIDDLE_NETS = ["LOP", "LON", "IBIAS", "GP", "GN"]
-OUTER_NETS = ["IFP", "IFN", "IBIAS"]
+# Track order from each row outwards. Row B takes the IF and gate tracks in the reverse order,
+# so that the mirror about y = 0, which swaps IFP with IFN and GP with GN, keeps each LO net.
+MIDDLE_NETS = (["LOP", "LON", "IBIAS", "GP", "GN"], ["LOP", "LON", "IBIAS", "GN", "GP"])
+OUTER_NETS = (["IFP", "IFN", "IBIAS"], ["IFN", "IFP", "IBIAS"])
 RING_WIDTH = 600
 RING_MARGIN = 1600
 RISER = 13800
 RISER_WIDTH = 400
-LO_RISER = 800
+# Each LO net rises at both +x and -x, so that the mirror which swaps IFP and IFN maps each LO
+# net onto itself and the LO couples equally into both IF routes.
+LO_RISERS = {"LOP": 800, "LON": 1600}
+LO_PIN_SIDE = {"LOP": -1, "LON": 1}
 GATE_JOIN = 16000
 JOIN_WIDTH = 300
 LOADS_BOTTOM = 13000
@@ -79,11 +84,11 @@ class Mixer:
 
     # quad
     def middle_track_y(self, net, row):
-        offset = ROW_A - MIDDLE_OFFSET - TRACK_PITCH * MIDDLE_NETS.index(net)
+        offset = ROW_A - MIDDLE_OFFSET - TRACK_PITCH * MIDDLE_NETS[row].index(net)
         return offset if row == 0 else -offset
 
     def outer_track_y(self, net, row):
-        offset = ROW_A + OUTER_OFFSET + TRACK_PITCH * OUTER_NETS.index(net)
+        offset = ROW_A + OUTER_OFFSET + TRACK_PITCH * OUTER_NETS[row].index(net)
         return offset if row == 0 else -offset
 
     def reach(self, key, x):
@@ -146,7 +151,7 @@ class Mixer:
 
     def quad_ring(self, slots):
         inner_x = self.ring_inner_x()
-        inner_y = ROW_A + OUTER_OFFSET + TRACK_PITCH * (len(OUTER_NETS) - 1) + 800
+        inner_y = ROW_A + OUTER_OFFSET + TRACK_PITCH * (len(OUTER_NETS[0]) - 1) + 800
         passive.guard_ring(self.canvas, -inner_x, -inner_y, inner_x, inner_y, RING_WIDTH)
         return (inner_x + RING_WIDTH, inner_y + RING_WIDTH)
 
@@ -155,9 +160,12 @@ class Mixer:
         outer_x, outer_y = self.ring_extent
 
         # joins between the two halves of the middle channel
-        for net, x in (("LOP", -LO_RISER), ("LON", LO_RISER), ("IBIAS", 0)):
-            for row in (0, 1):
-                self.reach(("middle", net, row), x)
+        for net, offset in LO_RISERS.items():
+            for x in (-offset, offset):
+                for row in (0, 1):
+                    self.reach(("middle", net, row), x)
+        for row in (0, 1):
+            self.reach(("middle", "IBIAS", row), 0)
         for net, x in (("GP", -GATE_JOIN), ("GN", GATE_JOIN)):
             for row in (0, 1):
                 self.reach(("middle", net, row), x)
@@ -180,10 +188,12 @@ class Mixer:
         for y in (self.outer_track_y("IBIAS", 0), self.middle_track_y("IBIAS", 0),
                   self.middle_track_y("IBIAS", 1), bottom):
             canvas.via(0, y, "Metal3", "Metal4")
-        for net, x in (("LOP", -LO_RISER), ("LON", LO_RISER)):
-            self.vertical("Metal4", x, self.middle_track_y(net, 0), self.pin_bottom, JOIN_WIDTH)
-            for row in (0, 1):
-                canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
+        for net, offset in LO_RISERS.items():
+            for x in (-offset, offset):
+                self.vertical("Metal4", x, self.middle_track_y(net, 0), self.pin_bottom, JOIN_WIDTH)
+                for row in (0, 1):
+                    canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
+            x = LO_PIN_SIDE[net] * offset
             canvas.pin("Metal4", net, x - JOIN_WIDTH // 2, self.pin_bottom,
                        x + JOIN_WIDTH // 2, self.pin_bottom + 1000)
         for net, x in (("GP", -GATE_JOIN), ("GN", GATE_JOIN)):
