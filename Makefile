@@ -9,7 +9,8 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
 
-.PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed
+.PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
+	prelayout bench-checks mc
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -41,11 +42,12 @@ $(TABLES): ninversionsizer/tables.py ninversionsizer/kit.py | $(STAMP)
 	$(PYTHON) -m ninversionsizer.tables build
 	touch $@
 
-# The proof and the charts only need tables to exist, so a fault's copy does not rebuild them.
-proof: | $(TABLES)
+# The proof and the charts read the tables that are there and fail when one is missing. They do
+# not rebuild them, so a fault's copy of the project runs on the tables it was copied with.
+proof: | $(STAMP)
 	$(PYTHON) -m ninversionsizer.proof
 
-charts: | $(TABLES)
+charts: | $(STAMP)
 	$(PYTHON) -m ninversionsizer.charts
 
 speed: | $(STAMP)
@@ -59,7 +61,22 @@ signoff: export PDK = ihp-sg13g2
 signoff: views
 	signoff run signoff/$(BLOCK).toml
 
+# schematic gain that cg_loss is taken against
+prelayout: export PDK = ihp-sg13g2
+prelayout: views
+	$(PYTHON) -m ninversionsizer.prelayout
+
 # studies
+RUNS ?= 200
+
+bench-checks: export PDK = ihp-sg13g2
+bench-checks: views | $(STAMP)
+	$(PYTHON) -m ninversionsizer.mixer_checks
+
+mc: export PDK = ihp-sg13g2
+mc: views
+	$(PYTHON) -m ninversionsizer.monte_carlo --runs $(RUNS)
+
 lo-load: export PDK = ihp-sg13g2
 lo-load: export SPICE_USERINIT_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 lo-load: export OMP_NUM_THREADS = 1

@@ -1,0 +1,179 @@
+"""Figures of the mixer benches from the waveforms that each deck writes."""
+
+import argparse
+import hashlib
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
+
+# IF tones of the bandwidth bench, as multiples of the 2 MHz IF
+BANDWIDTH_TONES = (1, 5, 10, 20)
+MATCHING_IF = 8e6
+
+PRELAYOUT = kit.ROOT / "views" / "mixer" / "prelayout.toml"
+NETLIST = kit.ROOT / "views" / "mixer" / "mixer.spice"
+
+WAVES = ("v(ifp)", "v(ifn)", "i(vdd)")
+PRELAYOUT_RUN = "MIXER_PRELAYOUT_RUN"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def condition(name, environment, unit=""):
+    """A corner parameter as signoff passes it to the post script."""
+    key = f"SIGNOFF_{name.upper()}"
+    if key not in environment:
+        raise BenchError(f"{key} is not set")
+    return engineering(environment[key], unit)
+
+
+def differential(folder, bench):
+    path = Path(folder) / f"{bench}.dat"
+    time, columns = read_data(path, WAVES)
+    return time, columns["v(ifp)"] - columns["v(ifn)"], columns["i(vdd)"], path
+
+
+def tones(f_lo, f_rf):
+    """Strong tones of a mixer output besides the IF: the LO, RF and their sum and harmonics."""
+    return (f_lo, f_rf, 2 * f_lo, f_lo + f_rf, 2 * f_rf)
+
+
+# conversion
+def conversion(folder, environment):
+    f_lo = condition("f_lo", environment, "Hz")
+    f_if = condition("f_if", environment, "Hz")
+    rf_amp = condition("rf_amp", environment, "V")
+    time, output, supply, path = differential(folder, "conversion")
+    spectrum = Spectrum(time, output, str(path))
+    f_rf = f_lo + f_if
+    others = tones(f_lo, f_rf)
+    carrier = spectrum.carrier(f_if, others)
+    current = -float(np.mean(supply[:-1]))
+    if not current > 0:
+        raise BenchError(f"{path}: the supply sinks {-current:g} A instead of sourcing current")
+    gain = decibels(carrier, rf_amp)
+    figures = {"cg_db": gain,
+               "lo_if_dbc": spectrum.relative(f_lo, carrier, (f_if,) + others[1:]),
+               "idd_ua": current * 1e6}
+
+    # make prelayout measures the schematic gain that cg_loss_db is taken against
+    if environment.get(PRELAYOUT_RUN) != "1":
+        corner = environment.get("SIGNOFF_CORNER")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
+        figures["cg_loss_db"] = prelayout_gain(corner) - gain
+    return figures
+
+
+def netlist_digest(path=NETLIST):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST):
+    """Schematic gain at a corner, from a file made from the committed netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; make prelayout writes it")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if data.get("netlist_sha256") != netlist_digest(netlist):
+        raise BenchError(f"{path} was made from another netlist than {netlist}; "
+                         "run make prelayout again")
+    gains = data.get("cg_db")
+    if not isinstance(gains, dict):
+        raise BenchError(f"{path} has no [cg_db] table")
+    if corner not in gains:
+        raise BenchError(f"{path} has no gain at corner {corner}")
+    gain = gains[corner]
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain):
+        raise BenchError(f"{path}: the gain at {corner} is {gain!r}, not a number")
+    return float(gain)
+
+
+# bandwidth
+def bandwidth_frequency(frequencies, gains):
+    """Where the gain falls 3 dB under the first tone's, on a log frequency axis.
+
+    When no tone is 3 dB down, the highest tone is a lower bound and is returned.
+    """
+    target = gains[0] - 3.0
+    for index in range(1, len(gains)):
+        if gains[index] <= target:
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            share = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+            return math.exp(low + share * (high - low))
+    return frequencies[-1]
+
+
+def tone_carriers(spectrum, f_lo, f_if):
+    """Amplitude of each IF tone of the bandwidth bench."""
+    frequencies = [multiple * f_if for multiple in BANDWIDTH_TONES]
+    others = []
+    for frequency in frequencies:
+        others += tones(f_lo, f_lo + frequency)
+    others = tuple(dict.fromkeys(others))
+    return {frequency: spectrum.carrier(frequency, tuple(other for other in frequencies
+                                                         if other != frequency) + others)
+            for frequency in frequencies}
+
+
+def tone_gains(folder, environment, bench="bandwidth"):
+    """Conversion gain in dB at each IF tone of the bandwidth bench."""
+    f_lo = condition("f_lo", environment, "Hz")
+    f_if = condition("f_if", environment, "Hz")
+    rf_amp = condition("rf_amp", environment, "V")
+    time, output, _, path = differential(folder, bench)
+    carriers = tone_carriers(Spectrum(time, output, str(path)), f_lo, f_if)
+    return {frequency: decibels(carrier, rf_amp) for frequency, carrier in carriers.items()}
+
+
+def bandwidth(folder, environment):
+    gains = tone_gains(folder, environment)
+    return {"if_bw_mhz": bandwidth_frequency(list(gains), list(gains.values())) / 1e6}
+
+
+# matching
+def matching(folder, environment):
+    f_lo = condition("f_lo", environment, "Hz")
+    time, output, _, path = differential(folder, "matching")
+    spectrum = Spectrum(time, output, str(path))
+    others = tones(f_lo, f_lo + MATCHING_IF)
+    carrier = spectrum.carrier(MATCHING_IF, others)
+    return {"if_offset_mv": spectrum.dc() * 1e3,
+            "lo_if_dbc": spectrum.relative(f_lo, carrier, (MATCHING_IF,) + others[1:])}
+
+
+BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matching}
+
+
+def main(arguments=None, environment=None):
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    options = parser.parse_args(arguments)
+    environment = dict(os.environ if environment is None else environment)
+    try:
+        folder = environment.get("SIGNOFF_DIR")
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        figures = BENCHES[options.bench](folder, environment)
+    except (BenchError, SpectrumError, OSError) as error:
+        print(f"post {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+import functools
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from ninversionsizer import post
+from ninversionsizer.post import BenchError
+
+START = 400e-9
+F_LO = 2.448e9
+F_IF = 2e6
+RF_AMP = 0.01
+FIGURE = re.compile(r"[a-z_]+ = [-+]?\d+(\.\d*)?(e[-+]\d+)?")
+
+
+def environment(folder, **changes):
+    values = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_F_LO": "2.448G",
+              "SIGNOFF_F_IF": "2M", "SIGNOFF_RF_AMP": "10m", "SIGNOFF_CIF": "200f",
+              post.PRELAYOUT_RUN: "1"}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def bench(folder, name, tones, offset=0.0, supply=-50e-6, window=500e-9, points=32768, shift=0.0):
+    """A wrdata file as the deck writes it, with the given tones on the differential IF."""
+    time = START + np.linspace(0.0, window, points + 1)
+    time[points // 2] += shift * window / points
+    rng = np.random.default_rng(5)
+    output = offset + rng.normal(0.0, 1e-6, time.size)
+    for frequency, amplitude in tones.items():
+        output += amplitude * np.sin(2 * np.pi * frequency * time + 0.4)
+
+    # LO on the common mode, which the difference must cancel
+    common = 0.6 + 0.05 * np.sin(2 * np.pi * F_LO * time)
+    current = supply + 2e-6 * np.sin(2 * np.pi * F_LO * time + 1.0)
+    data = np.column_stack([time, common + output / 2, common - output / 2, current])
+    path = folder / f"{name}.dat"
+    np.savetxt(path, data, fmt="% .8e", header=" time v(ifp) v(ifn) i(vdd)", comments="")
+    return path
+
+
+def run(bench_name, values, capsys):
+    code = post.main([bench_name], environment=values)
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+def figures(text):
+    lines = text.splitlines()
+    assert lines and all(FIGURE.fullmatch(line) for line in lines)
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+# conversion
+@pytest.mark.parametrize("if_amp, lo_amp, cg_db, lo_if_dbc", [
+    (0.02, 0.002, 6.0206, -20.0), (0.002, 0.02, -13.9794, 20.0)])
+def test_conversion_bins(tmp_path, if_amp, lo_amp, cg_db, lo_if_dbc):
+    bench(tmp_path, "conversion", {F_IF: if_amp, F_LO: lo_amp, F_LO + F_IF: 0.005})
+    result = post.conversion(tmp_path, environment(tmp_path))
+    assert result["cg_db"] == pytest.approx(cg_db, abs=1e-3)
+    assert result["lo_if_dbc"] == pytest.approx(lo_if_dbc, abs=1e-3)
+    assert result["idd_ua"] == pytest.approx(50.0, abs=1e-6)
+    assert "cg_loss_db" not in result
+
+
+def test_supply_sinking(tmp_path, capsys):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, supply=50e-6, points=8192)
+    code, _, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1
+    assert f"{path}: the supply sinks 5e-05 A" in error
+
+
+def test_no_carrier(tmp_path, capsys):
+    bench(tmp_path, "conversion", {F_LO: 0.002}, points=8192)
+    code, _, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and "no carrier at 2e+06 Hz" in error
+
+
+@pytest.mark.parametrize("window, f_lo, message", [
+    (500.1e-9, "2.448G", "2e+06 Hz makes 1.000200 cycles in the 500.1 ns window"),
+    (500e-9, "2.4481G", "2.4481e+09 Hz makes 1224.050000 cycles in the 500 ns window")])
+def test_not_whole_cycles(tmp_path, capsys, window, f_lo, message):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, window=window,
+                 points=8192)
+    code, _, error = run("conversion", environment(tmp_path, SIGNOFF_F_LO=f_lo), capsys)
+    assert code == 1
+    assert f"{path}: {message}" in error
+
+
+# data files seen by signoff
+def cut_last_row(path):
+    text = path.read_text()
+    path.write_text(text[:len(text) - 40])
+
+
+def keep_two_rows(path):
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:3]))
+
+
+@pytest.mark.parametrize("shift, change, message", [
+    (0.0, os.remove, "is missing"),
+    (0.0, cut_last_row, "line 8194 has 2 fields, not 4"),
+    (0.0, keep_two_rows, "holds 2 rows, too few"),
+    (0.05, None, "the samples are not evenly spaced")])
+def test_bad_data_file(tmp_path, capsys, shift, change, message):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, shift=shift,
+                 points=8192)
+    if change:
+        change(path)
+    code, out, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and out == ""
+    assert error.startswith("post conversion: ") and str(path) in error and message in error
+
+
+# matching
+@pytest.mark.parametrize("if_amp, lo_amp, offset, offset_mv, lo_if_dbc", [
+    (0.02, 0.002, 3e-3, 3.0, -20.0), (0.002, 0.02, -1.5e-3, -1.5, 20.0)])
+def test_matching(tmp_path, if_amp, lo_amp, offset, offset_mv, lo_if_dbc):
+    bench(tmp_path, "matching", {post.MATCHING_IF: if_amp, F_LO: lo_amp}, offset=offset,
+          window=125e-9, points=8192)
+    result = post.matching(tmp_path, environment(tmp_path))
+    assert result["if_offset_mv"] == pytest.approx(offset_mv, abs=1e-4)
+    assert result["lo_if_dbc"] == pytest.approx(lo_if_dbc, abs=1e-3)
+
+
+def test_matching_lo_bin(tmp_path):
+    bench(tmp_path, "matching", {post.MATCHING_IF: 0.02}, window=125e-9, points=8192)
+    time, output, _, path = post.differential(tmp_path, "matching")
+    spectrum = post.Spectrum(time, output, str(path))
+    assert (spectrum.bin(post.MATCHING_IF), spectrum.bin(F_LO)) == (1, 306)
+
+
+# bandwidth
+MHZ = 1e6
+TONES = [2 * MHZ, 10 * MHZ, 20 * MHZ, 40 * MHZ]
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ([0.0, -1.0, -2.0, -5.0], 25.198421 * MHZ),
+    ([10.0, 9.0, 8.0, 5.0], 25.198421 * MHZ),
+    ([0.0, -1.0, -2.0, -2.9], 40 * MHZ),
+    ([0.0, -4.0, -1.0, -6.0], 6.687403 * MHZ),
+    ([0.0, -3.0, -4.0, -5.0], 10 * MHZ)])
+def test_bandwidth_frequency(gains, expected):
+    assert post.bandwidth_frequency(TONES, gains) == pytest.approx(expected, rel=1e-7)
+
+
+def test_bandwidth_single_pole(tmp_path, capsys):
+    # 30 MHz pole, so the 20 and 40 MHz tones sit 1.5777 and 4.4177 dB under the 2 MHz one
+    pole = 30 * MHZ
+    tones = {frequency: RF_AMP * math.sqrt(10) / math.sqrt(1 + (frequency / pole) ** 2)
+             for frequency in TONES}
+    tones[F_LO] = 0.002
+    bench(tmp_path, "bandwidth", tones)
+    code, out, _ = run("bandwidth", environment(tmp_path), capsys)
+    assert code == 0
+    assert figures(out)["if_bw_mhz"] == pytest.approx(28.29993, rel=1e-5)
+
+
+# prelayout gain
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "mixer.spice"
+    path.write_text("* mixer\n.subckt mixer rfp rfn lop lon ibias ifp ifn vdd vss\n.ends\n")
+    return path
+
+
+def prelayout(tmp_path, netlist, digest=None, gains="{tt = 11.0, ss_hot = 9.5, ff_cold = 12.0}"):
+    path = tmp_path / "prelayout.toml"
+    digest = post.netlist_digest(netlist) if digest is None else digest
+    path.write_text(f'netlist_sha256 = "{digest}"\ncg_db = {gains}\n')
+    return path
+
+
+def test_prelayout_gain(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist)
+    assert post.prelayout_gain("tt", path, netlist) == 11.0
+    assert post.prelayout_gain("ss_hot", path, netlist) == 9.5
+
+
+def test_prelayout_other_netlist(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist, digest="0" * 16)
+    with pytest.raises(BenchError, match="was made from another netlist"):
+        post.prelayout_gain("tt", path, netlist)
+
+
+def test_prelayout_netlist_edited(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist)
+    netlist.write_text(netlist.read_text() + "* edited\n")
+    with pytest.raises(BenchError, match="was made from another netlist"):
+        post.prelayout_gain("tt", path, netlist)
+
+
+def test_prelayout_missing(tmp_path, netlist):
+    with pytest.raises(BenchError, match="prelayout.toml is missing; make prelayout"):
+        post.prelayout_gain("tt", tmp_path / "prelayout.toml", netlist)
+
+
+def test_prelayout_garbled(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist, gains="{tt = 11.0, ss_hot = }")
+    with pytest.raises(BenchError, match="prelayout.toml is garbled"):
+        post.prelayout_gain("tt", path, netlist)
+
+
+def test_prelayout_corner_missing(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist, gains="{tt = 11.0}")
+    with pytest.raises(BenchError, match="has no gain at corner ss_hot"):
+        post.prelayout_gain("ss_hot", path, netlist)
+
+
+@pytest.mark.parametrize("gains", ['{tt = "high"}', "11.0"])
+def test_prelayout_gain_not_a_number(tmp_path, netlist, gains):
+    path = prelayout(tmp_path, netlist, gains=gains)
+    with pytest.raises(BenchError, match="prelayout.toml"):
+        post.prelayout_gain("tt", path, netlist)
+
+
+@pytest.mark.parametrize("prelayout_run, printed", [(None, True), ("0", True), ("1", False)])
+def test_cg_loss(tmp_path, netlist, monkeypatch, capsys, prelayout_run, printed):
+    path = prelayout(tmp_path, netlist)
+    monkeypatch.setattr(post, "prelayout_gain",
+                        functools.partial(post.prelayout_gain, path=path, netlist=netlist))
+    bench(tmp_path, "conversion", {F_IF: RF_AMP * math.sqrt(10), F_LO: 0.002}, points=8192)
+    values = environment(tmp_path, **{post.PRELAYOUT_RUN: prelayout_run})
+    code, out, _ = run("conversion", values, capsys)
+    assert code == 0
+    result = figures(out)
+    assert result["cg_db"] == pytest.approx(10.0, abs=1e-3)
+    if printed:
+        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua", "cg_loss_db"]
+        assert result["cg_loss_db"] == pytest.approx(1.0, abs=1e-3)
+    else:
+        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua"]
+
+
+# entry point
+def test_no_run_folder(capsys):
+    code, out, error = run("matching", {"SIGNOFF_F_LO": "2.448G"}, capsys)
+    assert code == 1 and out == ""
+    assert "SIGNOFF_DIR is not set" in error
+
+
+def test_no_lo_frequency(tmp_path, capsys):
+    bench(tmp_path, "matching", {post.MATCHING_IF: 0.02}, window=125e-9, points=8192)
+    code, _, error = run("matching", environment(tmp_path, SIGNOFF_F_LO=None), capsys)
+    assert code == 1 and "SIGNOFF_F_LO is not set" in error
+
+
+def test_no_corner(tmp_path, capsys):
+    bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
+    code, _, error = run("conversion", environment(tmp_path, SIGNOFF_CORNER=None,
+                                                   **{post.PRELAYOUT_RUN: None}), capsys)
+    assert code == 1 and "SIGNOFF_CORNER is not set" in error
+
+
+def test_module_entry(tmp_path):
+    bench(tmp_path, "matching", {post.MATCHING_IF: 0.02, F_LO: 0.002}, offset=-2e-3,
+          window=125e-9, points=8192)
+    result = subprocess.run([sys.executable, "-m", "ninversionsizer.post", "matching"],
+                            env=dict(os.environ, **environment(tmp_path)), capture_output=True,
+                            text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["if_offset_mv"] == pytest.approx(-2.0, abs=1e-4)
