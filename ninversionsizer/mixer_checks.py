@@ -1,0 +1,1087 @@
+"""Checks of the mixer bench figures on the schematic against hand calculations and second runs."""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+from scipy.special import iv
+
+from . import kit, lookup, mixer, post
+from .devices import DescriptionError
+from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
+from .tables import TableError
+
+BENCHES = kit.ROOT / "benches" / "mixer"
+FRAGMENTS = BENCHES / "checks"
+NETLIST = kit.ROOT / "build" / "mixer" / "mixer.spice"
+RUNS = kit.ROOT / "build" / "runs" / "mixer_checks"
+TABLES = kit.ROOT / "build" / "tables"
+REPORT = kit.ROOT / "runs" / "mixer_checks.md"
+COMMAND = "make bench-checks"
+
+DEVICE = "sg13_lv_nmos"
+WORKERS = 3
+RUN_TIMEOUT = 900
+PHASES = 720
+
+# limits
+GAIN_SHARE = 0.10
+GM_SHARE = 0.10
+RF_AMP_DB = 0.1
+DROP_DB = 0.3
+BANDWIDTH_SHARE = 0.10
+CURRENT_SHARE = 0.20
+SETTLE_SHARE = 0.01
+SETTLE_DB = 20 * math.log10(1 + SETTLE_SHARE)
+
+# A settling shift of the offset is held to 1 % of the 5 mV sigma row it feeds.
+OFFSET_MV = 0.05
+
+# A nominal quad cancels the LO at the IF, so its lo_if_dbc is numerical residue whose dB value
+# moves freely with the time steps. Under this level, 40 dB below the -40 dBc row, both runs
+# must stay there instead of agreeing in dB.
+RESIDUE_DBC = -80.0
+
+# weak-inversion point
+WEAK_IBIAS = "0.2u"
+WEAK_LO_AMP = "10m"
+
+# The replica is far slower at 0.2 uA than at 4 uA, so the settle is four times the bench's.
+WEAK_SETTLE = "1.6u"
+
+# second-run conditions
+SMALL_RF_AMP = "5m"
+SETTLE_LONG = "800n"
+SEED = 1
+
+WAVES = post.WAVES
+GATES = ("v(xmixer.gp)", "v(xmixer.gn)")
+BIAS = "v(ibias)"
+OPERATING_POINT = ("v(ibias)", "v(ifp)", "v(ifn)", "id_unit", "gm_unit")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# judgements
+def finite(*values):
+    return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
+
+
+def share_error(value, reference):
+    """Error of value against reference as a share of the reference, NaN when undefined."""
+    if not finite(value, reference) or reference == 0:
+        return math.nan
+    return value / reference - 1
+
+
+def within_share(value, reference, share):
+    error = share_error(value, reference)
+    return math.isfinite(error) and abs(error) <= share
+
+
+def within(value, reference, limit):
+    return finite(value, reference) and abs(value - reference) <= limit
+
+
+def worst(differences):
+    """Key and value of the largest difference by magnitude; a value that is not finite wins."""
+    if not differences:
+        raise CheckError("no differences to judge")
+    for key, value in differences.items():
+        if not finite(value):
+            return key, value
+    key = max(differences, key=lambda name: abs(differences[name]))
+    return key, differences[key]
+
+
+def interval_within(low, high, measured, share):
+    """A measurement against a prediction that a bound turns into an interval."""
+    return finite(low, high, measured) and low * (1 - share) <= measured <= high * (1 + share)
+
+
+def bandwidth_consistent(bench_mhz, top_mhz, ac_mhz, share=BANDWIDTH_SHARE):
+    """The bench's bandwidth against the AC corner, where the top tone stands for a lower bound."""
+    if not finite(bench_mhz, top_mhz):
+        return False
+    if ac_mhz is None:
+        return bench_mhz >= top_mhz
+    if not finite(ac_mhz):
+        return False
+    if bench_mhz >= top_mhz:
+        return ac_mhz >= top_mhz
+    return within_share(bench_mhz, ac_mhz, share)
+
+
+def settle_rule(name):
+    if name == "if_offset_mv":
+        return "offset"
+    if name == "lo_if_dbc":
+        return "spur"
+    if name.endswith("_db"):
+        return "db"
+    return "share"
+
+
+def settle_judgement(name, short, long):
+    """Change of one figure when the settling time is doubled, its limit and the verdict."""
+    rule = settle_rule(name)
+    if not finite(short, long):
+        return math.nan, "-", False
+    change = long - short
+    if rule == "offset":
+        return change, f"{OFFSET_MV:g} mV", abs(change) <= OFFSET_MV
+    if rule == "spur":
+        if short <= RESIDUE_DBC and long <= RESIDUE_DBC:
+            return change, f"both under {RESIDUE_DBC:g} dBc", True
+        return change, f"{SETTLE_DB:.3f} dB", abs(change) <= SETTLE_DB
+    if rule == "db":
+        return change, f"{SETTLE_DB:.3f} dB", abs(change) <= SETTLE_DB
+    error = share_error(long, short)
+    return change, f"{100 * SETTLE_SHARE:g} %", math.isfinite(error) and abs(error) <= SETTLE_SHARE
+
+
+def settle_changes(short, long):
+    """Every figure of the first run against the second; a figure that either lacks misses."""
+    results = {}
+    for name in dict.fromkeys(list(short) + list(long)):
+        if name not in short or name not in long:
+            results[name] = (math.nan, "-", False)
+        else:
+            results[name] = settle_judgement(name, short[name], long[name])
+    return results
+
+
+# run outputs
+def judge_run(returncode, text, source):
+    if returncode != 0:
+        raise CheckError(f"{source}: ngspice exited with status {returncode}")
+    errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
+    if errors:
+        raise CheckError(f"{source}: {errors[0]}")
+
+
+def read_printed(text, names, source):
+    """Values that a deck printed as name = value, each exactly once and finite."""
+    pattern = re.compile(rf"^\s*({'|'.join(map(re.escape, names))})\s*=(.*)$")
+    values = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        name, text_value = match.group(1), match.group(2).strip()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise CheckError(f"{source}: unparsed line {line.strip()!r}") from None
+        if name in values:
+            raise CheckError(f"{source}: {name} is printed twice")
+        if not math.isfinite(value):
+            raise CheckError(f"{source}: {name} = {text_value} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CheckError(f"{source}: no value of {', '.join(missing)}")
+    return values
+
+
+def read_columns(path, names, scale="frequency"):
+    """Scale and named columns of a wrdata file of an AC analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].split() or lines[0].split()[0] != scale:
+        raise CheckError(f"{path}: the first line does not name the columns")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise CheckError(f"{path} lacks {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise CheckError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(value) for value in fields])
+        except ValueError:
+            raise CheckError(f"{path} line {number} is not numeric") from None
+    data = np.asarray(rows)
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise CheckError(f"{path} holds too few rows or values that are not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise CheckError(f"{path}: the {scale} does not rise")
+    return data[:, 0], {name: data[:, header.index(name)] for name in names}
+
+
+# IF node response
+def level_db(frequencies, magnitudes, frequency):
+    """Magnitude in dB at one frequency, interpolated on a log frequency axis."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise CheckError(f"{frequency:g} Hz is outside the sweep, {frequencies[0]:g} to "
+                         f"{frequencies[-1]:g} Hz")
+    return float(np.interp(math.log(frequency), np.log(frequencies),
+                           20 * np.log10(np.asarray(magnitudes, dtype=float))))
+
+
+def response_drops(frequencies, magnitudes, reference, tones):
+    start = level_db(frequencies, magnitudes, reference)
+    return {tone: start - level_db(frequencies, magnitudes, tone) for tone in tones}
+
+
+def corner_frequency(frequencies, magnitudes, reference):
+    """First frequency above the reference where the response is 3 dB under it, or None."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    levels = 20 * np.log10(np.asarray(magnitudes, dtype=float))
+    target = level_db(frequencies, magnitudes, reference) - 3.0
+    above = np.nonzero((frequencies > reference) & (levels <= target))[0]
+    if above.size == 0:
+        return None
+    index = int(above[0])
+    low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    share = (levels[index - 1] - target) / (levels[index - 1] - levels[index])
+    return math.exp(low + share * (high - low))
+
+
+# device tables
+def branch_average(table, length, fingers, gate, drain, source):
+    """Cycle average of a device's current and a bound on the phases that leave the table.
+
+    The terminal voltages are arrays over one LO cycle with the bulk at 0 V. The lower of drain
+    and source acts as the source, and current from source to drain counts negative. A phase
+    outside the table on the low-VGS, low-VDS or high-VSB side is taken at the table edge, which
+    bounds its current from above, and is kept apart from the average.
+    """
+    gate, drain, source = np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                                for value in (gate, drain, source)))
+    forward = drain >= source
+    low = np.minimum(drain, source)
+    vgs, vds, vsb = gate - low, np.abs(drain - source), low
+    axes = table.axes
+    tolerance = lookup.TOLERANCE
+    if (vgs.max() > axes["vgs_v"][-1] + tolerance or vds.max() > axes["vds_v"][-1] + tolerance
+            or vsb.min() < axes["vsb_v"][0] - tolerance):
+        raise TableError(f"a phase lies past the top of the {table.device} table "
+                         f"(VGS up to {vgs.max():.3f} V, VDS up to {vds.max():.3f} V, "
+                         f"VSB down to {vsb.min():.3f} V), where the edge bounds nothing")
+    inside = ((vgs >= axes["vgs_v"][0] - tolerance) & (vds >= axes["vds_v"][0] - tolerance)
+              & (vsb <= axes["vsb_v"][-1] + tolerance))
+    current = table.at(length, np.clip(vgs, axes["vgs_v"][0], axes["vgs_v"][-1]),
+                       np.clip(vds, axes["vds_v"][0], axes["vds_v"][-1]),
+                       np.clip(vsb, axes["vsb_v"][0], axes["vsb_v"][-1]),
+                       fingers=fingers)["id"]
+    signed = np.where(forward, current, -current)
+    return {"average": float(np.mean(np.where(inside, signed, 0.0))),
+            "bound": float(np.mean(np.where(inside, 0.0, current))),
+            "outside": float(1 - np.mean(inside))}
+
+
+@dataclass(frozen=True)
+class Geometry:
+    length: float
+    switch_units: int
+    switch_fingers: int
+    replica_fingers: int
+
+
+def geometry(sizing=None):
+    sizing = mixer.load_sizing() if sizing is None else sizing
+    try:
+        quad, replica = sizing["quad"], sizing["replica"]
+        return Geometry(quad["length_um"], quad["units_per_switch"],
+                        quad["units_per_switch"] * quad["fingers_per_unit"],
+                        replica["units_per_side"] * replica["fingers_per_unit"])
+    except KeyError as error:
+        raise CheckError(f"sizing lacks {error}") from None
+
+
+def lo_waves(lo_cm, lo_amp, phases=PHASES):
+    phase = np.linspace(0, 2 * np.pi, phases, endpoint=False)
+    return lo_cm + lo_amp * np.sin(phase), lo_cm - lo_amp * np.sin(phase)
+
+
+def replica_current(table, shape, vb, lo_cm, lo_amp):
+    lop, lon = lo_waves(lo_cm, lo_amp)
+    parts = [branch_average(table, shape.length, shape.replica_fingers, vb, vb, source)
+             for source in (lop, lon)]
+    return {key: sum(part[key] for part in parts) for key in ("average", "bound")} | {
+        "outside": max(part["outside"] for part in parts)}
+
+
+def supply_current(table, shape, vb, vif, lo_cm, lo_amp, ibias):
+    """Supply current predicted from the tables: IBIAS and the four switches over one LO cycle."""
+    lop, lon = lo_waves(lo_cm, lo_amp)
+    parts = [branch_average(table, shape.length, shape.switch_fingers, vb, vif, source)
+             for source in (lop, lon)]
+    return {"supply": ibias + 2 * sum(part["average"] for part in parts),
+            "bound": 2 * sum(part["bound"] for part in parts),
+            "switch": parts[0]["average"],
+            "outside": max(part["outside"] for part in parts)}
+
+
+def solve_bias(table, shape, ibias, lo_cm, lo_amp, low=0.05, high=1.0):
+    """VB at which the replica's cycle average equals IBIAS, phases off the table taken as zero."""
+    def excess(vb):
+        return replica_current(table, shape, vb, lo_cm, lo_amp)["average"] - ibias
+    if not excess(low) < 0 < excess(high):
+        raise CheckError(f"the replica average does not cross {ibias * 1e6:g} uA between "
+                         f"{low:g} and {high:g} V")
+    return brentq(excess, low, high, xtol=1e-6)
+
+
+def large_lo(x):
+    """Fundamental of exp(x sin) against its first-order term, 2 I1(x) / x."""
+    return 2 * iv(1, x) / x if x else 1.0
+
+
+def weak_gain(table, shape, vb, vif, lo_cm, lo_amp, load, gate_share):
+    """Conversion gain of a weakly inverted quad with the LO on the sources, several ways.
+
+    Each switch carries id = ID exp(vg / (n UT) - vs / UT) about its point. The cross term of
+    the second-order expansion is -gm vg vs / UT, and with vg = +-vRF / 2 at the gates and
+    vs = +-a sin at the sources the four switches give CG = gm RL a / UT, a per side. Eq. 5.23
+    of the thesis puts the source in the exponent with 1 / (n UT) and reads 1 / n of this.
+    """
+    values = table.at(shape.length, vb - lo_cm, vif - lo_cm, lo_cm, fingers=shape.switch_fingers)
+    quantity = {name: float(values[name]) for name in ("id", "gm", "gmb", "gds", "n", "ic")}
+    thermal = table.thermal_voltage
+    gm, slope = quantity["gm"], quantity["n"]
+    source = (quantity["gm"] + quantity["gmb"] + quantity["gds"]) / quantity["id"]
+    load_share = 1 / (1 + 2 * quantity["gds"] * load)
+    common = gate_share * load_share
+    ekv = gm * load * lo_amp / thermal
+    thesis = gm * load * (2 * lo_amp) / (2 * slope * thermal)
+    return quantity | {
+        "thermal": thermal, "source": source, "load_share": load_share,
+        "ekv": ekv, "thesis": thesis, "thesis_per_side": thesis / 2,
+        "ekv_corrected": ekv * common * large_lo(lo_amp / thermal),
+        "thesis_corrected": thesis * common * large_lo(lo_amp / (slope * thermal)),
+        "expected": gm * source * load * lo_amp * common * large_lo(lo_amp * source),
+        "large_lo": large_lo(lo_amp * source)}
+
+
+# decks
+def fragment(name):
+    path = FRAGMENTS / name
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    return path.read_text()
+
+
+def deck_parameter(text, name):
+    """Value of a plain .param of a deck, as a number."""
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            match = re.search(rf"\b{re.escape(name)}\s*=\s*([^\s{{}}=]+)(?=\s|$)", line)
+            if match:
+                return engineering(match.group(1))
+    raise CheckError(f"the deck has no plain .param {name}")
+
+
+def substitute(text, values):
+    """The deck with the given plain .param values replaced, each found exactly once."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(\b{re.escape(name)}\s*=\s*)([^\s{{}}=]+)(?=\s|$)")
+        hits = [index for index, line in enumerate(lines)
+                if line.lower().startswith(".param") and pattern.search(line)]
+        if len(hits) != 1:
+            raise CheckError(f"the deck has {len(hits)} plain .param {name}, not one")
+        lines[hits[0]] = pattern.sub(lambda match: match.group(1) + value, lines[hits[0]])
+    return "\n".join(lines) + "\n"
+
+
+def analysis_line(lines):
+    hits = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
+    if len(hits) != 1:
+        raise CheckError(f"the deck has {len(hits)} .tran lines, not one")
+    return hits[0]
+
+
+def add_probes(text, probes):
+    lines = text.splitlines()
+    found = {"linearize": 0, "wrdata": 0}
+    for index, line in enumerate(lines):
+        word = line.split()[0].lower() if line.split() else ""
+        if word in found:
+            found[word] += 1
+            lines[index] = line.rstrip() + " " + " ".join(probes)
+    if found["wrdata"] != 1:
+        raise CheckError(f"the deck has {found['wrdata']} wrdata lines, not one")
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, netlist=NETLIST, rf_amp=None, seed=None):
+    """Models, temperature and conditions of a corner, as signoff writes them ahead of a bench."""
+    suffix = "" if seed is None else "_mismatch"
+    lines = [] if seed is None else [f".option seed={seed}"]
+    lines += [f".lib cornerMOSlv.lib mos_{corner['process']}{suffix}",
+              f".lib cornerRES.lib res_{corner['res']}{suffix}",
+              f".lib cornerCAP.lib cap_{corner['cap']}{suffix}",
+              f".temp {corner['temp']:g}"]
+    params = {"vdd": f"{corner['vdd']:g}"} | {name: str(value)
+                                              for name, value in corner["params"].items()}
+    if rf_amp is not None:
+        params["rf_amp"] = rf_amp
+    lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    lines.append(f".include {Path(netlist).resolve()}")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    bench: str
+    corner: str = "tt"
+    params: tuple = ()
+    rf_amp: str | None = None
+    insert: str | None = None
+    analysis: str | None = None
+    probes: tuple = ()
+    seed: int | None = None
+
+    def deck(self, corners, netlist=NETLIST):
+        path = BENCHES / f"{self.bench}.sp"
+        if not path.is_file():
+            raise CheckError(f"{path} is missing")
+        text = substitute(path.read_text(), dict(self.params))
+        if self.probes:
+            text = add_probes(text, self.probes)
+        lines = text.splitlines()
+        start = analysis_line(lines)
+        if self.insert:
+            lines[start:start] = fragment(self.insert).splitlines()
+            start = analysis_line(lines)
+        if self.analysis:
+            lines[start:] = fragment(self.analysis).splitlines()
+        title, body = lines[0], "\n".join(lines[1:]) + "\n"
+        return title + "\n" + header(corners[self.corner], netlist, self.rf_amp, self.seed) + body
+
+    def environment(self, corners):
+        corner = corners[self.corner]
+        values = {f"SIGNOFF_{name.upper()}": str(value) for name, value in corner["params"].items()}
+        if self.rf_amp is not None:
+            values["SIGNOFF_RF_AMP"] = self.rf_amp
+        values.update(SIGNOFF_CORNER=corner["name"])
+        values[post.PRELAYOUT_RUN] = "1"
+        return values
+
+
+WEAK = (("ibias", WEAK_IBIAS), ("lo_amp", WEAK_LO_AMP), ("settle", WEAK_SETTLE))
+LONG = (("settle", SETTLE_LONG),)
+PROBED = (BIAS,)
+
+# longest runs first
+RUN_LIST = (
+    Run("weak_gain", "conversion", params=WEAK, probes=PROBED + GATES),
+    Run("conversion_ss_hot_long", "conversion", "ss_hot", params=LONG, probes=PROBED),
+    Run("bandwidth_ss_hot_long", "bandwidth", "ss_hot", params=LONG),
+    Run("matching_ss_hot_mc_long", "matching", "ss_hot", params=LONG, seed=SEED),
+    Run("if_node_tones", "bandwidth", rf_amp="0", insert="if_node_tones.sp"),
+    Run("conversion_tt", "conversion", probes=PROBED),
+    Run("conversion_tt_small", "conversion", rf_amp=SMALL_RF_AMP, probes=PROBED),
+    Run("bandwidth_tt", "bandwidth"),
+    Run("conversion_ss_hot", "conversion", "ss_hot", probes=PROBED),
+    Run("bandwidth_ss_hot", "bandwidth", "ss_hot"),
+    Run("conversion_ff_cold", "conversion", "ff_cold", probes=PROBED),
+    Run("matching_ss_hot_mc", "matching", "ss_hot", seed=SEED),
+    Run("weak_op", "conversion", params=WEAK, analysis="switch_op.sp"),
+    Run("if_node_ac", "bandwidth", rf_amp="0", params=(("lo_amp", "0"),),
+        analysis="if_node_ac.sp"),
+)
+
+
+def simulate(text, folder):
+    """Runs one deck in a fresh folder of its own."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    env = kit.environment()
+    if shutil.which("ngspice", path=env.get("PATH")) is None:
+        raise CheckError("ngspice is not on PATH")
+    (folder / "deck.sp").write_text(text)
+    log_path = folder / "ngspice.log"
+    started = time.perf_counter()
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{log_path}: ngspice ran longer than {RUN_TIMEOUT} s") from None
+    judge_run(result.returncode, log_path.read_text(errors="replace"), log_path)
+    return time.perf_counter() - started
+
+
+# evaluation helpers
+@dataclass
+class Judged:
+    check: str
+    figure: str
+    value: str
+    reference: str
+    limit: str
+    passed: bool
+
+
+@dataclass
+class Section:
+    title: str
+    body: list = field(default_factory=list)
+    judged: list = field(default_factory=list)
+
+
+class Results:
+    """Run folders and failures, looked up by run name."""
+
+    def __init__(self, runs, corners, folder):
+        self.runs = {run.name: run for run in runs}
+        self.corners = corners
+        self.folder = Path(folder)
+        self.failures = {}
+        self.seconds = {}
+
+    def path(self, name):
+        if name in self.failures:
+            raise CheckError(f"run {name} failed: {self.failures[name]}")
+        return self.folder / name
+
+    def run(self, name):
+        return self.runs[name]
+
+    def deck_value(self, name, parameter):
+        return deck_parameter((self.path(name) / "deck.sp").read_text(), parameter)
+
+    def figures(self, name):
+        run = self.run(name)
+        return post.BENCHES[run.bench](self.path(name), run.environment(self.corners))
+
+    def waves(self, name, probes=()):
+        run = self.run(name)
+        time_axis, columns = read_data(self.path(name) / f"{run.bench}.dat", WAVES + tuple(probes))
+        return time_axis, columns
+
+    def levels(self, name, probes=()):
+        """DC levels over the bench window: VB, the IF common mode and the supply current."""
+        time_axis, columns = self.waves(name, probes)
+        dc = {key: Spectrum(time_axis, values, key).dc() for key, values in columns.items()}
+        return dc | {"vif": (dc["v(ifp)"] + dc["v(ifn)"]) / 2}
+
+    def tone_gains(self, name):
+        """Gain at each IF tone of the bandwidth bench, as post.bandwidth reads them."""
+        run = self.run(name)
+        return post.tone_gains(self.path(name), run.environment(self.corners), run.bench)
+
+
+def failed(check, error):
+    return Judged(check, "run or read", "error", "-", "-", False), f"{error}"
+
+
+def relation(error):
+    if not math.isfinite(error):
+        return "not comparable with"
+    return f"{100 * abs(error):.1f} % {'above' if error >= 0 else 'below'}"
+
+
+def percent(error):
+    return f"{100 * error:+.1f} %" if math.isfinite(error) else "-"
+
+
+# check 1
+def check_weak_gain(results, tables):
+    title = "1 Gain in weak inversion"
+    section = Section(title)
+    try:
+        shape = geometry()
+        run = results.run("weak_gain")
+        corner = results.corners[run.corner]
+        vdd = float(corner["vdd"])
+        rf_amp = engineering(str(corner["params"]["rf_amp"]))
+        ibias = results.deck_value("weak_gain", "ibias")
+        lo_cm = results.deck_value("weak_gain", "lo_cm")
+        lo_amp = results.deck_value("weak_gain", "lo_amp")
+        f_rf = post.condition("f_lo", run.environment(results.corners), "Hz") + 1 / \
+            results.deck_value("weak_gain", "window")
+        figures = results.figures("weak_gain")
+        simulated = 10 ** (figures["cg_db"] / 20)
+        levels = results.levels("weak_gain", (BIAS,) + GATES)
+        time_axis, columns = results.waves("weak_gain", GATES)
+        gate = Spectrum(time_axis, columns[GATES[0]] - columns[GATES[1]], "gate").peak(f_rf)
+        gate_share = gate / rf_amp
+        vb, vif = levels[BIAS], levels["vif"]
+        supply = -levels["i(vdd)"]
+        load = (vdd - vif) / ((supply - ibias) / 2)
+        table = lookup.load(DEVICE, f"mos_{corner['process']}", corner["temp"], tables)
+        expected = weak_gain(table, shape, vb, vif, lo_cm, lo_amp, load, gate_share)
+
+        log = (results.path("weak_op") / "ngspice.log").read_text(errors="replace")
+        printed = read_printed(log, OPERATING_POINT, "weak_op")
+        units = shape.switch_units
+        op_vb, op_vif = printed["v(ibias)"], (printed["v(ifp)"] + printed["v(ifn)"]) / 2
+        op_table = table.at(shape.length, op_vb - lo_cm, op_vif - lo_cm, lo_cm,
+                            fingers=shape.switch_fingers)
+        op_gm, op_id = units * printed["gm_unit"], units * printed["id_unit"]
+        table_gm, table_id = float(op_table["gm"]), float(op_table["id"])
+    except (CheckError, SpectrumError, TableError, DescriptionError, post.BenchError, KeyError,
+            OSError) as error:
+        judged, message = failed(title, error)
+        section.judged.append(judged)
+        section.body.append(f"The check could not be judged: {message}")
+        return section
+
+    ratio = simulated / expected["expected"]
+    gm_error = share_error(table_gm, op_gm)
+    id_error = share_error(table_id, op_id)
+    section.judged += [
+        Judged(title, "CG over table derivation", f"{ratio:.3f}", "1",
+               f"{100 * GAIN_SHARE:g} %",
+               within_share(simulated, expected["expected"], GAIN_SHARE)),
+        Judged(title, "switch gm, table over op", f"{table_gm * 1e6:.2f} uS",
+               f"{op_gm * 1e6:.2f} uS", f"{100 * GM_SHARE:g} %",
+               within_share(table_gm, op_gm, GM_SHARE))]
+
+    thermal = expected["thermal"]
+    section.body.append(
+        f"The conversion bench runs at the typical corner with IBIAS = {ibias * 1e6:g} uA and "
+        f"a = {lo_amp * 1e3:g} mV of LO on each side, settled for "
+        f"{results.deck_value('weak_gain', 'settle') * 1e9:g} ns. VB settles at {vb:.4f} V, so "
+        f"each switch sits at VGS = {vb - lo_cm:.3f} V, VDS = {vif - lo_cm:.3f} V and "
+        f"VSB = {lo_cm:g} V with IC = {expected['ic']:.3f}, which is weak inversion. The load "
+        f"RL = {load / 1e3:.2f} kOhm is (VDD - VIF) over the branch current of the run.")
+    section.body.append(
+        "With the LO on the sources, each switch carries id = ID exp(vg / (n UT) - vs / UT) "
+        "about its point, because the source enters the exponent with 1 / UT. The cross term of "
+        "the second-order expansion is -gm vg vs / UT. With vg = +-vRF / 2 and vs = +-a sin, the "
+        "four switches give CG = gm RL a / UT, where a is the LO amplitude on each side. "
+        "Eq. 5.23 of the thesis, CG = gm RL A_LO / (2 eta UT) with A_LO = 2a, gives 1 / n of it, "
+        "because it puts the source in the exponent with 1 / (eta UT).")
+    section.body.append((
+        ("quantity", "value", "source"),
+        ("VB, VIF", f"{vb:.4f} V, {vif:.4f} V", "run"),
+        ("ID, gm of one switch", f"{expected['id'] * 1e6:.3f} uA, {expected['gm'] * 1e6:.2f} uS",
+         "tables"),
+        ("n", f"{expected['n']:.3f}", "tables"),
+        ("UT gms / ID, with gms = gm + gmb + gds", f"{thermal * expected['source']:.3f}",
+         "tables"),
+        ("gate share, v(GP - GN) over v(RFP - RFN) at f_rf", f"{gate_share:.4f}", "run"),
+        ("load share, 1 / (1 + 2 gds RL)", f"{expected['load_share']:.4f}", "tables"),
+        ("large-LO factor, 2 I1(x) / x at x = a gms / ID", f"{expected['large_lo']:.4f}",
+         "tables"),
+    ))
+    section.body.append((
+        ("expression", "CG / (V/V)", "simulated over it"),
+        ("simulated, cg_db " + f"{figures['cg_db']:.3f} dB", f"{simulated:.4f}", "1"),
+        ("gm RL a / UT", f"{expected['ekv']:.4f}", f"{simulated / expected['ekv']:.3f}"),
+        ("eq. 5.23, A_LO = 2a", f"{expected['thesis']:.4f}",
+         f"{simulated / expected['thesis']:.3f}"),
+        ("eq. 5.23, A_LO taken per side", f"{expected['thesis_per_side']:.4f}",
+         f"{simulated / expected['thesis_per_side']:.3f}"),
+        ("gm RL a / UT with gate, load and large-LO factors", f"{expected['ekv_corrected']:.4f}",
+         f"{simulated / expected['ekv_corrected']:.3f}"),
+        ("eq. 5.23 with the same factors", f"{expected['thesis_corrected']:.4f}",
+         f"{simulated / expected['thesis_corrected']:.3f}"),
+        ("gm (gms / ID) RL a with the same factors, gated", f"{expected['expected']:.4f}",
+         f"{ratio:.3f}"),
+    ))
+    bare = {"gm RL a / UT": share_error(simulated, expected["ekv"]),
+            "eq. 5.23": share_error(simulated, expected["thesis"])}
+    corrected = {"gm RL a / UT": share_error(simulated, expected["ekv_corrected"]),
+                 "eq. 5.23 as written": share_error(simulated, expected["thesis_corrected"])}
+    follows = min(corrected, key=lambda name: abs(corrected[name]))
+    rivals = {"eq. 5.23 with the same factors": expected["thesis_corrected"],
+              "eq. 5.23 with A_LO taken per side": expected["thesis_per_side"]}
+    caught = [name for name, value in rivals.items()
+              if not within_share(simulated, value, GAIN_SHARE)]
+    loose = 2 * GAIN_SHARE
+    section.body.append(
+        f"Taken bare, the simulated gain is {relation(bare['eq. 5.23'])} eq. 5.23 and "
+        f"{relation(bare['gm RL a / UT'])} gm RL a / UT. The gate share, the switches' output "
+        "conductance and the large-LO factor act on both alike. With them counted, it is "
+        f"{relation(corrected['gm RL a / UT'])} gm RL a / UT and "
+        f"{relation(corrected['eq. 5.23 as written'])} eq. 5.23, so the simulation follows "
+        f"{follows}. Taking the source sensitivity gms / ID from the tables instead of 1 / UT "
+        f"leaves {percent(ratio - 1)}, and this derivation is gated at {100 * GAIN_SHARE:g} %. "
+        + (f"At that tolerance {' and '.join(caught)} would miss." if caught
+           else "At that tolerance no rival expression would miss.")
+        + (f" At {100 * loose:g} % eq. 5.23 with the same factors would pass as well, which is "
+           "why the tolerance is tighter."
+           if within_share(simulated, expected["thesis_corrected"], loose) else ""))
+    section.body.append(
+        f"The operating point of the same deck with the LO at its common mode gives "
+        f"VB = {op_vb:.4f} V and, for the four units of MA1, ID = {op_id * 1e6:.3f} uA and "
+        f"gm = {op_gm * 1e6:.2f} uS. The tables at those voltages give "
+        f"{percent(id_error)} in ID and {percent(gm_error)} in gm.")
+    return section
+
+
+# check 2
+def check_rf_amp(results):
+    title = "2 Gain against rf_amp"
+    section = Section(title)
+    try:
+        large = results.figures("conversion_tt")["cg_db"]
+        small = results.figures("conversion_tt_small")["cg_db"]
+        corner = results.corners["tt"]
+    except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+        judged, message = failed(title, error)
+        section.judged.append(judged)
+        section.body.append(f"The check could not be judged: {message}")
+        return section
+    section.judged.append(Judged(title, f"cg_db at {SMALL_RF_AMP}V", f"{small:.4f} dB",
+                                 f"{large:.4f} dB", f"{RF_AMP_DB:g} dB",
+                                 within(small, large, RF_AMP_DB)))
+    section.body.append(
+        f"The conversion bench at the typical corner gives {large:.4f} dB at the corner's "
+        f"rf_amp = {corner['params']['rf_amp']}V and {small:.4f} dB at {SMALL_RF_AMP}V, "
+        f"{small - large:+.4f} dB apart, so the gain is read in the linear range.")
+    return section
+
+
+# check 3
+def check_bandwidth(results):
+    title = "3 IF bandwidth"
+    section = Section(title)
+    try:
+        gains = results.tone_gains("bandwidth_tt")
+        bench_mhz = results.figures("bandwidth_tt")["if_bw_mhz"]
+        frequencies = sorted(gains)
+        reference, tones = frequencies[0], frequencies[1:]
+        measured = {tone: gains[reference] - gains[tone] for tone in tones}
+
+        frequency, columns = read_columns(results.path("if_node_ac") / "if_node.dat", ("zdiff",))
+        ac = response_drops(frequency, columns["zdiff"], reference, tones)
+        ac_corner = corner_frequency(frequency, columns["zdiff"], reference)
+        ac_resistance = 10 ** (level_db(frequency, columns["zdiff"], reference) / 20)
+        printed = read_printed((results.path("if_node_ac") / "ngspice.log").read_text(
+            errors="replace"), ("v(ibias)", "v(ifp)", "v(ifn)"), "if_node_ac")
+        ac_vif = (printed["v(ifp)"] + printed["v(ifn)"]) / 2
+        bench = results.levels("conversion_tt", (BIAS,))
+
+        run = results.run("if_node_tones")
+        environment = run.environment(results.corners)
+        time_axis, output, _, path = post.differential(results.path("if_node_tones"), run.bench)
+        carriers = post.tone_carriers(Spectrum(time_axis, output, str(path)),
+                                 post.condition("f_lo", environment, "Hz"),
+                                 post.condition("f_if", environment, "Hz"))
+        injected = {tone: decibels(carriers[reference], carriers[tone]) for tone in tones}
+        tone_current = deck_parameter(fragment("if_node_tones.sp"), "i_tone")
+        tone_resistance = carriers[reference] / (2 * tone_current)
+    except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+        judged, message = failed(title, error)
+        section.judged.append(judged)
+        section.body.append(f"The check could not be judged: {message}")
+        return section
+
+    ac_key, ac_worst = worst({tone: ac[tone] - measured[tone] for tone in tones})
+    tone_key, tone_worst = worst({tone: injected[tone] - measured[tone] for tone in tones})
+    top = tones[-1] / 1e6
+    corner_text = "above 1 GHz" if ac_corner is None else f"{ac_corner / 1e6:.1f} MHz"
+    bench_text = f">= {bench_mhz:g} MHz" if bench_mhz >= top else f"{bench_mhz:.1f} MHz"
+    section.judged += [
+        Judged(title, f"drop, AC, worst at {ac_key / 1e6:g} MHz", f"{ac[ac_key]:.3f} dB",
+               f"{measured[ac_key]:.3f} dB", f"{DROP_DB:g} dB", abs(ac_worst) <= DROP_DB),
+        Judged(title, f"drop, IF tones, worst at {tone_key / 1e6:g} MHz",
+               f"{injected[tone_key]:.3f} dB", f"{measured[tone_key]:.3f} dB", f"{DROP_DB:g} dB",
+               abs(tone_worst) <= DROP_DB),
+        Judged(title, "if_bw_mhz against the AC corner", bench_text, corner_text,
+               f"{100 * BANDWIDTH_SHARE:g} % or bound",
+               bandwidth_consistent(bench_mhz, top, None if ac_corner is None
+                                    else ac_corner / 1e6)),
+    ]
+    section.body.append(
+        "The mixing current is made at the switches from tones near 2.4 GHz, so its IF content "
+        "is flat, and the bandwidth bench's roll-off is the IF node's own. We drive IFP and IFN "
+        "with equal and opposite AC currents, with the RF sources at zero and the LO at its "
+        "common mode, and take the drop of the IF impedance from 2 MHz. At that DC point VB "
+        f"sits at {printed['v(ibias)']:.3f} V and the IF at {ac_vif:.3f} V, against "
+        f"{bench[BIAS]:.3f} V and {bench['vif']:.3f} V in the conversion bench with the LO "
+        "running, because the replica needs a higher VB without the LO swing. A second run "
+        "injects the same differential currents as tones at the four IF frequencies while the "
+        "LO runs and the RF is off, which sees the switches as the bench does.")
+    rows = [("IF tone", "bench gain", "bench drop", "AC drop", "IF-tone drop")]
+    rows.append((f"{reference / 1e6:g} MHz", f"{gains[reference]:.3f} dB", "0", "0", "0"))
+    for tone in tones:
+        rows.append((f"{tone / 1e6:g} MHz", f"{gains[tone]:.3f} dB", f"{measured[tone]:.3f} dB",
+                     f"{ac[tone]:.3f} dB", f"{injected[tone]:.3f} dB"))
+    section.body.append(tuple(rows))
+    section.body.append(
+        f"The AC response falls 3 dB under its 2 MHz value at {corner_text}, and the bench "
+        f"prints if_bw_mhz = {bench_mhz:g}" + (", a lower bound because no tone is 3 dB down."
+                                               if bench_mhz >= top else ".") +
+        f" For a differential drive each IF pin shows {ac_resistance / 1e3:.2f} kOhm at 2 MHz "
+        f"in the AC run and {tone_resistance / 1e3:.2f} kOhm under the running LO." + (
+            " The switches load the IF less on average over the LO cycle than at the common-mode "
+            "point, which puts the AC pole higher and its drops lower than the bench's."
+            if tone_resistance > ac_resistance else ""))
+    return section
+
+
+# check 4
+SUPPLY_CORNERS = (("tt", "conversion_tt"), ("ss_hot", "conversion_ss_hot"),
+                  ("ff_cold", "conversion_ff_cold"))
+
+
+def check_supply(results, tables):
+    title = "4 Supply current"
+    section = Section(title)
+    rows = [("corner", "VB run", "VB solved", "VIF run", "replica at VB run", "idd_ua",
+             "table at VB run", "table at VB solved", "drains at VB", "bound off table")]
+    for name, run_name in SUPPLY_CORNERS:
+        check = f"{title}, {name}"
+        try:
+            shape = geometry()
+            corner = results.corners[name]
+            ibias = results.deck_value(run_name, "ibias")
+            lo_cm = results.deck_value(run_name, "lo_cm")
+            lo_amp = results.deck_value(run_name, "lo_amp")
+            measured = results.figures(run_name)["idd_ua"] * 1e-6
+            levels = results.levels(run_name, (BIAS,))
+            vb, vif = levels[BIAS], levels["vif"]
+            table = lookup.load(DEVICE, f"mos_{corner['process']}", corner["temp"], tables)
+            at_run = supply_current(table, shape, vb, vif, lo_cm, lo_amp, ibias)
+            replica = replica_current(table, shape, vb, lo_cm, lo_amp)
+            solved_vb = solve_bias(table, shape, ibias, lo_cm, lo_amp)
+            at_solved = supply_current(table, shape, solved_vb, vif, lo_cm, lo_amp, ibias)
+            width_ratio = supply_current(table, shape, vb, vb, lo_cm, lo_amp, ibias)
+        except (CheckError, SpectrumError, TableError, DescriptionError, post.BenchError,
+                KeyError, ValueError, OSError) as error:
+            judged, message = failed(check, error)
+            section.judged.append(judged)
+            section.body.append(f"{name} could not be judged: {message}")
+            continue
+        for label, prediction in (("VB run", at_run), ("VB solved", at_solved)):
+            low = prediction["supply"] - prediction["bound"]
+            high = prediction["supply"] + prediction["bound"]
+            section.judged.append(Judged(
+                check, f"idd_ua, table at {label}", f"{prediction['supply'] * 1e6:.2f} uA",
+                f"{measured * 1e6:.2f} uA", f"{100 * CURRENT_SHARE:g} %",
+                interval_within(low, high, measured, CURRENT_SHARE)))
+        rows.append((name, f"{vb:.4f} V", f"{solved_vb:.4f} V", f"{vif:.4f} V",
+                     f"{replica['average'] * 1e6:.3f} uA",
+                     f"{measured * 1e6:.2f} uA",
+                     f"{at_run['supply'] * 1e6:.2f} uA "
+                     f"({percent(share_error(at_run['supply'], measured))})",
+                     f"{at_solved['supply'] * 1e6:.2f} uA "
+                     f"({percent(share_error(at_solved['supply'], measured))})",
+                     f"{width_ratio['supply'] * 1e6:.2f} uA "
+                     f"({percent(share_error(width_ratio['supply'], measured))})",
+                     f"{max(at_run['bound'], replica['bound']) * 1e9:.3g} nA, "
+                     f"{100 * at_run['outside']:.0f} % of the cycle"))
+    section.body.insert(0, (
+        "Each switch and replica is looked up at its own terminal voltages over one LO cycle, "
+        "VGS = VB - vLO, VDS = V_drain - vLO and VSB = vLO with the bulk at VSS, and averaged. The "
+        "switch drains sit at the IF level of the run and the replica drain at VB, which carries "
+        "the DIBL difference of design review finding 1. Where VB - vLO turns negative, vLO "
+        "rises past 0.6 V or the replica's VDS falls under 0.05 V, a phase leaves the table. "
+        "Those phases are left out of the average and their current is bounded by the table "
+        "edge in the direction of more current. The "
+        "prediction is IBIAS plus the four switches, once at the run's VB and once at the VB "
+        f"where the replica's average equals IBIAS, each within {100 * CURRENT_SHARE:g} % of "
+        "idd_ua with the bound added. The column with the switch drains at VB is what a "
+        "width-ratio estimate assumes, and is shown for comparison only."))
+    section.body.append(tuple(rows))
+    return section
+
+
+# check 5
+SETTLE_PAIRS = (("conversion", "conversion_ss_hot", "conversion_ss_hot_long"),
+                ("bandwidth", "bandwidth_ss_hot", "bandwidth_ss_hot_long"),
+                ("matching, mismatch sample", "matching_ss_hot_mc", "matching_ss_hot_mc_long"))
+
+
+def settle_figures(results, name):
+    run = results.run(name)
+    figures = dict(results.figures(name))
+    if run.bench == "bandwidth":
+        for frequency, gain in results.tone_gains(name).items():
+            figures[f"gain_{frequency / 1e6:g}mhz_db"] = gain
+    return figures
+
+
+def check_settling(results):
+    title = "5 Settling"
+    section = Section(title)
+    rows = [("bench", "figure", "bench settle", "doubled", "change", "limit", "result")]
+    for bench, short_name, long_name in SETTLE_PAIRS:
+        check = f"{title}, {bench}"
+        try:
+            short = settle_figures(results, short_name)
+            long = settle_figures(results, long_name)
+            short_settle = results.deck_value(short_name, "settle")
+            long_settle = results.deck_value(long_name, "settle")
+        except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+            judged, message = failed(check, error)
+            section.judged.append(judged)
+            section.body.append(f"{bench} could not be judged: {message}")
+            continue
+        if not math.isclose(long_settle, 2 * short_settle):
+            section.judged.append(Judged(check, "settle", f"{long_settle * 1e9:g} ns",
+                                         f"2 x {short_settle * 1e9:g} ns", "-", False))
+        for name, (change, limit, passed) in settle_changes(short, long).items():
+            section.judged.append(Judged(check, f"{name} change", f"{change:+.4g}", "0", limit,
+                                         passed))
+            rows.append((bench, name, f"{short.get(name, math.nan):.5g}",
+                         f"{long.get(name, math.nan):.5g}", f"{change:+.3g}", limit,
+                         "pass" if passed else "miss"))
+    section.body.insert(0, (
+        "Every bench runs at ss_hot, the slowest corner, with its own settling time and with it "
+        f"doubled. A dB figure of an amplitude may move {SETTLE_DB:.3f} dB, which is 1 % of the "
+        "linear quantity, and idd_ua and if_bw_mhz may move 1 %. The nominal quad's lo_if_dbc is "
+        f"numerical residue, so under {RESIDUE_DBC:g} dBc both runs need only stay there. The "
+        "matching bench runs one mismatch sample (the kit's _mismatch corner sections with "
+        f".option seed={SEED}), whose offset may move {OFFSET_MV:g} mV, 1 % of the 5 mV sigma "
+        "row."))
+    section.body.append(tuple(rows))
+    return section
+
+
+# report
+def commit():
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=kit.ROOT, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "unknown"
+    changed = git("status", "--porcelain", "--", "ninversionsizer", "benches", "designs")
+    suffix = " with uncommitted changes" if changed.stdout.strip() else ""
+    return head.stdout.strip() + suffix
+
+
+def markdown_table(rows):
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "|".join("---" for _ in rows[0]) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows[1:]]
+    return "\n".join(lines)
+
+
+def summary_rows(sections):
+    rows = [("check", "figure", "value", "reference", "limit", "result")]
+    for section in sections:
+        for judged in section.judged:
+            rows.append((judged.check, judged.figure, judged.value, judged.reference,
+                         judged.limit, "pass" if judged.passed else "miss"))
+    return rows
+
+
+def verdict(sections, failures):
+    misses = [judged for section in sections for judged in section.judged if not judged.passed]
+    if not misses and not failures:
+        return "bench checks: pass"
+    parts = []
+    if misses:
+        parts.append(f"{len(misses)} missed: " + "; ".join(f"{judged.check} {judged.figure}"
+                                                         for judged in misses))
+    if failures:
+        parts.append(f"{len(failures)} runs failed: " + ", ".join(sorted(failures)))
+    return "bench checks: " + ", ".join(parts)
+
+
+def report(sections, results, seconds, revision, workers):
+    lines = [f"Generated by {COMMAND} on commit {revision}", "", "# Mixer bench checks", "",
+             "The bench figures of the mixer schematic are held against hand calculations from "
+             "the device tables and against second simulations built from the same bench decks. "
+             "Every figure here comes from `" + COMMAND + "` "
+             "(`python -m ninversionsizer.mixer_checks`) on the commit in the first line, "
+             "with each deck and log in build/runs/mixer_checks.", "",
+             markdown_table(summary_rows(sections)), ""]
+    for section in sections:
+        lines += [f"## {section.title}", ""]
+        for part in section.body:
+            lines += [part if isinstance(part, str) else markdown_table(part), ""]
+    lines += ["## Runs", "",
+              f"{len(results.runs)} ngspice runs on {workers} workers took {seconds:.0f} s of "
+              "wall time, one thread a run.", ""]
+    rows = [("run", "bench", "corner", "changed", "time")]
+    for run in results.runs.values():
+        changes = [f"{name} = {value}" for name, value in run.params]
+        if run.rf_amp is not None:
+            changes.append(f"rf_amp = {run.rf_amp}")
+        if run.seed is not None:
+            changes.append(f"mismatch, seed {run.seed}")
+        for part in (run.insert, run.analysis):
+            if part:
+                changes.append(f"benches/mixer/checks/{part}")
+        if run.name in results.failures:
+            spent = "failed"
+        else:
+            spent = f"{results.seconds.get(run.name, math.nan):.0f} s"
+        rows.append((run.name, run.bench, run.corner, ", ".join(changes) or "-", spent))
+    lines += [markdown_table(rows), "", verdict(sections, results.failures), ""]
+    return "\n".join(lines)
+
+
+def console_table(rows):
+    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
+    return "\n".join("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+                     for row in rows)
+
+
+def run_all(runs, corners, folder, workers):
+    results = Results(runs, corners, folder)
+    decks = {}
+    for run in runs:
+        try:
+            decks[run.name] = run.deck(corners)
+        except (CheckError, OSError) as error:
+            results.failures[run.name] = str(error)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, text, Path(folder) / name)
+                   for name, text in decks.items()}
+        for name, future in futures.items():
+            try:
+                results.seconds[name] = future.result()
+            except (CheckError, kit.KitError, OSError) as error:
+                results.failures[name] = str(error)
+    return results
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer_checks")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--tables", type=Path, default=TABLES)
+    parser.add_argument("--report", type=Path, default=REPORT)
+    options = parser.parse_args(arguments)
+    started = time.perf_counter()
+
+    try:
+        if not NETLIST.is_file():
+            raise CheckError(f"{NETLIST} is missing; make views builds it")
+        corners = {corner["name"]: corner for corner in kit.corners()}
+        missing = [name for name, _ in SUPPLY_CORNERS if name not in corners]
+        if missing:
+            raise CheckError(f"the limits file has no corner {', '.join(missing)}")
+        workers = min(WORKERS, kit.cores())
+    except (CheckError, kit.KitError) as error:
+        print(f"bench checks: {error}", file=sys.stderr)
+        return 1
+
+    results = run_all(RUN_LIST, corners, options.runs, workers)
+    sections = [check_weak_gain(results, options.tables), check_rf_amp(results),
+                check_bandwidth(results), check_supply(results, options.tables),
+                check_settling(results)]
+    seconds = time.perf_counter() - started
+
+    print(console_table(summary_rows(sections)))
+    for name, problem in sorted(results.failures.items()):
+        print(f"bench checks: run {name} failed: {problem}", file=sys.stderr)
+    print(f"bench checks: {len(RUN_LIST)} runs on {workers} workers in {seconds:.0f} s")
+    print(verdict(sections, results.failures))
+    options.report.parent.mkdir(parents=True, exist_ok=True)
+    options.report.write_text(report(sections, results, seconds, commit(), workers))
+    failed_any = results.failures or any(not judged.passed for section in sections
+                                          for judged in section.judged)
+    return 1 if failed_any else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+import math
+
+import numpy as np
+import pytest
+
+from ninversionsizer import kit, lookup, mixer_checks as checks
+from ninversionsizer.mixer_checks import CheckError, Geometry
+from ninversionsizer.tables import TableError
+
+CASES = lookup.Path(__file__).parent / "cases" / "tables"
+SHAPE = Geometry(length=0.35, switch_units=4, switch_fingers=8, replica_fingers=2)
+
+
+@pytest.fixture(scope="module")
+def nmos():
+    return lookup.load("sg13_lv_nmos", "mos_tt", 27, CASES)
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner["name"]: corner for corner in kit.corners()}
+
+
+# shares and differences
+@pytest.mark.parametrize("value, passed", [(1.099, True), (0.901, True), (1.101, False),
+                                           (0.899, False)])
+def test_share_limit_in_both_signs(value, passed):
+    assert checks.within_share(value, 1.0, 0.10) is passed
+
+
+@pytest.mark.parametrize("value, reference", [(math.nan, 1.0), (1.0, math.inf), (1.0, 0.0)])
+def test_share_of_bad_values_misses(value, reference):
+    assert not checks.within_share(value, reference, 0.10)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 10.0999), (10.0999, 10.0)])
+def test_difference_just_inside(first, second):
+    assert checks.within(first, second, 0.1)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 10.1001), (10.1001, 10.0)])
+def test_difference_just_past(first, second):
+    assert not checks.within(first, second, 0.1)
+
+
+def test_difference_not_finite_misses():
+    assert not checks.within(math.nan, 10.0, 0.1)
+
+
+@pytest.mark.parametrize("differences, key", [
+    ({10e6: 0.05, 20e6: -0.25}, 20e6), ({10e6: -0.25, 20e6: 0.05}, 10e6),
+    ({10e6: 0.31, 20e6: -0.29}, 10e6), ({10e6: -0.29, 20e6: 0.31}, 20e6)])
+def test_worst_in_both_orders(differences, key):
+    assert checks.worst(differences) == (key, differences[key])
+
+
+def test_worst_takes_a_value_that_is_not_finite():
+    assert checks.worst({1: 0.2, 2: math.nan})[0] == 2
+    with pytest.raises(CheckError):
+        checks.worst({})
+
+
+@pytest.mark.parametrize("measured, passed", [(1.19, True), (0.81, True), (1.21, False),
+                                              (0.79, False)])
+def test_current_limit(measured, passed):
+    assert checks.interval_within(1.0, 1.0, measured, 0.20) is passed
+
+
+def test_bound_widens_the_interval():
+    assert checks.interval_within(0.9, 1.1, 1.3, 0.20)
+    assert not checks.interval_within(0.9, 1.1, 1.33, 0.20)
+
+
+@pytest.mark.parametrize("bench, ac, passed", [
+    (40.0, 75.0, True), (40.0, 39.0, False), (40.0, None, True),
+    (30.0, 32.9, True), (30.0, 33.4, False), (33.4, 30.0, False), (30.0, None, False),
+    (math.nan, 75.0, False)])
+def test_bandwidth_against_ac_corner(bench, ac, passed):
+    assert checks.bandwidth_consistent(bench, 40.0, ac) is passed
+
+
+# settling
+DB_LIMIT = 20 * math.log10(1.01)
+
+
+@pytest.mark.parametrize("name", ["cg_db", "gain_40mhz_db"])
+@pytest.mark.parametrize("change, passed", [(DB_LIMIT - 1e-4, True), (DB_LIMIT + 1e-4, False)])
+def test_settle_db_figure(name, change, passed):
+    assert checks.settle_judgement(name, 10.0, 10.0 + change)[2] is passed
+    assert checks.settle_judgement(name, 10.0 + change, 10.0)[2] is passed
+
+
+@pytest.mark.parametrize("name", ["idd_ua", "if_bw_mhz"])
+@pytest.mark.parametrize("long, passed", [(50.49, True), (49.51, True), (50.51, False),
+                                          (49.49, False)])
+def test_settle_share_figure(name, long, passed):
+    assert checks.settle_judgement(name, 50.0, long)[2] is passed
+
+
+@pytest.mark.parametrize("short, long, passed", [(13.17, 13.121, True), (13.121, 13.17, True),
+                                                 (13.17, 13.119, False), (13.119, 13.17, False)])
+def test_settle_offset(short, long, passed):
+    assert checks.settle_judgement("if_offset_mv", short, long)[2] is passed
+
+
+@pytest.mark.parametrize("short, long, passed", [
+    (-119.0, -144.0, True), (-144.0, -119.0, True), (-79.0, -119.0, False),
+    (-53.44, -53.44 + DB_LIMIT - 1e-4, True), (-53.44, -53.44 + DB_LIMIT + 1e-4, False)])
+def test_settle_spur(short, long, passed):
+    assert checks.settle_judgement("lo_if_dbc", short, long)[2] is passed
+
+
+def test_settle_figure_missing_or_not_finite_misses():
+    results = checks.settle_changes({"cg_db": 10.0, "idd_ua": 50.0}, {"cg_db": 10.0,
+                                                                      "lo_if_dbc": -119.0})
+    assert results["cg_db"][2]
+    assert not results["idd_ua"][2] and not results["lo_if_dbc"][2]
+    assert not checks.settle_judgement("cg_db", 10.0, math.nan)[2]
+
+
+# run outputs
+def test_run_status():
+    checks.judge_run(0, "No. of Data Rows : 1\n", "log")
+    with pytest.raises(CheckError, match="exited with status 1"):
+        checks.judge_run(1, "", "log")
+    with pytest.raises(CheckError, match="Error: no such vector"):
+        checks.judge_run(0, "Error: no such vector gm_unit\n", "log")
+
+
+PRINTED = "v(ibias) = 6.354390e-01\nv(ifp) = 1.178718e+00\ngm_unit = 6.606442e-06\n"
+NAMES = ("v(ibias)", "v(ifp)", "gm_unit")
+
+
+def test_printed_values_read():
+    assert checks.read_printed(PRINTED, NAMES, "log")["gm_unit"] == pytest.approx(6.606442e-06)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no value of v\\(ibias\\), v\\(ifp\\), gm_unit"),
+    (PRINTED + "gm_unit = 1e-6\n", "printed twice"),
+    (PRINTED.replace("6.606442e-06", "6.6e-06x"), "unparsed line"),
+    (PRINTED.replace("6.354390e-01", "nan"), "not finite")])
+def test_bad_printed_values_fail(text, message):
+    with pytest.raises(CheckError, match=message):
+        checks.read_printed(text, NAMES, "log")
+
+
+AC_DATA = " frequency zdiff\n 1e5 9.5e3\n 1e6 9.4e3\n 1e7 9.0e3\n"
+
+
+def test_ac_columns_read(tmp_path):
+    path = tmp_path / "if_node.dat"
+    path.write_text(AC_DATA)
+    frequency, columns = checks.read_columns(path, ("zdiff",))
+    assert list(frequency) == [1e5, 1e6, 1e7] and columns["zdiff"][1] == 9.4e3
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"), ("", "does not name the columns"),
+    (" time zdiff\n 1 2\n 2 3\n", "does not name the columns"),
+    (" frequency other\n 1 2\n 2 3\n", "lacks zdiff"),
+    (AC_DATA + " 1e8\n", "has 1 fields"),
+    (AC_DATA.replace("9.0e3", "9.0e3x"), "not numeric"),
+    (" frequency zdiff\n 1e5 9.5e3\n", "too few rows"),
+    (AC_DATA.replace("1e7", "1e5"), "does not rise")])
+def test_bad_ac_columns_fail(tmp_path, text, message):
+    path = tmp_path / "if_node.dat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CheckError, match=message):
+        checks.read_columns(path, ("zdiff",))
+
+
+# IF node response
+def single_pole(pole):
+    frequency = np.logspace(5, 9, 401)
+    return frequency, 1e4 / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_single_pole_drops_and_corner():
+    frequency, magnitude = single_pole(60e6)
+    drops = checks.response_drops(frequency, magnitude, 2e6, (40e6,))
+    expected = 10 * math.log10((1 + (40 / 60) ** 2) / (1 + (2 / 60) ** 2))
+    assert drops[40e6] == pytest.approx(expected, abs=1e-3)
+    assert checks.corner_frequency(frequency, magnitude, 2e6) == pytest.approx(60e6, rel=0.01)
+
+
+def test_flat_response_has_no_corner():
+    frequency = np.logspace(5, 9, 41)
+    assert checks.corner_frequency(frequency, np.full(41, 1e4), 2e6) is None
+    with pytest.raises(CheckError, match="outside the sweep"):
+        checks.level_db(frequency, np.full(41, 1e4), 2e10)
+
+
+# table averages
+def test_branch_average_inside_the_table(nmos):
+    average = checks.branch_average(nmos, 0.35, 8, 0.7, 0.9, np.full(8, 0.2))
+    expected = float(nmos.at(0.35, 0.5, 0.7, 0.2, fingers=8)["id"])
+    assert average["average"] == pytest.approx(expected)
+    assert average["bound"] == 0 and average["outside"] == 0
+
+
+def test_phases_off_the_table_are_bounded_not_averaged(nmos):
+    # The small table ends at VSB = 0.4 V.
+    sources = np.array([0.2, 0.5])
+    average = checks.branch_average(nmos, 0.35, 8, 0.6, 0.9, sources)
+    inside = float(nmos.at(0.35, 0.4, 0.7, 0.2, fingers=8)["id"])
+    edge = float(nmos.at(0.35, 0.1, 0.4, 0.4, fingers=8)["id"])
+    assert average["average"] == pytest.approx(inside / 2)
+    assert average["bound"] == pytest.approx(edge / 2)
+    assert average["outside"] == 0.5
+
+
+def test_reverse_current_counts_negative(nmos):
+    forward = checks.branch_average(nmos, 0.35, 2, 0.7, 0.8, 0.1)
+    reverse = checks.branch_average(nmos, 0.35, 2, 0.7, 0.1, 0.8)
+    assert reverse["average"] == pytest.approx(-forward["average"])
+
+
+def test_phase_past_the_top_of_the_table_fails(nmos):
+    with pytest.raises(TableError, match="past the top"):
+        checks.branch_average(nmos, 0.35, 8, 1.4, 0.9, 0.1)
+
+
+def test_bias_solves_to_the_replica_current(nmos):
+    vb = checks.solve_bias(nmos, SHAPE, 4e-6, 0.2, 0.2)
+    replica = checks.replica_current(nmos, SHAPE, vb, 0.2, 0.2)
+    assert replica["average"] == pytest.approx(4e-6, rel=1e-4)
+    with pytest.raises(CheckError, match="does not cross"):
+        checks.solve_bias(nmos, SHAPE, 1.0, 0.2, 0.2)
+
+
+class ExponentialTable:
+    """Ideal weak-inversion device: ID = I0 exp(VGS / (n UT)) exp(-VSB (1 - 1 / n) / UT)."""
+
+    thermal_voltage = 0.025
+    slope = 1.25
+
+    def at(self, length, vgs, vds, vsb, fingers):
+        current = 1e-6 * math.exp(vgs / (self.slope * self.thermal_voltage)
+                                  - vsb * (1 - 1 / self.slope) / self.thermal_voltage)
+        gm = current / (self.slope * self.thermal_voltage)
+        return {"id": current, "gm": gm, "gmb": gm * (self.slope - 1), "gds": 0.0,
+                "n": self.slope, "ic": 0.01}
+
+
+def test_weak_gain_of_an_ideal_device():
+    table = ExponentialTable()
+    gain = checks.weak_gain(table, SHAPE, 0.6, 1.1, 0.4, 0.01, 1e4, 1.0)
+    ekv = gain["gm"] * 1e4 * 0.01 / table.thermal_voltage
+    assert gain["source"] * table.thermal_voltage == pytest.approx(1.0)
+    assert gain["ekv"] == pytest.approx(ekv)
+    assert gain["thesis"] == pytest.approx(ekv / table.slope)
+    assert gain["thesis_per_side"] == pytest.approx(ekv / table.slope / 2)
+    assert gain["expected"] == pytest.approx(ekv * checks.large_lo(0.01 / 0.025))
+    assert checks.large_lo(0.4) == pytest.approx(1 + 0.4 ** 2 / 8, rel=1e-3)
+
+
+# decks
+BENCH = (checks.BENCHES / "conversion.sp").read_text()
+
+
+def test_parameter_is_substituted():
+    text = checks.substitute(BENCH, {"settle": "800n", "ibias": "0.2u"})
+    assert checks.deck_parameter(text, "settle") == pytest.approx(800e-9)
+    assert checks.deck_parameter(text, "ibias") == pytest.approx(0.2e-6)
+    assert checks.deck_parameter(text, "window") == pytest.approx(500e-9)
+
+
+@pytest.mark.parametrize("name", ["nothing", "f_rf"])
+def test_missing_or_expression_parameter_fails(name):
+    with pytest.raises(CheckError, match=f"0 plain .param {name}"):
+        checks.substitute(BENCH, {name: "1"})
+
+
+def test_probes_go_to_the_written_waves():
+    text = checks.add_probes(BENCH, ("v(ibias)",))
+    written = [line for line in text.splitlines() if line.startswith(("wrdata", "linearize"))]
+    assert len(written) == 2 and all(line.endswith("i(vdd) v(ibias)") for line in written)
+    with pytest.raises(CheckError, match="0 wrdata lines"):
+        checks.add_probes(BENCH.replace("wrdata", "print"), ("v(ibias)",))
+
+
+@pytest.mark.parametrize("run", checks.RUN_LIST, ids=lambda run: run.name)
+def test_every_deck_builds(run, corners):
+    text = run.deck(corners)
+    lines = text.splitlines()
+    bench = (checks.BENCHES / f"{run.bench}.sp").read_text().splitlines()
+    assert lines[0] == bench[0]
+    assert sum(line.startswith(".lib cornerMOSlv.lib") for line in lines) == 1
+    assert (".option seed=1" in lines) is (run.seed is not None)
+    assert all("_mismatch" in line for line in lines if line.startswith(".lib")) is \
+        (run.seed is not None)
+    assert sum(line.startswith(".tran") for line in lines) == (0 if run.analysis else 1)
+    assert lines[-1] == ".end"
+
+
+def test_mismatch_header(corners):
+    text = checks.header(corners["ss_hot"], seed=3)
+    assert text.splitlines()[:4] == [".option seed=3", ".lib cornerMOSlv.lib mos_ss_mismatch",
+                                     ".lib cornerRES.lib res_wcs_mismatch",
+                                     ".lib cornerCAP.lib cap_wcs_mismatch"]
+    assert ".temp 85" in text and "rf_amp=10m" in text
+
+
+# a failed or garbled run never passes
+def test_failed_run_fails_its_check(tmp_path, corners):
+    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    results.failures["conversion_tt_small"] = "ngspice exited with status 1"
+    section = checks.check_rf_amp(results)
+    assert [judged.passed for judged in section.judged] == [False]
+
+
+def test_garbled_waves_fail_the_check(tmp_path, corners):
+    for name in ("conversion_tt", "conversion_tt_small"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "conversion.dat").write_text(" time v(ifp) v(ifn) i(vdd)\n 0 1 1\n")
+    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    section = checks.check_rf_amp(results)
+    assert [judged.passed for judged in section.judged] == [False]
+    assert "fields" in section.body[0]
+
+
+def test_missing_outputs_fail_every_check(tmp_path, corners):
+    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    sections = [checks.check_weak_gain(results, CASES), checks.check_rf_amp(results),
+                checks.check_bandwidth(results), checks.check_supply(results, CASES),
+                checks.check_settling(results)]
+    assert all(section.judged and not any(judged.passed for judged in section.judged)
+               for section in sections)
+    assert checks.verdict(sections, {}).startswith("bench checks: 9 missed")
+
+
+def test_verdict():
+    passed = checks.Section("x", judged=[checks.Judged("1", "cg", "1", "1", "10 %", True)])
+    assert checks.verdict([passed], {}) == "bench checks: pass"
+    assert checks.verdict([passed], {"weak_gain": "timeout"}) == \
+        "bench checks: 1 runs failed: weak_gain"
