@@ -175,8 +175,11 @@ class Mixer:
             self.reach(("outer", "IFP", row), -RISER)
             self.reach(("outer", "IFN", row), RISER)
             self.reach(("outer", "IBIAS", row), 0)
-        self.reach(("middle", "IBIAS", 0), -(BIAS_FIRST + BIAS_PITCH))
-        self.reach(("middle", "IBIAS", 0), BIAS_FIRST + BIAS_PITCH)
+
+        # A full-width IBIAS track in both rows shields the gate tracks from the LO tracks.
+        for row in (0, 1):
+            self.reach(("middle", "IBIAS", row), -(BIAS_FIRST + BIAS_PITCH))
+            self.reach(("middle", "IBIAS", row), BIAS_FIRST + BIAS_PITCH)
 
         for (channel, net, row), (low, high) in self.tracks.items():
             y = self.middle_track_y(net, row) if channel == "middle" else self.outer_track_y(net, row)
