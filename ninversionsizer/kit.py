@@ -9,6 +9,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/mixer.limits.toml"
+CONFIG = "signoff/mixer.toml"
 
 # The kit's corner libraries name these sections res_typ and cap_typ
 TYPICAL = "typ"
@@ -57,19 +58,19 @@ def environment(name=KIT):
     return env
 
 
-def corners(limits_path=LIMITS):
+def corners(limits_path=LIMITS, required=True, kind="limits file"):
     path = ROOT / limits_path
     try:
         with path.open("rb") as handle:
             limits = tomllib.load(handle)
     except FileNotFoundError as error:
-        raise KitError(f"limits file {path} is missing") from error
+        raise KitError(f"{kind} {path} is missing") from error
     except tomllib.TOMLDecodeError as error:
-        raise KitError(f"limits file {path} is garbled: {error}") from error
+        raise KitError(f"{kind} {path} is garbled: {error}") from error
 
-    entries = limits.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise KitError(f"limits file {path} has no [[corner]]")
+    entries = limits.get("corner", [] if not required else None)
+    if not isinstance(entries, list) or (required and not entries):
+        raise KitError(f"{kind} {path} has no [[corner]]")
     try:
         return [{"name": entry["name"], "process": entry["process"],
                  "vdd": entry["vdd"], "temp": entry["temp"],
@@ -78,6 +79,11 @@ def corners(limits_path=LIMITS):
                 for entry in entries]
     except (KeyError, TypeError) as error:
         raise KitError(f"limits file {path} has a corner without {error}") from error
+
+
+def all_corners(limits_path=LIMITS, config_path=CONFIG):
+    """Corners of the specification, then those that the sign-off configuration adds."""
+    return corners(limits_path) + corners(config_path, required=False, kind="configuration")
 
 
 def klayout(script, variables, env):

@@ -11,8 +11,7 @@ from pathlib import Path
 from . import kit
 from .post import NETLIST, PRELAYOUT, PRELAYOUT_RUN, netlist_digest
 
-CONFIG = "signoff/mixer.toml"
-COMMAND = ("signoff", "sim", CONFIG, "conversion", "--schematic")
+COMMAND = ("signoff", "sim", kit.CONFIG, "conversion", "--schematic")
 VALUES = kit.ROOT / "build" / "signoff" / "mixer.sim.conversion" / "spec" / "values.csv"
 ROW = "conversion_gain"
 
@@ -60,7 +59,7 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, default=PRELAYOUT)
     options = parser.parse_args(arguments)
     try:
-        corners = [corner["name"] for corner in kit.corners()]
+        corners = [corner["name"] for corner in kit.all_corners()]
         env = dict(os.environ, **{PRELAYOUT_RUN: "1"})
         # signoff sim exits 1 here, because cg_loss has no figure in a schematic run, so a
         # fresh values.csv with every corner's gain is what counts.

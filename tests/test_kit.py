@@ -107,3 +107,19 @@ def test_klayout_failure_shows_log(tmp_path):
     script.write_text("print('drawing ' + name)\nraise RuntimeError('no shapes')\n")
     with pytest.raises(kit.KlayoutError, match="no shapes"):
         kit.klayout(script, {"name": "quad"}, dict(os.environ))
+
+
+def test_corners_of_the_configuration_follow_the_specification(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.2\ntemp = -40\n')
+    names = [corner["name"] for corner in kit.all_corners(FIXTURE, config)]
+    assert names == ["tt", "ss_hot", "ff_cold", "ss_cold"]
+    config.write_text('include = "x.toml"\n')
+    assert len(kit.all_corners(FIXTURE, config)) == 3
+
+
+def test_garbled_configuration(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[corner]\n")
+    with pytest.raises(kit.KitError, match="configuration .*config.toml is garbled"):
+        kit.all_corners(FIXTURE, config)
