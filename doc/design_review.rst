@@ -24,15 +24,19 @@ Findings 9 and 10 come from a second reading of the plan and the specification.
      - high
      - The sizing takes the switch-to-replica ratio from the tables at each device's own VDS, at
        every sizing corner and at 1.08 and 1.32 V, and the supply-current hand check uses it.
-     - Not built yet. The sizing study (planned:mixer:sizing) and the conversion bench
-       (mixer:spec:supply_current) come in later releases.
+     - `make bench-checks` predicts the supply current from the tables at each device's own VDS
+       within 1.6 % of the conversion bench at the three binding corners, where taking the
+       switch drains at VB misses by 27 to 30 % (the bench check report, check 4). The sizing study
+       is not built yet (planned:mixer:sizing).
    * - 2
      - VB settles with a 60 to 70 ns time constant, so a bench that settles for 200 ns still reads
        the supply current 9 to 10 % high.
      - medium
      - Every bench settles for at least five VB time constants at the slowest corner, written to
        sizing.toml by the sizing.
-     - Not built yet. The benches and their settling test come with planned:mixer:benches.
+     - Every bench settles for 400 ns, over seven time constants of the 54 ns measured at ss_hot.
+       `make bench-checks` doubles the settling time at ss_hot on the schematic, and every figure
+       moved by under 1 % (the bench check report, check 5).
    * - 3
      - PSP's operating-point capacitances are intrinsic only, so the planned tables gave an fT
        several times too high in weak inversion, and the planned proof measured a third quantity.
@@ -57,23 +61,26 @@ Findings 9 and 10 come from a second reading of the plan and the specification.
        instance in the description, so the schematic and the extracted netlist carry the same
        mismatch samples. The sizing's offset estimate adds the length term.
      - tests/test_netlist.py, test_quad_length (18 quad instances at 0.35 um), tests/test_mixer.py,
-       test_quad_too_short, and signoff's lvs on every CI run (29 devices match). The offset
-       estimate is not built yet (planned:mixer:sizing).
+       test_quad_too_short, and signoff's lvs on every CI run (29 devices match). The matching
+       bench runs 40 samples on the extracted netlist in every CI run. The offset estimate is not
+       built yet (planned:mixer:sizing).
    * - 6
      - With matched devices the LO fundamental cancels at the IF, so a feedthrough row at the
        nominal corners passes any design. Kit mismatch gave 0.50 mV worst over 24 samples.
      - medium
      - The matching bench prints the LO component against the IF carrier in each of 40 Monte
        Carlo samples, and a row holds every sample at -40 dBc.
-     - Not built yet. The row lo_if_feedthrough_mismatch stays open until the matching bench is
-       written.
+     - benches/mixer/matching.sp on 40 samples in every CI run. The first cut misses the row
+       (-32.7 dBc in the worst sample), so it stays open in signoff/pending until the sizing.
    * - 7
      - The binding corners pair high resistance with heat, so they lie within 0.7 dB, while fast
        transistors with low-resistance passives at 85 C and 1.08 V lose 2.0 dB.
      - medium
      - The sizing runs at the binding corners and the four crossings and holds 5 dB on the
        schematic at the worst of them.
-     - Not built yet (planned:mixer:sizing, planned:mixer:crossings).
+     - The four crossings are corners of signoff/mixer.toml, so every row holds there on the
+       extracted netlist in CI. The sizing at the crossings is not built yet
+       (planned:mixer:sizing).
    * - 8
      - The datasheet read a file of the sign-off run that it was compared in, and `make` followed
        by `make test` would have run sign-off twice.
@@ -98,4 +105,7 @@ Findings 9 and 10 come from a second reading of the plan and the specification.
      - The conversion and bandwidth benches run on the extracted netlist at the four crossings
        and at 1.32 V, held to the binding gain, current and bandwidth limits. The rule is written
        in the mixer's design note, section Corners beyond the binding three.
-     - Not built yet. It stays open under planned:mixer:crossings.
+     - signoff/mixer.toml adds the four crossings and the three binding corners at 1.32 V as
+       corners, so the conversion and bandwidth benches hold gain, supply current and bandwidth
+       there on the extracted netlist in every CI run. The rule is in the mixer's design note,
+       section Corners beyond the binding three.

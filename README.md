@@ -15,6 +15,8 @@ The kit is found under `$PDK_ROOT/ihp-sg13g2`.
 The device tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` into `build/tables/` (about 120 MB, never committed).
 `make proof` compares them with independent ngspice runs at ten bias points, `make charts` draws the gm/ID charts of `doc/tables.rst`, and `make speed` measures the table build and the lookup into `runs/tables.md`.
 
+The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prelayout` writes the schematic gain that the extracted gain is compared with, `make bench-checks` holds the bench figures against hand calculations and second simulations, and `make mc RUNS=N` runs the matching bench for N Monte Carlo samples (200 by default). The last two run outside CI.
+
 `make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` measures the load that the mixer's LO pins present to an LO buffer.
 The design notes are in `doc/`.
 
