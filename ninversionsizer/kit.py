@@ -101,6 +101,21 @@ def klayout(script, variables, env):
     return result.stdout
 
 
+def revision(paths):
+    """Short hash of HEAD, marked when any of the paths differs from it or holds new files."""
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise KitError("git is not on PATH") from None
+        if result.returncode != 0:
+            raise KitError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    head = git("rev-parse", "--short", "HEAD")
+    return f"{head} + uncommitted changes" if git("status", "--porcelain", "--", *paths) else head
+
+
 def cores():
     """Cores this process may run on, which taskset can narrow below os.cpu_count()."""
     return len(os.sched_getaffinity(0))

@@ -15,10 +15,12 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import iv
 
-from . import kit, lookup, mixer, post
+from . import kit, lookup, mixer, post, spice
 from .devices import DescriptionError
 from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 from .tables import TableError
+
+SOURCES = ("ninversionsizer", "benches", "designs")
 
 BENCHES = kit.ROOT / "benches" / "mixer"
 FRAGMENTS = BENCHES / "checks"
@@ -173,26 +175,7 @@ def judge_run(returncode, text, source):
 
 def read_printed(text, names, source):
     """Values that a deck printed as name = value, each exactly once and finite."""
-    pattern = re.compile(rf"^\s*({'|'.join(map(re.escape, names))})\s*=(.*)$")
-    values = {}
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        name, text_value = match.group(1), match.group(2).strip()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise CheckError(f"{source}: unparsed line {line.strip()!r}") from None
-        if name in values:
-            raise CheckError(f"{source}: {name} is printed twice")
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {name} = {text_value} is not finite")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"{source}: no value of {', '.join(missing)}")
-    return values
+    return spice.printed(text, names, source, CheckError)
 
 
 def read_columns(path, names, scale="frequency"):
@@ -947,17 +930,6 @@ def check_settling(results):
 
 
 # report
-def commit():
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=kit.ROOT, capture_output=True, text=True)
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        return "unknown"
-    changed = git("status", "--porcelain", "--", "ninversionsizer", "benches", "designs")
-    suffix = " with uncommitted changes" if changed.stdout.strip() else ""
-    return head.stdout.strip() + suffix
-
-
 def markdown_table(rows):
     lines = ["| " + " | ".join(rows[0]) + " |", "|" + "|".join("---" for _ in rows[0]) + "|"]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows[1:]]
@@ -1061,6 +1033,7 @@ def main(arguments=None):
         if missing:
             raise CheckError(f"the limits file has no corner {', '.join(missing)}")
         workers = min(WORKERS, kit.cores())
+        revision = kit.revision(SOURCES)
     except (CheckError, kit.KitError) as error:
         print(f"bench checks: {error}", file=sys.stderr)
         return 1
@@ -1077,7 +1050,7 @@ def main(arguments=None):
     print(f"bench checks: {len(RUN_LIST)} runs on {workers} workers in {seconds:.0f} s")
     print(verdict(sections, results.failures))
     options.report.parent.mkdir(parents=True, exist_ok=True)
-    options.report.write_text(report(sections, results, seconds, commit(), workers))
+    options.report.write_text(report(sections, results, seconds, revision, workers))
     failed_any = results.failures or any(not judged.passed for section in sections
                                           for judged in section.judged)
     return 1 if failed_any else 0

@@ -228,23 +228,6 @@ def check_output(stdout, stderr, returncode):
         raise MonteCarloError(f"signoff sim exited {returncode}: {tail}")
 
 
-def git(*arguments):
-    try:
-        result = subprocess.run(["git", *arguments], cwd=kit.ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MonteCarloError("git is not on PATH") from None
-    if result.returncode != 0:
-        raise MonteCarloError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
-def commit():
-    """Short hash of HEAD, marked when the sources, benches or configuration differ from it."""
-    head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", *SOURCES).strip()
-    return f"{head} + uncommitted changes" if changed else head
-
-
 def command(options):
     if not options.schematic and options.out == OUT and options.folder == FOLDER:
         return f"make mc RUNS={options.runs}"
@@ -357,7 +340,7 @@ def study(options):
                               "for the extracted netlist")
     limits = read_limits()
     made = command(options)
-    revision = commit()
+    revision = kit.revision(SOURCES)
     simulate(options.runs, options.schematic, options.folder)
 
     samples = read_samples(options.folder, options.runs)
@@ -389,7 +372,7 @@ def main(arguments=None):
     options.folder = options.folder.resolve()
     try:
         study(options)
-    except (MonteCarloError, OSError) as error:
+    except (MonteCarloError, kit.KitError, OSError) as error:
         print(f"monte_carlo: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, lookup
+from . import kit, lookup, spice
 from .tables import AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, TEMPERATURES, TableError
 
 QUANTITIES = ("id", "gm", "cgs")
@@ -217,26 +216,7 @@ def read_output(text, source, names=QUANTITIES):
     errors = [line.strip() for line in lines if "error" in line.lower()]
     if errors:
         raise ProofError(f"{source}: {errors[0]}")
-    pattern = re.compile(rf"^\s*({'|'.join(map(re.escape, names))})\s*=(.*)$")
-    values = {}
-    for line in lines:
-        match = pattern.match(line)
-        if not match:
-            continue
-        name, text_value = match.group(1), match.group(2).strip()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise ProofError(f"{source}: unparsed line {line.strip()!r}") from None
-        if name in values:
-            raise ProofError(f"{source}: {name} is printed twice")
-        if not math.isfinite(value) or value <= 0:
-            raise ProofError(f"{source}: {name} = {text_value} is not a positive value")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ProofError(f"{source}: no value of {', '.join(missing)}")
-    return values
+    return spice.printed(text, names, source, ProofError, positive=True)
 
 
 def judge_run(returncode, text, source, names=QUANTITIES):

@@ -43,23 +43,6 @@ class SpeedError(RuntimeError):
 
 
 # machine and tree
-def git(*arguments):
-    try:
-        result = subprocess.run(["git", *arguments], cwd=kit.ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SpeedError("git is not on PATH") from None
-    if result.returncode != 0:
-        raise SpeedError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
-    return result.stdout
-
-
-def commit():
-    """Short hash of HEAD, marked when tracked files of the package differ from it."""
-    head = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", "ninversionsizer").strip()
-    return f"{head} + uncommitted changes" if changed else head
-
-
 def cpu_model(path="/proc/cpuinfo"):
     try:
         text = Path(path).read_text()
@@ -351,7 +334,7 @@ def measure(options):
     for part in ("tables", "runs", "batch", "naive"):
         shutil.rmtree(scratch / part, ignore_errors=True)
     workers = max(1, min(options.jobs or kit.cores(), kit.cores()))
-    figures = {"commit": commit(), "workers": workers}
+    figures = {"commit": kit.revision(("ninversionsizer",)), "workers": workers}
 
     print(f"speed: building {len(options.corners) * len(options.temperatures)} jobs "
           f"on {workers} workers")

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -123,3 +124,13 @@ def test_garbled_configuration(tmp_path):
     config.write_text("[[corner]\n")
     with pytest.raises(kit.KitError, match="configuration .*config.toml is garbled"):
         kit.all_corners(FIXTURE, config)
+
+
+def test_revision_names_head():
+    assert re.fullmatch(r"[0-9a-f]{7,}( \+ uncommitted changes)?", kit.revision(("ninversionsizer",)))
+
+
+def test_revision_without_git(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(kit.KitError, match="git is not on PATH"):
+        kit.revision(("ninversionsizer",))

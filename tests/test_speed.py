@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 import sys
@@ -119,9 +118,6 @@ def test_reduced_run_keeps_the_report(capsys):
     assert speed.main(["--naive-points", "20"]) == 1
     assert "must name its own --out" in capsys.readouterr().err
 
-
-def test_commit_names_head():
-    assert re.fullmatch(r"[0-9a-f]{7,}( \+ uncommitted changes)?", speed.commit())
 
 
 def test_children_usage_covers_grandchildren():
