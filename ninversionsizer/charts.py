@@ -100,13 +100,19 @@ def draw(chart, sets, lengths, path):
     axes[-1].legend(fontsize=8, frameon=False)
     figure.suptitle(f"{chart.title}, {CORNER}, {TEMPERATURE} C, VDS {VDS:g} V, VSB {VSB:g} V",
                     fontsize=11)
+    return save(figure, path, "chart", ChartError)
+
+
+def save(figure, path, what, error):
+    """Writes the figure as a PNG that does not change between runs, within the size limit."""
+    path = Path(path)
     figure.savefig(path, dpi=DPI, metadata=METADATA)
 
-    # An oversize chart is removed so that it cannot be committed by mistake.
+    # An oversize image is removed so that it cannot be committed by mistake.
     size = path.stat().st_size
     if size > SIZE_LIMIT:
         path.unlink()
-        raise ChartError(f"chart {path} is {size} bytes, over the {SIZE_LIMIT} byte limit")
+        raise error(f"{what} {path} is {size} bytes, over the {SIZE_LIMIT} byte limit")
     return size
 
 

@@ -116,6 +116,15 @@ def revision(paths):
     return f"{head} + uncommitted changes" if git("status", "--porcelain", "--", *paths) else head
 
 
+def write_atomically(path, text):
+    """Writes a report whole or not at all, through a partial file renamed into place."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
 def cores():
     """Cores this process may run on, which taskset can narrow below os.cpu_count()."""
     return len(os.sched_getaffinity(0))

@@ -180,31 +180,10 @@ def read_printed(text, names, source):
 
 def read_columns(path, names, scale="frequency"):
     """Scale and named columns of a wrdata file of an AC analysis."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].split() or lines[0].split()[0] != scale:
-        raise CheckError(f"{path}: the first line does not name the columns")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise CheckError(f"{path} lacks {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise CheckError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise CheckError(f"{path} line {number} is not numeric") from None
-    data = np.asarray(rows)
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise CheckError(f"{path} holds too few rows or values that are not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
+    sweep, columns = read_data(path, names, scale, least=2, error=CheckError)
+    if not np.all(np.diff(sweep) > 0):
         raise CheckError(f"{path}: the {scale} does not rise")
-    return data[:, 0], {name: data[:, header.index(name)] for name in names}
+    return sweep, columns
 
 
 # IF node response

@@ -18,6 +18,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from . import kit
+from .charts import save
 
 CONFIG = "signoff/mixer.toml"
 BENCH = "matching"
@@ -38,9 +39,6 @@ FEEDTHROUGH_ROW = "lo_if_feedthrough_mismatch"
 # Tree paths whose changes move the figures
 SOURCES = ("ninversionsizer", "benches", "designs", "signoff")
 
-SIZE_LIMIT = 100_000
-DPI = 100
-METADATA = {"Software": None}
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
@@ -313,22 +311,7 @@ def histogram(samples, summary, limits, title, caption, path):
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.set_title(title, fontsize=10)
     figure.text(0.01, 0.015, caption, fontsize=7, color="#555555", va="bottom")
-    figure.savefig(path, dpi=DPI, metadata=METADATA)
-
-    # An oversize image is removed so that it cannot be committed by mistake.
-    size = path.stat().st_size
-    if size > SIZE_LIMIT:
-        path.unlink()
-        raise MonteCarloError(f"histogram {path} is {size} bytes, over the {SIZE_LIMIT} byte limit")
-    return size
-
-
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
+    return save(figure, path, "histogram", MonteCarloError)
 
 
 # run
@@ -353,7 +336,7 @@ def study(options):
     size = histogram(samples, summary, limits,
                      f"Mixer IF offset, {summary.runs} samples, {CORNER}, {netlist} netlist",
                      f"made by {made}\non commit {revision}", image)
-    write(options.out, report(summary, limits, made, revision, netlist, image.name))
+    kit.write_atomically(options.out, report(summary, limits, made, revision, netlist, image.name))
     print(f"monte_carlo: wrote {options.out} and {image} ({size} bytes)")
     for name, met in verdicts(summary, limits).items():
         print(f"monte_carlo: {name} {status(met)}")

@@ -38,34 +38,34 @@ def engineering(text, unit=""):
     return value * scale
 
 
-def read_data(path, columns):
-    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_data(path, columns, scale="time", least=3, error=SpectrumError):
+    """Scale and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise SpectrumError(f"{path} is missing")
+        raise error(f"{path} is missing")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
-        raise SpectrumError(f"{path} is empty")
+        raise error(f"{path} is empty, so the first line does not name the columns")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise SpectrumError(f"{path}: the first line does not name the columns")
+    if not names or names[0] != scale:
+        raise error(f"{path}: the first line does not name the columns")
     missing = [name for name in columns if name not in names]
     if missing:
-        raise SpectrumError(f"{path} lacks {', '.join(missing)}")
+        raise error(f"{path} lacks {', '.join(missing)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
         if len(fields) != len(names):
-            raise SpectrumError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+            raise error(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
-            raise SpectrumError(f"{path} line {number} is not numeric") from None
-    data = np.asarray(rows)
-    if data.shape[0] < 3:
-        raise SpectrumError(f"{path} holds {data.shape[0]} rows, too few for a spectrum")
+            raise error(f"{path} line {number} is not numeric") from None
+    data = np.asarray(rows).reshape(len(rows), len(names))
+    if data.shape[0] < least:
+        raise error(f"{path} holds {data.shape[0]} rows, too few rows, at least {least}")
     if not np.all(np.isfinite(data)):
-        raise SpectrumError(f"{path} holds values that are not finite")
+        raise error(f"{path} holds values that are not finite")
     return data[:, 0], {name: data[:, names.index(name)] for name in columns}
 
 

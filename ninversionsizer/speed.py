@@ -350,14 +350,6 @@ def measure(options):
     return figures
 
 
-def write(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m ninversionsizer.speed")
     parser.add_argument("--jobs", type=int, help="build workers, nproc by default")
@@ -370,7 +362,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         text = report(measure(options))
-        write(options.out, text)
+        kit.write_atomically(options.out, text)
     except (SpeedError, TableError, kit.KitError, BrokenProcessPool, OSError) as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1
