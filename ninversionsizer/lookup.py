@@ -1,9 +1,9 @@
 """Lookup in the gm/ID tables: interpolated device quantities and inverse lookups."""
 
+import itertools
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .tables import AXIS_NAMES, QUANTITIES, TableError, file_name, read_table
 
@@ -12,7 +12,18 @@ ZERO_CELSIUS = 273.15
 TOLERANCE = 1e-9
 
 # Quantities that scale with the finger count
-EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd")
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd", "css")
+
+# Slope factor and log specific current, held along VGS as two more columns of the grid
+CURVE = ("n", "log_specific")
+CHANNEL = ("id", "gm", "gds", "gmb", "cgg", "css", "cdd")
+
+# ID goes nearly as VDS in the cells under 50 mV, so they are interpolated in log VDS. A linear
+# step from 10 to 25 mV reads ID about 10 % low in the middle of the cell.
+LOG_VDS_UP_TO = 0.05
+
+# Points per block of the interpolation, so that its corner rows stay in the cache
+BLOCK = 4096
 
 # gm and gmb turn zero or negative at leakage-level currents (VGS under about 0.15 V, mostly PMOS
 # and cold corners), so no log of them. A linear gm goes wrong by tens of percent across a VSB
@@ -32,6 +43,43 @@ def ic_from_share(share):
     return ((2 / share - 1) ** 2 - 1) / 4
 
 
+class Grid:
+    """Multilinear interpolation on a rectangular grid of rows of values.
+
+    Every cell corner is a fixed offset from the cell's first row in the flat array, so a block of
+    points costs one gather of its corner rows and one product with the corner weights.
+    """
+
+    def __init__(self, axes, values):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.spacing = [np.diff(axis) for axis in self.axes]
+        shape = values.shape[:len(self.axes)]
+        self.values = np.ascontiguousarray(values.reshape(int(np.prod(shape)), -1))
+        self.strides = [int(np.prod(shape[index + 1:])) for index in range(len(shape))]
+        corners = np.array(list(itertools.product((0, 1), repeat=len(shape))))
+        self.offsets = corners @ np.array(self.strides)
+
+    def __call__(self, points):
+        """Values at points given as one flat array per axis, each inside its axis."""
+        count = len(points[0])
+        result = np.empty((count, self.values.shape[1]))
+        for start in range(0, count, BLOCK):
+            part = slice(start, start + BLOCK)
+            base = 0
+            weights = np.ones((len(points[0][part]), 1))
+            for axis, spacing, stride, values in zip(self.axes, self.spacing, self.strides, points):
+                value = values[part]
+                index = np.searchsorted(axis, value) - 1
+                np.clip(index, 0, len(axis) - 2, out=index)
+                fraction = (value - axis[index]) / spacing[index]
+                base = base + index * stride
+                pair = np.stack((1 - fraction, fraction), axis=1)
+                weights = (weights[:, :, None] * pair[:, None, :]).reshape(len(value), -1)
+            corners = np.take(self.values, base[:, None] + self.offsets, axis=0)
+            result[part] = np.matmul(weights[:, None, :], corners)[:, 0, :]
+        return result
+
+
 class Table:
     def __init__(self, info, arrays, path=None):
         self.info = info
@@ -43,15 +91,19 @@ class Table:
         self.fingers = info["fingers"]
         self.axes = {name: np.asarray(info["axes"][name], dtype=float) for name in AXIS_NAMES}
         self.thermal_voltage = BOLTZMANN_OVER_CHARGE * (self.temperature + ZERO_CELSIUS)
+        vds = self.axes["vds_v"]
+        self.log_vds = vds[vds <= LOG_VDS_UP_TO + TOLERANCE]
 
         # ID and capacitances go as their log, conductances as their ratio to ID, all in log L
         grid = (np.log(self.axes["length_um"]),) + tuple(self.axes[name] for name in AXIS_NAMES[1:])
-        stacked = np.stack([self.stored(quantity, arrays) for quantity in QUANTITIES], axis=-1)
-        self.interpolator = RegularGridInterpolator(grid, stacked)
         self.slope, log_specific = self.ekv(arrays)
-        curve_grid = (grid[0], grid[2], grid[3])
-        self.slope_interpolator = RegularGridInterpolator(curve_grid, self.slope)
-        self.specific_interpolator = RegularGridInterpolator(curve_grid, log_specific)
+        columns = [self.stored(quantity, arrays) for quantity in QUANTITIES]
+        columns += [np.broadcast_to(curve[:, None], arrays["id"].shape)
+                    for curve in (self.slope, log_specific)]
+        self.columns = QUANTITIES + CURVE
+        self.grid = Grid(grid, np.stack(columns, axis=-1))
+        self.channel_grid = Grid(grid, np.stack([columns[QUANTITIES.index(quantity)]
+                                                 for quantity in CHANNEL], axis=-1))
 
     def stored(self, quantity, arrays):
         if quantity in CONDUCTANCES:
@@ -86,16 +138,22 @@ class Table:
         return slope, log_specific
 
     # inputs
-    def check_axis(self, name, values):
+    def outside(self, name, values, low=None):
         axis = self.axes[name]
-        low, high = axis[0], axis[-1]
-        outside = (values < low - TOLERANCE) | (values > high + TOLERANCE) | ~np.isfinite(values)
+        low = axis[0] if low is None else low
+        return (values < low - TOLERANCE) | (values > axis[-1] + TOLERANCE) | ~np.isfinite(values)
+
+    def refuse(self, name, label, value, note=""):
+        axis, unit = self.axes[name], AXIS_UNITS[name]
+        raise TableError(f"{label} = {value:g} {unit}{note} is outside the table's {name} axis, "
+                         f"{axis[0]:g} to {axis[-1]:g} {unit} "
+                         f"({self.device}, {self.corner}, {self.temperature} C)")
+
+    def check_axis(self, name, values):
+        outside = self.outside(name, values)
         if np.any(outside):
-            value = values[outside].flat[0]
-            raise TableError(f"{AXIS_LABELS[name]} = {value:g} {AXIS_UNITS[name]} is outside the "
-                             f"table's {name} axis, {low:g} to {high:g} {AXIS_UNITS[name]} "
-                             f"({self.device}, {self.corner}, {self.temperature} C)")
-        return np.clip(values, low, high)
+            self.refuse(name, AXIS_LABELS[name], values[outside].flat[0])
+        return np.clip(values, self.axes[name][0], self.axes[name][-1])
 
     def check_fingers(self, fingers, finger_width):
         if abs(finger_width - self.finger_width) > TOLERANCE:
@@ -106,22 +164,31 @@ class Table:
             raise TableError(f"fingers must be whole numbers of 1 or more, not {fingers}")
         return fingers
 
+    def vds_coordinate(self, vds):
+        """VDS on the table's axis, warped so that the cells under 50 mV are linear in log VDS."""
+        if len(self.log_vds) < 2:
+            return vds
+        low = vds < self.log_vds[-1]
+        if not np.any(low):
+            return vds
+        warped = vds.copy()
+        warped[low] = np.interp(np.log(vds[low]), np.log(self.log_vds), self.log_vds)
+        return warped
+
     def points(self, length, vgs, vds, vsb):
+        """Flat checked axis values with log L, and the broadcast shape."""
         arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float)
                                        for value in (length, vgs, vds, vsb)))
-        checked = [self.check_axis(name, value) for name, value in zip(AXIS_NAMES, arrays)]
+        checked = [self.check_axis(name, value).reshape(-1)
+                   for name, value in zip(AXIS_NAMES, arrays)]
         checked[0] = np.log(checked[0])
-        return np.stack(checked, axis=-1).reshape(-1, len(AXIS_NAMES)), arrays[0].shape
+        checked[2] = self.vds_coordinate(checked[2])
+        return checked, arrays[0].shape
 
-    # lookup
-    def at(self, length, vgs, vds, vsb=0.0, fingers=4, finger_width=2.0):
-        """Quantities of a device of that many fingers, in SI units; ID/W in A/um."""
-        fingers = self.check_fingers(fingers, finger_width)
-        points, shape = self.points(length, vgs, vds, vsb)
-        scale = np.broadcast_to(fingers / self.fingers, shape).reshape(-1)
+    def decode(self, interpolated, columns, scale):
+        """Interpolated columns back to SI values of the scaled device."""
         values = {}
-        interpolated = self.interpolator(points)
-        for column, quantity in enumerate(QUANTITIES):
+        for column, quantity in enumerate(columns):
             value = interpolated[:, column]
             if quantity in CONDUCTANCES:
                 values[quantity] = value
@@ -131,16 +198,82 @@ class Table:
                 values[quantity] = value
         for quantity in CONDUCTANCES:
             values[quantity] = values[quantity] * values["id"]
+        return values
+
+    # lookup
+    def at(self, length, vgs, vds, vsb=0.0, fingers=4, finger_width=2.0):
+        """Quantities of a device of that many fingers, in SI units; ID/W in A/um."""
+        fingers = self.check_fingers(fingers, finger_width)
+        points, shape = self.points(length, vgs, vds, vsb)
+        scale = np.broadcast_to(fingers / self.fingers, shape).reshape(-1)
+        values = self.decode(self.grid(points), self.columns, scale)
 
         # derived
-        curve = points[:, [0, 2, 3]]
-        values["n"] = self.slope_interpolator(curve)
-        specific = np.exp(self.specific_interpolator(curve)) * scale
+        specific = np.exp(values.pop("log_specific")) * scale
         values["gm_id"] = values["gm"] / values["id"]
         values["gm_gds"] = values["gm"] / values["gds"]
         values["ft"] = values["gm"] / (2 * np.pi * values["cgg"])
         values["id_w"] = values["id"] / (scale * self.fingers * finger_width)
         values["ic"] = values["id"] / specific
+        return {name: value.reshape(shape) for name, value in values.items()}
+
+    def channel(self, length, vgs, vds, vsb=0.0, fingers=4, finger_width=2.0):
+        """ID, conductances and node capacitances for VDS of either sign.
+
+        The terminals are taken as given, so ID flows into the drain and is negative for a
+        negative VDS, gm, gds and gmb are dID/dVG, dID/dVD and dID/dVB, and css and cdd are the
+        total capacitances of the source and drain nodes.
+        """
+        fingers = self.check_fingers(fingers, finger_width)
+        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                       for value in (length, vgs, vds, vsb)))
+        shape = arrays[0].shape
+        length, vgs, vds, vsb = (value.reshape(-1) for value in arrays)
+        scale = np.broadcast_to(fingers / self.fingers, shape).reshape(-1)
+
+        # drain and source swapped where VDS is negative
+        negative = vds < 0
+        gate = np.where(negative, vgs - vds, vgs)
+        magnitude = np.abs(vds)
+        bulk = np.where(negative, vsb + vds, vsb)
+        checks = (("length_um", length, "L", "L", None), ("vds_v", magnitude, "VDS", "VDS", 0.0),
+                  ("vgs_v", gate, "VGS", "VGD", None), ("vsb_v", bulk, "VSB", "VDB", None))
+        for name, values, label, swapped, low in checks:
+            outside = self.outside(name, values, low)
+            if np.any(outside):
+                first = int(np.flatnonzero(outside)[0])
+                note = ""
+                if negative[first] and label != swapped:
+                    label, note = swapped, f" of a device reversed at VDS = {vds[first]:g} V"
+                shown = vds[first] if name == "vds_v" else values[first]
+                self.refuse(name, label, shown, note)
+        lowest = self.axes["vds_v"][0]
+        points = [np.log(np.clip(length, *self.axes["length_um"][[0, -1]])),
+                  np.clip(gate, *self.axes["vgs_v"][[0, -1]]),
+                  self.vds_coordinate(np.clip(magnitude, lowest, self.axes["vds_v"][-1])),
+                  np.clip(bulk, *self.axes["vsb_v"][[0, -1]])]
+        own = self.decode(self.channel_grid(points), CHANNEL, scale)
+
+        # Under the first VDS point the current follows the weak-inversion law
+        # ID(VDS) = ID(lowest) (1 - exp(-VDS/UT)) / (1 - exp(-lowest/UT)), which goes through zero
+        # at VDS = 0 and meets the table at the first point. gm and gmb scale with it, and gds is
+        # its derivative, so that both sides of VDS = 0 give the same gds.
+        thermal = self.thermal_voltage
+        below = magnitude < lowest
+        norm = -np.expm1(-lowest / thermal)
+        share = np.where(below, -np.expm1(-magnitude / thermal) / norm, 1.0)
+        slope = np.exp(-magnitude / thermal) / (thermal * norm)
+        current = own["id"] * share
+        gm, gmb = own["gm"] * share, own["gmb"] * share
+        gds = np.where(below, own["id"] * slope, own["gds"])
+
+        # back to the terminals as given
+        sign = np.where(negative, -1.0, 1.0)
+        values = {"id": sign * current, "gm": sign * gm,
+                  "gds": np.where(negative, gm + gds + gmb, gds), "gmb": sign * gmb,
+                  "cgg": own["cgg"],
+                  "css": np.where(negative, own["cdd"], own["css"]),
+                  "cdd": np.where(negative, own["css"], own["cdd"])}
         return {name: value.reshape(shape) for name, value in values.items()}
 
     def sweep(self, length, vds, vsb):

@@ -1,4 +1,4 @@
-"""Proof of the device tables against ngspice at ten bias points off the table grid."""
+"""Proof of the device tables against ngspice at bias points off the table grid."""
 
 import argparse
 import math
@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,12 +16,14 @@ from . import kit, lookup, spice
 from .tables import AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, TEMPERATURES, TableError
 
 QUANTITIES = ("id", "gm", "cgs")
+CHANNEL_QUANTITIES = ("id", "gm", "css")
 LIMIT = 10.0
 POINT_COUNT = 10
 PMOS_LEAST = 3
 REGION_LEAST = 3
 WEAK_BELOW = 0.1
 MODERATE_UP_TO = 10.0
+LOW_VDS_UNDER = 0.05
 
 # A point must sit at least this share of a table cell away from every grid line.
 MARGIN = 0.1
@@ -63,6 +65,13 @@ POINTS = (
     Point("sg13_lv_pmos", "mos_fs", 27, 1.8, 12, 0.412, 0.55, 0.5),
 )
 
+# Looked up through Table.channel: one under 50 mV of VDS, one with drain and source swapped
+# (VGD 0.327 V, VDS 0.072 V and VDB 0.298 V in the table)
+CHANNEL_POINTS = (
+    Point("sg13_lv_nmos", "mos_tt", 27, 0.3, 4, 0.315, 0.018, 0.25),
+    Point("sg13_lv_nmos", "mos_ff", 85, 0.45, 6, 0.255, -0.072, 0.37),
+)
+
 
 # point checks
 def cell_share(name, value, axis):
@@ -71,6 +80,8 @@ def cell_share(name, value, axis):
     if not math.isfinite(value) or value < axis[0] or value > axis[-1]:
         return None
     if name == "length_um":
+        value, axis = math.log(value), np.log(axis)
+    if name == "vds_v" and value < LOW_VDS_UNDER:
         value, axis = math.log(value), np.log(axis)
     upper = min(max(int(np.searchsorted(axis, value, side="right")), 1), len(axis) - 1)
     return float((value - axis[upper - 1]) / (axis[upper] - axis[upper - 1]))
@@ -113,6 +124,27 @@ def check_points(points, axes=AXES):
         raise ProofError("; ".join(problems))
 
 
+def swapped(point):
+    """The point as the table sees it, with drain and source swapped when VDS is negative."""
+    if point.vds >= 0:
+        return point
+    return replace(point, vgs=round(point.vgs - point.vds, 9), vds=-point.vds,
+                   vsb=round(point.vsb + point.vds, 9))
+
+
+def check_channel_points(points, axes=AXES):
+    problems = []
+    for number, point in enumerate(points, POINT_COUNT + 1):
+        problems += [f"point {number}: {problem}"
+                     for problem in point_problems(swapped(point), axes)]
+    if not any(0 < point.vds < LOW_VDS_UNDER for point in points):
+        problems.append(f"no channel point has VDS under {LOW_VDS_UNDER * 1e3:g} mV")
+    if not any(point.vds < 0 for point in points):
+        problems.append("no channel point has a negative VDS")
+    if problems:
+        raise ProofError("; ".join(problems))
+
+
 def region(ic):
     if ic < WEAK_BELOW:
         return "weak"
@@ -140,19 +172,25 @@ def missed(errors):
     return any(not abs(value) <= LIMIT for value in errors.values())
 
 
-def judge(tool, deck):
-    errors = {quantity: error(tool[quantity], deck[quantity]) for quantity in QUANTITIES}
+def judge(tool, deck, quantities=QUANTITIES):
+    errors = {quantity: error(tool[quantity], deck[quantity]) for quantity in quantities}
     return errors, missed(errors)
 
 
-def verdict(misses, failures, total=POINT_COUNT):
-    if not misses and not failures:
+def verdict(misses, failures, total=POINT_COUNT, channel=(0, 0), channel_total=len(CHANNEL_POINTS)):
+    channel_misses, channel_failures = channel
+    if not (misses or failures or channel_misses or channel_failures):
         return "proof: pass"
     parts = []
     if misses:
         parts.append(f"{misses} of {total} points missed")
     if failures:
         parts.append(f"{failures} of {total} points failed to run")
+    if channel_misses:
+        parts.append(f"{channel_misses} of {channel_total} low and reversed VDS points missed")
+    if channel_failures:
+        parts.append(f"{channel_failures} of {channel_total} low and reversed VDS points failed "
+                     "to run")
     return "proof: " + ", ".join(parts)
 
 
@@ -179,8 +217,12 @@ def volts(value):
     return f"{round(value, 9):g}"
 
 
-def deck(point, number):
-    """Operating point, gate steps of plus and minus GM_STEP, then an AC drive on the source."""
+def deck(point, number, capacitance="cgs"):
+    """Operating point, gate steps of plus and minus GM_STEP, then an AC drive on the source.
+
+    Cgs is read from the gate current and Css, the source node's own capacitance, from the
+    source current.
+    """
     sign = 1 if point.device == "sg13_lv_nmos" else -1
     lines = [f"proof point {number}, {point.device} at {point.corner} and {point.temperature} C",
              f".lib cornerMOSlv.lib {point.corner}",
@@ -204,8 +246,9 @@ def deck(point, number):
              # plots op1, op2 and op3 hold the nominal, upper and lower gate voltage
              "let id = abs(op1.i(vsource))",
              f"let gm = (abs(op2.i(vsource)) - abs(op3.i(vsource))) / {2 * GM_STEP:g}",
-             f"let cgs = imag(i(vgate)) / (2 * pi * {FREQUENCY:g})"]
-    lines += [f"print {quantity}" for quantity in QUANTITIES]
+             f"let cgs = imag(i(vgate)) / (2 * pi * {FREQUENCY:g})",
+             f"let css = -imag(i(vsource)) / (2 * pi * {FREQUENCY:g})"]
+    lines += [f"print {quantity}" for quantity in ("id", "gm", capacitance)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -255,6 +298,14 @@ def tool_values(table, point):
     return {name: float(values[name]) for name in QUANTITIES + ("ic",)}
 
 
+def channel_values(table, point):
+    """Magnitudes of ID and gm as the deck measures them, and Css, through Table.channel."""
+    values = table.channel(point.length, point.vgs, point.vds, point.vsb, fingers=point.fingers,
+                           finger_width=FINGER_WIDTH)
+    return {"id": abs(float(values["id"])), "gm": abs(float(values["gm"])),
+            "css": float(values["css"]), "ic": math.nan}
+
+
 def lookups(points, folder):
     tables = {}
     own, other = [], []
@@ -275,14 +326,16 @@ COLUMNS = (("#", 2), ("device", 6), ("corner", 6), ("T/C", 4), ("L/um", 5), ("ng
            ("ID/uA tool", 10), ("deck", 10), ("err%", 6),
            ("gm/uS tool", 10), ("deck", 10), ("err%", 6),
            ("Cgs/fF tool", 11), ("deck", 10), ("err%", 6), ("result", 6))
-SCALES = {"id": 1e6, "gm": 1e6, "cgs": 1e15}
+CHANNEL_COLUMNS = COLUMNS[:16] + (("Css/fF tool", 11),) + COLUMNS[17:]
+SCALES = {"id": 1e6, "gm": 1e6, "cgs": 1e15, "css": 1e15}
 
 
-def row(number, point, tool, deck_values, errors, result):
+def row(number, point, tool, deck_values, errors, result, quantities=QUANTITIES):
     cells = [str(number), point.device.removeprefix("sg13_lv_"), point.corner.removeprefix("mos_"),
              str(point.temperature), f"{point.length:g}", str(point.fingers), f"{point.vgs:.3f}",
-             f"{point.vds:.2f}", f"{point.vsb:.2f}", f"{tool['ic']:.3g}"]
-    for quantity in QUANTITIES:
+             f"{point.vds:.3f}", f"{point.vsb:.2f}",
+             f"{tool['ic']:.3g}" if math.isfinite(tool["ic"]) else "-"]
+    for quantity in quantities:
         scale = SCALES[quantity]
         cells.append(f"{tool[quantity] * scale:.4g}")
         if deck_values is None:
@@ -293,55 +346,80 @@ def row(number, point, tool, deck_values, errors, result):
     return " ".join(cell.rjust(width) for cell, (_, width) in zip(cells, COLUMNS))
 
 
+def collect(runs):
+    measured, failures = [], []
+    for number, future in runs:
+        try:
+            measured.append(future.result())
+        except (ProofError, kit.KitError, OSError) as problem:
+            measured.append(None)
+            failures.append(f"point {number}: {problem}")
+    return measured, failures
+
+
+def report(points, first, tools, measured, columns, quantities):
+    print(" ".join(title.rjust(width) for title, width in columns))
+    misses = 0
+    for number, (point, tool, deck_values) in enumerate(zip(points, tools, measured), first):
+        if deck_values is None:
+            print(row(number, point, tool, None, None, "error", quantities))
+            continue
+        errors, miss = judge(tool, deck_values, quantities)
+        misses += miss
+        print(row(number, point, tool, deck_values, errors, "miss" if miss else "pass", quantities))
+    return misses
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m ninversionsizer.proof")
     parser.add_argument("--tables", type=Path, default=Path("build/tables"))
     parser.add_argument("--runs", type=Path, default=Path("build/runs/proof"))
     options = parser.parse_args(arguments)
     started = time.perf_counter()
+    numbered = list(enumerate(POINTS, 1))
+    channel_numbered = list(enumerate(CHANNEL_POINTS, POINT_COUNT + 1))
 
     try:
         check_points(POINTS)
-        workers = min(len(POINTS), kit.cores())
+        check_channel_points(CHANNEL_POINTS)
+        workers = min(len(POINTS) + len(CHANNEL_POINTS), kit.cores())
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            runs = [pool.submit(simulate, deck(point, number),
-                                run_folder(options.runs, point, number))
-                    for number, point in enumerate(POINTS, 1)]
+            runs = [(number, pool.submit(simulate, deck(point, number),
+                                         run_folder(options.runs, point, number)))
+                    for number, point in numbered]
+            channel_runs = [(number, pool.submit(simulate, deck(point, number, "css"),
+                                                 run_folder(options.runs, point, number),
+                                                 CHANNEL_QUANTITIES))
+                            for number, point in channel_numbered]
             own, other = lookups(POINTS, options.tables)
             check_regions([values["ic"] for values in own])
             widest = widest_difference(own, other)
-            measured, failures = [], []
-            for number, future in enumerate(runs, 1):
-                try:
-                    measured.append(future.result())
-                except (ProofError, kit.KitError, OSError) as problem:
-                    measured.append(None)
-                    failures.append(f"point {number}: {problem}")
+            channel_own = [channel_values(lookup.load(point.device, point.corner,
+                                                      point.temperature, options.tables), point)
+                           for point in CHANNEL_POINTS]
+            measured, failures = collect(runs)
+            channel_measured, channel_failures = collect(channel_runs)
     except (ProofError, TableError, kit.KitError) as problem:
         print(f"proof: {problem}", file=sys.stderr)
         print("proof: the points could not be judged")
         return 1
 
-    print(" ".join(title.rjust(width) for title, width in COLUMNS))
-    misses = 0
-    for number, (point, tool, deck_values) in enumerate(zip(POINTS, own, measured), 1):
-        if deck_values is None:
-            print(row(number, point, tool, None, None, "error"))
-            continue
-        errors, miss = judge(tool, deck_values)
-        misses += miss
-        print(row(number, point, tool, deck_values, errors, "miss" if miss else "pass"))
-    for failure in failures:
+    misses = report(POINTS, 1, own, measured, COLUMNS, QUANTITIES)
+    print()
+    channel_misses = report(CHANNEL_POINTS, POINT_COUNT + 1, channel_own, channel_measured,
+                            CHANNEL_COLUMNS, CHANNEL_QUANTITIES)
+    for failure in failures + channel_failures:
         print(f"proof: {failure}", file=sys.stderr)
 
     number, quantity, difference = widest
     point = POINTS[number - 1]
     print(f"swapped tables: at point {number} the {other_device(point.device)} table gives "
           f"{quantity} {difference:+.0f} % off the {point.device} table, so a swap misses there")
-    print(f"proof: {len(POINTS)} points in {time.perf_counter() - started:.1f} s, "
-          f"limit {LIMIT:g} %")
-    print(verdict(misses, len(failures), len(POINTS)))
-    return 1 if misses or failures else 0
+    print(f"proof: {len(POINTS) + len(CHANNEL_POINTS)} points in "
+          f"{time.perf_counter() - started:.1f} s, limit {LIMIT:g} %")
+    print(verdict(misses, len(failures), len(POINTS),
+                  (channel_misses, len(channel_failures)), len(CHANNEL_POINTS)))
+    return 1 if misses or failures or channel_misses or channel_failures else 0
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import platform
 import re
 import resource
@@ -13,6 +14,7 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 from . import kit, lookup, proof, tables
 from .tables import (AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, FINGERS, TEMPERATURES,
@@ -32,10 +34,10 @@ LOOKUP_REPEATS = 3
 OUT = Path("runs/tables.md")
 SCRATCH = Path("build/runs/speed")
 
-FIGURES = ("commit", "cpu", "nproc", "ngspice", "workers", "build_jobs", "build_seconds",
+FIGURES = ("commit", "cpu", "cpu_count", "nproc", "load", "ngspice", "workers", "build_jobs", "build_seconds",
            "build_points", "parent_rss_kib", "child_rss_kib", "table_files", "table_bytes",
            "batch_seconds", "batch_points", "naive_points", "naive_seconds", "naive_difference",
-           "lookup_points", "lookup_seconds")
+           "lookup_points", "lookup_seconds", "scipy_seconds", "channel_seconds")
 
 
 class SpeedError(RuntimeError):
@@ -193,15 +195,56 @@ def lookup_points(table, count, seed=SEED):
     return [length] + [rng.uniform(axes[name][0], axes[name][-1], count) for name in AXIS_NAMES[1:]]
 
 
-def measure_lookup(table_folder, count=LOOKUP_POINTS, repeats=LOOKUP_REPEATS):
-    table = lookup.load(DEVICE, CORNER, TEMPERATURE, folder=table_folder)
-    points = lookup_points(table, count)
+def best_time(call, repeats=LOOKUP_REPEATS):
     best = math.inf
     for _ in range(repeats):
         started = time.perf_counter()
-        table.at(*points)
+        call()
         best = min(best, time.perf_counter() - started)
-    return {"lookup_points": count, "lookup_seconds": best}
+    return best
+
+
+def scipy_interpolation(table_folder):
+    """The interpolation of the earlier lookup: scipy's RegularGridInterpolator on the stored
+    grid, once for the quantities and once each for n and log IS."""
+    path = Path(table_folder) / tables.file_name(DEVICE, CORNER, TEMPERATURE)
+    info, arrays = tables.read_table(path, DEVICE, CORNER, TEMPERATURE)
+    table = lookup.Table(info, arrays, path)
+    grid = [np.log(table.axes["length_um"])] + [table.axes[name] for name in AXIS_NAMES[1:]]
+    stacked = np.stack([table.stored(quantity, arrays) for quantity in tables.QUANTITIES], axis=-1)
+    slope, log_specific = table.ekv(arrays)
+    curve_grid = (grid[0], grid[2], grid[3])
+    interpolators = (RegularGridInterpolator(grid, stacked),
+                     RegularGridInterpolator(curve_grid, slope),
+                     RegularGridInterpolator(curve_grid, log_specific))
+
+    def run(points):
+        flat = np.stack([np.log(points[0])] + list(points[1:]), axis=-1)
+        curve = flat[:, [0, 2, 3]]
+        return (interpolators[0](flat), interpolators[1](curve), interpolators[2](curve))
+    return run
+
+
+def channel_points(table, count, seed=SEED):
+    """Points with VDS of either sign whose swapped VGD and VDB stay inside the table."""
+    rng = np.random.default_rng(seed)
+    axes = table.axes
+    length = np.exp(rng.uniform(np.log(axes["length_um"][0]), np.log(axes["length_um"][-1]), count))
+    vsb = rng.uniform(axes["vsb_v"][-1] - 0.1, axes["vsb_v"][-1], count)
+    vds = rng.uniform(0.1 - axes["vsb_v"][-1], 1.0, count)
+    vgs = rng.uniform(axes["vgs_v"][0], axes["vgs_v"][-1] - 0.5, count)
+    return length, vgs, vds, vsb
+
+
+def measure_lookup(table_folder, count=LOOKUP_POINTS, repeats=LOOKUP_REPEATS):
+    table = lookup.load(DEVICE, CORNER, TEMPERATURE, folder=table_folder)
+    points = lookup_points(table, count)
+    reference = scipy_interpolation(table_folder)
+    swapped = channel_points(table, count)
+    return {"lookup_points": count,
+            "lookup_seconds": best_time(lambda: table.at(*points), repeats),
+            "scipy_seconds": best_time(lambda: reference(points), repeats),
+            "channel_seconds": best_time(lambda: table.channel(*swapped), repeats)}
 
 
 # report
@@ -240,6 +283,8 @@ def report(figures):
     batch_point = figures["batch_seconds"] / figures["batch_points"]
     naive_point = figures["naive_seconds"] / figures["naive_points"]
     lookup_rate = figures["lookup_points"] / figures["lookup_seconds"]
+    scipy_rate = figures["lookup_points"] / figures["scipy_seconds"]
+    channel_rate = figures["lookup_points"] / figures["channel_seconds"]
     grid = " × ".join(str(size) for size in grid_shape())
 
     rows = [
@@ -263,6 +308,12 @@ def report(figures):
         (f"Lookup, {figures['lookup_points']:,} off-grid points in one call, "
          f"best of {LOOKUP_REPEATS}",
          f"{rounded(figures['lookup_seconds'])} s, {rounded(lookup_rate)} points/s"),
+        (f"Same points, scipy RegularGridInterpolator as in the earlier lookup, best of "
+         f"{LOOKUP_REPEATS}",
+         f"{rounded(figures['scipy_seconds'])} s, {rounded(scipy_rate)} points/s"),
+        (f"Table.channel, {figures['lookup_points']:,} points with VDS of either sign, best of "
+         f"{LOOKUP_REPEATS}",
+         f"{rounded(figures['channel_seconds'])} s, {rounded(channel_rate)} points/s"),
     ]
 
     lines = [
@@ -276,7 +327,10 @@ def report(figures):
         "and gives the speed of the table lookup. "
         f"Every figure was measured by {made} on commit {figures['commit']}.",
         "",
-        f"Machine: {figures['cpu']}, nproc {figures['nproc']}, {figures['ngspice']}.",
+        f"Machine: {figures['cpu']}, {figures['cpu_count']} cores, of which the run could use "
+        f"{figures['nproc']} (nproc under its CPU affinity), {figures['ngspice']}. "
+        f"The 1-minute load average was {figures['load']:.2f} when the run started, "
+        "so other work shared the machine to that extent.",
         "",
         "| Figure | Value | Made by |",
         "|---|---|---|",
@@ -314,7 +368,25 @@ def report(figures):
         "",
         f"The lookup figure is one vectorised `Table.at` call on the {DEVICE} {CORNER} "
         f"{TEMPERATURE} C table, at points drawn uniformly in VGS, VDS and VSB and in log L "
-        "over the table's range.",
+        "over the table's range. "
+        "The channel figure is one `Table.channel` call at VDS from -0.5 to 1 V and VSB from 0.5 "
+        "to 0.6 V, so that about a third of the points are looked up with drain and source "
+        "swapped.",
+        "",
+        "The earlier lookup spent nearly all its time in scipy's RegularGridInterpolator. "
+        "On a 4-D grid its linear method takes the general path, which for every one of the 16 "
+        "cell corners builds full-length index and weight arrays and gathers the rows of all "
+        "quantities by fancy indexing, and the lookup called it three times (the stored "
+        "quantities, n and log IS), each with its own search for the cell. "
+        "The scipy row above times those three calls alone on the same points. "
+        "The lookup now holds every column, n and log IS included, in one flat array, with "
+        "each cell corner at a fixed offset from the cell's first row. "
+        "It searches each axis once and then, in blocks of a few thousand points that stay in "
+        "the cache, gathers the 16 corner rows with `np.take` and weights them with one "
+        "`np.matmul`. "
+        "The results equal scipy's to rounding, which "
+        "`tests/test_lookup.py::test_interpolation_equals_scipy_at_random_points` checks at "
+        "20,000 random points (relative difference under 1e-12).",
     ]
     return "\n".join(lines) + "\n"
 
@@ -334,7 +406,8 @@ def measure(options):
     for part in ("tables", "runs", "batch", "naive"):
         shutil.rmtree(scratch / part, ignore_errors=True)
     workers = max(1, min(options.jobs or kit.cores(), kit.cores()))
-    figures = {"commit": kit.revision(("ninversionsizer",)), "workers": workers}
+    figures = {"commit": kit.revision(("ninversionsizer",)), "workers": workers,
+               "load": os.getloadavg()[0]}
 
     print(f"speed: building {len(options.corners) * len(options.temperatures)} jobs "
           f"on {workers} workers")
@@ -346,7 +419,8 @@ def measure(options):
     print(f"speed: lookup of {LOOKUP_POINTS:,} points")
     figures.update(measure_lookup(scratch / "tables"))
 
-    figures.update(cpu=cpu_model(), nproc=kit.cores(), ngspice=ngspice_version())
+    figures.update(cpu=cpu_model(), cpu_count=os.cpu_count(), nproc=kit.cores(),
+                   ngspice=ngspice_version())
     return figures
 
 

@@ -23,35 +23,36 @@ FINGERS = 4
 AXES = {
     "length_um": (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0),
     "vgs_v": tuple(round(0.01 * step, 2) for step in range(121)),
-    "vds_v": (0.05,) + tuple(round(0.1 * step, 1) for step in range(1, 13)),
+    "vds_v": (0.005, 0.01, 0.025, 0.05) + tuple(round(0.1 * step, 1) for step in range(1, 13)),
     "vsb_v": (0.0, 0.2, 0.4, 0.6),
 }
 SMALL_AXES = {
     "length_um": (0.13, 0.25, 0.5, 1.0),
     "vgs_v": tuple(round(0.02 * step, 2) for step in range(61)),
-    "vds_v": (0.05, 0.6, 1.2),
+    "vds_v": (0.005, 0.05, 0.6, 1.2),
     "vsb_v": (0.0, 0.4),
 }
 AXIS_NAMES = tuple(AXES)
 
 # Stored quantities and the PSP operating-point values they are made of
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "css")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdss": "V",
-         "cgg": "F", "cgs": "F", "cdd": "F"}
+         "cgg": "F", "cgs": "F", "cdd": "F", "css": "F"}
 SUMS = {
     "id": ("ids",), "gm": ("gm",), "gds": ("gds",), "gmb": ("gmb",), "vth": ("vth",),
     "vdss": ("vdss",),
     "cgg": ("cgg", "cgsol", "cgdol"),
     "cgs": ("cgs", "cgsol"),
     "cdd": ("cdd", "cgdol", "cjd"),
+    "css": ("css", "cgsol", "cjs"),
 }
-OPERATING_POINT = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "cgsol",
-                   "cgdol", "cjd")
+OPERATING_POINT = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "css", "cgsol",
+                   "cgdol", "cjd", "cjs")
 MAGNITUDES = ("id", "vth", "vdss")
 
 MODEL_FILES = ("ngspice/models/cornerMOSlv.lib", "ngspice/models/sg13g2_moslv_mod.lib",
                "ngspice/models/sg13g2_moslv_parm.lib", "ngspice/osdi/psp103.osdi")
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(RuntimeError):
@@ -203,7 +204,8 @@ def read_table(path, device=None, corner=None, temperature=None):
         if value is not None and info.get(key) != value:
             raise TableError(f"table {path} holds {key} {info.get(key)!r}, not {value!r}")
     if info.get("format") != FORMAT:
-        raise TableError(f"table {path} has format {info.get('format')!r}, not {FORMAT}")
+        raise TableError(f"table {path} has format {info.get('format')!r}, not {FORMAT}, so it "
+                         "is from an older release; rebuild it with make tables")
     missing = [quantity for quantity in QUANTITIES if quantity not in arrays]
     if missing:
         raise TableError(f"table {path} lacks {', '.join(missing)}")

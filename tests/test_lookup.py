@@ -2,9 +2,10 @@ import json
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 
 from ninversionsizer import lookup
-from ninversionsizer.tables import TableError
+from ninversionsizer.tables import AXIS_NAMES, QUANTITIES, TableError
 
 CASES = lookup.Path(__file__).parent / "cases" / "tables"
 EDGE = 1e-3
@@ -27,7 +28,7 @@ def point(**changes):
 
 
 @pytest.mark.parametrize("axis, label, low, high", [
-    ("length", "L", 0.13, 1.0), ("vgs", "VGS", 0.0, 1.2), ("vds", "VDS", 0.05, 1.2),
+    ("length", "L", 0.13, 1.0), ("vgs", "VGS", 0.0, 1.2), ("vds", "VDS", 0.005, 1.2),
     ("vsb", "VSB", 0.0, 0.4)])
 def test_axis_edges(nmos, axis, label, low, high):
     for inside in (low, high):
@@ -57,7 +58,7 @@ def test_finger_count(nmos, fingers):
 def test_grid_point_is_stored_value(nmos):
     info, arrays = lookup.read_table(CASES / "sg13_lv_nmos_mos_tt_27C.npz")
     values = nmos.at(0.25, 0.5, 0.6, 0.0)
-    stored = {name: arrays[name][1, 25, 1, 0] for name in ("id", "gm", "cgg", "cgs", "vth")}
+    stored = {name: arrays[name][1, 25, 2, 0] for name in ("id", "gm", "cgg", "cgs", "css", "vth")}
     for name, value in stored.items():
         assert values[name] == pytest.approx(value, rel=1e-9)
 
@@ -65,7 +66,7 @@ def test_grid_point_is_stored_value(nmos):
 def test_finger_scaling(nmos):
     four = nmos.at(**point(), fingers=4)
     ten = nmos.at(**point(), fingers=10)
-    for name in ("id", "gm", "gds", "cgg", "cgs", "cdd"):
+    for name in ("id", "gm", "gds", "cgg", "cgs", "cdd", "css"):
         assert ten[name] == pytest.approx(2.5 * four[name])
     for name in ("vth", "vdss", "gm_id", "ft", "id_w", "ic"):
         assert ten[name] == pytest.approx(four[name])
@@ -146,3 +147,107 @@ def test_capacitance_that_is_not_positive_fails(tmp_path):
         arrays["cgs"][1, 3, 0, 0] = 0.0
     with pytest.raises(TableError, match="cgs is not positive everywhere"):
         lookup.load("sg13_lv_nmos", "mos_tt", 27, rewritten(tmp_path, "sg13_lv_nmos", zero))
+
+
+# flat-index interpolation against scipy's on the same grid
+def test_interpolation_equals_scipy_at_random_points(nmos):
+    info, arrays = lookup.read_table(CASES / "sg13_lv_nmos_mos_tt_27C.npz")
+    axes = [np.log(nmos.axes["length_um"])] + [nmos.axes[name] for name in AXIS_NAMES[1:]]
+    stored = np.stack([nmos.stored(quantity, arrays) for quantity in QUANTITIES], axis=-1)
+    slope, log_specific = nmos.ekv(arrays)
+    rng = np.random.default_rng(7)
+    points = [rng.uniform(axis[0], axis[-1], 20000) for axis in axes]
+    points[1][:50] = axes[1][rng.integers(0, len(axes[1]), 50)]
+    ours = nmos.grid(points)
+    theirs = RegularGridInterpolator(axes, stored)(np.stack(points, axis=-1))
+    np.testing.assert_allclose(ours[:, :len(QUANTITIES)], theirs, rtol=1e-12, atol=1e-12)
+    curve = np.stack([points[0], points[2], points[3]], axis=-1)
+    for column, values in enumerate((slope, log_specific), len(QUANTITIES)):
+        scipy_values = RegularGridInterpolator((axes[0], axes[2], axes[3]), values)(curve)
+        np.testing.assert_allclose(ours[:, column], scipy_values, rtol=1e-12, atol=1e-12)
+
+
+# channel: either sign of VDS
+def test_channel_is_at_from_the_first_vds_point(nmos):
+    vds = np.array([0.005, 0.03, 0.6, 1.2])
+    channel = nmos.channel(0.3, 0.45, vds, 0.1, fingers=6)
+    direct = nmos.at(0.3, 0.45, vds, 0.1, fingers=6)
+    for name in lookup.CHANNEL:
+        np.testing.assert_allclose(channel[name], direct[name], rtol=1e-12)
+
+
+@pytest.mark.parametrize("vgs, vds, vsb", [(0.45, -0.3, 0.35), (0.2, -0.005, 0.1),
+                                           (0.7, -0.05, 0.4)])
+def test_reversed_device_is_the_swapped_lookup(nmos, vgs, vds, vsb):
+    values = nmos.channel(0.3, vgs, vds, vsb, fingers=6)
+    swapped = nmos.at(0.3, vgs - vds, -vds, vsb + vds, fingers=6)
+    expected = {"id": -swapped["id"], "gm": -swapped["gm"], "gmb": -swapped["gmb"],
+                "gds": swapped["gm"] + swapped["gds"] + swapped["gmb"], "cgg": swapped["cgg"],
+                "css": swapped["cdd"], "cdd": swapped["css"]}
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(float(value), rel=1e-12), name
+    assert values["id"] < 0 < values["gds"]
+
+
+def test_channel_goes_through_zero_continuously(nmos, pmos):
+    for table in (nmos, pmos):
+        tiny = 1e-9
+        values = table.channel(0.3, 0.35, [-tiny, 0.0, tiny], 0.2)
+        assert values["id"][1] == 0 and values["gm"][1] == 0 and values["gmb"][1] == 0
+        assert values["id"][0] < 0 < values["id"][2]
+        scale = abs(float(table.channel(0.3, 0.35, 0.005, 0.2)["id"]))
+        assert abs(values["id"][0]) < 1e-6 * scale and values["id"][2] < 1e-6 * scale
+        assert values["gds"][0] == pytest.approx(values["gds"][1], rel=1e-6)
+        assert values["gds"][2] == pytest.approx(values["gds"][1], rel=1e-6)
+        assert values["cgg"][0] == pytest.approx(values["cgg"][2], rel=1e-6)
+
+
+def test_channel_meets_the_table_at_the_first_vds_point(nmos):
+    lowest = nmos.axes["vds_v"][0]
+    for sign in (1, -1):
+        below, at = nmos.channel(0.3, 0.35, [sign * (lowest - 1e-12), sign * lowest], 0.2)["id"]
+        assert below == pytest.approx(at, rel=1e-6)
+
+
+def test_gds_under_the_first_vds_point_is_the_slope_of_id(nmos):
+    step = 1e-6
+    values = nmos.channel(0.3, 0.35, [0.002 - step, 0.002, 0.002 + step], 0.2)
+    slope = (values["id"][2] - values["id"][0]) / (2 * step)
+    assert values["gds"][1] == pytest.approx(slope, rel=1e-6)
+
+
+def test_channel_broadcasts(nmos):
+    values = nmos.channel([[0.13], [0.5]], 0.4, [-0.2, 0.0, 0.2], 0.3)
+    assert values["id"].shape == (2, 3)
+    assert values["cdd"][1, 0] == pytest.approx(float(nmos.channel(0.5, 0.4, -0.2, 0.3)["cdd"]))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((0.3, 1.1, -0.101, 0.3), "VGD = 1.201 V of a device reversed at VDS = -0.101 V is outside "
+                              "the table's vgs_v axis"),
+    ((0.3, 0.4, -0.011, 0.01), "VDB = -0.001 V of a device reversed at VDS = -0.011 V is outside "
+                               "the table's vsb_v axis, 0 to 0.4 V"),
+    ((0.3, 0.4, -0.001, 0.0), "VDB = -0.001 V of a device reversed"),
+    ((0.3, 0.0, -1.201, 0.4), "VDS = -1.201 V is outside the table's vds_v axis"),
+    ((0.3, 0.4, 1.201, 0.0), "VDS = 1.201 V is outside the table's vds_v axis"),
+    ((0.3, 1.201, 0.3, 0.0), "VGS = 1.201 V is outside"),
+    ((0.3, -0.001, 0.3, 0.0), "VGS = -0.001 V is outside"),
+    ((0.3, 0.4, 0.3, 0.401), "VSB = 0.401 V is outside"),
+    ((1.001, 0.4, -0.3, 0.35), "L = 1.001 um is outside"),
+    ((0.3, 0.4, np.nan, 0.2), "VDS = nan V"),
+])
+def test_channel_just_past_each_axis_fails(nmos, arguments, message):
+    with pytest.raises(TableError, match=message.replace("(", r"\(")):
+        nmos.channel(*arguments)
+
+
+def test_channel_inside_every_edge(nmos):
+    nmos.channel([0.13, 1.0], [0.0, 1.1], [-0.1, 1.2], [0.1, 0.4])
+    nmos.channel(0.3, 0.4, -0.01, 0.01)
+
+
+def test_vds_cells_under_50_mv_go_in_log_vds(nmos):
+    low, high = (float(nmos.at(0.25, 0.3, vds)["id"]) for vds in (0.005, 0.05))
+    assert float(nmos.at(0.25, 0.3, np.sqrt(0.005 * 0.05))["id"]) == pytest.approx(np.sqrt(low * high))
+    above = [float(nmos.at(0.25, 0.3, vds)["id"]) for vds in (0.05, 0.6)]
+    assert float(nmos.at(0.25, 0.3, 0.325)["id"]) == pytest.approx(np.sqrt(above[0] * above[1]))

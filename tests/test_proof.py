@@ -33,6 +33,9 @@ def test_verdict():
     assert proof.verdict(0, 0) == "proof: pass"
     assert proof.verdict(3, 0) == "proof: 3 of 10 points missed"
     assert "failed to run" in proof.verdict(0, 1)
+    assert proof.verdict(2, 0, channel=(1, 0)) == ("proof: 2 of 10 points missed, 1 of 2 low and "
+                                                   "reversed VDS points missed")
+    assert proof.verdict(0, 0, channel=(0, 1)).endswith("VDS points failed to run")
 
 
 # deck output
@@ -74,7 +77,7 @@ def test_points_of_the_proof_are_sound():
     ({"vsb": 0.0}, "vsb_v 0 lies on a grid line"),
     ({"length": 0.35}, "length_um 0.35 lies on a grid line"),
     ({"length": 5.5}, "length_um 5.5 is outside the table"),
-    ({"vds": 0.02}, "vds_v 0.02 is outside the table"),
+    ({"vds": 0.002}, "vds_v 0.002 is outside the table"),
     ({"device": "nokit_nmos"}, "has no table"),
     ({"temperature": 30}, "temperature 30 C has no table"),
     ({"fingers": 0}, "fingers 0"),
@@ -156,3 +159,44 @@ def test_cgg_against_gate_drive(device, tmp_path):
     measured = proof.simulate(deck, tmp_path, names=("cgg",))["cgg"]
     stored = float(table.at(0.25, 0.5, 0.6, 0.0)["cgg"])
     assert stored == pytest.approx(measured, rel=0.05)
+
+
+# low and reversed VDS
+def test_channel_points_are_sound():
+    proof.check_channel_points(proof.CHANNEL_POINTS)
+    low, reversed_ = proof.CHANNEL_POINTS
+    assert 0 < low.vds < 0.05 and reversed_.vds < 0
+
+
+def test_reversed_point_is_checked_as_the_table_sees_it():
+    point = proof.swapped(proof.CHANNEL_POINTS[1])
+    assert (point.vgs, point.vds, point.vsb) == pytest.approx((0.327, 0.072, 0.298))
+    on_line = replace(proof.CHANNEL_POINTS[1], vgs=0.258)
+    with pytest.raises(ProofError, match="point 12: vgs_v 0.33 lies on a grid line"):
+        proof.check_channel_points((proof.CHANNEL_POINTS[0], on_line))
+    past = replace(proof.CHANNEL_POINTS[1], vsb=0.05)
+    with pytest.raises(ProofError, match="vsb_v -0.022 is outside the table"):
+        proof.check_channel_points((proof.CHANNEL_POINTS[0], past))
+
+
+def test_channel_points_need_both_kinds():
+    forward = replace(proof.CHANNEL_POINTS[1], vds=0.072)
+    with pytest.raises(ProofError, match="no channel point has a negative VDS"):
+        proof.check_channel_points((proof.CHANNEL_POINTS[0], forward))
+    with pytest.raises(ProofError, match="no channel point has VDS under 50 mV"):
+        proof.check_channel_points((forward, proof.CHANNEL_POINTS[1]))
+
+
+def test_channel_deck_reads_the_source_node():
+    text = proof.deck(proof.CHANNEL_POINTS[1], 12, "css")
+    assert "vdrain d 0 -0.072" in text and "print css" in text and "print cgs" not in text
+
+
+def test_channel_values_are_magnitudes():
+    table = lookup.load("sg13_lv_nmos", "mos_tt", 27, CASES)
+    point = Point("sg13_lv_nmos", "mos_tt", 27, 0.3, 4, 0.3, -0.1, 0.3)
+    values = proof.channel_values(table, point)
+    direct = table.channel(0.3, 0.3, -0.1, 0.3)
+    assert values["id"] == pytest.approx(-float(direct["id"])) and values["id"] > 0
+    assert values["gm"] == pytest.approx(-float(direct["gm"])) and values["gm"] > 0
+    assert values["css"] == pytest.approx(float(direct["css"]))

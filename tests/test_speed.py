@@ -13,12 +13,14 @@ CASES = tables.Path(__file__).parent / "cases" / "tables"
 
 
 def figures(**changes):
-    made_up = {"commit": "abc1234", "cpu": "test processor", "nproc": 8, "ngspice": "ngspice-45",
+    made_up = {"commit": "abc1234", "cpu": "test processor", "cpu_count": 8, "nproc": 8,
+               "load": 0.5, "ngspice": "ngspice-45",
                "workers": 8, "build_jobs": 15, "build_seconds": 40.0, "build_points": 2_076_360,
                "parent_rss_kib": 200_000, "child_rss_kib": 900_000, "table_files": 30,
                "table_bytes": 30_000_000, "batch_seconds": 20.0, "batch_points": 138_424,
                "naive_points": 1000, "naive_seconds": 300.0, "naive_difference": 0.001,
-               "lookup_points": 1_000_000, "lookup_seconds": 2.0}
+               "lookup_points": 1_000_000, "lookup_seconds": 2.0, "scipy_seconds": 8.0,
+               "channel_seconds": 1.0}
     made_up.update(changes)
     return made_up
 
@@ -38,7 +40,7 @@ def test_report_marks_uncommitted_changes():
 def test_every_figure_names_its_command():
     rows = [line for line in speed.report(figures()).splitlines()
             if line.startswith("| ") and not line.startswith("| Figure")]
-    assert len(rows) == 11
+    assert len(rows) == 13
     assert all(line.endswith("| `make speed` |") for line in rows)
 
 
@@ -93,11 +95,11 @@ def test_draw_is_fixed():
 
 def test_too_many_points():
     with pytest.raises(SpeedError, match="do not fit"):
-        speed.draw(4 * 61 * 3 * 2 + 1, tables.SMALL_AXES)
+        speed.draw(4 * 61 * 4 * 2 + 1, tables.SMALL_AXES)
 
 
 def test_naive_deck():
-    values = speed.grid_values((1, 15, 1, 1), tables.SMALL_AXES)
+    values = speed.grid_values((1, 15, 2, 1), tables.SMALL_AXES)
     lines = speed.naive_deck(values, 7).splitlines()
     assert lines[0] == "naive point 7, sg13_lv_nmos at mos_tt and 27 C"
     assert "vgate g 0 0.3" in lines and "vdrain d 0 0.6" in lines and "vbulk b 0 -0.4" in lines
@@ -114,6 +116,20 @@ def test_naive_points_against_small_table(tmp_path):
 
 
 # run
+def test_lookup_is_timed_against_scipy():
+    measured = speed.measure_lookup(CASES, count=20000, repeats=1)
+    assert measured["lookup_points"] == 20000
+    for name in ("lookup_seconds", "scipy_seconds", "channel_seconds"):
+        assert measured[name] > 0
+
+
+def test_report_states_the_machine_load():
+    text = speed.report(figures(cpu_count=8, nproc=3, load=1.25))
+    assert "8 cores, of which the run could use 3" in text
+    assert "load average was 1.25" in text
+    assert "| Table.channel, 1,000,000 points" in text
+
+
 def test_reduced_run_keeps_the_report(capsys):
     assert speed.main(["--naive-points", "20"]) == 1
     assert "must name its own --out" in capsys.readouterr().err

@@ -15,15 +15,16 @@ def rewrite(path, change):
     """Copy of the small NMOS table with its header changed."""
     info, arrays = read_table(NMOS)
     change(info, arrays)
-    tables.write_table(path, info, arrays)
+    np.savez_compressed(path, header=np.array(json.dumps(info)), **arrays)
     return path
 
 
 def test_small_table_reads():
     info, arrays = read_table(NMOS, "sg13_lv_nmos", "mos_tt", 27)
     assert info["finger_width_um"] == 2.0 and info["fingers"] == 4
-    assert arrays["id"].shape == (4, 61, 3, 2)
+    assert arrays["id"].shape == (4, 61, 4, 2)
     assert np.all(arrays["cgg"] > arrays["cgs"])
+    assert np.all(arrays["css"] > 0)
 
 
 def test_missing_table(tmp_path):
@@ -75,6 +76,22 @@ def test_values_not_finite(tmp_path):
         read_table(path)
 
 
+def test_table_of_an_older_format_is_refused(tmp_path):
+    def older(info, arrays):
+        info["format"] = 1
+        info["quantities"].remove("css")
+        arrays.pop("css")
+    path = rewrite(tmp_path / "older.npz", older)
+    with pytest.raises(TableError, match="has format 1, not 2, .* rebuild it with make tables"):
+        read_table(path)
+
+
+def test_source_node_capacitance_is_its_sum():
+    assert tables.SUMS["css"] == ("css", "cgsol", "cjs")
+    assert tables.FORMAT == 2
+    assert tables.AXES["vds_v"][:5] == (0.005, 0.01, 0.025, 0.05, 0.1)
+
+
 def test_wrong_kit_name():
     with pytest.raises(kit.KitError, match="nokit"):
         tables.kit_version("nokit")
@@ -85,9 +102,13 @@ def test_sweep_deck():
     lines = text.splitlines()
     assert ".lib cornerMOSlv.lib mos_ss" in lines and ".temp 85" in lines
     devices = [line for line in lines if line.startswith("x")]
-    assert len(devices) == 2 * 4 * 3 * 2
-    assert "xn_1_2_1 dn2 gn 0 bn1 sg13_lv_nmos w=8u l=0.25u ng=4" in devices
-    assert "vdp2 dp2 0 -1.2" in lines and "vbp1 bp1 0 0.4" in lines
+    assert len(devices) == 2 * 4 * 4 * 2
+    assert "xn_1_3_1 dn3 gn 0 bn1 sg13_lv_nmos w=8u l=0.25u ng=4" in devices
+    assert "vdn0 dn0 0 0.005" in lines
+    assert "vdp3 dp3 0 -1.2" in lines and "vbp1 bp1 0 0.4" in lines
+    saves = " ".join(line for line in lines if line.startswith(".save"))
+    for quantity in ("css", "cgsol", "cjs"):
+        assert f"@n.xn_0_0_0.nsg13_lv_nmos[{quantity}]" in saves
     assert lines[-2] == ".dc vgate 0.0 1.2 0.02"
 
 
