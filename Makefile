@@ -4,10 +4,11 @@ STAMP = .venv/installed
 
 BLOCK = mixer
 BUILD = build/$(BLOCK)
-VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef
+VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/bias.spice $(BUILD)/$(BLOCK).gds \
+	$(BUILD)/$(BLOCK).lef
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
-	ninversionsizer/kit.py ninversionsizer/cli.py designs/$(BLOCK)/sizing.toml
+	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
 	prelayout bench-checks mc
@@ -77,13 +78,10 @@ mc: export PDK = ihp-sg13g2
 mc: views
 	$(PYTHON) -m ninversionsizer.monte_carlo --runs $(RUNS)
 
+# LO drive of the schematic at the typical corner, as sign-off runs the bench
 lo-load: export PDK = ihp-sg13g2
-lo-load: export SPICE_USERINIT_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-lo-load: export OMP_NUM_THREADS = 1
 lo-load: views
-	mkdir -p build/runs/lo_load
-	ngspice -b benches/mixer/lo_load.sp > build/runs/lo_load/lo_load.out 2>&1
-	grep -E '^(v\(ibias\)|i\(vdd\)|c_ac|c_tran|p_side) =' build/runs/lo_load/lo_load.out
+	signoff sim signoff/$(BLOCK).toml lo_load --corner tt --schematic
 
 test: setup views tables
 	$(PYTHON) -m pytest -q tests

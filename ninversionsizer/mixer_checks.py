@@ -25,6 +25,7 @@ SOURCES = ("ninversionsizer", "benches", "designs")
 BENCHES = kit.ROOT / "benches" / "mixer"
 FRAGMENTS = BENCHES / "checks"
 NETLIST = kit.ROOT / "build" / "mixer" / "mixer.spice"
+BIAS_DECK = kit.ROOT / "build" / "mixer" / "bias.spice"
 RUNS = kit.ROOT / "build" / "runs" / "mixer_checks"
 TABLES = kit.ROOT / "build" / "tables"
 REPORT = kit.ROOT / "runs" / "mixer_checks.md"
@@ -41,6 +42,8 @@ GM_SHARE = 0.10
 RF_AMP_DB = 0.1
 DROP_DB = 0.3
 BANDWIDTH_SHARE = 0.10
+TONE_SHARE = 0.05
+INTERMODULATION_DB = 0.1
 CURRENT_SHARE = 0.20
 SETTLE_SHARE = 0.01
 SETTLE_DB = 20 * math.log10(1 + SETTLE_SHARE)
@@ -59,6 +62,10 @@ WEAK_LO_AMP = "10m"
 
 # The replica is far slower at 0.2 uA than at 4 uA, so the settle is four times the bench's.
 WEAK_SETTLE = "1.6u"
+
+# The AC pin load is taken at one DC point, with VB far from where the running LO holds it, and
+# the bench averages the charge over the whole swing, so the two agree only this closely.
+LO_DRIVE_SHARE = 0.25
 
 # second-run conditions
 SMALL_RF_AMP = "5m"
@@ -110,19 +117,6 @@ def worst(differences):
 def interval_within(low, high, measured, share):
     """A measurement against a prediction that a bound turns into an interval."""
     return finite(low, high, measured) and low * (1 - share) <= measured <= high * (1 + share)
-
-
-def bandwidth_consistent(bench_mhz, top_mhz, ac_mhz, share=BANDWIDTH_SHARE):
-    """The bench's bandwidth against the AC corner, where the top tone stands for a lower bound."""
-    if not finite(bench_mhz, top_mhz):
-        return False
-    if ac_mhz is None:
-        return bench_mhz >= top_mhz
-    if not finite(ac_mhz):
-        return False
-    if bench_mhz >= top_mhz:
-        return ac_mhz >= top_mhz
-    return within_share(bench_mhz, ac_mhz, share)
 
 
 def settle_rule(name):
@@ -384,6 +378,29 @@ def add_probes(text, probes):
     return "\n".join(lines) + "\n"
 
 
+def bias_text(path=BIAS_DECK):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; make views writes it")
+    return path.read_text()
+
+
+def silence(text, keep):
+    """The bandwidth deck with every RF tone but one set to zero."""
+    pattern = re.compile(r"^(vrf[pn](\d+))\s+(\S+)\s+(\S+)\s+sin\(")
+    lines, kept = [], 0
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match and int(match.group(2)) != keep:
+            line = f"{match.group(1)} {match.group(3)} {match.group(4)} 0"
+        elif match:
+            kept += 1
+        lines.append(line)
+    if kept != 2:
+        raise CheckError(f"the deck has {kept} RF sources of tone {keep}, not two")
+    return "\n".join(lines) + "\n"
+
+
 def header(corner, netlist=NETLIST, rf_amp=None, seed=None):
     """Models, temperature and conditions of a corner, as signoff writes them ahead of a bench."""
     suffix = "" if seed is None else "_mismatch"
@@ -412,12 +429,17 @@ class Run:
     analysis: str | None = None
     probes: tuple = ()
     seed: int | None = None
+    alone: int | None = None
 
-    def deck(self, corners, netlist=NETLIST):
+    def deck(self, corners, netlist=NETLIST, bias=BIAS_DECK):
+        """The bench with the build's bias file written in, as signoff includes it."""
         path = BENCHES / f"{self.bench}.sp"
         if not path.is_file():
             raise CheckError(f"{path} is missing")
-        text = substitute(path.read_text(), dict(self.params))
+        title, _, body = path.read_text().partition("\n")
+        text = substitute(title + "\n" + bias_text(bias) + body, dict(self.params))
+        if self.alone is not None:
+            text = silence(text, self.alone)
         if self.probes:
             text = add_probes(text, self.probes)
         lines = text.splitlines()
@@ -435,7 +457,7 @@ class Run:
         values = {f"SIGNOFF_{name.upper()}": str(value) for name, value in corner["params"].items()}
         if self.rf_amp is not None:
             values["SIGNOFF_RF_AMP"] = self.rf_amp
-        values.update(SIGNOFF_CORNER=corner["name"])
+        values.update(SIGNOFF_CORNER=corner["name"], SIGNOFF_VDD=f"{corner['vdd']:g}")
         values[post.PRELAYOUT_RUN] = "1"
         return values
 
@@ -443,6 +465,7 @@ class Run:
 WEAK = (("ibias", WEAK_IBIAS), ("lo_amp", WEAK_LO_AMP), ("settle", WEAK_SETTLE))
 LONG = (("settle", SETTLE_LONG),)
 PROBED = (BIAS,)
+TONES = len(post.BANDWIDTH_TONES)
 
 # longest runs first
 RUN_LIST = (
@@ -461,7 +484,12 @@ RUN_LIST = (
     Run("weak_op", "conversion", params=WEAK, analysis="switch_op.sp"),
     Run("if_node_ac", "bandwidth", rf_amp="0", params=(("lo_amp", "0"),),
         analysis="if_node_ac.sp"),
-)
+    Run("lo_load_ss_hot_long", "lo_load", "ss_hot", params=LONG),
+    Run("lo_load_ss_hot", "lo_load", "ss_hot"),
+    Run("lo_load_tt", "lo_load", probes=PROBED),
+    Run("lo_pin_ac", "lo_load", analysis="lo_pin_ac.sp"),
+) + tuple(Run(f"bandwidth_tt_tone_{index}", "bandwidth", alone=index)
+          for index in range(1, TONES + 1))
 
 
 def simulate(text, folder):
@@ -525,6 +553,12 @@ class Results:
     def deck_value(self, name, parameter):
         return deck_parameter((self.path(name) / "deck.sp").read_text(), parameter)
 
+    def reference(self, name):
+        """The reference current of a run at its corner's temperature."""
+        temperature = float(self.corners[self.run(name).corner]["temp"])
+        return spice.reference_current(self.deck_value(name, "ibias"),
+                                       bool(self.deck_value(name, "ibias_ptat")), temperature)
+
     def figures(self, name):
         run = self.run(name)
         return post.BENCHES[run.bench](self.path(name), run.environment(self.corners))
@@ -540,10 +574,11 @@ class Results:
         dc = {key: Spectrum(time_axis, values, key).dc() for key, values in columns.items()}
         return dc | {"vif": (dc["v(ifp)"] + dc["v(ifn)"]) / 2}
 
-    def tone_gains(self, name):
+    def tone_gains(self, name, present=None):
         """Gain at each IF tone of the bandwidth bench, as post.bandwidth reads them."""
         run = self.run(name)
-        return post.tone_gains(self.path(name), run.environment(self.corners), run.bench)
+        return post.tone_gains(self.path(name), run.environment(self.corners), run.bench,
+                               present)
 
 
 def failed(check, error):
@@ -570,11 +605,11 @@ def check_weak_gain(results, tables):
         corner = results.corners[run.corner]
         vdd = float(corner["vdd"])
         rf_amp = engineering(str(corner["params"]["rf_amp"]))
-        ibias = results.deck_value("weak_gain", "ibias")
+        ibias = results.reference("weak_gain")
         lo_cm = results.deck_value("weak_gain", "lo_cm")
         lo_amp = results.deck_value("weak_gain", "lo_amp")
-        f_rf = post.condition("f_lo", run.environment(results.corners), "Hz") + 1 / \
-            results.deck_value("weak_gain", "window")
+        environment = run.environment(results.corners)
+        f_rf = post.condition("f_lo", environment, "Hz") + post.condition("f_if", environment, "Hz")
         figures = results.figures("weak_gain")
         simulated = 10 ** (figures["cg_db"] / 20)
         levels = results.levels("weak_gain", (BIAS,) + GATES)
@@ -724,6 +759,8 @@ def check_bandwidth(results):
         frequency, columns = read_columns(results.path("if_node_ac") / "if_node.dat", ("zdiff",))
         ac = response_drops(frequency, columns["zdiff"], reference, tones)
         ac_corner = corner_frequency(frequency, columns["zdiff"], reference)
+        if ac_corner is None:
+            raise CheckError("the AC response of the IF node falls less than 3 dB up to 1 GHz")
         ac_resistance = 10 ** (level_db(frequency, columns["zdiff"], reference) / 20)
         printed = read_printed((results.path("if_node_ac") / "ngspice.log").read_text(
             errors="replace"), ("v(ibias)", "v(ifp)", "v(ifn)"), "if_node_ac")
@@ -734,9 +771,11 @@ def check_bandwidth(results):
         environment = run.environment(results.corners)
         time_axis, output, _, path = post.differential(results.path("if_node_tones"), run.bench)
         carriers = post.tone_carriers(Spectrum(time_axis, output, str(path)),
-                                 post.condition("f_lo", environment, "Hz"),
-                                 post.condition("f_if", environment, "Hz"))
+                                      post.condition("f_lo", environment, "Hz"),
+                                      post.condition("f_if", environment, "Hz"))
         injected = {tone: decibels(carriers[reference], carriers[tone]) for tone in tones}
+        injected_mhz = post.bandwidth_frequency(
+            frequencies, [decibels(carriers[tone], 1.0) for tone in frequencies]) / 1e6
         tone_current = deck_parameter(fragment("if_node_tones.sp"), "i_tone")
         tone_resistance = carriers[reference] / (2 * tone_current)
     except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
@@ -745,32 +784,31 @@ def check_bandwidth(results):
         section.body.append(f"The check could not be judged: {message}")
         return section
 
-    ac_key, ac_worst = worst({tone: ac[tone] - measured[tone] for tone in tones})
     tone_key, tone_worst = worst({tone: injected[tone] - measured[tone] for tone in tones})
-    top = tones[-1] / 1e6
-    corner_text = "above 1 GHz" if ac_corner is None else f"{ac_corner / 1e6:.1f} MHz"
-    bench_text = f">= {bench_mhz:g} MHz" if bench_mhz >= top else f"{bench_mhz:.1f} MHz"
+    ac_key, _ = worst({tone: ac[tone] - measured[tone] for tone in tones})
+    scaled_mhz = ac_corner * ac_resistance / tone_resistance / 1e6
     section.judged += [
-        Judged(title, f"drop, AC, worst at {ac_key / 1e6:g} MHz", f"{ac[ac_key]:.3f} dB",
-               f"{measured[ac_key]:.3f} dB", f"{DROP_DB:g} dB", abs(ac_worst) <= DROP_DB),
         Judged(title, f"drop, IF tones, worst at {tone_key / 1e6:g} MHz",
                f"{injected[tone_key]:.3f} dB", f"{measured[tone_key]:.3f} dB", f"{DROP_DB:g} dB",
                abs(tone_worst) <= DROP_DB),
-        Judged(title, "if_bw_mhz against the AC corner", bench_text, corner_text,
-               f"{100 * BANDWIDTH_SHARE:g} % or bound",
-               bandwidth_consistent(bench_mhz, top, None if ac_corner is None
-                                    else ac_corner / 1e6)),
+        Judged(title, "if_bw_mhz against the IF tones", f"{bench_mhz:.2f} MHz",
+               f"{injected_mhz:.2f} MHz", f"{100 * TONE_SHARE:g} %",
+               within_share(bench_mhz, injected_mhz, TONE_SHARE)),
+        Judged(title, "if_bw_mhz against the AC corner at the running IF resistance",
+               f"{bench_mhz:.2f} MHz", f"{scaled_mhz:.2f} MHz", f"{100 * BANDWIDTH_SHARE:g} %",
+               within_share(bench_mhz, scaled_mhz, BANDWIDTH_SHARE)),
     ]
     section.body.append(
         "The mixing current is made at the switches from tones near 2.4 GHz, so its IF content "
         "is flat, and the bandwidth bench's roll-off is the IF node's own. We drive IFP and IFN "
         "with equal and opposite AC currents, with the RF sources at zero and the LO at its "
-        "common mode, and take the drop of the IF impedance from 2 MHz. At that DC point VB "
-        f"sits at {printed['v(ibias)']:.3f} V and the IF at {ac_vif:.3f} V, against "
-        f"{bench[BIAS]:.3f} V and {bench['vif']:.3f} V in the conversion bench with the LO "
-        "running, because the replica needs a higher VB without the LO swing. A second run "
-        "injects the same differential currents as tones at the four IF frequencies while the "
-        "LO runs and the RF is off, which sees the switches as the bench does.")
+        f"common mode, and take the drop of the IF impedance from {reference / 1e6:g} MHz. At "
+        f"that DC point VB sits at {printed['v(ibias)']:.3f} V and the IF at {ac_vif:.3f} V, "
+        f"against {bench[BIAS]:.3f} V and {bench['vif']:.3f} V in the conversion bench with "
+        "the LO running, because the replica needs a higher VB without the LO swing. A second "
+        f"run injects the same differential currents as tones at the bench's {len(frequencies)} "
+        "IF frequencies while the LO runs and the RF is off, which sees the switches as the "
+        "bench does.")
     rows = [("IF tone", "bench gain", "bench drop", "AC drop", "IF-tone drop")]
     rows.append((f"{reference / 1e6:g} MHz", f"{gains[reference]:.3f} dB", "0", "0", "0"))
     for tone in tones:
@@ -778,14 +816,13 @@ def check_bandwidth(results):
                      f"{ac[tone]:.3f} dB", f"{injected[tone]:.3f} dB"))
     section.body.append(tuple(rows))
     section.body.append(
-        f"The AC response falls 3 dB under its 2 MHz value at {corner_text}, and the bench "
-        f"prints if_bw_mhz = {bench_mhz:g}" + (", a lower bound because no tone is 3 dB down."
-                                               if bench_mhz >= top else ".") +
-        f" For a differential drive each IF pin shows {ac_resistance / 1e3:.2f} kOhm at 2 MHz "
-        f"in the AC run and {tone_resistance / 1e3:.2f} kOhm under the running LO." + (
-            " The switches load the IF less on average over the LO cycle than at the common-mode "
-            "point, which puts the AC pole higher and its drops lower than the bench's."
-            if tone_resistance > ac_resistance else ""))
+        f"The bench prints if_bw_mhz = {bench_mhz:.2f}, and the injected tones cross 3 dB at "
+        f"{injected_mhz:.2f} MHz with the same interpolation. For a differential drive each IF "
+        f"pin shows {ac_resistance / 1e3:.2f} kOhm at {reference / 1e6:g} MHz in the AC run and "
+        f"{tone_resistance / 1e3:.2f} kOhm under the running LO. The AC response falls 3 dB at "
+        f"{ac_corner / 1e6:.1f} MHz, and at the running resistance the same RC pole would sit "
+        f"at {scaled_mhz:.1f} MHz. The AC drops are shown but not judged, because they differ "
+        f"from the bench's by the resistance ratio, most at {ac_key / 1e6:g} MHz.")
     return section
 
 
@@ -804,7 +841,7 @@ def check_supply(results, tables):
         try:
             shape = geometry()
             corner = results.corners[name]
-            ibias = results.deck_value(run_name, "ibias")
+            ibias = results.reference(run_name)
             lo_cm = results.deck_value(run_name, "lo_cm")
             lo_amp = results.deck_value(run_name, "lo_amp")
             measured = results.figures(run_name)["idd_ua"] * 1e-6
@@ -859,7 +896,8 @@ def check_supply(results, tables):
 # check 5
 SETTLE_PAIRS = (("conversion", "conversion_ss_hot", "conversion_ss_hot_long"),
                 ("bandwidth", "bandwidth_ss_hot", "bandwidth_ss_hot_long"),
-                ("matching, mismatch sample", "matching_ss_hot_mc", "matching_ss_hot_mc_long"))
+                ("matching, mismatch sample", "matching_ss_hot_mc", "matching_ss_hot_mc_long"),
+                ("lo_load", "lo_load_ss_hot", "lo_load_ss_hot_long"))
 
 
 def settle_figures(results, name):
@@ -905,6 +943,95 @@ def check_settling(results):
         f".option seed={SEED}), whose offset may move {OFFSET_MV:g} mV, 1 % of the 5 mV sigma "
         "row."))
     section.body.append(tuple(rows))
+    return section
+
+
+# check 6
+def check_intermodulation(results):
+    title = "6 Intermodulation of the bandwidth tones"
+    section = Section(title)
+    rows = [("IF tone", "gain, all tones", "gain, alone", "difference")]
+    try:
+        together = results.tone_gains("bandwidth_tt")
+        alone = {}
+        for index, frequency in enumerate(sorted(together), 1):
+            name = f"bandwidth_tt_tone_{index}"
+            alone[frequency] = results.tone_gains(name, present=(frequency,))[frequency]
+    except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+        judged, message = failed(title, error)
+        section.judged.append(judged)
+        section.body.append(f"The check could not be judged: {message}")
+        return section
+    key, difference = worst({frequency: together[frequency] - alone[frequency]
+                             for frequency in together})
+    section.judged.append(Judged(title, f"gain change, worst at {key / 1e6:g} MHz",
+                                 f"{together[key]:.4f} dB", f"{alone[key]:.4f} dB",
+                                 f"{INTERMODULATION_DB:g} dB",
+                                 within(together[key], alone[key], INTERMODULATION_DB)))
+    for frequency in sorted(together):
+        rows.append((f"{frequency / 1e6:g} MHz", f"{together[frequency]:.4f} dB",
+                     f"{alone[frequency]:.4f} dB",
+                     f"{together[frequency] - alone[frequency]:+.4f} dB"))
+    section.body.append(
+        f"The bandwidth bench at the typical corner runs once with all {len(together)} tones, "
+        "each at rf_amp over the number of tones, and once for each tone with the others set "
+        "to zero. On the grid of f_if the difference products of two tones fall on other tones, "
+        f"so the gain of each tone must stay within {INTERMODULATION_DB:g} dB of its gain "
+        f"alone. The largest difference is {difference:+.4f} dB at {key / 1e6:g} MHz.")
+    section.body.append(tuple(rows))
+    return section
+
+
+# check 7
+def check_lo_drive(results):
+    title = "7 LO drive power"
+    section = Section(title)
+    try:
+        run = results.run("lo_load_tt")
+        corner = results.corners[run.corner]
+        vdd = float(corner["vdd"])
+        f_lo = post.condition("f_lo", run.environment(results.corners), "Hz")
+        lo_amp = results.deck_value("lo_load_tt", "lo_amp")
+        drive = results.figures("lo_load_tt")["lo_drive_uw"]
+        _, columns = read_data(results.path("lo_load_tt") / "lo_load.dat", (BIAS,),
+                               error=CheckError)
+        running_vb = float(np.mean(columns[BIAS]))
+        printed = read_printed((results.path("lo_pin_ac") / "ngspice.log").read_text(
+            errors="replace"), ("v(ibias)", "c_lop", "c_lon"), "lo_pin_ac")
+    except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+        judged, message = failed(title, error)
+        section.judged.append(judged)
+        section.body.append(f"The check could not be judged: {message}")
+        return section
+    capacitance = printed["c_lop"] + printed["c_lon"]
+    expected = vdd * f_lo * capacitance * 2 * lo_amp * 1e6
+    error = share_error(drive, expected)
+    section.judged.append(Judged(title, "lo_drive_uw against the AC pin load",
+                                 f"{drive:.2f} uW", f"{expected:.2f} uW",
+                                 f"{100 * LO_DRIVE_SHARE:g} %",
+                                 within_share(drive, expected, LO_DRIVE_SHARE)))
+    section.body.append(
+        "The lo_load bench at the typical corner gives lo_drive_uw, VDD x f_lo x the sum over "
+        "LOP and LON of (Q_rise - Q_fall) / 2 over its whole LO cycles. The hand figure is "
+        "VDD x f_lo x the sum of the two pins' AC capacitance times twice the LO amplitude, "
+        "with the pins driven in antiphase at f_lo at the DC point with the LO at its common "
+        "mode.")
+    section.body.append((
+        ("quantity", "value"),
+        ("C(LOP), C(LON), AC at the common mode", f"{printed['c_lop'] * 1e15:.2f} fF, "
+                                                  f"{printed['c_lon'] * 1e15:.2f} fF"),
+        ("LO amplitude per side", f"{lo_amp:g} V"),
+        ("VB at the AC point, with the LO running", f"{printed['v(ibias)']:.3f} V, "
+                                                    f"{running_vb:.3f} V"),
+        ("VDD x f_lo x C x 2a", f"{expected:.2f} uW"),
+        ("lo_drive_uw", f"{drive:.2f} uW"),
+    ))
+    section.body.append(
+        f"The bench reads {relation(error)} the AC figure. The AC load is taken at one DC "
+        f"point, with VB at {printed['v(ibias)']:.3f} V against {running_vb:.3f} V with the LO "
+        "running, while the bench averages the pins' charge over a swing of twice the "
+        "amplitude, in which the switches' capacitances change with their gate and source "
+        f"voltages. The two are therefore held only within {100 * LO_DRIVE_SHARE:g} %.")
     return section
 
 
@@ -959,6 +1086,8 @@ def report(sections, results, seconds, revision, workers):
             changes.append(f"rf_amp = {run.rf_amp}")
         if run.seed is not None:
             changes.append(f"mismatch, seed {run.seed}")
+        if run.alone is not None:
+            changes.append(f"tone {run.alone} alone")
         for part in (run.insert, run.analysis):
             if part:
                 changes.append(f"benches/mixer/checks/{part}")
@@ -1020,7 +1149,8 @@ def main(arguments=None):
     results = run_all(RUN_LIST, corners, options.runs, workers)
     sections = [check_weak_gain(results, options.tables), check_rf_amp(results),
                 check_bandwidth(results), check_supply(results, options.tables),
-                check_settling(results)]
+                check_settling(results), check_intermodulation(results),
+                check_lo_drive(results)]
     seconds = time.perf_counter() - started
 
     print(console_table(summary_rows(sections)))

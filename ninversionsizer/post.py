@@ -13,12 +13,18 @@ import numpy as np
 from . import kit
 from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
-# IF tones of the bandwidth bench, as multiples of the 2 MHz IF
-BANDWIDTH_TONES = (1, 5, 10, 20)
+# IF tones of the bandwidth bench as multiples of f_if, the first one the reference. The others
+# bracket a -3 dB point from 4 to 60 times f_if in steps of at most 1.29 in frequency.
+BANDWIDTH_TONES = (1, 4, 5, 6, 7, 9, 11, 13, 16, 19, 23, 28, 34, 41, 50, 60)
 MATCHING_IF = 8e6
+
+# LO cycles that the lo_load record must hold
+LO_LOAD_CYCLES = 8
+LO_LOAD_WAVES = ("v(lop)", "v(lon)", "i(vlop)", "i(vlon)")
 
 PRELAYOUT = kit.ROOT / "views" / "mixer" / "prelayout.toml"
 NETLIST = kit.ROOT / "views" / "mixer" / "mixer.spice"
+BIAS = kit.ROOT / "build" / "mixer" / "bias.spice"
 
 WAVES = ("v(ifp)", "v(ifn)", "i(vdd)")
 PRELAYOUT_RUN = "MIXER_PRELAYOUT_RUN"
@@ -78,17 +84,22 @@ def netlist_digest(path=NETLIST):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST):
-    """Schematic gain at a corner, from a file made from the committed netlist."""
+def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST, bias=BIAS):
+    """Schematic gain at a corner, from a file made from the committed netlist and the bias."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing; make prelayout writes it")
+    if not Path(bias).is_file():
+        raise BenchError(f"{bias} is missing; make views writes it")
     try:
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BenchError(f"{path} is garbled: {error}") from None
     if data.get("netlist_sha256") != netlist_digest(netlist):
         raise BenchError(f"{path} was made from another netlist than {netlist}; "
+                         "run make prelayout again")
+    if data.get("bias_sha256") != netlist_digest(bias):
+        raise BenchError(f"{path} was made with another bias than {bias}; "
                          "run make prelayout again")
     gains = data.get("cg_db")
     if not isinstance(gains, dict):
@@ -105,37 +116,47 @@ def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST):
 def bandwidth_frequency(frequencies, gains):
     """Where the gain falls 3 dB under the first tone's, on a log frequency axis.
 
-    When no tone is 3 dB down, the highest tone is a lower bound and is returned.
+    The point must lie between two tones above the first, so a plan that does not bracket it
+    fails.
     """
     target = gains[0] - 3.0
-    for index in range(1, len(gains)):
+    if gains[1] <= target:
+        raise BenchError(f"the tone at {frequencies[1] / 1e6:g} MHz is already "
+                         f"{gains[0] - gains[1]:.2f} dB down, so no two tones bracket the -3 dB "
+                         "point; move the tones down")
+    for index in range(2, len(gains)):
         if gains[index] <= target:
             low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
             share = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
             return math.exp(low + share * (high - low))
-    return frequencies[-1]
+    raise BenchError(f"no tone is 3 dB down, the highest at {frequencies[-1] / 1e6:g} MHz is "
+                     f"{gains[0] - gains[-1]:.2f} dB down; move the tones up")
 
 
-def tone_carriers(spectrum, f_lo, f_if):
-    """Amplitude of each IF tone of the bandwidth bench."""
-    frequencies = [multiple * f_if for multiple in BANDWIDTH_TONES]
+def tone_frequencies(f_if):
+    return [multiple * f_if for multiple in BANDWIDTH_TONES]
+
+
+def tone_carriers(spectrum, f_lo, f_if, present=None):
+    """Amplitude of each IF tone of the bandwidth bench, or of those present."""
+    frequencies = tone_frequencies(f_if)
     others = []
     for frequency in frequencies:
         others += tones(f_lo, f_lo + frequency)
     others = tuple(dict.fromkeys(others))
     return {frequency: spectrum.carrier(frequency, tuple(other for other in frequencies
                                                          if other != frequency) + others)
-            for frequency in frequencies}
+            for frequency in (frequencies if present is None else present)}
 
 
-def tone_gains(folder, environment, bench="bandwidth"):
-    """Conversion gain in dB at each IF tone of the bandwidth bench."""
+def tone_gains(folder, environment, bench="bandwidth", present=None):
+    """Conversion gain in dB at each IF tone of the bandwidth bench, which shares rf_amp."""
     f_lo = condition("f_lo", environment, "Hz")
     f_if = condition("f_if", environment, "Hz")
-    rf_amp = condition("rf_amp", environment, "V")
+    tone_amp = condition("rf_amp", environment, "V") / len(BANDWIDTH_TONES)
     time, output, _, path = differential(folder, bench)
-    carriers = tone_carriers(Spectrum(time, output, str(path)), f_lo, f_if)
-    return {frequency: decibels(carrier, rf_amp) for frequency, carrier in carriers.items()}
+    carriers = tone_carriers(Spectrum(time, output, str(path)), f_lo, f_if, present)
+    return {frequency: decibels(carrier, tone_amp) for frequency, carrier in carriers.items()}
 
 
 def bandwidth(folder, environment):
@@ -154,7 +175,39 @@ def matching(folder, environment):
             "lo_if_dbc": spectrum.relative(f_lo, carrier, (MATCHING_IF,) + others[1:])}
 
 
-BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matching}
+# LO drive
+def swing_charge(time, voltage, current):
+    """Charge into a pin while its voltage rises minus the charge while it falls.
+
+    A DC current cancels over whole cycles, so only the charge that a CMOS driver takes from
+    its supply is left.
+    """
+    step = np.diff(time)
+    rising = np.sign(np.diff(voltage))
+    return float(np.sum(rising * (current[:-1] + current[1:]) / 2 * step))
+
+
+def lo_load(folder, environment):
+    f_lo = condition("f_lo", environment, "Hz")
+    vdd = condition("vdd", environment, "V")
+    path = Path(folder) / "lo_load.dat"
+    time, columns = read_data(path, LO_LOAD_WAVES, error=BenchError)
+    cycles = (time[-1] - time[0]) * f_lo
+    whole = round(cycles)
+    if abs(cycles - whole) > 1e-3:
+        raise BenchError(f"{path} spans {cycles:.4f} LO cycles, not a whole number")
+    if whole < LO_LOAD_CYCLES:
+        raise BenchError(f"{path} spans {whole} LO cycles, fewer than the "
+                         f"{LO_LOAD_CYCLES} needed")
+
+    # i(vlop) flows out of the pin into the source
+    charge = sum(swing_charge(time, columns[f"v({pin})"], -columns[f"i(v{pin})"]) / 2
+                 for pin in ("lop", "lon"))
+    return {"lo_drive_uw": vdd * f_lo * charge / whole * 1e6}
+
+
+BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matching,
+           "lo_load": lo_load}
 
 
 def main(arguments=None, environment=None):

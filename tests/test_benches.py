@@ -2,46 +2,83 @@ import re
 
 import pytest
 
-from ninversionsizer import kit, mixer
+from ninversionsizer import kit, post
 from ninversionsizer.spectrum import engineering
 
 BENCHES = kit.ROOT / "benches" / "mixer"
-DECKS = ("conversion", "bandwidth", "matching")
-WINDOWS = {"conversion": 500e-9, "bandwidth": 500e-9, "matching": 125e-9}
+DECKS = ("conversion", "bandwidth", "matching", "lo_load")
+SPECTRUM_DECKS = ("conversion", "bandwidth", "matching")
+BIAS = ("lo_cm", "lo_amp", "ibias", "settle")
+
+
+def text(deck):
+    return (BENCHES / f"{deck}.sp").read_text()
 
 
 def parameters(deck):
     values = {}
-    for line in (BENCHES / f"{deck}.sp").read_text().splitlines():
+    for line in text(deck).splitlines():
         if line.startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
-                values[name] = engineering(value)
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                values[name] = value
     return values
 
 
 @pytest.mark.parametrize("deck", DECKS)
-def test_deck_bias_is_the_sizing(deck):
-    bias = mixer.load_sizing()["bias"]
+def test_deck_takes_the_bias_from_the_build(deck):
+    assert not set(BIAS) & set(parameters(deck))
+    body = text(deck)
+    assert "xreference vdd ibias reference" in body
+    assert all(f"{{{name}}}" in body for name in ("lo_cm", "lo_amp", "settle"))
+    assert not re.search(r"^i\w* ", body, re.MULTILINE)
+
+
+def test_signoff_includes_the_bias_file():
+    config = (kit.ROOT / kit.CONFIG).read_text()
+    assert 'include = ["build/mixer/bias.spice"]' in config
+    assert "$(BUILD)/bias.spice" in (kit.ROOT / "Makefile").read_text()
+
+
+@pytest.mark.parametrize("deck", ("conversion", "bandwidth"))
+def test_window_is_one_if_cycle(deck):
     values = parameters(deck)
-    assert values["lo_cm"] == pytest.approx(bias["lo_common_mode_v"])
-    assert values["lo_amp"] == pytest.approx(bias["lo_amplitude_v"])
-    assert values["ibias"] == pytest.approx(bias["ibias_ua"] * 1e-6)
+    assert values["window"] == "{1 / f_if}"
+    params = kit.corners()[0]["params"]
+    f_lo, f_if = engineering(params["f_lo"]), engineering(params["f_if"])
+    assert f_lo / f_if == pytest.approx(round(f_lo / f_if), abs=1e-6)
 
 
-@pytest.mark.parametrize("deck", DECKS)
-def test_window_holds_whole_lo_cycles(deck):
-    values = parameters(deck)
-    assert values["window"] == pytest.approx(WINDOWS[deck])
-    f_lo = engineering(kit.corners()[0]["params"]["f_lo"])
-    assert values["window"] * f_lo == pytest.approx(round(values["window"] * f_lo), abs=1e-6)
+def test_rf_is_placed_from_the_if():
+    assert parameters("conversion")["f_rf"] == "{f_lo + f_if}"
 
 
-def test_every_deck_settles_alike():
-    assert len({parameters(deck)["settle"] for deck in DECKS}) == 1
+def test_bandwidth_tones_are_the_post_scripts():
+    values = parameters("bandwidth")
+    multiples = []
+    for index in range(1, len(post.BANDWIDTH_TONES) + 1):
+        match = re.fullmatch(r"\{(?:(\d+) \* )?f_if\}", values[f"f_if{index}"])
+        multiples.append(int(match.group(1) or 1))
+    assert tuple(multiples) == post.BANDWIDTH_TONES and f"f_if{len(multiples) + 1}" not in values
+    assert values["tone_amp"] == f"{{rf_amp / {len(multiples)}}}"
+    sources = re.findall(r"^vrf[pn](\d+) .*sin\(0 \{-?tone_amp / 2\} \{f_lo \+ f_if(\d+)\}\)",
+                         text("bandwidth"), re.MULTILINE)
+    assert len(sources) == 2 * len(multiples) and all(a == b for a, b in sources)
 
 
-@pytest.mark.parametrize("deck", DECKS)
+def test_lo_load_holds_enough_whole_cycles():
+    values = parameters("lo_load")
+    assert values["window"] == "{cycles / f_lo}"
+    assert int(values["cycles"]) >= post.LO_LOAD_CYCLES
+
+
+@pytest.mark.parametrize("deck", SPECTRUM_DECKS)
 def test_deck_writes_what_its_post_script_reads(deck):
-    text = (BENCHES / f"{deck}.sp").read_text()
-    assert f"wrdata {deck}.dat v(ifp) v(ifn) i(vdd)" in text
-    assert "set num_threads = 1" in text
+    body = text(deck)
+    assert f"wrdata {deck}.dat v(ifp) v(ifn) i(vdd)" in body
+    assert "set num_threads = 1" in body
+
+
+def test_lo_load_writes_what_its_post_script_reads():
+    body = text("lo_load")
+    assert f"wrdata lo_load.dat {' '.join(post.LO_LOAD_WAVES)}" in body
+    assert "set num_threads = 1" in body and "vrfp rfp 0 0" in body

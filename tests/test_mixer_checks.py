@@ -71,14 +71,6 @@ def test_bound_widens_the_interval():
     assert not checks.interval_within(0.9, 1.1, 1.33, 0.20)
 
 
-@pytest.mark.parametrize("bench, ac, passed", [
-    (40.0, 75.0, True), (40.0, 39.0, False), (40.0, None, True),
-    (30.0, 32.9, True), (30.0, 33.4, False), (33.4, 30.0, False), (30.0, None, False),
-    (math.nan, 75.0, False)])
-def test_bandwidth_against_ac_corner(bench, ac, passed):
-    assert checks.bandwidth_consistent(bench, 40.0, ac) is passed
-
-
 # settling
 DB_LIMIT = 20 * math.log10(1.01)
 
@@ -258,13 +250,51 @@ def test_weak_gain_of_an_ideal_device():
 
 # decks
 BENCH = (checks.BENCHES / "conversion.sp").read_text()
+BIAS = (".param lo_cm = 0.4 lo_amp = 0.4\n.param ibias = 4u ibias_ptat = 0\n"
+        ".param settle = 400n\n")
 
 
 def test_parameter_is_substituted():
-    text = checks.substitute(BENCH, {"settle": "800n", "ibias": "0.2u"})
+    text = checks.substitute(BIAS + BENCH, {"settle": "800n", "ibias": "0.2u"})
     assert checks.deck_parameter(text, "settle") == pytest.approx(800e-9)
     assert checks.deck_parameter(text, "ibias") == pytest.approx(0.2e-6)
-    assert checks.deck_parameter(text, "window") == pytest.approx(500e-9)
+    assert checks.deck_parameter(text, "ibias_ptat") == 0
+    assert checks.deck_parameter(text, "points") == 32768
+
+
+def test_deck_carries_the_build_bias(tmp_path, corners):
+    bias = tmp_path / "bias.spice"
+    bias.write_text("* generated\n" + BIAS)
+    text = checks.Run("x", "conversion", params=(("lo_amp", "10m"),)).deck(corners, bias=bias)
+    lines = text.splitlines()
+    assert lines.index("* generated") > lines.index(next(line for line in lines
+                                                         if line.startswith(".include")))
+    assert checks.deck_parameter(text, "lo_amp") == pytest.approx(0.01)
+    with pytest.raises(CheckError, match="bias.spice is missing; make views"):
+        checks.Run("x", "conversion").deck(corners, bias=tmp_path / "none" / "bias.spice")
+
+
+def test_one_tone_alone(corners):
+    text = checks.Run("x", "bandwidth", alone=3).deck(corners)
+    sources = [line for line in text.splitlines() if line.startswith("vrf")]
+    playing = [line for line in sources if "sin(" in line]
+    assert len(sources) == 2 * len(checks.post.BANDWIDTH_TONES)
+    assert [line.split()[0] for line in playing] == ["vrfp3", "vrfn3"]
+    assert "vrfp2 rfp1 rfp2 0" in sources
+    with pytest.raises(CheckError, match="RF sources of tone 40"):
+        checks.silence(text, 40)
+
+
+@pytest.mark.parametrize("ptat, temperature, current", [
+    (0, "ss_hot", 4e-6), (1, "ss_hot", 4e-6 * 358.15 / 300.15),
+    (1, "ff_cold", 4e-6 * 233.15 / 300.15)])
+def test_reference_current_at_the_corner(tmp_path, corners, ptat, temperature, current):
+    run = checks.Run("probe", "conversion", temperature)
+    (tmp_path / "probe").mkdir()
+    (tmp_path / "probe" / "deck.sp").write_text(BIAS.replace("ibias_ptat = 0",
+                                                             f"ibias_ptat = {ptat}"))
+    results = checks.Results((run,), corners, tmp_path)
+    assert results.reference("probe") == pytest.approx(current)
 
 
 @pytest.mark.parametrize("name", ["nothing", "f_rf"])
@@ -325,10 +355,11 @@ def test_missing_outputs_fail_every_check(tmp_path, corners):
     results = checks.Results(checks.RUN_LIST, corners, tmp_path)
     sections = [checks.check_weak_gain(results, CASES), checks.check_rf_amp(results),
                 checks.check_bandwidth(results), checks.check_supply(results, CASES),
-                checks.check_settling(results)]
+                checks.check_settling(results), checks.check_intermodulation(results),
+                checks.check_lo_drive(results)]
     assert all(section.judged and not any(judged.passed for judged in section.judged)
                for section in sections)
-    assert checks.verdict(sections, {}).startswith("bench checks: 9 missed")
+    assert checks.verdict(sections, {}).startswith("bench checks: 12 missed")
 
 
 def test_verdict():

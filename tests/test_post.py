@@ -20,8 +20,8 @@ FIGURE = re.compile(r"[a-z_]+ = [-+]?\d+(\.\d*)?(e[-+]\d+)?")
 
 def environment(folder, **changes):
     values = {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_F_LO": "2.448G",
-              "SIGNOFF_F_IF": "2M", "SIGNOFF_RF_AMP": "10m", "SIGNOFF_CIF": "200f",
-              post.PRELAYOUT_RUN: "1"}
+              "SIGNOFF_F_IF": "2meg", "SIGNOFF_RF_AMP": "10m", "SIGNOFF_CIF": "200f",
+              "SIGNOFF_VDD": "1.2", post.PRELAYOUT_RUN: "1"}
     values.update(changes)
     return {key: value for key, value in values.items() if value is not None}
 
@@ -138,28 +138,130 @@ def test_matching_lo_bin(tmp_path):
 # bandwidth
 MHZ = 1e6
 TONES = [2 * MHZ, 10 * MHZ, 20 * MHZ, 40 * MHZ]
+PLAN = [multiple * F_IF for multiple in post.BANDWIDTH_TONES]
 
 
 @pytest.mark.parametrize("gains, expected", [
     ([0.0, -1.0, -2.0, -5.0], 25.198421 * MHZ),
     ([10.0, 9.0, 8.0, 5.0], 25.198421 * MHZ),
-    ([0.0, -1.0, -2.0, -2.9], 40 * MHZ),
-    ([0.0, -4.0, -1.0, -6.0], 6.687403 * MHZ),
-    ([0.0, -3.0, -4.0, -5.0], 10 * MHZ)])
+    ([0.0, -1.0, -4.0, -1.0], 15.874011 * MHZ),
+    ([0.0, -2.0, -3.0, -5.0], 20 * MHZ)])
 def test_bandwidth_frequency(gains, expected):
     assert post.bandwidth_frequency(TONES, gains) == pytest.approx(expected, rel=1e-7)
 
 
+@pytest.mark.parametrize("gains, message", [
+    ([0.0, -1.0, -2.0, -2.9], "no tone is 3 dB down, the highest at 40 MHz is 2.90 dB down"),
+    ([0.0, -3.0, -4.0, -5.0], "the tone at 10 MHz is already 3.00 dB down")])
+def test_bandwidth_not_bracketed(gains, message):
+    with pytest.raises(BenchError, match=message):
+        post.bandwidth_frequency(TONES, gains)
+
+
+def single_pole_tones(pole, amplitude):
+    return {frequency: amplitude * math.sqrt(10) / math.sqrt(1 + (frequency / pole) ** 2)
+            for frequency in PLAN}
+
+
 def test_bandwidth_single_pole(tmp_path, capsys):
-    # 30 MHz pole, so the 20 and 40 MHz tones sit 1.5777 and 4.4177 dB under the 2 MHz one
-    pole = 30 * MHZ
-    tones = {frequency: RF_AMP * math.sqrt(10) / math.sqrt(1 + (frequency / pole) ** 2)
-             for frequency in TONES}
+    # Between the 56 and 68 MHz tones, where the straight line on log f reads 0.4 % low
+    pole = 60 * MHZ
+    tones = single_pole_tones(pole, RF_AMP / len(PLAN))
     tones[F_LO] = 0.002
     bench(tmp_path, "bandwidth", tones)
     code, out, _ = run("bandwidth", environment(tmp_path), capsys)
     assert code == 0
-    assert figures(out)["if_bw_mhz"] == pytest.approx(28.29993, rel=1e-5)
+    crossing = pole * math.sqrt(10 ** 0.3 * (1 + (F_IF / pole) ** 2) - 1)
+    assert figures(out)["if_bw_mhz"] == pytest.approx(crossing / MHZ, rel=5e-3)
+
+
+@pytest.mark.parametrize("pole, message", [
+    (4 * MHZ, "the tone at 8 MHz is already"), (400 * MHZ, "no tone is 3 dB down")])
+def test_bandwidth_bench_outside_the_plan(tmp_path, capsys, pole, message):
+    bench(tmp_path, "bandwidth", single_pole_tones(pole, RF_AMP / len(PLAN)))
+    code, out, error = run("bandwidth", environment(tmp_path), capsys)
+    assert code == 1 and out == ""
+    assert error.startswith("post bandwidth: ") and message in error
+
+
+def test_bandwidth_gain_is_taken_per_tone(tmp_path):
+    bench(tmp_path, "bandwidth", {frequency: RF_AMP / len(PLAN) for frequency in PLAN})
+    gains = post.tone_gains(tmp_path, environment(tmp_path))
+    assert list(gains) == PLAN
+    assert all(gain == pytest.approx(0.0, abs=1e-3) for gain in gains.values())
+
+
+def test_tone_plan_is_coherent_and_fine():
+    cycles = [frequency * 500e-9 for frequency in PLAN]
+    assert all(value == pytest.approx(round(value)) for value in cycles)
+    steps = [high / low for low, high in zip(PLAN[1:], PLAN[2:])]
+    assert max(steps) <= 1.3 and PLAN[1] <= 8 * MHZ and PLAN[-1] >= 120 * MHZ
+
+
+# LO drive
+CYCLES = 32
+PIN_CAPACITANCE = 40e-15
+LO_AMP = 0.4
+
+
+def lo_load_record(folder, cycles=CYCLES, sink=3e-6, columns=None, per_cycle=256):
+    """Both LO pins on a capacitor and a DC sink, as the deck writes them."""
+    time = START + np.arange(round(cycles * per_cycle) + 1) / (per_cycle * F_LO)
+    phase = 2 * np.pi * F_LO * time
+    values = {"v(lop)": 0.4 + LO_AMP * np.sin(phase), "v(lon)": 0.4 - LO_AMP * np.sin(phase)}
+
+    # the source current flows out of the pin
+    values["i(vlop)"] = -(PIN_CAPACITANCE * LO_AMP * 2 * np.pi * F_LO * np.cos(phase) - sink)
+    values["i(vlon)"] = -(-PIN_CAPACITANCE * LO_AMP * 2 * np.pi * F_LO * np.cos(phase) - sink)
+    names = list(values) if columns is None else columns
+    data = np.column_stack([time] + [values[name] for name in names])
+    path = folder / "lo_load.dat"
+    np.savetxt(path, data, fmt="% .10e", header=" time " + " ".join(names), comments="")
+    return path
+
+
+@pytest.mark.parametrize("sink", [0.0, 3e-6, -20e-6])
+def test_lo_drive_of_a_capacitor(tmp_path, sink):
+    lo_load_record(tmp_path, sink=sink)
+    result = post.lo_load(tmp_path, environment(tmp_path))
+    expected = 1.2 * F_LO * 2 * PIN_CAPACITANCE * 2 * LO_AMP
+    assert result["lo_drive_uw"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+def test_lo_drive_scales_with_vdd(tmp_path):
+    lo_load_record(tmp_path)
+    low = post.lo_load(tmp_path, environment(tmp_path, SIGNOFF_VDD="0.6"))
+    high = post.lo_load(tmp_path, environment(tmp_path, SIGNOFF_VDD="1.2"))
+    assert high["lo_drive_uw"] == pytest.approx(2 * low["lo_drive_uw"])
+
+
+def test_lo_drive_missing_column(tmp_path, capsys):
+    path = lo_load_record(tmp_path, columns=["v(lop)", "v(lon)", "i(vlop)"])
+    code, out, error = run("lo_load", environment(tmp_path), capsys)
+    assert code == 1 and out == ""
+    assert f"{path} lacks i(vlon)" in error
+
+
+def test_lo_drive_garbled(tmp_path, capsys):
+    path = lo_load_record(tmp_path)
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    code, out, error = run("lo_load", environment(tmp_path), capsys)
+    assert code == 1 and out == "" and "is not numeric" in error
+
+
+@pytest.mark.parametrize("cycles, per_cycle, message", [
+    (4, 256, "spans 4 LO cycles, fewer than the 8 needed"),
+    (10.5, 256, "spans 10.5000 LO cycles, not a whole number")])
+def test_lo_drive_too_few_or_broken_cycles(tmp_path, capsys, cycles, per_cycle, message):
+    lo_load_record(tmp_path, cycles=cycles, per_cycle=per_cycle)
+    code, out, error = run("lo_load", environment(tmp_path), capsys)
+    assert code == 1 and out == "" and message in error
+
+
+def test_lo_drive_without_vdd(tmp_path, capsys):
+    lo_load_record(tmp_path)
+    code, _, error = run("lo_load", environment(tmp_path, SIGNOFF_VDD=None), capsys)
+    assert code == 1 and "SIGNOFF_VDD is not set" in error
 
 
 # prelayout gain
@@ -167,64 +269,85 @@ def test_bandwidth_single_pole(tmp_path, capsys):
 def netlist(tmp_path):
     path = tmp_path / "mixer.spice"
     path.write_text("* mixer\n.subckt mixer rfp rfn lop lon ibias ifp ifn vdd vss\n.ends\n")
+    (tmp_path / "bias.spice").write_text("* bias\n.param lo_cm = 0.4 lo_amp = 0.4\n")
     return path
 
 
-def prelayout(tmp_path, netlist, digest=None, gains="{tt = 11.0, ss_hot = 9.5, ff_cold = 12.0}"):
+def prelayout(tmp_path, netlist, digest=None, gains="{tt = 11.0, ss_hot = 9.5, ff_cold = 12.0}",
+              bias_digest=None):
     path = tmp_path / "prelayout.toml"
     digest = post.netlist_digest(netlist) if digest is None else digest
-    path.write_text(f'netlist_sha256 = "{digest}"\ncg_db = {gains}\n')
+    if bias_digest is None:
+        bias_digest = post.netlist_digest(tmp_path / "bias.spice")
+    path.write_text(f'netlist_sha256 = "{digest}"\nbias_sha256 = "{bias_digest}"\n'
+                    f'cg_db = {gains}\n')
     return path
+
+
+def gain(corner, path, netlist):
+    return post.prelayout_gain(corner, path, netlist, netlist.with_name("bias.spice"))
 
 
 def test_prelayout_gain(tmp_path, netlist):
     path = prelayout(tmp_path, netlist)
-    assert post.prelayout_gain("tt", path, netlist) == 11.0
-    assert post.prelayout_gain("ss_hot", path, netlist) == 9.5
+    assert gain("tt", path, netlist) == 11.0
+    assert gain("ss_hot", path, netlist) == 9.5
 
 
 def test_prelayout_other_netlist(tmp_path, netlist):
     path = prelayout(tmp_path, netlist, digest="0" * 16)
     with pytest.raises(BenchError, match="was made from another netlist"):
-        post.prelayout_gain("tt", path, netlist)
+        gain("tt", path, netlist)
 
 
 def test_prelayout_netlist_edited(tmp_path, netlist):
     path = prelayout(tmp_path, netlist)
     netlist.write_text(netlist.read_text() + "* edited\n")
     with pytest.raises(BenchError, match="was made from another netlist"):
-        post.prelayout_gain("tt", path, netlist)
+        gain("tt", path, netlist)
+
+
+def test_prelayout_other_bias(tmp_path, netlist):
+    path = prelayout(tmp_path, netlist)
+    bias = tmp_path / "bias.spice"
+    bias.write_text(bias.read_text().replace("0.4", "0.3"))
+    with pytest.raises(BenchError, match="was made with another bias"):
+        gain("tt", path, netlist)
+    bias.unlink()
+    with pytest.raises(BenchError, match="bias.spice is missing; make views"):
+        gain("tt", path, netlist)
 
 
 def test_prelayout_missing(tmp_path, netlist):
     with pytest.raises(BenchError, match="prelayout.toml is missing; make prelayout"):
-        post.prelayout_gain("tt", tmp_path / "prelayout.toml", netlist)
+        gain("tt", tmp_path / "prelayout.toml", netlist)
 
 
 def test_prelayout_garbled(tmp_path, netlist):
     path = prelayout(tmp_path, netlist, gains="{tt = 11.0, ss_hot = }")
     with pytest.raises(BenchError, match="prelayout.toml is garbled"):
-        post.prelayout_gain("tt", path, netlist)
+        gain("tt", path, netlist)
 
 
 def test_prelayout_corner_missing(tmp_path, netlist):
     path = prelayout(tmp_path, netlist, gains="{tt = 11.0}")
     with pytest.raises(BenchError, match="has no gain at corner ss_hot"):
-        post.prelayout_gain("ss_hot", path, netlist)
+        gain("ss_hot", path, netlist)
 
 
 @pytest.mark.parametrize("gains", ['{tt = "high"}', "11.0"])
 def test_prelayout_gain_not_a_number(tmp_path, netlist, gains):
     path = prelayout(tmp_path, netlist, gains=gains)
     with pytest.raises(BenchError, match="prelayout.toml"):
-        post.prelayout_gain("tt", path, netlist)
+        gain("tt", path, netlist)
 
 
 @pytest.mark.parametrize("prelayout_run, printed", [(None, True), ("0", True), ("1", False)])
 def test_cg_loss(tmp_path, netlist, monkeypatch, capsys, prelayout_run, printed):
     path = prelayout(tmp_path, netlist)
     monkeypatch.setattr(post, "prelayout_gain",
-                        functools.partial(post.prelayout_gain, path=path, netlist=netlist))
+                        functools.partial(post.prelayout_gain, path=path, netlist=netlist,
+                                          bias=tmp_path / "bias.spice"))
     bench(tmp_path, "conversion", {F_IF: RF_AMP * math.sqrt(10), F_LO: 0.002}, points=8192)
     values = environment(tmp_path, **{post.PRELAYOUT_RUN: prelayout_run})
     code, out, _ = run("conversion", values, capsys)

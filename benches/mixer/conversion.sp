@@ -1,16 +1,11 @@
 Mixer conversion gain, LO-to-IF feedthrough and supply current
-* Bias of the first cut in designs/mixer/sizing.toml, and a settling time of more than five VB
-* time constants at ss_hot.
-.param lo_cm = 0.4 lo_amp = 0.4 ibias = 4u
-.param settle = 400n window = 500n points = 32768
-
-* f_if is written 2M in the limits file, which ngspice reads as 2 mHz, so the window sets the
-* IF to one cycle and the post script checks it against the limits file.
-.param f_rf = {f_lo + 1 / window}
+* One IF cycle in the window, so the FFT is coherent with a rectangular window.
+.param window = {1 / f_if} points = 32768
+.param f_rf = {f_lo + f_if}
 
 xmixer rfp rfn lop lon ibias ifp ifn vdd 0 mixer
+xreference vdd ibias reference
 vdd vdd 0 {vdd}
-ibias vdd ibias {ibias}
 vrfp rfp 0 sin(0 {rf_amp / 2} {f_rf})
 vrfn rfn 0 sin(0 {-rf_amp / 2} {f_rf})
 vlop lop 0 sin({lo_cm} {lo_amp} {f_lo})

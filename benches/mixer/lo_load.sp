@@ -1,41 +1,25 @@
-LO pin load of the mixer, typical corner, schematic
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include build/mixer/mixer.spice
+Mixer LO drive power from the charge into the LO pins
+* The conversion drive without RF, written over whole LO cycles after the settling time.
+.param cycles = 32 window = {cycles / f_lo} points = {cycles * 256}
 
-.param vcm = 0.4 amp = 0.4 flo = 2.448G
-
-* block with the bench's ideal sources
 xmixer rfp rfn lop lon ibias ifp ifn vdd 0 mixer
-vdd vdd 0 1.2
-ibias vdd ibias 4u
+xreference vdd ibias reference
+vdd vdd 0 {vdd}
 vrfp rfp 0 0
 vrfn rfn 0 0
-cifp ifp 0 200f
-cifn ifn 0 200f
-vlop lop 0 dc {vcm} ac 1 sin({vcm} {amp} {flo})
-vlon lon 0 dc {vcm} sin({vcm} {-amp} {flo})
+vlop lop 0 sin({lo_cm} {lo_amp} {f_lo})
+vlon lon 0 sin({lo_cm} {-lo_amp} {f_lo})
+cifp ifp 0 {cif}
+cifn ifn 0 {cif}
 
+* The pin currents peak where the pins turn, so the step is held to 1/100 of an LO cycle.
+.tran {window / points} {settle + window} {settle} 4p
 .control
 set num_threads = 1
-
-* small-signal load of LOP at the LO common mode
-op
-print v(ibias) i(vdd)
-ac lin 1 2.448G 2.448G
-let c_ac = -imag(i(vlop)) / (2 * pi * 2.448G)
-print c_ac
-
-* large signal: charge into LOP per LO cycle over a settled window
-tran 5p 420n 400n
-let inward = -i(vlop)
-meas tran average avg inward from=400n to=420n
-let rising = (inward - average) * ((inward - average) gt 0)
-meas tran charge integ rising from=400n to=420n
-let cycles = 20n * 2.448G
-let c_tran = charge / cycles / (2 * 0.4)
-let p_side = charge / cycles * 2.448G * 1.2
-print average c_tran p_side
+run
+linearize v(lop) v(lon) i(vlop) i(vlon)
+set wr_singlescale
+set wr_vecnames
+wrdata lo_load.dat v(lop) v(lon) i(vlop) i(vlon)
 .endc
 .end

@@ -1,15 +1,11 @@
 Mixer IF offset and LO-to-IF feedthrough, one Monte Carlo sample a run
-* Bias of the first cut in designs/mixer/sizing.toml, and a settling time of more than five VB
-* time constants at ss_hot.
-.param lo_cm = 0.4 lo_amp = 0.4 ibias = 4u
-.param settle = 400n window = 125n points = 8192
-
 * An 8 MHz IF puts one IF cycle and 306 LO cycles in the 125 ns window.
+.param window = 125n points = 8192
 .param f_rf = {f_lo + 1 / window}
 
 xmixer rfp rfn lop lon ibias ifp ifn vdd 0 mixer
+xreference vdd ibias reference
 vdd vdd 0 {vdd}
-ibias vdd ibias {ibias}
 vrfp rfp 0 sin(0 {rf_amp / 2} {f_rf})
 vrfn rfn 0 sin(0 {-rf_amp / 2} {f_rf})
 vlop lop 0 sin({lo_cm} {lo_amp} {f_lo})
