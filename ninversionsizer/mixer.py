@@ -11,6 +11,8 @@ SIZING = Path(__file__).resolve().parent.parent / "designs" / NAME / "sizing.tom
 
 MAX_LO_AMPLITUDE = 0.4
 MIN_QUAD_LENGTH = 0.35
+# Under 2.5 um the IF capacitor's top-plate joint breaks the 1.64 um TopMetal1 width (TM1.a)
+MIN_IF_CAPACITOR_SIDE = 2.5
 
 # Quad switches: drain, gate, source
 SWITCHES = {
@@ -96,6 +98,16 @@ def description(sizing=None):
         devices.append(Capacitor("CCP", "GP", "RFP", coupling, coupling, group="coupling"))
         devices.append(Capacitor("CCN", "GN", "RFN", coupling, coupling, group="coupling"))
         devices.append(Capacitor("CD", "IBIAS", "VSS", decoupling, decoupling, group="decoupling"))
+
+        # IF capacitor, two anti-parallel halves so that IFP and IFN see the same plates
+        if "if_capacitor" in sizing:
+            side = sizing["if_capacitor"]["side_um"]
+            if side < MIN_IF_CAPACITOR_SIDE - 1e-9:
+                raise DescriptionError(
+                    f"IF capacitor side {side} um is under {MIN_IF_CAPACITOR_SIDE} um, "
+                    f"too small for the TopMetal1 joint on its top plate")
+            devices.append(Capacitor("CIF1", "IFP", "IFN", side, side, group="if_capacitor"))
+            devices.append(Capacitor("CIF2", "IFN", "IFP", side, side, group="if_capacitor"))
     except KeyError as error:
         raise DescriptionError(f"sizing lacks {error}") from error
 

@@ -2,6 +2,7 @@ import pytest
 
 from ninversionsizer import mixer
 from ninversionsizer.devices import DescriptionError
+from ninversionsizer.layout.arrange import SWAP, load_segments, quad_rows
 
 
 def sizing(length=0.35, common_mode=0.4, amplitude=0.4):
@@ -28,3 +29,74 @@ def test_amplitude_over_limit():
 def test_quad_too_short():
     with pytest.raises(DescriptionError, match="quad L"):
         mixer.check_sizing(sizing(length=0.345))
+
+
+def test_no_if_capacitor_without_its_section():
+    values = mixer.load_sizing()
+    values.pop("if_capacitor", None)
+    assert mixer.description(values).group("if_capacitor") == []
+
+
+def test_if_capacitor_halves_are_anti_parallel():
+    values = mixer.load_sizing()
+    values["if_capacitor"] = {"side_um": 8.0}
+    halves = mixer.description(values).group("if_capacitor")
+    assert [(cap.name, cap.plus, cap.minus, cap.width, cap.length) for cap in halves] == [
+        ("CIF1", "IFP", "IFN", 8.0, 8.0), ("CIF2", "IFN", "IFP", 8.0, 8.0)]
+
+
+def test_if_capacitor_too_small():
+    values = mixer.load_sizing()
+    values["if_capacitor"] = {"side_um": 2.0}
+    with pytest.raises(DescriptionError, match="IF capacitor side 2.0 um is under 2.5 um"):
+        mixer.description(values)
+
+
+def test_if_capacitor_lacks_its_side():
+    values = mixer.load_sizing()
+    values["if_capacitor"] = {}
+    with pytest.raises(DescriptionError, match="side_um"):
+        mixer.description(values)
+
+
+@pytest.mark.parametrize("segments", range(1, 9))
+def test_loads_interleaved_and_mirrored(segments):
+    placed = load_segments(segments)
+    assert [segment.position for segment in placed] == list(range(2 * segments))
+    assert [segment.load for segment in placed] == ["RLP", "RLN"] * segments
+    for segment, image in zip(placed, reversed(placed)):
+        assert (segment.load, image.load) in (("RLP", "RLN"), ("RLN", "RLP"))
+        assert segment.link == image.link
+        assert segment.name.split("_")[1] == image.name.split("_")[1]
+
+    # each chain runs from the outer IF end inwards, alternating ends
+    for load, outer in (("RLP", 0), ("RLN", 2 * segments - 1)):
+        chain = sorted((segment for segment in placed if segment.load == load),
+                       key=lambda segment: segment.link)
+        assert chain[0].position == outer and chain[0].if_end == "bottom"
+        assert [segment.name for segment in chain] == [
+            f"{load}_{number}" for number in range(segments, 0, -1)]
+        for step, following in zip(chain, chain[1:]):
+            assert step.supply_end == following.if_end
+
+
+def test_quad_rows_common_centroid():
+    values = mixer.load_sizing()
+    values["quad"]["units_per_switch"] = 8
+    values["replica"]["units_per_side"] = 2
+    rows = quad_rows(mixer.description(values))
+
+    # the mirror about the axis swaps the pairs of each switch and keeps the replica
+    mirror = {name: SWAP[name] for name in mixer.SWITCHES} | {name: name for name in mixer.REPLICAS}
+    for row in rows:
+        names = [unit.rsplit("_", 1)[0] for unit in row]
+        assert names == [mirror[name] for name in reversed(names)]
+    assert [unit.rsplit("_", 1)[0] for unit in rows[1]] == [
+        SWAP[unit.rsplit("_", 1)[0]] for unit in rows[0]]
+
+
+def test_quad_rows_refuse_a_broken_pattern():
+    values = mixer.load_sizing()
+    values["quad"]["units_per_switch"] = 6
+    with pytest.raises(ValueError, match="multiple of 4"):
+        quad_rows(mixer.description(values))

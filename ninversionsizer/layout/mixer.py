@@ -8,11 +8,11 @@ import pya  # noqa: E402
 
 from ninversionsizer.devices import Block  # noqa: E402
 from ninversionsizer.layout import mos, passive  # noqa: E402
-from ninversionsizer.layout.draw import Canvas, nm  # noqa: E402
-from ninversionsizer.mixer import REPLICAS, SWITCHES  # noqa: E402
+from ninversionsizer.layout.arrange import load_segments, quad_rows  # noqa: E402
+from ninversionsizer.layout.draw import GRID, Canvas, nm  # noqa: E402
 
 # Floorplan, nm; the block is symmetric about x = 0
-PITCH = 2400
+UNIT_GAP = 640
 ROW_A = 4500
 MIDDLE_OFFSET = 1600
 OUTER_OFFSET = 3000
@@ -25,51 +25,54 @@ VIA_END = 145
 MIDDLE_NETS = (["LOP", "LON", "IBIAS", "GP", "GN"], ["LOP", "LON", "IBIAS", "GN", "GP"])
 OUTER_NETS = (["IFP", "IFN", "IBIAS"], ["IFN", "IFP", "IBIAS"])
 RING_WIDTH = 600
-RING_MARGIN = 1600
-RISER = 13800
+RISER_CLEARANCE = 920
 RISER_WIDTH = 400
+RING_GAP = 600
 # Each LO net rises at both +x and -x, so that the mirror which swaps IFP and IFN maps each LO
 # net onto itself and the LO couples equally into both IF routes.
 LO_RISERS = {"LOP": 800, "LON": 1600}
 LO_PIN_SIDE = {"LOP": -1, "LON": 1}
-GATE_JOIN = 16000
+GATE_JOIN_GAP = 800
 JOIN_WIDTH = 300
-LOADS_BOTTOM = 13000
-LOAD_PITCH = 2000
 BIAS_BOTTOM = -2000
-BIAS_FIRST = 17200
-BIAS_PITCH = 1600
-CAP_GAP = 2200
+BIAS_GAP = 1200
+BIAS_SPACE = 1100
+BIAS_HEADROOM = 1000
+CAP_GAP = 1950
 CAP_PLATE_TM_Y = 5000
+TM_HALF = 820
+PLATE_INSET = 220
+PLATE_GROWTH = 600
 DECOUPLING_GAP = 2900
 LANDING_DROP = 1600
 PLATE_OVERLAP = 1000
+SIDE_PIN = 1000
 
-SWAP = {"MA1": "MA2", "MA2": "MA1", "MB1": "MB2", "MB2": "MB1", "MR1": "MR2", "MR2": "MR1"}
+# Above the ring: the IF turn, the IF capacitor and the loads
+TURN_GAP = 1000
+CROSS_RISER = 800
+TAB_GAP = 1000
+IF_CAP_BOTTOM = 1800
+IF_CAP_GAP = 3000
+IF_CAP_CLEARANCE = 2000
+LOAD_GAP = 1500
+LOAD_CLEARANCE = 1500
+LOAD_DROP = 2800
+TERMINAL = 280
+LINK_LEVEL = {"RLP": 1000, "RLN": 1800}
+TIE_OFFSET = 600
+TAP_DROP = 1500
+PIN_RISE = 1000
+PIN_LENGTH = 1000
 
 
-def quad_rows(block):
-    """Slot names of rows A and B, dummies at both ends; row B is row A with P and N swapped."""
-    units = {name: len([d for d in block.group("quad") if d.name.rsplit("_", 1)[0] == name])
-             for name in list(SWITCHES) + list(REPLICAS)}
-    per_switch = units["MA1"]
-    if per_switch % 4 or any(units[name] != per_switch for name in SWITCHES):
-        raise ValueError(f"the quad pattern needs the same multiple of 4 units per switch, not {units}")
-    if units["MR1"] != units["MR2"]:
-        raise ValueError("the replica needs as many units on LOP as on LON")
-    left = ["MA1", "MB2", "MB1", "MA2"] * (per_switch // 4)
-    right = [SWAP[name] for name in reversed(left)]
-    row_a = left + ["MR1"] * units["MR1"] + right
-    row_b = [SWAP[name] for name in row_a]
-    numbered = {name: 0 for name in units}
-    rows = []
-    for row in (row_a, row_b):
-        named = []
-        for name in row:
-            numbered[name] += 1
-            named.append(f"{name}_{numbered[name]}")
-        rows.append(named)
-    return rows
+def snap(value):
+    return int(value) // GRID * GRID
+
+
+def even(value):
+    """Rounded up to twice the grid, so that half of it stays on the grid."""
+    return -(-int(value) // (2 * GRID)) * 2 * GRID
 
 
 class Mixer:
@@ -105,27 +108,36 @@ class Mixer:
         canvas = self.canvas
         rows = quad_rows(self.block)
         sample = self.block.device(rows[0][0])
+
+        # unit cells first, for the pitch
+        cells = {}
+        for row_index, row in enumerate(rows):
+            for name in [f"DUMMY_quad_{row_index + 1}_left"] + row + [f"DUMMY_quad_{row_index + 1}_right"]:
+                dummy = name.startswith("DUMMY")
+                device = sample if dummy else self.block.device(name)
+                cells[name] = mos.unit(canvas, name, device.kind, device.finger_width, device.length,
+                                       device.fingers, dummy=dummy)
+        widths = [ports.width for _, ports in cells.values()]
+        pitch = even(max(widths) + UNIT_GAP)
         slots = len(rows[0]) + 2
         middle = (slots - 1) / 2
-        cells = {}
+        self.riser = snap(middle * pitch + max(widths) // 2 + RISER_CLEARANCE)
+        self.cross_riser = self.riser - CROSS_RISER
+
         for row_index, row in enumerate(rows):
             names = [f"DUMMY_quad_{row_index + 1}_left"] + row + [f"DUMMY_quad_{row_index + 1}_right"]
             for slot, name in enumerate(names):
-                dummy = name.startswith("DUMMY")
-                device = sample if dummy else self.block.device(name)
-                cell, ports = mos.unit(canvas, name, device.kind, device.finger_width, device.length,
-                                       device.fingers, dummy=dummy)
-                cells[name] = ports
-                centre_x = round((slot - middle) * PITCH)
+                cell, ports = cells[name]
+                centre_x = round((slot - middle) * pitch)
                 flip_x = slot > middle
                 x = centre_x + ports.centre if flip_x else centre_x - ports.centre
                 y = ROW_A if row_index == 0 else -ROW_A
                 transform = canvas.place(cell, x, y, mirror_x=flip_x, mirror_y=row_index == 1)
-                if dummy:
-                    self.tie_dummy(transform, row_index)
+                if name.startswith("DUMMY"):
+                    self.tie_dummy(transform)
                     continue
-                self.connect_unit(device, ports, transform, row_index)
-        self.ring_extent = self.quad_ring(slots)
+                self.connect_unit(self.block.device(name), ports, transform, row_index)
+        self.ring_extent = self.quad_ring()
 
     def connect_unit(self, device, ports, transform, row):
         for port, net, channel in ((ports.gate, device.gate, "middle"),
@@ -138,7 +150,7 @@ class Mixer:
                 self.stub(placed.x, placed.y, track)
                 self.reach((channel, net, row), placed.x)
 
-    def tie_dummy(self, transform, row):
+    def tie_dummy(self, transform):
         bar = transform * pya.Box(mos.TIE_BAR[0], 800, mos.TIE_BAR[1], 1100)
         ring_x = self.ring_inner_x()
         if bar.center().x < 0:
@@ -147,9 +159,9 @@ class Mixer:
             self.canvas.box("Metal1", bar.left, bar.bottom, ring_x, bar.top)
 
     def ring_inner_x(self):
-        return RISER + RISER_WIDTH // 2 + 600
+        return self.riser + RISER_WIDTH // 2 + RING_GAP
 
-    def quad_ring(self, slots):
+    def quad_ring(self):
         inner_x = self.ring_inner_x()
         inner_y = ROW_A + OUTER_OFFSET + TRACK_PITCH * (len(OUTER_NETS[0]) - 1) + 800
         passive.guard_ring(self.canvas, -inner_x, -inner_y, inner_x, inner_y, RING_WIDTH)
@@ -157,29 +169,32 @@ class Mixer:
 
     def quad_tracks(self):
         canvas = self.canvas
-        outer_x, outer_y = self.ring_extent
+        gate_join = self.gate_join
+        bias_first = self.bias_positions[0]
+        bias_last = self.bias_positions[-1]
 
         # joins between the two halves of the middle channel
         for net, offset in LO_RISERS.items():
             for x in (-offset, offset):
                 for row in (0, 1):
                     self.reach(("middle", net, row), x)
-        for row in (0, 1):
-            self.reach(("middle", "IBIAS", row), 0)
-        for net, x in (("GP", -GATE_JOIN), ("GN", GATE_JOIN)):
+        for net, x in (("GP", -gate_join), ("GN", gate_join)):
             for row in (0, 1):
                 self.reach(("middle", net, row), x)
-        self.reach(("middle", "GP", 0), -BIAS_FIRST)
-        self.reach(("middle", "GN", 0), BIAS_FIRST)
+        self.reach(("middle", "GP", 0), -bias_first)
+        self.reach(("middle", "GN", 0), bias_first)
         for row in (0, 1):
-            self.reach(("outer", "IFP", row), -RISER)
-            self.reach(("outer", "IFN", row), RISER)
+            self.reach(("outer", "IFP", row), -self.riser)
+            self.reach(("outer", "IFN", row), self.riser)
             self.reach(("outer", "IBIAS", row), 0)
+        if self.if_capacitor:
+            self.reach(("outer", "IFN", 0), -self.cross_riser)
+            self.reach(("outer", "IFP", 0), self.cross_riser)
 
         # A full-width IBIAS track in both rows shields the gate tracks from the LO tracks.
         for row in (0, 1):
-            self.reach(("middle", "IBIAS", row), -(BIAS_FIRST + BIAS_PITCH))
-            self.reach(("middle", "IBIAS", row), BIAS_FIRST + BIAS_PITCH)
+            self.reach(("middle", "IBIAS", row), -bias_last)
+            self.reach(("middle", "IBIAS", row), bias_last)
 
         for (channel, net, row), (low, high) in self.tracks.items():
             y = self.middle_track_y(net, row) if channel == "middle" else self.outer_track_y(net, row)
@@ -198,114 +213,192 @@ class Mixer:
                     canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
             x = LO_PIN_SIDE[net] * offset
             canvas.pin("Metal4", net, x - JOIN_WIDTH // 2, self.pin_bottom,
-                       x + JOIN_WIDTH // 2, self.pin_bottom + 1000)
-        for net, x in (("GP", -GATE_JOIN), ("GN", GATE_JOIN)):
+                       x + JOIN_WIDTH // 2, self.pin_bottom + PIN_LENGTH)
+        for net, x in (("GP", -gate_join), ("GN", gate_join)):
             self.vertical("Metal4", x, self.middle_track_y(net, 1), CAP_PLATE_TM_Y, JOIN_WIDTH)
             for row in (0, 1):
                 canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
-        for net, x in (("IFP", -RISER), ("IFN", RISER)):
-            self.vertical("Metal4", x, self.outer_track_y(net, 1), self.pin_top, RISER_WIDTH)
+
+    def if_routes(self):
+        """IF risers from the quad to the pins, turning out past the loads and the IF capacitor."""
+        canvas = self.canvas
+        straight = self.if_side == self.riser
+        for net, side in (("IFP", -1), ("IFN", 1)):
+            x = side * self.riser
+            outer = side * self.if_side
+            end = self.pin_top if straight else self.turn_y
+            self.vertical("Metal4", x, self.outer_track_y(net, 1), end, RISER_WIDTH)
             for row in (0, 1):
                 canvas.via(x, self.outer_track_y(net, row), "Metal3", "Metal4")
-            canvas.pin("Metal4", net, x - RISER_WIDTH // 2, self.pin_top - 1000,
-                       x + RISER_WIDTH // 2, self.pin_top)
+            if not straight:
+                self.horizontal("Metal4", x, outer, self.turn_y, RISER_WIDTH)
+                self.vertical("Metal4", outer, self.turn_y, self.pin_top, RISER_WIDTH)
+            canvas.pin("Metal4", net, outer - RISER_WIDTH // 2, self.pin_top - PIN_LENGTH,
+                       outer + RISER_WIDTH // 2, self.pin_top)
 
     def vertical(self, metal, x, y1, y2, width):
         self.canvas.box(metal, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2))
 
+    def horizontal(self, metal, x1, x2, y, width):
+        self.canvas.box(metal, min(x1, x2) - width // 2, y - width // 2, max(x1, x2) + width // 2,
+                        y + width // 2)
+
+    # IF capacitor
+    def if_capacitors(self):
+        """CIF1 on the left and CIF2 on the right, mirror images of each other.
+
+        Each minus plate belongs to the net of the other side. That net crosses the axis only
+        inside the guard ring, on its row A track, so the IF routes outside the ring stay mirrored.
+        """
+        canvas = self.canvas
+        cap = self.block.device("CIF1")
+        side_nm = nm(cap.width)
+        bottom = self.if_cap_bottom
+        for name, side, plus_net in (("CIF1", -1, "IFP"), ("CIF2", 1, "IFN")):
+            cell, _ = passive.cmim_cell(canvas, name, cap.width, cap.length)
+            inner = side * (IF_CAP_GAP // 2)
+            outer = side * (IF_CAP_GAP // 2 + side_nm)
+            if side < 0:
+                canvas.place(cell, outer, bottom)
+            else:
+                canvas.place(cell, outer, bottom, mirror_x=True)
+
+            # plus plate from the IF riser on TopMetal1
+            plate_y = bottom + side_nm // 2
+            riser = side * self.if_side
+            canvas.via(riser, plate_y, "Metal4", "TopMetal1")
+            reach = inner + side * (PLATE_INSET + PLATE_OVERLAP)
+            canvas.box("TopMetal1", riser, plate_y - TM_HALF, reach, plate_y + TM_HALF)
+
+            # minus plate from the far net's riser on Metal5
+            far = "IFN" if plus_net == "IFP" else "IFP"
+            cross = side * self.cross_riser
+            tab_y = self.turn_y + TAB_GAP
+            track = self.outer_track_y(far, 0)
+            self.vertical("Metal4", cross, track, tab_y, JOIN_WIDTH)
+            canvas.via(cross, track, "Metal3", "Metal4")
+            canvas.via(cross, tab_y, "Metal4", "Metal5")
+            low, high = sorted((inner, outer))
+            tab_x = min(max(cross, low + PLATE_OVERLAP), high - PLATE_OVERLAP)
+            self.horizontal("Metal5", cross, tab_x, tab_y, SIDE_PIN)
+            self.vertical("Metal5", tab_x, tab_y, bottom, SIDE_PIN)
+
     # loads
     def loads(self):
         canvas = self.canvas
-        order = ["DUMMY_loads_left", "RLP_2", "RLN_1", "RLP_1", "RLN_2", "DUMMY_loads_right"]
         load = self.block.device("RLP")
-        terminals = {}
-        for index, name in enumerate(order):
-            cell, (bottom, top) = passive.rppd_cell(canvas, name, load.width, load.length)
-            centre_x = (index - 2.5) * LOAD_PITCH
-            x = round(centre_x) - bottom[0]
-            canvas.place(cell, x, LOADS_BOTTOM)
-            terminals[name] = ((x + bottom[0], LOADS_BOTTOM + bottom[1]),
-                               (x + top[0], LOADS_BOTTOM + top[1]))
-        low_y = terminals["RLP_1"][0][1]
-        high_y = terminals["RLP_1"][1][1]
+        segments = load_segments(load.segments)
+        count = len(segments) + 2
+        pitch = even(nm(load.width) + LOAD_GAP)
+        width_half = snap(nm(load.width) // 2)
+        names = ["DUMMY_loads_left"] + [segment.name for segment in segments] + ["DUMMY_loads_right"]
+        ends = {}
+        for index, name in enumerate(names):
+            cell, _ = passive.rppd_cell(canvas, name, load.width, load.length)
+            centre_x = round((index - (count - 1) / 2) * pitch)
+            x = snap(centre_x - width_half)
+            canvas.place(cell, x, self.loads_bottom)
+            ends[name] = {"bottom": (x + width_half, self.loads_bottom - TERMINAL),
+                          "top": (x + width_half, self.loads_bottom + nm(load.length) + TERMINAL)}
 
-        # supply between the inner segments
-        vdd_left = terminals["RLN_1"][0][0]
-        vdd_right = terminals["RLP_1"][0][0]
-        canvas.box("Metal1", vdd_left, low_y - 150, vdd_right, low_y + 150)
-        canvas.via(0, low_y, "Metal1", "Metal4")
-        self.vertical("Metal4", 0, low_y, self.pin_top, JOIN_WIDTH)
-        canvas.pin("Metal4", "VDD", -JOIN_WIDTH // 2, self.pin_top - 1000, JOIN_WIDTH // 2,
+        # series links, RLP and RLN at their own heights
+        for segment in segments:
+            if segment.link + 1 >= load.segments:
+                continue
+            following = next(other for other in segments
+                             if other.load == segment.load and other.link == segment.link + 1)
+            end = segment.supply_end
+            direction = 1 if end == "top" else -1
+            level = ends[segment.name][end][1] + direction * LINK_LEVEL[segment.load]
+            points = [ends[segment.name][end], ends[following.name][end]]
+            for x, y in points:
+                canvas.via(x, y, "Metal1", "Metal2")
+                self.stub(x, y, level)
+            left, right = sorted(x for x, _ in points)
+            canvas.box("Metal3", left - TRACK_WIDTH // 2, level - TRACK_WIDTH // 2,
+                       right + TRACK_WIDTH // 2, level + TRACK_WIDTH // 2)
+
+        # supply ends joined on Metal4, and up to the pin
+        supply = [segment for segment in segments if segment.link == load.segments - 1]
+        points = [ends[segment.name][segment.supply_end] for segment in supply]
+        for x, y in points:
+            canvas.via(x, y, "Metal1", "Metal4")
+        y = points[0][1]
+        self.horizontal("Metal4", points[0][0], points[1][0], y, JOIN_WIDTH)
+        self.vertical("Metal4", 0, y, self.pin_top, JOIN_WIDTH)
+        canvas.pin("Metal4", "VDD", -JOIN_WIDTH // 2, self.pin_top - PIN_LENGTH, JOIN_WIDTH // 2,
                    self.pin_top)
 
-        # series links over the top
-        left, right = terminals["RLP_2"][1][0], terminals["RLP_1"][1][0]
-        link_y = high_y + 1000
-        for x in (left, right):
-            canvas.via(x, high_y, "Metal1", "Metal2")
-            self.vertical("Metal2", x, high_y, link_y, STUB_WIDTH)
-        canvas.box("Metal2", left - STUB_WIDTH // 2, link_y - STUB_WIDTH // 2,
-                   right + STUB_WIDTH // 2, link_y + STUB_WIDTH // 2)
-        left, right = terminals["RLN_1"][1][0], terminals["RLN_2"][1][0]
-        for x in (left, right):
-            canvas.via(x, high_y, "Metal1", "Metal3")
-        canvas.box("Metal3", left, high_y - 150, right, high_y + 150)
-
-        # IF routes, mirror images
-        for net, name, riser in (("IFP", "RLP_2", -RISER), ("IFN", "RLN_2", RISER)):
-            x, y = terminals[name][0]
+        # IF ends out to the risers, mirror images
+        for segment in segments:
+            if segment.link:
+                continue
+            side = -1 if segment.load == "RLP" else 1
+            x, y = ends[segment.name][segment.if_end]
             canvas.via(x, y, "Metal1", "Metal4")
-            canvas.box("Metal4", min(x, riser), y - 200, max(x, riser), y + 200)
+            self.horizontal("Metal4", x, side * self.if_side, y, RISER_WIDTH)
 
-        # dummy segments to the ring
-        ring_top = self.ring_extent[1]
+        # dummy segments tied to a substrate tap each
         for name, side in (("DUMMY_loads_left", -1), ("DUMMY_loads_right", 1)):
-            (x, y_low), (_, y_high) = terminals[name]
-            bar = x + side * 600
-            canvas.box("Metal1", min(x, bar) - 150, y_low - 150, max(x, bar) + 150, y_low + 150)
-            canvas.box("Metal1", min(x, bar) - 150, y_high - 150, max(x, bar) + 150, y_high + 150)
-            self.vertical("Metal1", bar, ring_top - 300, y_high + 150, 300)
+            (x, y_low), (_, y_high) = ends[name]["bottom"], ends[name]["top"]
+            bar = x + side * (width_half + TIE_OFFSET)
+            tap_y = y_low - TAP_DROP
+            for y in (y_low, y_high):
+                canvas.box("Metal1", min(x, bar) - 150, y - 150, max(x, bar) + 150, y + 150)
+            self.vertical("Metal1", bar, tap_y, y_high + 150, 300)
+            passive.tap(canvas, bar, tap_y)
+
+    def load_extent(self):
+        load = self.block.device("RLP")
+        count = 2 * load.segments + 2
+        pitch = even(nm(load.width) + LOAD_GAP)
+        return snap((count - 1) / 2 * pitch + nm(load.width) // 2 + TIE_OFFSET + passive.TAP_HALF)
 
     # gate bias
     def gate_bias(self):
         canvas = self.canvas
         resistor = self.block.device("RBP")
+        width_half = snap(nm(resistor.width) // 2)
         for side, prefix, gate in ((-1, "RBP", "GP"), (1, "RBN", "GN")):
             ends = []
-            for index in (1, 2):
-                name = f"{prefix}_{index}"
-                cell, (bottom, top) = passive.rppd_cell(canvas, name, resistor.width, resistor.length)
-                distance = BIAS_FIRST + (2 - index) * BIAS_PITCH
+            for step, distance in enumerate(self.bias_positions):
+                name = f"{prefix}_{resistor.segments - step}"
+                cell, _ = passive.rppd_cell(canvas, name, resistor.width, resistor.length)
                 centre_x = side * distance
-                x = centre_x - bottom[0]
+                x = snap(centre_x - width_half)
                 canvas.place(cell, x, BIAS_BOTTOM)
-                ends.append(((centre_x, BIAS_BOTTOM + bottom[1]), (centre_x, BIAS_BOTTOM + top[1])))
-            (bias_low, bias_high), (gate_low, gate_high) = ends
-            canvas.box("Metal1", min(bias_high[0], gate_high[0]), bias_high[1] - 150,
-                       max(bias_high[0], gate_high[0]), bias_high[1] + 150)
-            for (x, y), net in ((bias_low, "IBIAS"), (gate_low, gate)):
-                track = self.middle_track_y(net, 0)
+                ends.append({"bottom": (x + width_half, BIAS_BOTTOM - TERMINAL),
+                             "top": (x + width_half, BIAS_BOTTOM + nm(resistor.length) + TERMINAL)})
+
+            # neighbours joined on Metal1, alternately over the top and under the bottom
+            for step in range(len(ends) - 1):
+                end = "top" if step % 2 == 0 else "bottom"
+                (x1, y), (x2, _) = ends[step][end], ends[step + 1][end]
+                canvas.box("Metal1", min(x1, x2), y - 150, max(x1, x2), y + 150)
+            for point, net in ((ends[-1]["bottom"], "IBIAS"), (ends[0]["bottom"], gate)):
+                x, y = point
                 canvas.via(x, y, "Metal1", "Metal2")
-                self.stub(x, y, track)
+                self.stub(x, y, self.middle_track_y(net, 0))
 
     # coupling and decoupling
     def coupling(self):
         canvas = self.canvas
         cap = self.block.device("CCP")
         width, height = nm(cap.width), nm(cap.length)
-        inner = BIAS_FIRST + BIAS_PITCH + CAP_GAP
-        for side, name, rf, gate in ((-1, "CCP", "RFP", "GP"), (1, "CCN", "RFN", "GN")):
+        inner = self.coupling_inner
+        centre_y = self.coupling_centre
+        for side, name, rf in ((-1, "CCP", "RFP"), (1, "CCN", "RFN")):
             cell, plate = passive.cmim_cell(canvas, name, cap.width, cap.length)
             x = -inner - width if side < 0 else inner
-            canvas.place(cell, x, -height // 2)
-            join = side * GATE_JOIN
+            canvas.place(cell, x, centre_y - height // 2)
+            join = side * self.gate_join
             reach = inner + plate.left + PLATE_OVERLAP
-            canvas.box("TopMetal1", side * reach, CAP_PLATE_TM_Y - 820, join - side * 820,
-                       CAP_PLATE_TM_Y + 820)
+            canvas.box("TopMetal1", side * reach, CAP_PLATE_TM_Y - TM_HALF, join - side * TM_HALF,
+                       CAP_PLATE_TM_Y + TM_HALF)
             canvas.via(join, CAP_PLATE_TM_Y, "Metal4", "TopMetal1")
-            outer = side * (inner + width + 600)
-            canvas.pin("Metal5", rf, outer, -1000, outer - side * 1000, 1000)
-        self.cap_extent = inner + width + 600
+            outer = side * (inner + width + PLATE_GROWTH)
+            canvas.pin("Metal5", rf, outer, centre_y - SIDE_PIN, outer - side * SIDE_PIN,
+                       centre_y + SIDE_PIN)
 
     def decoupling(self):
         canvas = self.canvas
@@ -313,16 +406,16 @@ class Mixer:
         width, height = nm(cap.width), nm(cap.length)
         top = -(self.ring_extent[1] + DECOUPLING_GAP)
         cell, plate = passive.cmim_cell(canvas, "CD", cap.width, cap.length)
-        canvas.place(cell, -width // 2, top - height)
+        canvas.place(cell, snap(-width // 2), top - height)
 
         # bias node onto the top plate
         landing = -(self.ring_extent[1] + LANDING_DROP)
         canvas.via(0, landing, "Metal4", "TopMetal1")
         plate_top = top - height + plate.top
-        canvas.box("TopMetal1", -820, plate_top - PLATE_OVERLAP, 820, landing + 820)
+        canvas.box("TopMetal1", -TM_HALF, plate_top - PLATE_OVERLAP, TM_HALF, landing + TM_HALF)
 
-        # supply plate to the ring
-        tab_x = -width // 4
+        # Supply plate to the ring, clear of the LO risers near the axis
+        tab_x = -max(snap(width // 4), LO_RISERS["LON"] + 1000)
         canvas.box("Metal5", tab_x - 500, top, tab_x + 500, landing + 400)
         canvas.via(tab_x, landing, "Metal1", "Metal5")
         canvas.box("Metal1", tab_x - 155, landing - 155, tab_x + 155, -self.ring_extent[1] + 300)
@@ -330,17 +423,65 @@ class Mixer:
         # pins on the plates
         plate_bottom = top - height
         canvas.pin("TopMetal1", "IBIAS", -1000, plate_bottom + 500, 1000, plate_bottom + 1500)
-        canvas.pin("Metal5", "VSS", -width // 2 + 1000, plate_bottom - 600, -width // 2 + 3000,
+        left = snap(-width // 2)
+        canvas.pin("Metal5", "VSS", left + 1000, plate_bottom - PLATE_GROWTH, left + 3000,
                    plate_bottom)
-        self.pin_bottom = plate_bottom - 600
+
+    # floorplan
+    def plan(self):
+        """Positions that depend on the sizes, once the quad has fixed the ring."""
+        block = self.block
+        ring_x, ring_y = self.ring_extent
+        self.gate_join = ring_x + GATE_JOIN_GAP
+
+        resistor = block.device("RBP")
+        if resistor.segments % 2:
+            raise ValueError(f"RBP has {resistor.segments} segments; the gate bias needs an even count "
+                             f"so that both ends meet the channel tracks")
+        bias_pitch = even(nm(resistor.width) + BIAS_SPACE)
+        bias_first = self.gate_join + BIAS_GAP
+        self.bias_positions = [bias_first + step * bias_pitch for step in range(resistor.segments)]
+        self.coupling_inner = snap(self.bias_positions[-1] + nm(resistor.width) // 2 + CAP_GAP)
+
+        # the gate's TopMetal1 bar lands inside the coupling plate
+        coupling = block.device("CCP")
+        height = nm(coupling.length)
+        lowest = CAP_PLATE_TM_Y + TM_HALF + PLATE_INSET + 500 - height // 2
+        self.coupling_centre = snap(max(0, lowest))
+        coupling_top = self.coupling_centre + height // 2 + PLATE_GROWTH
+
+        self.if_capacitor = bool(block.group("if_capacitor"))
+        self.turn_y = max(ring_y, coupling_top) + TURN_GAP
+        self.if_side = max(self.riser, self.load_extent() + LOAD_CLEARANCE)
+        if self.if_capacitor:
+            side = nm(block.device("CIF1").width)
+            self.if_cap_bottom = self.turn_y + TAB_GAP + IF_CAP_BOTTOM
+            self.if_side = max(self.if_side, IF_CAP_GAP // 2 + side + PLATE_GROWTH + IF_CAP_CLEARANCE)
+            below_loads = self.if_cap_bottom + side + PLATE_GROWTH
+        else:
+            below_loads = self.turn_y
+
+        # The gate-bias resistors stand well above the ring. Loads wide enough to reach over them
+        # start above their top ends, to keep the two rppd bodies and their contacts apart.
+        bias_inner = self.bias_positions[0] - nm(resistor.width) // 2
+        if self.load_extent() + LOAD_CLEARANCE > bias_inner:
+            bias_top = BIAS_BOTTOM + nm(resistor.length) + TERMINAL
+            below_loads = max(below_loads, bias_top + BIAS_HEADROOM)
+        self.loads_bottom = below_loads + LOAD_DROP + TERMINAL
+        load = block.device("RLP")
+        load_top = self.loads_bottom + nm(load.length) + TERMINAL
+        self.pin_top = load_top + max(LINK_LEVEL.values()) + PIN_RISE + PIN_LENGTH
+
+        cap = block.device("CD")
+        self.pin_bottom = -(ring_y + DECOUPLING_GAP + nm(cap.length) + PLATE_GROWTH)
 
     def draw(self):
-        self.pin_top = LOADS_BOTTOM + nm(self.block.device("RLP").length) + 3000
-        cap = self.block.device("CD")
-        self.pin_bottom = -(ROW_A + OUTER_OFFSET + TRACK_PITCH * 2 + 800 + RING_WIDTH
-                            + DECOUPLING_GAP + nm(cap.length) + 600)
         self.quad()
+        self.plan()
         self.quad_tracks()
+        self.if_routes()
+        if self.if_capacitor:
+            self.if_capacitors()
         self.loads()
         self.gate_bias()
         self.coupling()

@@ -8,6 +8,7 @@ TERMINAL_OFFSET = 280
 RING_CONTACT_PITCH = 400
 CONTACT = 160
 PSD_GROWTH = 100
+TAP_HALF = 400
 
 
 def rppd_cell(canvas, name, width, length):
@@ -61,3 +62,11 @@ def guard_ring(canvas, x1, y1, x2, y2, width, cell=None):
     for y in range(first, y2 + half - RING_CONTACT_PITCH + 1, RING_CONTACT_PITCH):
         for x in (x1 - half, x2 + half):
             canvas.centred("Cont", x, y, CONTACT, CONTACT, cell)
+
+
+def tap(canvas, x, y, cell=None):
+    """Single substrate contact centred on (x, y)."""
+    canvas.centred("Activ", x, y, 2 * TAP_HALF, 2 * TAP_HALF, cell)
+    canvas.centred("Metal1", x, y, 2 * TAP_HALF, 2 * TAP_HALF, cell)
+    canvas.centred("pSD", x, y, 2 * (TAP_HALF + PSD_GROWTH), 2 * (TAP_HALF + PSD_GROWTH), cell)
+    canvas.centred("Cont", x, y, CONTACT, CONTACT, cell)
