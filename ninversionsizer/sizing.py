@@ -1,0 +1,1081 @@
+"""Mixer sizing from the gm/ID tables over one sampled LO cycle."""
+
+import math
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import kit, lookup
+from .spectrum import engineering
+
+DEVICE = "sg13_lv_nmos"
+FINGER_WIDTH = 2.0
+PHASES = 64
+
+# Candidate grid
+LENGTHS = (0.35, 0.4, 0.45, 0.5)
+AMPLITUDES = tuple(round(0.07 + 0.01 * step, 2) for step in range(10))
+SWITCH_LAYOUTS = ((4, 2), (4, 4))
+REPLICA_FINGERS = (2, 4)
+IBIAS_UA = tuple(float(value) for value in np.round(np.geomspace(0.25, 1.0, 29), 4))
+LOAD_OHMS = tuple(float(value) for value in np.round(np.geomspace(15e3, 80e3, 37), -1))
+LOAD_WIDTHS = (1.0, 2.0, 4.0)
+TROUGH = 0.0
+
+# Fixed parts
+COUPLING_SIDE = 16.0
+DECOUPLING_SIDE = 8.0
+GATE_BIAS = {"width_um": 0.5, "segment_length_um": 20.0, "segments": 2}
+SEGMENT_RANGE = (5.0, 60.0)
+MAX_SEGMENTS = 8
+MIN_IF_SIDE = 3.0
+GRID = 0.005
+
+# Grids of the cycle model
+# VB stays under the table's 0.6 V VSB axis, which a reversed replica reads as VDB.
+VB_GRID = tuple(round(0.005 * step, 3) for step in range(121))
+REPLICA_CURRENTS = tuple(float(value) for value in np.geomspace(0.01e-6, 3e-6, 18))
+IF_GRID = tuple(round(0.36 + 0.02 * step, 2) for step in range(49))
+LENGTH_STEP = 0.005
+MAX_VDS = 1.2
+
+# Targets at the worst sizing corner on the schematic, and at tt for matching
+TARGETS = {"gain_db": 6.0, "bandwidth_mhz": 13.0, "supply_ua": 10.0, "lo_drive_uw": 40.0,
+           "offset_mv": 4.0, "feedthrough_dbc": -46.0}
+
+# When the targets cannot all be met, the LO drive keeps this share for the LO wiring that
+# extraction adds, and the offset is made as small as the other targets allow.
+LO_WIRING_ALLOWANCE = 1.15
+HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw")
+
+# The IF pole is placed this far above the bandwidth target, for the wiring that extraction adds.
+BANDWIDTH_MARGIN = 1.05
+
+# Kit mismatch of sg13_lv_nmos, one sigma per instance (sg13g2_moslv_mismatch.lib)
+VT_MISMATCH = 3.9e-3
+MOBILITY_MISMATCH = 0.005
+WIDTH_MISMATCH = 4e-3
+LENGTH_MISMATCH = 2e-3
+
+# rppd mismatch of the kit's res_rppd: rsh in % um, w and l in um, each per instance
+RSH_MISMATCH = 1.5
+RPPD_WIDTH_MISMATCH = 0.01
+RPPD_LENGTH_MISMATCH = 0.01
+
+# The worst of 200 Monte Carlo samples, as the 90 % point of the largest of 200 |N(0, 1)|
+WORST_OF_200 = 3.47
+
+MATCHING_IF = 8e6
+REFERENCE_TEMPERATURE = 27.0
+ZERO_CELSIUS = 273.15
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+
+    @property
+    def table(self):
+        return (f"mos_{self.process}", int(self.temp))
+
+
+# Crossings of the specification's ranges, at 1.2 V
+CROSSINGS = (
+    Corner("ss_cold", "ss", -40, 1.2, "wcs", "wcs"),
+    Corner("ff_hot", "ff", 85, 1.2, "bcs", "bcs"),
+    Corner("ss_hot_low_r", "ss", 85, 1.2, "bcs", "bcs"),
+    Corner("ff_cold_high_r", "ff", -40, 1.2, "wcs", "wcs"),
+)
+
+
+def sizing_corners(limits=kit.LIMITS):
+    """The binding corners at 1.2 V, the crossings, then the binding corners at 1.08 and 1.32 V."""
+    binding = [Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                      entry["res"], entry["cap"]) for entry in kit.corners(limits)]
+    corners = binding + list(CROSSINGS)
+    for vdd in (1.08, 1.32):
+        suffix = f"{vdd:.2f}".replace(".", "v")
+        corners += [Corner(f"{corner.name}_{suffix}", corner.process, corner.temp, vdd,
+                           corner.res, corner.cap) for corner in binding]
+    return corners
+
+
+def conditions(limits=kit.LIMITS):
+    """Bench conditions of the specification's typical corner: LO and IF frequency, IF load."""
+    params = kit.corners(limits)[0]["params"]
+    try:
+        return {"f_lo": engineering(params["f_lo"], "Hz"), "f_if": engineering(params["f_if"], "Hz"),
+                "cif": engineering(params["cif"], "F"), "rf_amp": engineering(params["rf_amp"], "V")}
+    except KeyError as error:
+        raise SizingError(f"the limits file's typical corner lacks {error}") from None
+
+
+def bias_current(ibias, temp, ptat):
+    """Reference current at a temperature; PTAT scales with absolute temperature from 27 C."""
+    if not ptat:
+        return ibias
+    return ibias * (temp + ZERO_CELSIUS) / (REFERENCE_TEMPERATURE + ZERO_CELSIUS)
+
+
+# passives
+PASSIVE_DECK = """Passive values for the mixer sizing, {res} resistors and {cap} capacitors at {temp} C
+.lib cornerRES.lib res_{res}
+.lib cornerCAP.lib cap_{cap}
+.temp {temp}
+{elements}
+.control
+set num_threads = 1
+op
+{resistances}
+ac lin 1 1meg 1meg
+{capacitances}
+.endc
+.end
+"""
+
+CMIM_SIDES = (10, 20)
+RPPD_LENGTHS = (20, 40)
+
+
+def passive_deck(res, cap, temp, widths=LOAD_WIDTHS):
+    """Each element on its own source: DC current for a resistance, AC current for a capacitance."""
+    elements, resistances, capacitances = [], [], []
+    for index, width in enumerate(widths):
+        for length in RPPD_LENGTHS:
+            name = f"{index}_{length}"
+            elements += [f"vr{name} r{name} 0 0.1",
+                         f"xr{name} r{name} 0 0 rppd w={width:g}u l={length}u b=0 m=1",
+                         f"vs{name} s{name} 0 dc 0 ac 1",
+                         f"xs{name} s{name} s{name} 0 rppd w={width:g}u l={length}u b=0 m=1"]
+            resistances.append(f"let r{name} = -0.1 / i(vr{name})\nprint r{name}")
+            capacitances.append(f"let s{name} = -imag(i(vs{name})) / (2 * pi * 1meg)\n"
+                                f"print s{name}")
+    for side in CMIM_SIDES:
+        elements += [f"vc{side} c{side} 0 dc 0 ac 1",
+                     f"xc{side} c{side} 0 cap_cmim w={side}u l={side}u m=1"]
+        capacitances.append(f"let c{side} = -imag(i(vc{side})) / (2 * pi * 1meg)\nprint c{side}")
+    return PASSIVE_DECK.format(res=res, cap=cap, temp=temp, elements="\n".join(elements),
+                               resistances="\n".join(resistances),
+                               capacitances="\n".join(capacitances))
+
+
+@dataclass(frozen=True)
+class Passives:
+    """Load resistance per segment as slope and intercept in length, per load width, and MIM area
+    and edge capacitance, at one corner."""
+    slope: dict
+    intercept: dict
+    substrate: dict
+    cmim_area: float
+    cmim_edge: float
+
+    def resistance(self, width, length, segments):
+        slope = np.vectorize(self.slope.__getitem__)(width)
+        intercept = np.vectorize(self.intercept.__getitem__)(width)
+        return segments * (slope * length + intercept)
+
+    def substrate_capacitance(self, width, length, segments):
+        short = np.vectorize(lambda key: self.substrate[key][0])(width)
+        long = np.vectorize(lambda key: self.substrate[key][1])(width)
+        per_length = (long - short) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0])
+        return segments * (per_length * (length - RPPD_LENGTHS[0]) + short)
+
+    def cmim(self, side):
+        side = np.asarray(side, dtype=float)
+        return np.where(side > 0, self.cmim_area * side ** 2 + self.cmim_edge * 4 * side, 0.0)
+
+    def cmim_side(self, capacitance):
+        """Side of a square MIM capacitor of that value, zero where none fits."""
+        capacitance = np.asarray(capacitance, dtype=float)
+        edge = 4 * self.cmim_edge
+        side = (-edge + np.sqrt(edge ** 2 + 4 * self.cmim_area * np.maximum(capacitance, 0))) / (
+            2 * self.cmim_area)
+        side = np.floor(side / GRID) * GRID
+        return np.where(side >= MIN_IF_SIDE, np.round(side, 3), 0.0)
+
+
+def read_passives(text, source, widths=LOAD_WIDTHS):
+    from .spice import printed
+
+    names = [f"{kind}{index}_{length}" for kind in "rs" for index in range(len(widths))
+             for length in RPPD_LENGTHS] + [f"c{side}" for side in CMIM_SIDES]
+    values = printed(text, names, source, error=SizingError, positive=True)
+    slope, intercept, substrate = {}, {}, {}
+    short, long = RPPD_LENGTHS
+    for index, width in enumerate(widths):
+        low, high = values[f"r{index}_{short}"], values[f"r{index}_{long}"]
+        slope[width] = (high - low) / (long - short)
+        intercept[width] = low - slope[width] * short
+        substrate[width] = (values[f"s{index}_{short}"], values[f"s{index}_{long}"])
+    small, large = CMIM_SIDES
+    c_small, c_large = values[f"c{small}"], values[f"c{large}"]
+    # C = area x side^2 + edge x 4 side, solved from the two squares
+    edge = (c_large * small ** 2 - c_small * large ** 2) / (
+        4 * large * small ** 2 - 4 * small * large ** 2)
+    area = (c_small - 4 * edge * small) / small ** 2
+    return Passives(slope, intercept, substrate, area, edge)
+
+
+def passives(corners, folder):
+    """One ngspice run for each resistor corner, capacitor corner and temperature in use."""
+    found = {}
+    environment = kit.environment()
+    for corner in corners:
+        key = (corner.res, corner.cap, corner.temp)
+        if key in found:
+            continue
+        run = Path(folder) / f"passives_{corner.res}_{corner.cap}_{int(corner.temp)}C"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "passives.sp").write_text(passive_deck(*key))
+        result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=run, env=environment,
+                                capture_output=True, text=True)
+        (run / "passives.out").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise SizingError(f"ngspice failed on the passives in {run}")
+        found[key] = read_passives(result.stdout, run / "passives.out")
+    return {corner.name: found[(corner.res, corner.cap, corner.temp)] for corner in corners}
+
+
+# one LO cycle
+def phases(count=PHASES):
+    return 2 * np.pi * (np.arange(count) + 0.5) / count
+
+
+def cycle_mean(values):
+    return values.mean(axis=-1)
+
+
+def fundamental(values, angle):
+    return np.abs(2 * (values * np.cos(angle)).mean(axis=-1))
+
+
+def pin_charge(capacitance, amplitude, angle):
+    """Charge into the source node from trough to crest: the integral of C dv over the cycle,
+    halved, along the sampled path."""
+    step = 2 * np.pi / angle.shape[-1]
+    return 0.5 * (capacitance * np.abs(amplitude * np.sin(angle))).sum(axis=-1) * step
+
+
+def lo_voltage(amplitude, angle):
+    return amplitude + TROUGH + amplitude * np.cos(angle)
+
+
+def replica_grid(table, lengths=LENGTHS, amplitudes=AMPLITUDES, vb=VB_GRID):
+    """Average current and pin charge of one replica finger against VB, gate and drain at VB."""
+    angle = phases()
+    length, amplitude, bias, theta = np.meshgrid(lengths, amplitudes, vb, angle, indexing="ij")
+    source = lo_voltage(amplitude, theta)
+    values = table.channel(length, bias - source, bias - source, source, fingers=1)
+    return {"current": cycle_mean(values["id"]),
+            "charge": pin_charge(values["css"], amplitude, theta)}
+
+
+def replica_bias(replica, currents=REPLICA_CURRENTS, vb=VB_GRID):
+    """VB and the replica's pin charge for each current per replica finger, NaN off the grid."""
+    current = replica["current"]
+    shape = current.shape[:2] + (len(currents),)
+    bias = np.full(shape, np.nan)
+    charge = np.full(shape, np.nan)
+    targets = np.log(currents)
+    for index in np.ndindex(current.shape[:2]):
+        curve = current[index]
+
+        # Near VB = 0 the current is leakage and need not rise, so the curve starts after the
+        # last point where it fails to.
+        nonpositive = np.nonzero(curve <= 0)[0]
+        falling = np.nonzero(curve[1:] <= curve[:-1])[0] + 1
+        start = max(nonpositive[-1] + 1 if nonpositive.size else 0,
+                    falling[-1] if falling.size else 0)
+        if len(curve) - start < 2:
+            raise SizingError("the replica current is not rising with VB on the grid")
+        rising = np.log(curve[start:])
+        levels = np.asarray(vb)[start:]
+        inside = (targets >= rising[0]) & (targets <= rising[-1])
+        bias[index][inside] = np.interp(targets[inside], rising, levels)
+        charge[index][inside] = np.interp(bias[index][inside], vb, replica["charge"][index])
+    return bias, charge
+
+
+SWITCH_QUANTITIES = ("current", "g0", "g1", "i1", "gds", "cdd", "cgg", "charge", "slope")
+
+
+def switch_cycle(table, length, amplitude, bias, if_level, angle):
+    """Per-finger cycle figures of one switch, source on the LO, gate at VB and drain at the IF."""
+    source = lo_voltage(amplitude, angle)
+    gate = np.maximum(bias - source, 0.0)
+
+    # Above the table's 1.2 V VDS axis, at 1.32 V and the LO trough, the drain is taken at 1.2 V.
+    drain = np.minimum(if_level - source, MAX_VDS)
+    values = table.channel(length, gate, drain, source, fingers=1)
+    longer = table.channel(length + LENGTH_STEP, gate, drain, source, fingers=1)
+    return {"current": cycle_mean(values["id"]),
+            "g0": cycle_mean(values["gm"]),
+            "g1": fundamental(values["gm"], angle),
+            "i1": fundamental(values["id"], angle),
+            "gds": cycle_mean(values["gds"]),
+            "cdd": cycle_mean(values["cdd"]),
+            "cgg": cycle_mean(values["cgg"]),
+            "charge": pin_charge(values["css"], amplitude, angle),
+            "slope": cycle_mean(longer["id"] - values["id"]) / LENGTH_STEP}
+
+
+def switch_grid(table, bias, lengths=LENGTHS, amplitudes=AMPLITUDES, if_grid=IF_GRID):
+    """Switch figures over (L, amplitude, replica current, IF level); NaN where VB is off grid."""
+    angle = phases()
+    shape = bias.shape + (len(if_grid),)
+    grid = {name: np.full(shape, np.nan) for name in SWITCH_QUANTITIES}
+    levels = np.asarray(if_grid)
+    for length_index, length in enumerate(lengths):
+        for amplitude_index, amplitude in enumerate(amplitudes):
+            row = bias[length_index, amplitude_index]
+            valid = np.nonzero(np.isfinite(row))[0]
+            if valid.size == 0:
+                continue
+            vb = row[valid][:, None, None]
+            level = levels[None, :, None]
+            values = switch_cycle(table, length, amplitude, vb, level, angle[None, None, :])
+            for name in SWITCH_QUANTITIES:
+                grid[name][length_index, amplitude_index, valid] = values[name]
+    return grid
+
+
+# candidates
+def load_geometry(frame, passive):
+    """Fewest segments of at most 60 um that make each load, at the typical corner."""
+    segments = np.full(len(frame), np.nan)
+    lengths = np.full(len(frame), np.nan)
+    slope = frame["load_width"].map(passive.slope).to_numpy()
+    intercept = frame["load_width"].map(passive.intercept).to_numpy()
+    for count in range(MAX_SEGMENTS, 1, -1):
+        length = np.round((frame["load_ohms"].to_numpy() / count - intercept) / slope / GRID) * GRID
+        fits = (length >= SEGMENT_RANGE[0]) & (length <= SEGMENT_RANGE[1])
+        segments = np.where(fits, count, segments)
+        lengths = np.where(fits, length, lengths)
+    frame = frame.assign(segments=segments, segment_length=np.round(lengths, 3))
+    return frame.dropna(subset=["segments"]).astype({"segments": int}).reset_index(drop=True)
+
+
+def candidates(passive):
+    axes = {"length_index": range(len(LENGTHS)), "amplitude_index": range(len(AMPLITUDES)),
+            "layout_index": range(len(SWITCH_LAYOUTS)), "replica_fingers": REPLICA_FINGERS,
+            "ibias_ua": IBIAS_UA, "ptat": (False, True), "load_ohms": LOAD_OHMS,
+            "load_width": LOAD_WIDTHS}
+    index = pd.MultiIndex.from_product(list(axes.values()), names=list(axes))
+    frame = index.to_frame(index=False)
+    layouts = np.asarray(SWITCH_LAYOUTS)
+    frame["units"] = layouts[frame["layout_index"], 0]
+    frame["fingers"] = layouts[frame["layout_index"], 1]
+    frame["switch_fingers"] = frame["units"] * frame["fingers"]
+    frame["length"] = np.asarray(LENGTHS)[frame["length_index"]]
+    frame["amplitude"] = np.asarray(AMPLITUDES)[frame["amplitude_index"]]
+    return load_geometry(frame, passive)
+
+
+def fractional(values, axis):
+    """Fractional index of each value on an axis, NaN outside it."""
+    position = np.interp(values, axis, np.arange(len(axis)), left=np.nan, right=np.nan)
+    return position
+
+
+def split(position, count):
+    lower = np.clip(np.floor(np.nan_to_num(position)), 0, count - 2).astype(int)
+    return lower, np.nan_to_num(position) - lower
+
+
+def if_level(curve, vdd, resistance, fingers, if_grid=IF_GRID):
+    """IF node voltage where the load's drop equals that of two switches, as a grid position."""
+    levels = np.asarray(if_grid)
+    excess = levels[None, :] - vdd + resistance[:, None] * 2 * fingers[:, None] * curve
+    above = excess >= 0
+    first = np.argmax(above, axis=1)
+    found = above.any(axis=1) & (first > 0)
+    rows = np.arange(len(first))
+    lower = np.clip(first - 1, 0, len(levels) - 2)
+    low, high = excess[rows, lower], excess[rows, lower + 1]
+    position = lower + np.where(high > low, -low / np.where(high > low, high - low, 1), 0)
+    return np.where(found, position, np.nan)
+
+
+def evaluate(model, corner, frame, if_side, matching=False):
+    """Figures of each candidate at one corner; NaN where the model leaves its grids."""
+    grid, bias, replica_charge = model["switch"][corner.table], *model["replica"][corner.table]
+    passive = model["passives"][corner.name]
+    conditions = model["conditions"]
+    li = frame["length_index"].to_numpy()
+    ai = frame["amplitude_index"].to_numpy()
+    fingers = frame["switch_fingers"].to_numpy().astype(float)
+    replica_fingers = frame["replica_fingers"].to_numpy().astype(float)
+    reference = bias_current(frame["ibias_ua"].to_numpy() * 1e-6, corner.temp, True)
+    reference = np.where(frame["ptat"].to_numpy(), reference, frame["ibias_ua"].to_numpy() * 1e-6)
+
+    # replica current per finger on its grid
+    per_finger = reference / (2 * replica_fingers)
+    j_position = fractional(np.log(per_finger), np.log(REPLICA_CURRENTS))
+    jl, jw = split(j_position, len(REPLICA_CURRENTS))
+    vb = bias[li, ai, jl] * (1 - jw) + bias[li, ai, jl + 1] * jw
+    q_replica = replica_charge[li, ai, jl] * (1 - jw) + replica_charge[li, ai, jl + 1] * jw
+
+    # IF level
+    curve = grid["current"][li, ai, jl] * (1 - jw)[:, None] + grid["current"][li, ai, jl + 1] * jw[:, None]
+    width = frame["load_width"].to_numpy()
+    segment_length = frame["segment_length"].to_numpy()
+    segments = frame["segments"].to_numpy()
+    resistance = passive.resistance(width, segment_length, segments)
+    v_position = if_level(curve, corner.vdd, resistance, fingers)
+    vl, vw = split(v_position, len(IF_GRID))
+
+    def at(name):
+        values = grid[name]
+        low = values[li, ai, jl, vl] * (1 - vw) + values[li, ai, jl, vl + 1] * vw
+        high = values[li, ai, jl + 1, vl] * (1 - vw) + values[li, ai, jl + 1, vl + 1] * vw
+        return low * (1 - jw) + high * jw
+
+    q = {name: at(name) for name in SWITCH_QUANTITIES}
+    bad = ~np.isfinite(j_position) | ~np.isfinite(v_position) | ~np.isfinite(vb)
+    level = np.interp(np.nan_to_num(v_position), np.arange(len(IF_GRID)), IF_GRID)
+
+    # node
+    switch_current = fingers * q["current"]
+    node_current = 2 * switch_current
+    supply = 4 * switch_current + reference
+    effective = 1 / (1 / resistance + 2 * fingers * q["gds"])
+    substrate = passive.substrate_capacitance(width, segment_length, segments)
+    capacitor = passive.cmim(if_side)
+    node = conditions["cif"] + 2 * fingers * q["cdd"] + 2 * capacitor + substrate / 2
+    coupling = passive.cmim(COUPLING_SIDE)
+    attenuation = coupling / (coupling + 2 * fingers * q["cgg"])
+    pole = 1 / (2 * np.pi * effective * node)
+    f_if = conditions["f_if"]
+    transconductance = fingers * q["g1"] * attenuation
+    gain = transconductance * effective / np.sqrt(1 + (f_if / pole) ** 2)
+    bandwidth = pole * np.sqrt(1 + 2 * (f_if / pole) ** 2)
+    charge = 2 * fingers * q["charge"] + replica_fingers * q_replica
+    drive = corner.vdd * conditions["f_lo"] * 2 * charge
+
+    figures = pd.DataFrame({
+        "gain_db": 20 * np.log10(gain), "bandwidth_mhz": bandwidth / 1e6,
+        "supply_ua": supply * 1e6, "lo_drive_uw": drive * 1e6,
+        "vb_v": vb, "if_v": level, "headroom_v": level - TROUGH,
+        "pole_mhz": pole / 1e6, "effective_ohms": effective, "node_ff": node * 1e15,
+        "load_ohms_corner": resistance, "switch_ua": switch_current * 1e6,
+        "pin_ff": charge / (2 * frame["amplitude"].to_numpy()) * 1e15,
+    })
+    figures.loc[bad] = np.nan
+
+    if matching:
+        figures = pd.concat([figures, mismatch(frame, q, fingers, effective, resistance,
+                                               node_current, transconductance, pole,
+                                               conditions)], axis=1)
+        figures.loc[bad] = np.nan
+    return figures
+
+
+def mismatch(frame, q, fingers, effective, resistance, node_current, transconductance, pole,
+             conditions):
+    """Offset sigma by term and the LO at the IF against the carrier of the matching bench."""
+    units = frame["units"].to_numpy()
+    unit_fingers = frame["fingers"].to_numpy()
+    area = unit_fingers * FINGER_WIDTH * frame["length"].to_numpy()
+    current = unit_fingers * q["current"]
+
+    # one unit instance, as a current sigma
+    terms = {
+        "threshold": unit_fingers * q["g0"] * VT_MISMATCH / np.sqrt(area),
+        "length": unit_fingers * np.abs(q["slope"]) * LENGTH_MISMATCH,
+        "mobility": current * MOBILITY_MISMATCH / np.sqrt(area),
+        "width": current * WIDTH_MISMATCH / (unit_fingers * FINGER_WIDTH),
+    }
+
+    # four switches of that many units, on two loads
+    offsets = {name: 2 * np.sqrt(units) * value * effective for name, value in terms.items()}
+    widths = frame["load_width"].to_numpy()
+    lengths = frame["segment_length"].to_numpy()
+    segment = np.sqrt((RSH_MISMATCH / 100 / np.sqrt(widths * lengths)) ** 2
+                      + (RPPD_WIDTH_MISMATCH / np.sqrt(lengths) / widths) ** 2
+                      + (RPPD_LENGTH_MISMATCH / np.sqrt(widths) / lengths) ** 2)
+    load = segment / np.sqrt(frame["segments"].to_numpy())
+    offsets["loads"] = np.sqrt(2) * load * node_current * effective
+    total = np.sqrt(sum(value ** 2 for value in offsets.values()))
+
+    # LO at the IF: the fundamental of each unit's mismatch current into the IF node
+    relative = np.sqrt((MOBILITY_MISMATCH / np.sqrt(area)) ** 2
+                       + (WIDTH_MISMATCH / (unit_fingers * FINGER_WIDTH)) ** 2
+                       + (np.abs(q["slope"]) * LENGTH_MISMATCH / np.maximum(q["current"], 1e-30)) ** 2)
+    unit_lo = unit_fingers * np.sqrt((q["g1"] * VT_MISMATCH / np.sqrt(area)) ** 2
+                                     + (q["i1"] * relative) ** 2)
+    lo_current = 2 * np.sqrt(units) * unit_lo
+    lo_at_if = lo_current * effective / np.sqrt(1 + (conditions["f_lo"] / pole) ** 2)
+    carrier = (transconductance * effective * conditions["rf_amp"]
+               / np.sqrt(1 + (MATCHING_IF / pole) ** 2))
+    sigma_dbc = 20 * np.log10(lo_at_if / carrier)
+
+    columns = {f"offset_{name}_mv": value * 1e3 for name, value in offsets.items()}
+    columns["offset_mv"] = total * 1e3
+    columns["feedthrough_sigma_dbc"] = sigma_dbc
+    columns["feedthrough_dbc"] = sigma_dbc + 20 * np.log10(WORST_OF_200)
+    return pd.DataFrame(columns)
+
+
+# model
+def build_model(corners, folder, tables_folder, counter=None):
+    """Passives, replica and switch grids for every table that the corners use."""
+    tables = {}
+    for key in dict.fromkeys(corner.table for corner in corners):
+        try:
+            tables[key] = lookup.load(DEVICE, *key, folder=tables_folder)
+        except lookup.TableError as error:
+            raise SizingError(str(error)) from None
+    model = {"conditions": conditions(), "passives": passives(corners, folder),
+             "tables": {}, "replica": {}, "replica_grid": {}, "switch": {}}
+    for key, table in tables.items():
+        if counter is not None:
+            table = counter(table)
+        model["tables"][key] = table
+        replica = replica_grid(table)
+        model["replica_grid"][key] = replica
+        model["replica"][key] = replica_bias(replica)
+        model["switch"][key] = switch_grid(table, model["replica"][key][0])
+    return model
+
+
+def worst_corner(values, sense):
+    """Worst value of each row over the corner columns, and the corner that gives it."""
+    if sense not in ("min", "max"):
+        raise SizingError(f"worst of {sense!r} is neither min nor max")
+    if values.shape[1] == 0:
+        raise SizingError("no corner to take the worst of")
+    filled = values.fillna(np.inf if sense == "min" else -np.inf)
+    names = filled.idxmin(axis=1) if sense == "min" else filled.idxmax(axis=1)
+    worst = values.min(axis=1, skipna=False) if sense == "min" else values.max(axis=1, skipna=False)
+    return worst, names
+
+
+WORST = {"gain_db": "min", "bandwidth_mhz": "min", "supply_ua": "max", "lo_drive_uw": "max"}
+MATCHED = ("offset_mv", "feedthrough_dbc")
+
+
+def margins(summary, targets=TARGETS):
+    """Margin of each target in dB, negative where it is missed."""
+    return pd.DataFrame({
+        "gain_db": summary["gain_db"] - targets["gain_db"],
+        "bandwidth_mhz": 20 * np.log10(summary["bandwidth_mhz"] / targets["bandwidth_mhz"]),
+        "supply_ua": 20 * np.log10(targets["supply_ua"] / summary["supply_ua"]),
+        "lo_drive_uw": 10 * np.log10(targets["lo_drive_uw"] / summary["lo_drive_uw"]),
+        "offset_mv": 20 * np.log10(targets["offset_mv"] / summary["offset_mv"]),
+        "feedthrough_dbc": targets["feedthrough_dbc"] - summary["feedthrough_dbc"],
+    })
+
+
+def choose(summary, targets=TARGETS):
+    """The candidate whose smallest margin is largest, or an error naming the rows missed."""
+    missing = [name for name in targets if name not in summary]
+    if missing:
+        raise SizingError(f"the candidate table lacks {', '.join(missing)}")
+    margin = margins(summary, targets)
+    valid = margin.notna().all(axis=1)
+    if not valid.any():
+        raise SizingError("no candidate stays on the model's grids at every sizing corner")
+    margin = margin[valid]
+    feasible = (margin >= 0).all(axis=1)
+    if not feasible.any():
+        alone = [name for name in targets if not (margin[name] >= 0).any()]
+        if alone:
+            best = {name: margin[name].max() for name in alone}
+            rows = ", ".join(f"{name} (best margin {best[name]:.2f} dB)" for name in alone)
+            raise SizingError(f"no candidate meets {rows}")
+        closest = margin.min(axis=1).idxmax()
+        rows = ", ".join(name for name in targets if margin.loc[closest, name] < 0)
+        raise SizingError(f"no candidate meets every target at once; the closest misses {rows}")
+    smallest = margin[feasible].min(axis=1)
+    return smallest.idxmax(), smallest
+
+
+def least_offset(summary, targets=TARGETS, allowance=LO_WIRING_ALLOWANCE):
+    """The candidate of least offset that meets the other targets, the LO drive with the
+    wiring allowance."""
+    hard = dict(targets, lo_drive_uw=targets["lo_drive_uw"] / allowance)
+    margin = margins(summary, hard)[list(HARD)]
+    feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
+    if not feasible.any():
+        best = margin.max()
+        rows = ", ".join(f"{name} (best margin {best[name]:.2f} dB)" for name in HARD
+                         if best[name] < 0)
+        raise SizingError(f"no candidate meets {rows or 'the gain, bandwidth, current and LO drive targets together'}")
+    ranked = summary[feasible].sort_values(["offset_mv", "feedthrough_dbc"])
+    return ranked.index[0]
+
+
+def summarise(model, corners, frame):
+    """Worst figures over the sizing corners and the matching figures at tt, one row a candidate."""
+    target_pole = TARGETS["bandwidth_mhz"] * 1e6 * BANDWIDTH_MARGIN
+    sides = []
+    for corner in corners:
+        figures = evaluate(model, corner, frame, 0.0)
+        passive = model["passives"][corner.name]
+        allowed = (1 / (2 * np.pi * figures["effective_ohms"] * target_pole)
+                   - figures["node_ff"] * 1e-15) / 2
+        sides.append(passive.cmim_side(allowed.fillna(0).to_numpy()))
+    frame = frame.assign(if_side=np.min(sides, axis=0))
+
+    columns = {name: {} for name in WORST}
+    corner_figures = {}
+    for corner in corners:
+        matching = corner.name == corners[0].name
+        figures = evaluate(model, corner, frame, frame["if_side"].to_numpy(), matching=matching)
+        corner_figures[corner.name] = figures
+        for name in WORST:
+            columns[name][corner.name] = figures[name]
+    summary = frame.copy()
+    for name, sense in WORST.items():
+        worst, where = worst_corner(pd.DataFrame(columns[name]), sense)
+        summary[name] = worst
+        summary[f"{name}_corner"] = where
+    typical = corner_figures[corners[0].name]
+    for name in typical.columns:
+        if name.startswith("offset") or name.startswith("feedthrough"):
+            summary[name] = typical[name]
+    for name in ("gain_db", "supply_ua", "lo_drive_uw", "vb_v", "if_v", "pole_mhz"):
+        summary[f"tt_{name}"] = typical[name]
+    return summary, corner_figures
+
+
+# thesis trends
+def if_curve(table, length, amplitude, bias):
+    angle = phases()[None, :]
+    levels = np.asarray(IF_GRID)[:, None]
+    return switch_cycle(table, length, amplitude, bias, levels, angle)
+
+
+def solved(values, position):
+    return np.interp(position, np.arange(len(IF_GRID)), values)
+
+
+def gain_against_load(model, corner, point, widths_fingers=(4, 8, 16), loads=None):
+    """Gain against RL at a fixed VB for three switch widths (thesis Figure 5.7)."""
+    table = model["tables"][corner.table]
+    passive = model["passives"][corner.name]
+    loads = np.geomspace(5e3, 400e3, 60) if loads is None else np.asarray(loads)
+    cycle = if_curve(table, point["length"], point["amplitude"], point["vb_v"])
+    coupling = passive.cmim(COUPLING_SIDE)
+    rows = []
+    for fingers in widths_fingers:
+        count = np.full(len(loads), float(fingers))
+        position = if_level(np.broadcast_to(cycle["current"], (len(loads), len(IF_GRID))),
+                            corner.vdd, loads, count)
+        g1, gds, cgg = (solved(cycle[name], position) for name in ("g1", "gds", "cgg"))
+        effective = 1 / (1 / loads + 2 * fingers * gds)
+        gain = fingers * g1 * effective * coupling / (coupling + 2 * fingers * cgg)
+        rows.append(pd.DataFrame({"width_um": fingers * FINGER_WIDTH, "load_ohms": loads,
+                                  "gain_db": 20 * np.log10(gain)}))
+    return pd.concat(rows, ignore_index=True)
+
+
+def gain_against_amplitude(model, corner, point, amplitudes=None):
+    """Gain against LO amplitude with the switch's average gm held (thesis Figure 5.9)."""
+    table = model["tables"][corner.table]
+    passive = model["passives"][corner.name]
+    amplitudes = np.round(np.arange(0.02, 0.301, 0.01), 3) if amplitudes is None else amplitudes
+    fingers = point["switch_fingers"]
+    level = point["if_v"]
+    angle = phases()[None, :]
+    bias = np.asarray(VB_GRID)[:, None]
+    reference = switch_cycle(table, point["length"], point["amplitude"],
+                             np.asarray([[point["vb_v"]]]), level, angle)
+    target = float(reference["g0"][0])
+    coupling = passive.cmim(COUPLING_SIDE)
+    effective = point["effective_ohms"]
+    rows = []
+    for amplitude in amplitudes:
+        if level - 2 * amplitude - TROUGH < -0.6:
+            continue
+        cycle = switch_cycle(table, point["length"], amplitude, bias, level, angle)
+        g0 = cycle["g0"]
+        if not g0[0] <= target <= g0[-1]:
+            continue
+        vb = np.interp(np.log(target), np.log(g0), VB_GRID)
+        g1 = np.interp(vb, VB_GRID, cycle["g1"])
+        cgg = np.interp(vb, VB_GRID, cycle["cgg"])
+        gain = fingers * g1 * effective * coupling / (coupling + 2 * fingers * cgg)
+        rows.append({"amplitude_v": amplitude, "vb_v": vb, "g1_over_g0": g1 / target,
+                     "gain_db": 20 * np.log10(gain)})
+    return pd.DataFrame(rows)
+
+
+def settling(model, corners, point):
+    """Slowest VB time constant over the corners: the VB node's capacitance over d IBIAS / d VB."""
+    slowest = 0.0
+    for corner in corners:
+        passive = model["passives"][corner.name]
+        replica = model["replica_grid"][corner.table]["current"]
+        li = LENGTHS.index(point["length"])
+        ai = AMPLITUDES.index(point["amplitude"])
+        curve = replica[li, ai]
+        slope = np.gradient(curve, np.asarray(VB_GRID))
+        vb = point[f"vb_{corner.name}"]
+        transconductance = 2 * point["replica_fingers"] * np.interp(vb, VB_GRID, slope)
+        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(COUPLING_SIDE)
+        slowest = max(slowest, float(capacitance / transconductance))
+    return slowest
+
+
+# chosen point
+def point_figures(model, corners, frame, index):
+    """Figures of one candidate at every sizing corner, a row a corner."""
+    row = frame.loc[[index]].reset_index(drop=True)
+    rows = {}
+    for corner in corners:
+        figures = evaluate(model, corner, row, row["if_side"].to_numpy(),
+                           matching=corner.name == corners[0].name)
+        rows[corner.name] = figures.iloc[0]
+    return pd.DataFrame(rows).T
+
+
+def sizing_text(point, settle_ns, command):
+    """The sizing file of the chosen point."""
+    lines = [f"# Generated by {command} from the device tables; rerun it rather than edit this file",
+             "",
+             "[quad]",
+             f"length_um = {point['length']:g}",
+             f"fingers_per_unit = {int(point['fingers'])}",
+             f"units_per_switch = {int(point['units'])}",
+             "",
+             "[replica]",
+             f"fingers_per_unit = {int(point['replica_fingers'])}",
+             "units_per_side = 1",
+             "",
+             "[load]",
+             f"width_um = {point['load_width']:g}",
+             f"segment_length_um = {point['segment_length']:g}",
+             f"segments = {int(point['segments'])}",
+             "",
+             "[gate_bias]",
+             f"width_um = {GATE_BIAS['width_um']:g}",
+             f"segment_length_um = {GATE_BIAS['segment_length_um']:g}",
+             f"segments = {GATE_BIAS['segments']}",
+             "",
+             "[coupling]",
+             f"side_um = {COUPLING_SIDE:g}",
+             "",
+             "[decoupling]",
+             f"side_um = {DECOUPLING_SIDE:g}"]
+    if point["if_side"] > 0:
+        lines += ["", "[if_capacitor]", f"side_um = {point['if_side']:g}"]
+    lines += ["",
+              "[bias]",
+              f"ibias_ua = {point['ibias_ua']:g}",
+              f"lo_common_mode_v = {point['amplitude'] + TROUGH:g}",
+              f"lo_amplitude_v = {point['amplitude']:g}",
+              f"ibias_ptat = {'true' if point['ptat'] else 'false'}",
+              f"settle_ns = {settle_ns:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def settle_time(tau):
+    """Six VB time constants, rounded up to 50 ns."""
+    return float(math.ceil(6 * tau / 50e-9) * 50)
+
+
+class Counted:
+    """A table that counts the operating points looked up through channel()."""
+
+    def __init__(self, table):
+        self.table = table
+        self.points = 0
+
+    def channel(self, *arguments, **keywords):
+        values = self.table.channel(*arguments, **keywords)
+        self.points += values["id"].size
+        return values
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+
+# charts
+def chart_trends(by_load, by_amplitude, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    from .charts import save
+
+    figure = Figure(figsize=(9, 3.6))
+    FigureCanvasAgg(figure)
+    left, right = figure.subplots(1, 2)
+    for width, group in by_load.groupby("width_um"):
+        left.semilogx(group["load_ohms"] / 1e3, group["gain_db"], label=f"W = {width:g} um")
+        best = group.loc[group["gain_db"].idxmax()]
+        left.plot(best["load_ohms"] / 1e3, best["gain_db"], "o", color="black", markersize=3)
+    left.set_xlabel("RL (kOhm)")
+    left.set_ylabel("conversion gain (dB)")
+    left.set_title("gain against RL at a fixed VB", fontsize=10)
+    left.legend(fontsize=8, frameon=False)
+    left.grid(True, alpha=0.3)
+    right.plot(by_amplitude["amplitude_v"] * 1e3, by_amplitude["gain_db"])
+    right.set_xlabel("LO amplitude (mV peak)")
+    right.set_ylabel("conversion gain (dB)")
+    right.set_title("gain against LO amplitude at equal average gm", fontsize=10)
+    right.grid(True, alpha=0.3)
+    figure.tight_layout()
+    return save(figure, path, "chart", SizingError)
+
+
+def chart_candidates(summary, chosen, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    from .charts import save
+
+    margin = margins(summary)
+    others = margin.drop(columns=["offset_mv", "lo_drive_uw"]).ge(0).all(axis=1)
+    figure = Figure(figsize=(6, 4))
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    shown = summary[others]
+    axes.scatter(shown["lo_drive_uw"], shown["offset_mv"], s=2, alpha=0.3,
+                 label="gain, bandwidth, current and feedthrough met")
+    axes.plot(summary.loc[chosen, "lo_drive_uw"], summary.loc[chosen, "offset_mv"], "*",
+              color="black", markersize=10, label="chosen")
+    axes.axvline(TARGETS["lo_drive_uw"], color="grey", linewidth=0.8)
+    axes.axhline(TARGETS["offset_mv"], color="grey", linewidth=0.8)
+    axes.set_xlabel("LO drive at the worst corner (uW)")
+    axes.set_ylabel("offset sigma at tt (mV)")
+    axes.legend(fontsize=8, frameon=False)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    return save(figure, path, "chart", SizingError)
+
+
+# report
+def table_lines(frame, columns, formats):
+    lines = ["| " + " | ".join(columns.values()) + " |",
+             "|" + "|".join("---" for _ in columns) + "|"]
+    for name, row in frame.iterrows():
+        cells = []
+        for column in columns:
+            value = name if column == "index" else row[column]
+            cells.append(formats.get(column, "{}").format(value))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def report(study):
+    point = study["point"]
+    corners = study["corners"]
+    lines = [
+        "# Mixer sizing",
+        "",
+        f"Made by `{study['command']}` on {study['revision']}, reading the device tables in "
+        f"{study['tables']} ({study['kit_version']}).",
+        "",
+        "## Method",
+        "",
+        "The model samples one LO cycle at "
+        f"{PHASES} phases. Each switch is looked up at its own VGS, VDS and VSB against its own "
+        "source on the LO, and the replica likewise with its gate and drain at VB, reversed where "
+        "its VDS turns negative. VB is the level where the replica's cycle-average current "
+        "equals IBIAS, and the IF level is where the load's drop equals that of the two switches "
+        "on the node. The gain is the fundamental of gm times the IF node impedance at the IF, "
+        "the IF pole comes from RL, the switches' output conductance and the node capacitance "
+        "(cif, the drains' Cdd, twice the IF capacitor and half the loads' substrate capacitance), "
+        "and the LO drive from the charge of the tables' source capacitance over a cycle.",
+        "",
+        f"The candidate grid has {study['candidates']:,} points: quad L, LO amplitude (the LO "
+        "trough at 0 V), switch layout, replica fingers, IBIAS at 27 C, fixed or PTAT bias, RL "
+        "and load width. The IF capacitor of each candidate is the largest that keeps the IF "
+        f"pole at {BANDWIDTH_MARGIN:g} times the bandwidth target at its worst corner. "
+        f"{study['feasible']:,} candidates meet every target, and the one whose smallest margin "
+        "is largest is chosen.",
+        "",
+        "## Trends",
+        "",
+        "![gain against RL and LO amplitude](mixer_sizing_trends.png)",
+        "",
+        "The left chart is the thesis's Figure 5.7 on SG13G2 at tt: at a fixed VB the gain "
+        "optimum in RL falls as the switch width grows, because a wider switch draws more current "
+        f"and the load's drop eats the headroom sooner. Optima: {study['optima']}. The right "
+        "chart is its Figure 5.9: with the average gm held, the gain rises with LO amplitude and "
+        "flattens above about four thermal voltages, where the switching is nearly complete.",
+        "",
+        "![candidates](mixer_sizing_candidates.png)",
+        "",
+        "## Chosen point",
+        "",
+    ]
+    lines += table_lines(study["chosen_table"], {"index": "quantity", "value": "value"}, {})
+    lines += ["", "## Figures at the sizing corners", ""]
+    figures = study["figures"]
+    lines += table_lines(figures, {"index": "corner", "gain_db": "gain (dB)",
+                                   "bandwidth_mhz": "bandwidth (MHz)", "supply_ua": "IDD (uA)",
+                                   "lo_drive_uw": "LO drive (uW)", "vb_v": "VB (V)",
+                                   "if_v": "IF level (V)"},
+                         {"gain_db": "{:.2f}", "bandwidth_mhz": "{:.1f}", "supply_ua": "{:.2f}",
+                          "lo_drive_uw": "{:.1f}", "vb_v": "{:.3f}", "if_v": "{:.3f}"})
+    lines += ["", "## Targets", ""]
+    lines += table_lines(study["targets_table"], {"index": "target", "limit": "limit",
+                                                  "value": "model", "corner": "corner",
+                                                  "margin": "margin (dB)"},
+                         {"limit": "{:g}", "value": "{:.2f}", "margin": "{:.2f}"})
+    lines += ["", "## Offset estimate at tt", ""]
+    lines += table_lines(study["offset_table"], {"index": "term", "value": "sigma (mV)"},
+                         {"value": "{:.3f}"})
+    lines += ["", "## Cost", ""]
+    lines += table_lines(study["cost_table"], {"index": "item", "value": "value"}, {})
+    lines += [""]
+    return "\n".join(lines)
+
+
+# study
+COMMAND = "make size"
+REPORT = Path("runs/mixer_sizing.md")
+
+
+def run_study(tables_folder, runs_folder, command=COMMAND):
+    import time
+
+    from .tables import kit_version
+
+    started = time.perf_counter()
+    corners = sizing_corners()
+    counted = []
+
+    def counter(table):
+        counted.append(Counted(table))
+        return counted[-1]
+
+    model = build_model(corners, runs_folder, tables_folder, counter)
+    frame = candidates(model["passives"][corners[0].name])
+    summary, _ = summarise(model, corners, frame)
+    try:
+        chosen, _ = choose(summary)
+        selection = "every target met; the smallest margin is largest"
+    except SizingError as error:
+        chosen = least_offset(summary)
+        selection = (f"the targets cannot all be met ({error}), so the point of least offset "
+                     f"that meets the gain, bandwidth and current targets and the LO drive target "
+                     f"less a {LO_WIRING_ALLOWANCE - 1:.0%} allowance for the LO wiring is chosen")
+    figures = point_figures(model, corners, summary, chosen)
+    point = summary.loc[chosen].to_dict()
+    tt = figures.loc[corners[0].name]
+    point.update({"vb_v": tt["vb_v"], "if_v": tt["if_v"], "effective_ohms": tt["effective_ohms"]})
+    for corner in corners:
+        point[f"vb_{corner.name}"] = figures.loc[corner.name, "vb_v"]
+    tau = settling(model, corners, point)
+    settle_ns = settle_time(tau)
+
+    by_load = gain_against_load(model, corners[0], point)
+    by_amplitude = gain_against_amplitude(model, corners[0], point)
+    optima = ", ".join(
+        f"{width:g} um at {group.loc[group['gain_db'].idxmax(), 'load_ohms'] / 1e3:.0f} kOhm"
+        for width, group in by_load.groupby("width_um"))
+    elapsed = time.perf_counter() - started
+    points = sum(table.points for table in counted)
+    return {"model": model, "corners": corners, "summary": summary, "chosen": chosen,
+            "selection": selection, "figures": figures, "point": point, "tau": tau,
+            "settle_ns": settle_ns, "by_load": by_load, "by_amplitude": by_amplitude,
+            "optima": optima, "seconds": elapsed, "points": points,
+            "ngspice_runs": len({(c.res, c.cap, c.temp) for c in corners}),
+            "candidates": len(summary),
+            "feasible": int(margins(summary).ge(0).all(axis=1).sum()),
+            "command": command, "tables": tables_folder, "kit_version": kit_version()}
+
+
+def tables_for_report(study):
+    point = study["point"]
+    corners = study["corners"]
+    figures = study["figures"]
+    chosen = {
+        "quad L": f"{point['length']:g} um",
+        "switch": f"{int(point['units'])} units of {int(point['fingers'])} fingers of "
+                  f"{FINGER_WIDTH:g} um ({point['switch_fingers'] * FINGER_WIDTH:g} um)",
+        "replica": f"1 unit of {int(point['replica_fingers'])} fingers a side",
+        "load": f"{point['load_ohms'] / 1e3:.2f} kOhm nominal, {int(point['segments'])} segments "
+                f"of {point['load_width']:g} by {point['segment_length']:g} um",
+        "IF capacitor": (f"two of {point['if_side']:g} um side, anti-parallel"
+                         if point["if_side"] > 0 else "none"),
+        "LO": f"{point['amplitude'] + TROUGH:g} V common mode, {point['amplitude']:g} V amplitude",
+        "IBIAS": f"{point['ibias_ua']:g} uA at 27 C, " + (
+            "proportional to absolute temperature" if point["ptat"] else "fixed"),
+        "coupling and decoupling": f"{COUPLING_SIDE:g} and {DECOUPLING_SIDE:g} um side",
+        "slowest VB time constant": f"{study['tau'] * 1e9:.1f} ns, settling {study['settle_ns']:g} ns",
+    }
+    chosen_table = pd.DataFrame({"value": chosen})
+    typical = figures.loc[corners[0].name]
+    rows = {}
+    for name, sense in WORST.items():
+        values = figures[name].astype(float)
+        where = values.idxmin() if sense == "min" else values.idxmax()
+        rows[name] = {"limit": TARGETS[name], "value": values[where], "corner": where}
+    for name in MATCHED:
+        rows[name] = {"limit": TARGETS[name], "value": float(typical[name]), "corner": corners[0].name}
+    targets_table = pd.DataFrame(rows).T
+    worst = pd.DataFrame({name: [row["value"]] for name, row in rows.items()})
+    targets_table["margin"] = margins(worst).iloc[0]
+    offset_table = pd.DataFrame({"value": {
+        name.removeprefix("offset_").removesuffix("_mv"): float(typical[name])
+        for name in typical.index if name.startswith("offset_") and name != "offset_mv"}})
+    offset_table.loc["total"] = float(typical["offset_mv"])
+    cost = {
+        "ngspice runs of the study (passives)": f"{study['ngspice_runs']}",
+        "table operating points looked up": f"{study['points']:,}",
+        "time of the study": f"{study['seconds']:.1f} s",
+        "candidates times sizing corners": f"{study['candidates'] * len(corners):,}",
+    }
+    brute = study.get("brute")
+    if brute:
+        total = brute["seconds"] * study["candidates"] * len(corners)
+        cost["one schematic conversion transient, mean of the sample"] = (
+            f"{brute['seconds']:.1f} s over {brute['runs']} runs")
+        cost["brute-force transient sweep of the same grid, scaled"] = (
+            f"{total:.3g} s of one core ({total / 86400 / 365:.0f} core-years)")
+        cost["ratio of brute force to the study"] = f"{total / study['seconds']:.3g}"
+    cost_table = pd.DataFrame({"value": cost})
+    return chosen_table, targets_table, offset_table, cost_table
+
+
+def main(arguments=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.sizing")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--runs", default="build/runs/sizing")
+    parser.add_argument("--sizing", type=Path, default=kit.ROOT / "designs/mixer/sizing.toml")
+    parser.add_argument("--report", type=Path, default=kit.ROOT / REPORT)
+    parser.add_argument("--brute-runs", type=int, default=2,
+                        help="schematic transients timed to scale the brute-force sweep")
+    options = parser.parse_args(arguments)
+    try:
+        study = run_study(options.tables, options.runs)
+        if options.brute_runs:
+            from .sizing_checks import time_transients
+            study["brute"] = time_transients(study, options.brute_runs, Path(options.runs))
+        study["revision"] = kit.revision(["ninversionsizer", "designs", "signoff"])
+        (study["chosen_table"], study["targets_table"], study["offset_table"],
+         study["cost_table"]) = tables_for_report(study)
+        folder = options.report.parent
+        chart_trends(study["by_load"], study["by_amplitude"], folder / "mixer_sizing_trends.png")
+        chart_candidates(study["summary"], study["chosen"], folder / "mixer_sizing_candidates.png")
+        kit.write_atomically(options.sizing, sizing_text(study["point"], study["settle_ns"],
+                                                         f"{COMMAND} (python -m ninversionsizer.sizing)"))
+        kit.write_atomically(options.report, report(study))
+    except (SizingError, kit.KitError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(f"sizing: wrote {options.sizing} and {options.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,194 @@
+import tomllib
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ninversionsizer import mixer, sizing
+
+TARGETS = sizing.TARGETS
+
+
+def summary_rows(**changes):
+    """One candidate exactly at every target, with the named figures changed."""
+    row = dict(TARGETS)
+    row.update(changes)
+    return pd.DataFrame([row])
+
+
+# targets
+@pytest.mark.parametrize("name, past", [
+    ("gain_db", 5.99), ("bandwidth_mhz", 12.99), ("supply_ua", 10.01),
+    ("lo_drive_uw", 40.01), ("offset_mv", 4.01), ("feedthrough_dbc", -45.99),
+])
+def test_candidate_just_past_a_target_is_refused(name, past):
+    with pytest.raises(sizing.SizingError, match=name):
+        sizing.choose(summary_rows(**{name: past}))
+
+
+def test_candidate_at_every_target_is_chosen():
+    chosen, smallest = sizing.choose(summary_rows())
+    assert chosen == 0
+    assert smallest[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_largest_smallest_margin_wins_in_both_orders():
+    tight = dict(TARGETS, gain_db=6.5, supply_ua=9.9)
+    loose = dict(TARGETS, gain_db=7.0, supply_ua=9.0, offset_mv=3.5, lo_drive_uw=35,
+                 bandwidth_mhz=14, feedthrough_dbc=-47)
+    assert sizing.choose(pd.DataFrame([tight, loose]))[0] == 1
+    assert sizing.choose(pd.DataFrame([loose, tight]))[0] == 0
+
+
+def test_infeasible_specification_names_the_row():
+    frame = pd.concat([summary_rows(gain_db=3.0), summary_rows(gain_db=5.0)], ignore_index=True)
+    with pytest.raises(sizing.SizingError, match=r"gain_db \(best margin -1.00 dB\)"):
+        sizing.choose(frame)
+
+
+def test_rows_unmet_together_are_named():
+    frame = pd.concat([summary_rows(gain_db=5.0), summary_rows(supply_ua=11.0)],
+                      ignore_index=True)
+    with pytest.raises(sizing.SizingError, match="every target at once"):
+        sizing.choose(frame)
+
+
+def test_candidate_off_the_grid_is_never_chosen():
+    with pytest.raises(sizing.SizingError, match="grids"):
+        sizing.choose(summary_rows(gain_db=np.nan))
+
+
+def test_candidate_table_without_a_target_column_fails():
+    with pytest.raises(sizing.SizingError, match="lacks offset_mv"):
+        sizing.choose(summary_rows().drop(columns=["offset_mv"]))
+
+
+# worst corner
+@pytest.mark.parametrize("sense, expected, corner", [("min", 4.0, "b"), ("max", 9.0, "a")])
+def test_worst_corner_in_both_orders(sense, expected, corner):
+    forward = pd.DataFrame({"a": [9.0], "b": [4.0]})
+    backward = pd.DataFrame({"b": [4.0], "a": [9.0]})
+    for values in (forward, backward):
+        worst, where = sizing.worst_corner(values, sense)
+        assert worst[0] == expected
+        assert where[0] == corner
+
+
+def test_worst_corner_of_a_row_with_a_gap_is_a_gap():
+    worst, _ = sizing.worst_corner(pd.DataFrame({"a": [1.0], "b": [np.nan]}), "min")
+    assert np.isnan(worst[0])
+
+
+def test_worst_corner_refuses_an_unknown_sense():
+    with pytest.raises(sizing.SizingError, match="neither"):
+        sizing.worst_corner(pd.DataFrame({"a": [1.0]}), "mean")
+
+
+# corners and bias
+def test_sizing_corners():
+    names = [corner.name for corner in sizing.sizing_corners()]
+    assert names[:3] == ["tt", "ss_hot", "ff_cold"]
+    assert len(names) == 13
+    assert "ff_cold_1v32" in names and "ss_hot_1v08" in names
+
+
+def test_ptat_bias_follows_absolute_temperature():
+    assert sizing.bias_current(1.0, 85, True) == pytest.approx(358.15 / 300.15)
+    assert sizing.bias_current(1.0, -40, True) == pytest.approx(233.15 / 300.15)
+    assert sizing.bias_current(1.0, 85, False) == 1.0
+
+
+def test_settling_rounds_up_to_50_ns():
+    assert sizing.settle_time(20e-9) == 150
+    assert sizing.settle_time(25e-9) == 150
+    assert sizing.settle_time(25.1e-9) == 200
+
+
+# cycle arithmetic
+def test_pin_charge_of_a_fixed_capacitor():
+    angle = sizing.phases()
+    charge = sizing.pin_charge(np.full(angle.shape, 10e-15), 0.1, angle)
+    assert charge == pytest.approx(2 * 0.1 * 10e-15, rel=1e-3)
+
+
+def test_fundamental_of_a_cosine():
+    angle = sizing.phases()
+    assert sizing.fundamental(3 + 2 * np.cos(angle), angle) == pytest.approx(2)
+
+
+# passives
+PASSIVES_PRINTED = "\n".join(
+    [f"r{index}_{length} = {260 * length / width + 70 / width:.6e}"
+     for index, width in enumerate(sizing.LOAD_WIDTHS) for length in sizing.RPPD_LENGTHS]
+    + [f"s{index}_{length} = {1e-16 * length * width:.6e}"
+       for index, width in enumerate(sizing.LOAD_WIDTHS) for length in sizing.RPPD_LENGTHS]
+    + [f"c{side} = {1.5e-15 * side ** 2 + 4e-17 * 4 * side:.6e}" for side in sizing.CMIM_SIDES])
+
+
+def test_passives_are_fitted_from_the_printed_values():
+    passive = sizing.read_passives(PASSIVES_PRINTED, "test")
+    assert passive.resistance(2.0, 50.0, 3) == pytest.approx(3 * (130 * 50 + 35))
+    assert passive.cmim_area == pytest.approx(1.5e-15)
+    assert passive.cmim_edge == pytest.approx(4e-17)
+    assert passive.substrate_capacitance(1.0, 30.0, 2) == pytest.approx(2 * 30e-16)
+
+
+def test_cmim_side_inverts_the_capacitance():
+    passive = sizing.read_passives(PASSIVES_PRINTED, "test")
+    side = passive.cmim_side(passive.cmim(12.0))
+    assert side == pytest.approx(12.0, abs=sizing.GRID)
+    assert passive.cmim_side(passive.cmim(2.0)) == 0.0
+
+
+def test_garbled_passives_fail():
+    garbled = PASSIVES_PRINTED.replace("c20 = ", "c20 = x")
+    with pytest.raises(sizing.SizingError, match="c20"):
+        sizing.read_passives(garbled, "test")
+
+
+def test_missing_passive_value_fails():
+    missing = "\n".join(line for line in PASSIVES_PRINTED.splitlines() if not line.startswith("c10"))
+    with pytest.raises(sizing.SizingError, match="c10"):
+        sizing.read_passives(missing, "test")
+
+
+# tables and sizing file
+def test_missing_tables_fail_with_the_path(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.build_model(sizing.sizing_corners()[:1], tmp_path / "runs", tmp_path / "tables")
+
+
+def test_garbled_table_fails(tmp_path):
+    name = sizing.lookup.file_name(sizing.DEVICE, "mos_tt", 27)
+    (tmp_path / name).write_bytes(b"not a table")
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.build_model(sizing.sizing_corners()[:1], tmp_path / "runs", tmp_path)
+
+
+POINT = {"length": 0.5, "fingers": 2, "units": 4, "replica_fingers": 2, "load_width": 2.0,
+         "segment_length": 41.5, "segments": 4, "if_side": 9.5, "ibias_ua": 0.6,
+         "amplitude": 0.1, "ptat": True}
+
+
+def test_sizing_file_is_marked_generated_and_reads_back(tmp_path):
+    text = sizing.sizing_text(POINT, 150.0, "make size")
+    assert text.splitlines()[0].startswith("# Generated by make size")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    loaded = mixer.load_sizing(path)
+    mixer.check_sizing(loaded)
+    assert loaded["bias"]["ibias_ptat"] is True
+    assert loaded["if_capacitor"]["side_um"] == 9.5
+    assert loaded["bias"]["lo_common_mode_v"] - loaded["bias"]["lo_amplitude_v"] >= 0
+
+
+def test_sizing_file_without_if_capacitor():
+    text = sizing.sizing_text(dict(POINT, if_side=0.0), 150.0, "make size")
+    assert "if_capacitor" not in tomllib.loads(text)
+
+
+def test_garbled_sizing_file_fails(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[quad\nlength_um = ")
+    with pytest.raises(mixer.DescriptionError, match="garbled"):
+        mixer.load_sizing(path)
