@@ -13,7 +13,7 @@ cifp ifp 0 {cif}
 cifn ifn 0 {cif}
 
 * The pin currents peak where the pins turn, so the step is held to 1/100 of an LO cycle.
-.tran {window / points} {settle + window} {settle} 4p
+.tran {window / points} {settle + window} {settle} 20p
 .control
 set num_threads = 1
 run
