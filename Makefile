@@ -11,7 +11,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc
+	prelayout bench-checks mc size
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -53,6 +53,11 @@ charts: | $(STAMP)
 
 speed: | $(STAMP)
 	$(PYTHON) -m ninversionsizer.speed
+
+# sizing study, which rewrites the sizing file that the views are built from
+size: export PDK = ihp-sg13g2
+size: $(TABLES)
+	$(PYTHON) -m ninversionsizer.sizing
 
 # checks
 layout-check: views

@@ -1,12 +1,13 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work, and every finding changed it. This table keeps
-each finding with the case that showed it, the change we made and the test or run that covers it
-in this repository. A finding whose part is not built yet says so, and its part stays open in
-signoff/pending.
+The plan was reviewed before any design work, and its sizing, budget and LNA parts again before
+the sizing began. Every finding changed it. This table keeps each finding with the case that
+showed it, the change we made and the test or run that covers it in this repository. A finding
+whose part is not built yet says so, and its part stays open in signoff/pending.
 
-Findings 9 and 10 come from a second reading of the plan and the specification.
+Findings 1 to 8 come from the first review and 9 to 13 from the second. Findings P1 and P2 came
+from our own reading of the plan and the specification before the second review.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +90,58 @@ Findings 9 and 10 come from a second reading of the plan and the specification.
      - .ci/run calls only `make test`, which runs `signoff run` once. The datasheet itself is not
        built yet (planned:mixer:datasheet).
    * - 9
+     - The LNA as planned cannot reach 15 dB of voltage gain at ss_hot with 30 uA into 100 fF.
+     - high
+     - The LNA gets 40 uA (48 uW) of the front end, the mixer's LO drive row is 40 uW, and the
+       off-chip parts take the Q of the thesis's parts.
+     - Not built yet (planned:lna:block). The mixer's LO drive row is in signoff/mixer.limits.toml.
+   * - 10
+     - The replica's least VDS is VB minus the LO crest, which falls under the tables' first point
+       of 0.05 V and turns negative, so the model would stop at the amplitude floor it is meant
+       to explore.
+     - high
+     - The VDS axis adds 5, 10 and 25 mV, and a reversed device is looked up with drain and source
+       swapped (Table.channel). The sizing model reads the replica through it.
+     - ``make proof`` points 11 (VDS 18 mV) and 12 (VDS -72 mV) pass within 10 % (the device
+       tables note, section Proof). The chosen point's VB sits at 0.14 to 0.34 V over the sizing
+       corners with the LO crest at 0.16 V, so the replica is reversed for part of each cycle.
+       The model against the schematic transient is in runs/mixer_sizing_checks.md.
+   * - 11
+     - The LO drive read from the rising-edge charge alone reads 15 to 24 % low, because the
+       switch current leaves each pin near its trough.
+     - medium
+     - lo_drive_uw is VDD x f_lo x the sum over both pins of (Q_rise - Q_fall) / 2, from the lo_load
+       bench under sign-off at every corner.
+     - The lo_load bench and its post script, with a unit test in which a DC sink current cancels.
+       The hand check against the AC pin capacitance times twice the amplitude is check 7 of
+       runs/mixer_checks.md.
+   * - 12
+     - Holding the offset target at the worst corner does not close at the LO amplitude floor,
+       because the gain runs over about 5 dB of the sizing corners with a fixed bias.
+     - medium
+     - The offset and Monte Carlo feedthrough targets hold at tt, and the sizing chose a PTAT
+       reference, which the benches model with a B source that follows temper.
+     - The sizing report: the gain spans 6.0 to 9.0 dB over the 13 sizing corners in the model.
+       The matching bench over 40 samples at tt on the extracted netlist gave 3.96 mV of offset
+       sigma against the 5 mV limit (``signoff run signoff/mixer.toml``, see the mixer's design
+       note, section Results). The LO drive row is still missed, as the design note explains.
+   * - 13
+     - The benches expected an RF frequency that the limits file does not give.
+     - low
+     - The decks compute the RF as f_lo + f_if, with f_if written 2meg in the limits file.
+     - The conversion, bandwidth and matching benches at every corner in every CI run; the post
+       script fails when a tone does not fall on a whole bin of its window.
+   * - P1
      - The mixer row allows 96 uW from the supply and the LO drive power appears in no row, so
        a mixer could pass every row with LO pins that no buffer can drive within the front end's
-       100 uW. `make lo-load` on the first cut gave 35.7 fF and 84 uW for each LO pin at 0.4 V peak.
+       100 uW. On the first cut the LO pins took 35.7 fF and 84 uW each at 0.4 V peak.
      - high
      - The mixer's sizing counts the supply power and, for each LO pin, its capacitance times the
        peak-to-peak swing times the LO frequency times VDD against its share of 100 uW. The rule
        is written in the mixer's design note, section Power budget.
-     - Not built yet. It stays open under planned:mixer:sizing with the first cut's figures.
-   * - 10
+     - The sizing counts it, and the lo_load bench holds it under sign-off in the lo_drive_power
+       row, which the sized block still misses (the mixer's design note, section Results).
+   * - P2
      - The run that closes the temperature and supply ranges was the matching bench, which prints
        only offset and feedthrough. A mixer that loses gain at fast, hot and 1.08 V would pass it.
        Not simulated here, because no conversion bench exists yet.

@@ -10,10 +10,11 @@ The switches are biased by an LO-driven replica. MR1 and MR2 copy one switch pai
 drain tied to the bias node, which is the IBIAS pin, and their sources on LOP and LON. The reference
 current flows into IBIAS, so the bias node settles where the replica's average current under the
 real LO equals the reference. CD filters the ripple at twice the LO frequency, and RBP and RBN carry
-the bias to the switch gates behind the RF coupling capacitors CCP and CCN.
+the bias to the switch gates behind the RF coupling capacitors CCP and CCN. The switches run in weak
+inversion, a few hundred nA each averaged over the LO cycle.
 
-Sizes are a first cut in designs/mixer/sizing.toml, chosen without the device tables. The sizing study
-replaces them in a later release.
+Every size and bias value comes from designs/mixer/sizing.toml, which ``make size`` writes from the
+device tables. The views and every bench read it, so nothing is typed twice.
 
 Pins
 ----
@@ -30,6 +31,10 @@ VDD         supply    1.2 V
 VSS         supply    ground, substrate and guard-ring tie
 =========== ========= ====================================================================
 
+The bias source must deliver 0.3536 uA at 27 C into IBIAS, proportional to absolute temperature
+(0.2747 uA at -40 C and 0.4219 uA at 85 C). The LO must swing 0.08 V peak on each pin about a
+common mode of 0.08 V, so its trough sits at 0 V and no source junction is forward biased.
+
 Devices
 -------
 
@@ -40,208 +45,167 @@ series segments of equal length.
 =================== ============= ================= ============================== =========
 device              kind          connections       size                           group
 =================== ============= ================= ============================== =========
-MA1_1 to MA1_4      sg13_lv_nmos  IFP, GP, LON      2 x 2 um, L 0.35 um, each unit quad
-MA2_1 to MA2_4      sg13_lv_nmos  IFN, GN, LON      2 x 2 um, L 0.35 um, each unit quad
-MB1_1 to MB1_4      sg13_lv_nmos  IFN, GP, LOP      2 x 2 um, L 0.35 um, each unit quad
-MB2_1 to MB2_4      sg13_lv_nmos  IFP, GN, LOP      2 x 2 um, L 0.35 um, each unit quad
-MR1_1, MR2_1        sg13_lv_nmos  IBIAS, IBIAS,     2 x 2 um, L 0.35 um            quad
+MA1_1 to MA1_4      sg13_lv_nmos  IFP, GP, LON      2 x 2 um, L 0.5 um, each unit  quad
+MA2_1 to MA2_4      sg13_lv_nmos  IFN, GN, LON      2 x 2 um, L 0.5 um, each unit  quad
+MB1_1 to MB1_4      sg13_lv_nmos  IFN, GP, LOP      2 x 2 um, L 0.5 um, each unit  quad
+MB2_1 to MB2_4      sg13_lv_nmos  IFP, GN, LOP      2 x 2 um, L 0.5 um, each unit  quad
+MR1_1, MR2_1        sg13_lv_nmos  IBIAS, IBIAS,     2 x 2 um, L 0.5 um             quad
                                   LOP or LON
-RLP, RLN            rppd          VDD to IFP, IFN   w 0.5 um, 2 segments of 12 um  loads
+RLP, RLN            rppd          VDD to IFP, IFN   w 2 um, 6 segments of 56.105   loads
+                                                    um, 43.7 kOhm
 RBP, RBN            rppd          IBIAS to GP, GN   w 0.5 um, 2 segments of 20 um  gate_bias
-CCP, CCN            cap_cmim      GP to RFP,        20 x 20 um                     coupling
+CCP, CCN            cap_cmim      GP to RFP,        16 x 16 um                     coupling
                                   GN to RFN
-CD                  cap_cmim      IBIAS to VSS      30 x 30 um                     decoupling
+CD                  cap_cmim      IBIAS to VSS      8 x 8 um                       decoupling
 =================== ============= ================= ============================== =========
 
-The bulk of every transistor is VSS. The LO common mode is 0.4 V and the amplitude 0.4 V peak on
-each side, so the LO trough sits at 0 V and no source junction is forward biased. IBIAS is 4 uA.
+The bulk of every transistor is VSS. The sizing may add two anti-parallel cap_cmim between IFP
+and IFN (CIF1 and CIF2, an ``[if_capacitor]`` section in the sizing file) to lower the IF pole; the
+chosen point has its pole at 14 MHz at the worst corner without them.
+
+Sizing
+------
+
+``make size`` runs the study in ninversionsizer/sizing.py and writes the sizing file and the
+report runs/mixer_sizing.md with its charts. The model works from the device tables over one LO
+cycle sampled at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own
+source on the LO. The replica is looked up the same way with gate and drain at VB, and where its
+VDS turns negative over the cycle the tables are read with drain and source swapped. VB is the
+level at which the replica's cycle-average current equals IBIAS, and the IF level is where the
+load's drop equals the current of the two switches on the node. The conversion gain is the
+fundamental of gm times the IF node's impedance at the IF, times the coupling capacitors' share of
+the RF. The IF pole comes from RL, the switches' output conductance and the node capacitance
+(cif, the drains' Cdd, twice any IF capacitor and half the loads' substrate capacitance). The LO
+drive comes from the charge of the tables' source-node capacitance over the cycle. The passive
+values at each corner come from one small ngspice run for each combination of resistor corner,
+capacitor corner and temperature.
+
+The study reproduces the trends of the FD-SOI receiver front-end thesis, Section 5.2, on SG13G2.
+At a fixed VB the gain peaks at an RL that falls as the switch widens (its Figure 5.7), and with the
+switch's average gm held the gain rises with the LO amplitude and flattens above about four
+thermal voltages (its Figure 5.9).
+
+.. image:: ../runs/mixer_sizing_trends.png
+
+The candidate grid spans quad L from 0.35 to 0.5 um, LO amplitude from 0.07 to 0.16 V with its
+trough at 0 V, two switch layouts, two replica sizes, 29 reference currents, a fixed or a PTAT
+reference, 37 loads and three load widths, at the 13 sizing corners. The targets are a gain of at
+least 6 dB, an IF bandwidth of at least 13 MHz, a supply current of at most 10 uA and an LO drive
+of at most 40 uW at the worst corner, and an offset sigma of at most 4 mV and LO feedthrough of at
+most -46 dBc in the worst of 200 samples at tt.
+
+No candidate meets all six. The offset needs switch area, the LO drive grows with switch width,
+and L may not exceed 0.5 um, so the two trade against each other directly. The study therefore
+takes the candidate of least offset among those that meet the gain, bandwidth and current targets
+and an LO drive 15 % under its target, which leaves room for the LO wiring. Its offset estimate is
+4.87 mV, of which the switch thresholds give 4.86 mV, and its feedthrough estimate is -42.4 dBc.
+runs/mixer_sizing.md lists the attempts, the figures at every sizing corner and the cost of the
+study against a brute-force transient sweep.
+
+.. image:: ../runs/mixer_sizing_candidates.png
+
+A PTAT reference holds gm, and with it the gain, nearly flat over temperature, so the gain at tt
+sits only about 1.5 dB over the worst corner, and the offset at tt scales down with it. The
+benches model the reference with a B source whose current follows ngspice's temper.
+
+Power budget
+------------
+
+The receiver front end must stay under 100 uW at 1.2 V. The mixer's share is its supply current,
+IBIAS included, and the drive of its LO pins.
+
+================================== ============ ========================================
+part                               budget       mixer, extracted, worst corner
+================================== ============ ========================================
+LNA, 40 uA                         48 uW        not built yet
+mixer supply, 10 uA with IBIAS     12 uW        see Results
+LO drive of both mixer pins        40 uW        see Results
+================================== ============ ========================================
+
+The LO drive is VDD times f_lo times the capacitive charge per cycle into both pins, so a CMOS
+buffer that charges each pin from its supply pays it. The switch current that leaves a pin near
+its trough costs such a buffer nothing from the supply.
 
 Layout
 ------
 
 The quad and the replica are drawn as unit cells of the kit's nmos PCell in two rows, one above and
-one below a routing channel. From left to right the rows read as follows, with a dummy unit at
-each end that has all its terminals tied to VSS.
-
-===== ==========================================================
-row   units
-===== ==========================================================
-upper MA1 MB2 MB1 MA2 MR1 MA1 MB2 MB1 MA2
-lower MA2 MB1 MB2 MA1 MR2 MA2 MB1 MB2 MA1
-===== ==========================================================
-
-Each switch thus has its four units placed symmetrically about the block's centre. The channel
-between the rows carries LOP, LON, IBIAS, GP and GN on Metal3, and the IF drains run on Metal3
-outside the rows.
+one below a routing channel, with a dummy unit at each row end whose terminals are tied to VSS.
+Each switch has its four units placed symmetrically about the block's centre, and row B is row A
+with P and N swapped. A closed ptap guard ring of diffusion, contacts and Metal1 surrounds the quad
+and is tied to VSS.
 
 The LO must couple alike into IFP and IFN, or it appears at the IF even with matched devices. The
 mirror about the vertical axis swaps IFP with IFN and GP with GN, so every LO shape must map onto
-its own net under it. Each LO net therefore rises on Metal4 at both plus and minus x (LOP at 0.8 um,
-LON at 1.6 um). The IF and gate tracks of row B are in the reverse order of row A's, so the track
-that lies nearer the devices carries IFP in one row and IFN in the other, and a full-width IBIAS
-track in both rows shields the gate tracks from the LO tracks.
+its own net under it. Each LO net therefore rises at both plus and minus x, the IF and gate tracks
+of row B are in the reverse order of row A's, and a full-width IBIAS track in both rows shields
+the gate tracks from the LO tracks.
 
-On the layout of commit 01f852e, with one riser for each LO net and the same track order in both
-rows, the extracted netlist coupled LOP 0.30 fF more into IFP than into IFN, and
-``signoff run signoff/mixer.toml`` measured -39.3 dBc of LO at the IF at tt with nominal devices,
-against -119 dBc on the schematic. The two risers and the reversed IF tracks brought it to
--58.7 dBc. Row B's gate tracks then still sat open to its LO tracks, and LON coupled 0.8 to 0.9 fF
-more into one gate net than into the other, depending on their order. That gave a nominal offset
-of +2.0 or -1.75 mV, and the IBIAS shield brought it to 0.13 mV with -58.5 dBc of LO. These
-figures came from ``signoff sim signoff/mixer.toml conversion --corner tt`` on scratch copies of
-the tree while the layout was changed. A closed ptap guard ring of diffusion, contacts and Metal1 surrounds the quad and
-is tied to VSS. The IF routes from the quad up to the loads are mirror images about the vertical
-axis. The four load segments are interleaved as RLP RLN RLP RLN between two dummy segments tied to
-VSS. The gate-bias resistors stand beside the ring, the coupling capacitors at the left and right
-edges, with the RF pins on their bottom plates, and CD under the ring.
+The two loads are interleaved rppd segments between dummy segments tied to VSS, RLP on the even
+positions and RLN on the odd ones, so the mirror maps each RLP segment onto the RLN segment at the
+same step. The loads stand above the gate-bias resistors, and any IF capacitor pair is placed as
+mirror images about the axis. Every pin is labelled on its metal in the top cell.
 
-Every pin is labelled on its metal in the top cell. IFP, IFN, VDD, LOP and LON are on Metal4, RFP,
-RFN and VSS on Metal5, and IBIAS on TopMetal1.
-
-`make layout-check` confirms the guard ring, the dummies at the row ends and the mirrored IF
+``make layout-check`` confirms the guard ring, the dummies at the row ends and the mirrored IF
 routes. The fault guard_ring_gap leaves out the right side of the ring and must make it fail.
-
-Area
-----
-
-The block measures 83.2 by 71.6 um, which is 5,957 um2 against the limit of 20,000 um2. The figure
-is mixer.area_um2 of `signoff run signoff/mixer.toml` on commit 19b61c8.
-
-Power budget
-------------
-
-The receiver front end must stay under about 100 uW, and the mixer's supply current is only part
-of what it costs. LOP and LON sink the switch current and load the LO buffer with their
-capacitance, so the sizing must count, against the mixer's share of the front end's budget, both
-VDD times the supply current and, for each LO pin, the pin's capacitance times the peak-to-peak LO
-swing times the LO frequency times VDD. This is what a buffer that charges the pin from the supply
-draws.
-
-`make lo-load` measures the LO pin load of the first cut on the schematic at the typical corner.
-On commit 19b61c8 it gave the following.
-
-============================================================= ==========
-quantity                                                      value
-============================================================= ==========
-LOP capacitance, AC at the LO common mode                     41.4 fF
-LOP charge per LO cycle over the swing, after 400 ns settling 35.7 fF
-drive power for each LO pin at 0.4 V peak, 2.448 GHz, 1.2 V   84 uW
-============================================================= ==========
-
-The two ways of measuring the load agree within 15 %, which rules out a factor of 2 in either.
-We take the large-signal figure for the power. At these sizes the LO
-drive alone takes 168 uW, so the first cut does not fit the front end. The sizing study must meet
-the budget with the drive counted, with narrower switches, a smaller swing or a resonant LO drive,
-and this stays open in signoff/pending under planned:mixer:sizing.
 
 Benches
 -------
 
-Three benches under benches/mixer/ measure the binding rows. Each is a plain ngspice deck that
-instantiates the block, feeds it from {vdd} and takes cif, rf_amp and f_lo from the corner. The
-RF, LO and IBIAS sources and the IF loads are ideal and belong to the bench. The deck writes the
-differential IF and the supply current on a uniform grid over its window, and
-``python -m ninversionsizer.post BENCH`` takes a coherent FFT with a rectangular window and prints
-the figures.
+Four benches under benches/mixer/ measure the binding rows. Each is a plain ngspice deck that
+instantiates the block, feeds it from {vdd} and takes cif, rf_amp, f_lo and f_if from the corner,
+with the RF at f_lo + f_if. The bias comes from build/mixer/bias.spice, which ``make views`` writes
+from the sizing file and signoff includes in every run. The RF, LO and reference sources and the IF
+loads are ideal and belong to the bench. ``python -m ninversionsizer.post BENCH`` reads the
+waveforms that the deck writes and prints the figures.
 
 ============ ======================================================= =============================
 bench        stimulus and window                                     prints
 ============ ======================================================= =============================
-conversion   RF at f_lo + 2 MHz, 500 ns holding 1224 LO cycles and   cg_db, lo_if_dbc, idd_ua,
-             one IF cycle                                            cg_loss_db
-bandwidth    four RF tones at once, for IF tones at 2, 10, 20 and    if_bw_mhz
-             40 MHz, in the same 500 ns window
+conversion   RF at f_lo + f_if, one IF cycle (500 ns) holding 1224   cg_db, lo_if_dbc, idd_ua,
+             LO cycles, coherent FFT                                 cg_loss_db
+bandwidth    16 RF tones at once, for IF tones from f_if to 60 f_if  if_bw_mhz
+             in the same window, each at rf_amp / 16
 matching     RF at f_lo + 8 MHz, 125 ns holding 306 LO cycles and    if_offset_mv, lo_if_dbc
              one IF cycle, one Monte Carlo sample a run
+lo_load      the LO alone, 32 settled LO cycles at a 20 ps step      lo_drive_uw
 ============ ======================================================= =============================
 
-Every bench settles for 400 ns before its window. VB settles with a time constant of about 54 ns at
-ss_hot, the slowest corner, so that is more than seven time constants. The RF amplitude is
-rf_amp peak, split as plus and minus half of it on RFP and RFN, and the LO is 0.4 V plus and minus
-0.4 V on LOP and LON. The transient step is held under 40 ps, about ten points an LO cycle.
-Against a 10 ps step on the schematic at tt, the gain moved by 0.003 dB and the supply current by
-0.07 %, at a quarter of the run time.
-
-The limits file writes f_if as 2M, which ngspice reads as 2 mHz. The decks therefore set the IF by
-the window, one cycle in 500 ns, and the post script reads SIGNOFF_F_IF with M as mega and fails
-unless it falls on a whole bin of the window. It fails in the same way for an LO that does not fit
-the window, a missing or truncated data file, unevenly spaced samples, and a carrier that stands
-less than 20 dB over the median of the other bins. A spur under that floor is read as the floor,
-which can only be pessimistic.
-
-The IF bandwidth is interpolated on a log frequency axis between the first tone that falls 3 dB
-under the 2 MHz tone and the one before it. When no tone is 3 dB down, the bench prints 40 MHz,
-which is then a lower bound. With all four tones at rf_amp the 2 MHz gain differed from a
-single-tone run by 0.002 dB on the schematic.
+Every bench settles for 550 ns, six times the slowest VB time constant of the sizing model
+(91.5 ns). The bandwidth bench interpolates the -3 dB point on a log frequency axis between the two
+tones that bracket it, and fails when the first tone past f_if is already 3 dB down or no tone is.
+lo_load prints VDD times f_lo times the sum over LOP and LON of half the difference between the
+charge that enters the pin while it rises and while it falls, so the switches' DC current
+cancels.
 
 cg_loss_db is the schematic gain at the same corner minus the gain just measured. The schematic
-gains are in views/mixer/prelayout.toml, written by ``make prelayout`` from
-``signoff sim signoff/mixer.toml conversion --schematic``. The file carries a digest of the
-committed netlist, and the post script refuses it when the netlist has changed since.
-
-``make bench-checks`` holds the bench figures against hand calculations from the device tables
-and against second simulations built from the same decks. Its report is runs/mixer_checks.md. In
-weak inversion the simulated gain follows CG = gm RL a / UT, where a is the LO amplitude on each
-side. This is n times eq. 5.23 of the FD-SOI receiver front-end thesis (Section 5.2.2), because the
-LO drives the sources, which enter the exponent with 1/UT rather than 1/(n UT). ``make mc RUNS=N``
-runs the matching bench for more samples than sign-off does and writes runs/mixer_mc.md.
+gains are in views/mixer/prelayout.toml, written by ``make prelayout``, which records digests of
+the netlist and the bias file and is refused when either has changed. ``make bench-checks`` holds
+the bench figures against hand calculations and second simulations (runs/mixer_checks.md), and
+``make sizing-checks`` holds the sizing model against the schematic (runs/mixer_sizing_checks.md).
 
 Results
 -------
 
-The first cut on the extracted netlist gave the figures below in ``signoff run
-signoff/mixer.toml`` on commit db9a5eb, the CI run of that commit. IF bandwidth was 40 MHz, the
-lower bound, at every corner, and the area is 5,957 um2.
-
-=============== ============= =========== ============= ============
-corner          supply (uA)   gain (dB)   LO at IF      cg_loss (dB)
-                                          (dBc)
-=============== ============= =========== ============= ============
-tt              50.4          10.40       -58.5         0.36
-ss_hot          49.2          9.90        -58.1         0.34
-ff_cold         51.1          11.01       -59.1         0.38
-ss_cold         46.9          12.10       -60.3         0.33
-ff_hot_1v08     51.0          8.45        -56.6         0.39
-ss_hot_low_r    50.3          8.39        -56.5         0.40
-ff_cold_high_r  50.0          12.53       -60.7         0.32
-tt_1v32         52.9          10.81       -58.9         0.36
-ss_hot_1v32     51.6          10.31       -58.5         0.34
-ff_cold_1v32    53.6          11.41       -59.5         0.38
-limit           at most 80    at least 4  at most -40   within +-1
-=============== ============= =========== ============= ============
-
-Over the 40 Monte Carlo samples at tt, the offset sigma was 7.52 mV against a limit of 5 mV, the
-mean plus and minus three sigma ran from -24.3 to +20.8 mV against +-15 mV, and the LO at the IF
-reached -32.7 dBc in the worst sample, with 7 samples over -40 dBc. These three rows are missed
-and stay open in signoff/pending until the sizing study replaces the first cut. ``make mc
-RUNS=200`` gave 7.20 mV of sigma and a mean of 0.11 mV on the same layout (runs/mixer_mc.md).
+RESULTS_PLACEHOLDER
 
 Faults
 ------
 
-Two faults guard the benches, each a patch that signoff applies to a copy of the project.
-half_finger_switch draws MA1 with fingers of half the width, 1 um instead of 2 um, in the
-description, so schematic and layout agree and only the offset can show it. The unit cell of the
-quad takes an even finger count only, which rules out halving the count. On the schematic at tt
-the fault gives a systematic offset of 64 mV (``signoff sim signoff/mixer.toml matching
---schematic --corner tt --samples 0`` on a patched copy of commit 06bc093). It must fail if_offset_envelope, but the first cut
-already fails that row through its mismatch, so the fault cannot count as a catch until the sizing
-brings the offset sigma under 5 mV. It stays open in signoff/pending.
-
-short_load draws both segments of RLP at half their length in the layout only. On a patched copy
-of commit 06bc093, ``signoff sim signoff/mixer.toml conversion --corner tt`` gave 8.37 dB of gain
-against 10.44 dB clean, so cg_loss reads 2.39 dB and fails. Note that signoff's LVS also reports this fault,
-because it adds up series resistor segments and compares their length, so cg_loss is not the only
-check that sees a load of the wrong length.
+Four faults, each a patch that signoff applies to a copy of the project, guard the tables, the
+layout and the benches. swapped_tables makes the table reader return PMOS data for NMOS and must
+fail ``make proof``. guard_ring_gap must fail ``make layout-check``. half_finger_switch draws MA1
+with fingers of half the width in the description, so schematic and layout agree and only the
+offset can show it, and it must fail if_offset_envelope. short_load draws every RLP segment at half
+its length in the layout only and must fail cg_loss; signoff's LVS also reports it, because it
+compares the summed length of series resistor segments.
 
 Corners beyond the binding three
 --------------------------------
 
 The binding rows hold at 1.2 V at typical, slow with high-resistance passives at 85 C and fast
-with low-resistance passives at -40 C. The matching bench alone cannot close the rest of the
-range, because with nominal devices its offset and feedthrough are near zero whatever the gain.
-signoff/mixer.toml therefore adds seven corners, at which every row that runs at the corners
-holds, on the extracted netlist, in every CI run.
+with low-resistance passives at -40 C. signoff/mixer.toml adds seven corners, at which every row
+that runs at the corners holds on the extracted netlist in every CI run.
 
 =============== ======= ======= ============ ======= =====================================
 corner          process passives temperature  VDD     crossing

@@ -914,6 +914,17 @@ def report(study):
         "",
     ]
     lines += table_lines(study["chosen_table"], {"index": "quantity", "value": "value"}, {})
+    lines += ["", "## Attempts", "", f"The study's choice: {study['selection']}.", "",
+              "| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive (uW) | gain (dB) |",
+              "|---|---|---|---|---|---|"]
+    summary = study["summary"]
+    for name, outcome, index in study["attempts"]:
+        if index is None:
+            lines.append(f"| {name} | {outcome} | | | | |")
+            continue
+        row = summary.loc[index]
+        lines.append(f"| {name} | {outcome} | {row['offset_mv']:.2f} | {row['feedthrough_dbc']:.1f} | "
+                     f"{row['lo_drive_uw']:.1f} | {row['gain_db']:.2f} |")
     lines += ["", "## Figures at the sizing corners", ""]
     figures = study["figures"]
     lines += table_lines(figures, {"index": "corner", "gain_db": "gain (dB)",
@@ -957,14 +968,21 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
     model = build_model(corners, runs_folder, tables_folder, counter)
     frame = candidates(model["passives"][corners[0].name])
     summary, _ = summarise(model, corners, frame)
+    attempts = []
     try:
         chosen, _ = choose(summary)
-        selection = "every target met; the smallest margin is largest"
+        selection = "every target is met, and the candidate whose smallest margin is largest is chosen"
+        attempts.append(("every target", "met", chosen))
     except SizingError as error:
-        chosen = least_offset(summary)
-        selection = (f"the targets cannot all be met ({error}), so the point of least offset "
-                     f"that meets the gain, bandwidth and current targets and the LO drive target "
-                     f"less a {LO_WIRING_ALLOWANCE - 1:.0%} allowance for the LO wiring is chosen")
+        attempts.append(("every target", f"refused: {error}", None))
+        for allowance in (1.0, LO_WIRING_ALLOWANCE):
+            found = least_offset(summary, allowance=allowance)
+            attempts.append((f"least offset, LO drive at most {TARGETS['lo_drive_uw'] / allowance:.1f} uW",
+                             "found", found))
+        chosen = attempts[-1][2]
+        selection = (f"the targets cannot all be met, so the point of least offset that meets the "
+                     f"gain, bandwidth and current targets and the LO drive target less a "
+                     f"{LO_WIRING_ALLOWANCE - 1:.0%} allowance for the LO wiring is chosen")
     figures = point_figures(model, corners, summary, chosen)
     point = summary.loc[chosen].to_dict()
     tt = figures.loc[corners[0].name]
@@ -982,7 +1000,7 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
     elapsed = time.perf_counter() - started
     points = sum(table.points for table in counted)
     return {"model": model, "corners": corners, "summary": summary, "chosen": chosen,
-            "selection": selection, "figures": figures, "point": point, "tau": tau,
+            "selection": selection, "attempts": attempts, "figures": figures, "point": point, "tau": tau,
             "settle_ns": settle_ns, "by_load": by_load, "by_amplitude": by_amplitude,
             "optima": optima, "seconds": elapsed, "points": points,
             "ngspice_runs": len({(c.res, c.cap, c.temp) for c in corners}),

@@ -13,24 +13,29 @@ from ninversionsizer.layout.draw import GRID, Canvas, nm  # noqa: E402
 
 # Floorplan, nm; the block is symmetric about x = 0
 UNIT_GAP = 640
-ROW_A = 4500
-MIDDLE_OFFSET = 1600
+ROW_A = 6700
 OUTER_OFFSET = 3000
 TRACK_PITCH = 600
 TRACK_WIDTH = 300
 STUB_WIDTH = 200
 VIA_END = 145
-# Track order from each row outwards. Row B takes the IF and gate tracks in the reverse order,
-# so that the mirror about y = 0, which swaps IFP with IFN and GP with GN, keeps each LO net.
-MIDDLE_NETS = (["LOP", "LON", "IBIAS", "GP", "GN"], ["LOP", "LON", "IBIAS", "GN", "GP"])
+# Middle channel, distance of each track below its row. Row B takes the IF and gate tracks in
+# the reverse order, so that the mirror about y = 0, which swaps IFP with IFN and GP with GN,
+# keeps each LO net.
+# The LO tracks are drawn at the metal's minimum width with a wide space to every neighbour,
+# because the LO drive is paid on each femtofarad of them, and LOP against LON twice over.
+MIDDLE_TRACKS = ({"LOP": 1600, "LON": 3600, "IBIAS": 5000, "GP": 5600, "GN": 6200},
+                 {"LOP": 1600, "LON": 3600, "IBIAS": 5000, "GN": 5600, "GP": 6200})
+LO_WIDTH = 200
 OUTER_NETS = (["IFP", "IFN", "IBIAS"], ["IFN", "IFP", "IBIAS"])
 RING_WIDTH = 600
 RISER_CLEARANCE = 920
 RISER_WIDTH = 400
 RING_GAP = 600
 # Each LO net rises at both +x and -x, so that the mirror which swaps IFP and IFN maps each LO
-# net onto itself and the LO couples equally into both IF routes.
-LO_RISERS = {"LOP": 800, "LON": 1600}
+# net onto itself and the LO couples equally into both IF routes. The risers stand well clear
+# of the IBIAS riser on the axis and of each other.
+LO_RISERS = {"LOP": 2700, "LON": 6600}
 LO_PIN_SIDE = {"LOP": -1, "LON": 1}
 GATE_JOIN_GAP = 800
 JOIN_WIDTH = 300
@@ -87,7 +92,7 @@ class Mixer:
 
     # quad
     def middle_track_y(self, net, row):
-        offset = ROW_A - MIDDLE_OFFSET - TRACK_PITCH * MIDDLE_NETS[row].index(net)
+        offset = ROW_A - MIDDLE_TRACKS[row][net]
         return offset if row == 0 else -offset
 
     def outer_track_y(self, net, row):
@@ -198,7 +203,8 @@ class Mixer:
 
         for (channel, net, row), (low, high) in self.tracks.items():
             y = self.middle_track_y(net, row) if channel == "middle" else self.outer_track_y(net, row)
-            canvas.box("Metal3", low - 300, y - TRACK_WIDTH // 2, high + 300, y + TRACK_WIDTH // 2)
+            width = LO_WIDTH if net in LO_RISERS else TRACK_WIDTH
+            canvas.box("Metal3", low - 300, y - width // 2, high + 300, y + width // 2)
 
         # Metal4 joins and risers
         bottom = self.outer_track_y("IBIAS", 1)
@@ -208,12 +214,12 @@ class Mixer:
             canvas.via(0, y, "Metal3", "Metal4")
         for net, offset in LO_RISERS.items():
             for x in (-offset, offset):
-                self.vertical("Metal4", x, self.middle_track_y(net, 0), self.pin_bottom, JOIN_WIDTH)
+                self.vertical("Metal4", x, self.middle_track_y(net, 0), self.pin_bottom, LO_WIDTH)
                 for row in (0, 1):
                     canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
             x = LO_PIN_SIDE[net] * offset
-            canvas.pin("Metal4", net, x - JOIN_WIDTH // 2, self.pin_bottom,
-                       x + JOIN_WIDTH // 2, self.pin_bottom + PIN_LENGTH)
+            canvas.pin("Metal4", net, x - LO_WIDTH // 2, self.pin_bottom,
+                       x + LO_WIDTH // 2, self.pin_bottom + PIN_LENGTH)
         for net, x in (("GP", -gate_join), ("GN", gate_join)):
             self.vertical("Metal4", x, self.middle_track_y(net, 1), CAP_PLATE_TM_Y, JOIN_WIDTH)
             for row in (0, 1):
@@ -414,8 +420,8 @@ class Mixer:
         plate_top = top - height + plate.top
         canvas.box("TopMetal1", -TM_HALF, plate_top - PLATE_OVERLAP, TM_HALF, landing + TM_HALF)
 
-        # Supply plate to the ring, clear of the LO risers near the axis
-        tab_x = -max(snap(width // 4), LO_RISERS["LON"] + 1000)
+        # supply plate to the ring, near the plate's outer edge
+        tab_x = -(snap(width // 2) + PLATE_GROWTH - 500)
         canvas.box("Metal5", tab_x - 500, top, tab_x + 500, landing + 400)
         canvas.via(tab_x, landing, "Metal1", "Metal5")
         canvas.box("Metal1", tab_x - 155, landing - 155, tab_x + 155, -self.ring_extent[1] + 300)

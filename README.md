@@ -9,15 +9,17 @@ The first block is a double-balanced switched-transconductance mixer for a 2.4 G
     make          # builds the mixer's views with the kit installed on the machine, then checks and signs them off
     make test     # builds the device tables, runs the unit tests, the table proof, the layout check and sign-off
 
-Both commands first create the Python environment in `.venv`, with numpy, scipy, pandas, spicelib, scikit-rf, matplotlib and KLayout's Python module from PyPI, which serves all of them.
+Both commands first create the Python environment in `.venv`, with numpy, scipy, pandas, spicelib, matplotlib and KLayout's Python module from PyPI, which serves all of them.
 The kit is found under `$PDK_ROOT/ihp-sg13g2`.
 
 The device tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` into `build/tables/` (about 120 MB, never committed).
 `make proof` compares them with independent ngspice runs at ten bias points, `make charts` draws the gm/ID charts of `doc/tables.rst`, and `make speed` measures the table build and the lookup into `runs/tables.md`.
 
+`make size` sizes the mixer from the tables. It writes `designs/mixer/sizing.toml`, which the views and every bench read, and its report `runs/mixer_sizing.md`; `make sizing-checks` holds the sizing model against simulation in `runs/mixer_sizing_checks.md`.
+
 The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prelayout` writes the schematic gain that the extracted gain is compared with, `make bench-checks` holds the bench figures against hand calculations and second simulations, and `make mc RUNS=N` runs the matching bench for N Monte Carlo samples (200 by default). The last two run outside CI.
 
-`make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` measures the load that the mixer's LO pins present to an LO buffer.
+`make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` runs the lo_load bench on the schematic at tt, the drive power that the mixer's LO pins take from an LO buffer.
 The design notes are in `doc/`.
 
 ## Sign-off
