@@ -11,7 +11,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size
+	prelayout bench-checks mc size sizing-checks
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -93,3 +93,8 @@ test: setup views tables
 	$(MAKE) --no-print-directory proof
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff
+
+# sizing model against simulation
+sizing-checks: export PDK = ihp-sg13g2
+sizing-checks: views | $(STAMP)
+	$(PYTHON) -m ninversionsizer.sizing_checks

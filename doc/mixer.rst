@@ -187,7 +187,40 @@ the bench figures against hand calculations and second simulations (runs/mixer_c
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The sized block on the RC-extracted netlist gave the figures below in ``signoff run
+signoff/mixer.toml`` on commit af1b246, run on four cores of the development machine.
+The area is 78.5 by 106.345 um, which is 8,348 um2.
+
+=============== ======== ======== ========== ========== ========== ==========
+corner          supply   gain     bandwidth  LO at IF   cg_loss    LO drive
+                (uA)     (dB)     (MHz)      (dBc)      (dB)       (uW)
+=============== ======== ======== ========== ========== ========== ==========
+tt              6.48     6.81     14.4       -66.8      0.61       51.0
+ss_hot          7.50     6.99     13.3       -67.0      0.58       52.5
+ff_cold         5.15     6.44     15.7       -66.4      0.65       49.7
+ss_cold         4.68     7.85     13.1       -67.8      0.57       51.0
+ff_hot_1v08     7.94     5.26     15.9       -65.3      0.65       46.1
+ss_hot_low_r    7.60     5.24     15.8       -65.3      0.67       52.5
+ff_cold_high_r  5.12     8.30     13.2       -68.3      0.56       49.8
+tt_1v32         6.84     7.32     14.4       -67.3      0.61       56.0
+ss_hot_1v32     7.92     7.51     13.3       -67.5      0.58       57.7
+ff_cold_1v32    5.44     6.95     15.7       -66.9      0.65       54.7
+limit           10       4        10         -40        +-1        40
+=============== ======== ======== ========== ========== ========== ==========
+
+The supply current meets both its 80 uA row and the 10 uA budget row, and the gain, bandwidth,
+nominal feedthrough and gain loss rows hold at every corner. Over the 40 Monte Carlo samples at
+tt the worst LO at the IF was -47.2 dBc, which meets its row.
+
+Two rows are missed. The LO drive reads 46.1 to 57.7 uW against 40 uW. On the schematic at tt it
+is 32.7 uW, so the LO wiring adds about half again. Moving the LOP and LON tracks apart and
+narrowing them took the tt figure from 69.3 to 51.0 uW (``signoff sim signoff/mixer.toml lo_load
+--corner tt`` before and after). The offset sigma over the 40 samples is 5.49 mV against 5 mV, and
+the mean plus and minus three sigma runs from -16.5 to +16.4 mV against +-15 mV. The sizing model
+estimated 4.87 mV. With the same 40 seeds, the layout before the LO tracks moved gave 3.96 mV, so
+the draw alone moves this figure by more than the row's margin. Both rows stay open in
+signoff/pending. Meeting the offset needs more switch area, which raises the LO drive, and L may
+not exceed 0.5 um, so within this architecture the two rows cannot both be met at the 40 uW budget.
 
 Faults
 ------

@@ -1,6 +1,6 @@
 # Mixer sizing
 
-Made by `make size` on 7cdccca + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
+Made by `make size` on af1b246 + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
 
 ## Method
 
@@ -29,6 +29,16 @@ The left chart is the thesis's Figure 5.7 on SG13G2 at tt: at a fixed VB the gai
 | IBIAS | 0.3536 uA at 27 C, proportional to absolute temperature |
 | coupling and decoupling | 16 and 8 um side |
 | slowest VB time constant | 91.5 ns, settling 550 ns |
+
+## Attempts
+
+The study's choice: the targets cannot all be met, so the point of least offset that meets the gain, bandwidth and current targets and the LO drive target less a 15% allowance for the LO wiring is chosen.
+
+| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive (uW) | gain (dB) |
+|---|---|---|---|---|---|
+| every target | refused: no candidate meets every target at once; the closest misses gain_db, bandwidth_mhz, lo_drive_uw, offset_mv, feedthrough_dbc | | | | |
+| least offset, LO drive at most 40.0 uW | found | 4.44 | -42.8 | 39.2 | 6.04 |
+| least offset, LO drive at most 34.8 uW | found | 4.87 | -42.4 | 32.1 | 6.03 |
 
 ## Figures at the sizing corners
 
@@ -76,5 +86,8 @@ The left chart is the thesis's Figure 5.7 on SG13G2 at tt: at a fixed VB the gai
 |---|---|
 | ngspice runs of the study (passives) | 5 |
 | table operating points looked up | 24,583,552 |
-| time of the study | 51.7 s |
+| time of the study | 49.3 s |
 | candidates times sizing corners | 10,133,760 |
+| one schematic conversion transient, mean of the sample | 7.0 s over 2 runs |
+| brute-force transient sweep of the same grid, scaled | 7.08e+07 s of one core (2 core-years) |
+| ratio of brute force to the study | 1.44e+06 |
