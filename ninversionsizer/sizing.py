@@ -838,13 +838,15 @@ def chart_candidates(summary, chosen, path):
     from .charts import save
 
     margin = margins(summary)
-    others = margin.drop(columns=["offset_mv", "lo_drive_uw"]).ge(0).all(axis=1)
+    others = margin[["gain_db", "bandwidth_mhz", "supply_ua"]].ge(0).all(axis=1)
     figure = Figure(figsize=(6, 4))
     FigureCanvasAgg(figure)
     axes = figure.subplots()
-    shown = summary[others]
-    axes.scatter(shown["lo_drive_uw"], shown["offset_mv"], s=2, alpha=0.3,
-                 label="gain, bandwidth, current and feedthrough met")
+    shown = summary[others & (summary["lo_drive_uw"] <= 4 * TARGETS["lo_drive_uw"])]
+    bins = np.floor(shown["lo_drive_uw"])
+    front = shown.groupby(bins)["offset_mv"].min().cummin()
+    axes.step(front.index, front.to_numpy(), where="post",
+              label="least offset with gain, bandwidth and current met")
     axes.plot(summary.loc[chosen, "lo_drive_uw"], summary.loc[chosen, "offset_mv"], "*",
               color="black", markersize=10, label="chosen")
     axes.axvline(TARGETS["lo_drive_uw"], color="grey", linewidth=0.8)

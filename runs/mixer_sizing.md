@@ -1,6 +1,6 @@
 # Mixer sizing
 
-Made by `make size` on af1b246 + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
+Made by `make size` on 7b440fd + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
 
 ## Method
 
@@ -86,8 +86,8 @@ The study's choice: the targets cannot all be met, so the point of least offset 
 |---|---|
 | ngspice runs of the study (passives) | 5 |
 | table operating points looked up | 24,583,552 |
-| time of the study | 49.3 s |
+| time of the study | 51.8 s |
 | candidates times sizing corners | 10,133,760 |
 | one schematic conversion transient, mean of the sample | 7.0 s over 2 runs |
-| brute-force transient sweep of the same grid, scaled | 7.08e+07 s of one core (2 core-years) |
-| ratio of brute force to the study | 1.44e+06 |
+| brute-force transient sweep of the same grid, scaled | 7.1e+07 s of one core (2 core-years) |
+| ratio of brute force to the study | 1.37e+06 |
