@@ -319,7 +319,10 @@ def switch_cycle(table, length, amplitude, bias, if_level, angle):
     # Above the table's 1.2 V VDS axis, at 1.32 V and the LO trough, the drain is taken at 1.2 V.
     drain = np.minimum(if_level - source, MAX_VDS)
     values = table.channel(length, gate, drain, source, fingers=1)
+
+    # Central difference, because at a table knot of L the two segments' slopes differ.
     longer = table.channel(length + LENGTH_STEP, gate, drain, source, fingers=1)
+    shorter = table.channel(length - LENGTH_STEP, gate, drain, source, fingers=1)
     return {"current": cycle_mean(values["id"]),
             "g0": cycle_mean(values["gm"]),
             "g1": fundamental(values["gm"], angle),
@@ -328,7 +331,7 @@ def switch_cycle(table, length, amplitude, bias, if_level, angle):
             "cdd": cycle_mean(values["cdd"]),
             "cgg": cycle_mean(values["cgg"]),
             "charge": pin_charge(values["css"], amplitude, angle),
-            "slope": cycle_mean(longer["id"] - values["id"]) / LENGTH_STEP}
+            "slope": cycle_mean(longer["id"] - shorter["id"]) / (2 * LENGTH_STEP)}
 
 
 def switch_grid(table, bias, lengths=LENGTHS, amplitudes=AMPLITUDES, if_grid=IF_GRID):
@@ -475,15 +478,13 @@ def evaluate(model, corner, frame, if_side, matching=False):
     figures.loc[bad] = np.nan
 
     if matching:
-        figures = pd.concat([figures, mismatch(frame, q, fingers, effective, resistance,
-                                               node_current, transconductance, pole,
-                                               conditions)], axis=1)
+        figures = pd.concat([figures, mismatch(frame, q, fingers, effective, node_current,
+                                               transconductance, pole, conditions)], axis=1)
         figures.loc[bad] = np.nan
     return figures
 
 
-def mismatch(frame, q, fingers, effective, resistance, node_current, transconductance, pole,
-             conditions):
+def mismatch(frame, q, fingers, effective, node_current, transconductance, pole, conditions):
     """Offset sigma by term and the LO at the IF against the carrier of the matching bench."""
     units = frame["units"].to_numpy()
     unit_fingers = frame["fingers"].to_numpy()

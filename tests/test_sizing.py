@@ -116,6 +116,28 @@ def test_fundamental_of_a_cosine():
     assert sizing.fundamental(3 + 2 * np.cos(angle), angle) == pytest.approx(2)
 
 
+class KneeTable:
+    """Drain current piecewise linear in L with a knot at 0.5 um, every other quantity zero."""
+
+    def __init__(self, below, above):
+        self.below, self.above = below, above
+
+    def channel(self, length, gate, drain, source, fingers=1):
+        shape = np.broadcast(length, gate, drain, source).shape
+        step = length - 0.5
+        current = 1e-6 + np.where(step < 0, self.below * step, self.above * step)
+        values = {name: np.zeros(shape) for name in ("gm", "gds", "cdd", "cgg", "css")}
+        values["id"] = np.broadcast_to(current, shape).astype(float)
+        return values
+
+
+@pytest.mark.parametrize("below, above", [(-4e-6, -1e-6), (-1e-6, -4e-6)])
+def test_length_slope_at_a_table_knot_is_the_mean_of_both_segments(below, above):
+    angle = sizing.phases()
+    cycle = sizing.switch_cycle(KneeTable(below, above), 0.5, 0.08, 0.24, 1.0, angle)
+    assert cycle["slope"] == pytest.approx((below + above) / 2)
+
+
 # passives
 PASSIVES_PRINTED = "\n".join(
     [f"r{index}_{length} = {260 * length / width + 70 / width:.6e}"
