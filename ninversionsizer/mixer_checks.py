@@ -60,8 +60,9 @@ RESIDUE_DBC = -80.0
 WEAK_IBIAS = "0.2u"
 WEAK_LO_AMP = "10m"
 
-# The replica is far slower at 0.2 uA than at 4 uA, so the settle is four times the bench's.
-WEAK_SETTLE = "1.6u"
+# The replica is slower at 0.2 uA than at the bench's IBIAS, so the weak run settles four times
+# as long as the bench.
+WEAK_SETTLE = 4
 
 # The AC pin load is taken at one DC point, with VB far from where the running LO holds it, and
 # the bench averages the charge over the whole swing, so the two agree only this closely.
@@ -69,7 +70,7 @@ LO_DRIVE_SHARE = 0.25
 
 # second-run conditions
 SMALL_RF_AMP = "5m"
-SETTLE_LONG = "800n"
+SETTLE_LONG = 2
 SEED = 1
 
 WAVES = post.WAVES
@@ -430,14 +431,22 @@ class Run:
     probes: tuple = ()
     seed: int | None = None
     alone: int | None = None
+    scaled: tuple = ()
 
     def deck(self, corners, netlist=NETLIST, bias=BIAS_DECK):
-        """The bench with the build's bias file written in, as signoff includes it."""
+        """The bench with the build's bias file written in, as signoff includes it.
+
+        A scaled parameter is the bias file's value times the factor, so a doubled settle follows
+        the sizing file.
+        """
         path = BENCHES / f"{self.bench}.sp"
         if not path.is_file():
             raise CheckError(f"{path} is missing")
         title, _, body = path.read_text().partition("\n")
-        text = substitute(title + "\n" + bias_text(bias) + body, dict(self.params))
+        text = title + "\n" + bias_text(bias) + body
+        values = dict(self.params) | {name: f"{factor * deck_parameter(text, name):g}"
+                                      for name, factor in self.scaled}
+        text = substitute(text, values)
         if self.alone is not None:
             text = silence(text, self.alone)
         if self.probes:
@@ -462,17 +471,18 @@ class Run:
         return values
 
 
-WEAK = (("ibias", WEAK_IBIAS), ("lo_amp", WEAK_LO_AMP), ("settle", WEAK_SETTLE))
+WEAK = (("ibias", WEAK_IBIAS), ("lo_amp", WEAK_LO_AMP))
+WEAK_SCALED = (("settle", WEAK_SETTLE),)
 LONG = (("settle", SETTLE_LONG),)
 PROBED = (BIAS,)
 TONES = len(post.BANDWIDTH_TONES)
 
 # longest runs first
 RUN_LIST = (
-    Run("weak_gain", "conversion", params=WEAK, probes=PROBED + GATES),
-    Run("conversion_ss_hot_long", "conversion", "ss_hot", params=LONG, probes=PROBED),
-    Run("bandwidth_ss_hot_long", "bandwidth", "ss_hot", params=LONG),
-    Run("matching_ss_hot_mc_long", "matching", "ss_hot", params=LONG, seed=SEED),
+    Run("weak_gain", "conversion", params=WEAK, scaled=WEAK_SCALED, probes=PROBED + GATES),
+    Run("conversion_ss_hot_long", "conversion", "ss_hot", scaled=LONG, probes=PROBED),
+    Run("bandwidth_ss_hot_long", "bandwidth", "ss_hot", scaled=LONG),
+    Run("matching_ss_hot_mc_long", "matching", "ss_hot", scaled=LONG, seed=SEED),
     Run("if_node_tones", "bandwidth", rf_amp="0", insert="if_node_tones.sp"),
     Run("conversion_tt", "conversion", probes=PROBED),
     Run("conversion_tt_small", "conversion", rf_amp=SMALL_RF_AMP, probes=PROBED),
@@ -481,10 +491,10 @@ RUN_LIST = (
     Run("bandwidth_ss_hot", "bandwidth", "ss_hot"),
     Run("conversion_ff_cold", "conversion", "ff_cold", probes=PROBED),
     Run("matching_ss_hot_mc", "matching", "ss_hot", seed=SEED),
-    Run("weak_op", "conversion", params=WEAK, analysis="switch_op.sp"),
+    Run("weak_op", "conversion", params=WEAK, scaled=WEAK_SCALED, analysis="switch_op.sp"),
     Run("if_node_ac", "bandwidth", rf_amp="0", params=(("lo_amp", "0"),),
         analysis="if_node_ac.sp"),
-    Run("lo_load_ss_hot_long", "lo_load", "ss_hot", params=LONG),
+    Run("lo_load_ss_hot_long", "lo_load", "ss_hot", scaled=LONG),
     Run("lo_load_ss_hot", "lo_load", "ss_hot"),
     Run("lo_load_tt", "lo_load", probes=PROBED),
     Run("lo_pin_ac", "lo_load", analysis="lo_pin_ac.sp"),
@@ -716,7 +726,7 @@ def check_weak_gain(results, tables):
            if within_share(simulated, expected["thesis_corrected"], loose) else ""))
     section.body.append(
         f"The operating point of the same deck with the LO at its common mode gives "
-        f"VB = {op_vb:.4f} V and, for the four units of MA1, ID = {op_id * 1e6:.3f} uA and "
+        f"VB = {op_vb:.4f} V and, for the {units} units of MA1, ID = {op_id * 1e6:.3f} uA and "
         f"gm = {op_gm * 1e6:.2f} uS. The tables at those voltages give "
         f"{percent(id_error)} in ID and {percent(gm_error)} in gm.")
     return section
@@ -983,6 +993,11 @@ def check_intermodulation(results):
 
 
 # check 7
+def pin_drive(vdd, f_lo, capacitances, lo_amp):
+    """LO drive in uW of the pin capacitances, each swung over twice the amplitude."""
+    return vdd * f_lo * sum(capacitances) * 2 * lo_amp * 1e6
+
+
 def check_lo_drive(results):
     title = "7 LO drive power"
     section = Section(title)
@@ -1003,8 +1018,7 @@ def check_lo_drive(results):
         section.judged.append(judged)
         section.body.append(f"The check could not be judged: {message}")
         return section
-    capacitance = printed["c_lop"] + printed["c_lon"]
-    expected = vdd * f_lo * capacitance * 2 * lo_amp * 1e6
+    expected = pin_drive(vdd, f_lo, (printed["c_lop"], printed["c_lon"]), lo_amp)
     error = share_error(drive, expected)
     section.judged.append(Judged(title, "lo_drive_uw against the AC pin load",
                                  f"{drive:.2f} uW", f"{expected:.2f} uW",
@@ -1082,6 +1096,7 @@ def report(sections, results, seconds, revision, workers):
     rows = [("run", "bench", "corner", "changed", "time")]
     for run in results.runs.values():
         changes = [f"{name} = {value}" for name, value in run.params]
+        changes += [f"{name} = {factor:g} x bias file" for name, factor in run.scaled]
         if run.rf_amp is not None:
             changes.append(f"rf_amp = {run.rf_amp}")
         if run.seed is not None:

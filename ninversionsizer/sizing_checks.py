@@ -12,7 +12,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -92,12 +92,7 @@ class Judged:
     command: str
 
 
-@dataclass
-class Section:
-    title: str
-    body: list = field(default_factory=list)
-    judged: list = field(default_factory=list)
-
+class Section(mixer_checks.Section):
     def fail(self, figure, error, command="-"):
         self.judged.append(Judged(self.title, figure, "-", "error", "-", "-", False, command))
         self.body.append(f"The check could not run: {error}")
@@ -182,17 +177,24 @@ def model_point(study):
 
 
 # check 1 and 2
-def check_conversion(typical, values):
-    section = Section("1 Gain and supply current")
-    command = shlex.join(sim_command("conversion"))
+def simulated(section, values, figures, command):
+    """The bench figures from a values file, or None with the section failed."""
     try:
         if isinstance(values, Exception):
             raise values
-        gain = read_value(values, "conversion.cg_db")
-        current = read_value(values, "conversion.idd_ua")
+        return [read_value(values, figure) for figure in figures]
     except (CheckError, kit.KitError) as error:
-        section.fail("cg_db, idd_ua", error, command)
+        section.fail(", ".join(figure.partition(".")[2] for figure in figures), error, command)
+        return None
+
+
+def check_conversion(typical, values):
+    section = Section("1 Gain and supply current")
+    command = shlex.join(sim_command("conversion"))
+    found = simulated(section, values, ("conversion.cg_db", "conversion.idd_ua"), command)
+    if found is None:
         return section
+    gain, current = found
     model_gain, model_current = float(typical["gain_db"]), float(typical["supply_ua"])
     section.judged += [
         Judged(section.title, "conversion gain", f"{model_gain:.2f} dB", f"{gain:.2f} dB",
@@ -212,13 +214,10 @@ def check_conversion(typical, values):
 def check_lo_drive(typical, values):
     section = Section("2 LO drive")
     command = shlex.join(sim_command("lo_load"))
-    try:
-        if isinstance(values, Exception):
-            raise values
-        drive = read_value(values, "lo_load.lo_drive_uw")
-    except (CheckError, kit.KitError) as error:
-        section.fail("lo_drive_uw", error, command)
+    found = simulated(section, values, ("lo_load.lo_drive_uw",), command)
+    if found is None:
         return section
+    drive, = found
     model = float(typical["lo_drive_uw"])
     section.judged.append(
         Judged(section.title, "LO drive", f"{model:.2f} uW", f"{drive:.2f} uW",

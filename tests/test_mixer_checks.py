@@ -274,6 +274,32 @@ def test_deck_carries_the_build_bias(tmp_path, corners):
         checks.Run("x", "conversion").deck(corners, bias=tmp_path / "none" / "bias.spice")
 
 
+def test_scaled_parameter_follows_the_bias_file(tmp_path, corners):
+    bias = tmp_path / "bias.spice"
+    bias.write_text(BIAS.replace("400n", "550n"))
+    text = checks.Run("x", "conversion", scaled=(("settle", 2),)).deck(corners, bias=bias)
+    assert checks.deck_parameter(text, "settle") == pytest.approx(1100e-9)
+
+
+@pytest.mark.parametrize("bench, short, long", checks.SETTLE_PAIRS, ids=lambda name: name)
+def test_settle_runs_double_the_build_settle(corners, bench, short, long):
+    runs = {run.name: run for run in checks.RUN_LIST}
+    settle = checks.deck_parameter(checks.bias_text(), "settle")
+    assert checks.deck_parameter(runs[short].deck(corners), "settle") == pytest.approx(settle)
+    assert checks.deck_parameter(runs[long].deck(corners), "settle") == pytest.approx(2 * settle)
+
+
+def test_weak_run_settles_four_times_the_build_settle(corners):
+    weak = next(run for run in checks.RUN_LIST if run.name == "weak_gain")
+    settle = checks.deck_parameter(checks.bias_text(), "settle")
+    assert checks.deck_parameter(weak.deck(corners), "settle") == pytest.approx(4 * settle)
+
+
+def test_pin_drive():
+    # 1.2 V x 2.448 GHz x 2 x 35 fF x 2 x 80 mV
+    assert checks.pin_drive(1.2, 2.448e9, (35e-15, 35e-15), 0.08) == pytest.approx(32.90112)
+
+
 def test_one_tone_alone(corners):
     text = checks.Run("x", "bandwidth", alone=3).deck(corners)
     sources = [line for line in text.splitlines() if line.startswith("vrf")]
