@@ -12,11 +12,11 @@ ZERO_CELSIUS = 273.15
 TOLERANCE = 1e-9
 
 # Quantities that scale with the finger count
-EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd", "css")
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cdd", "css", "cjd", "cjs")
 
 # Slope factor and log specific current, held along VGS as two more columns of the grid
 CURVE = ("n", "log_specific")
-CHANNEL = ("id", "gm", "gds", "gmb", "cgg", "css", "cdd")
+CHANNEL = ("id", "gm", "gds", "gmb", "cgg", "css", "cdd", "cjs", "cjd")
 
 # ID goes nearly as VDS in the cells under 50 mV, so they are interpolated in log VDS. A linear
 # step from 10 to 25 mV reads ID about 10 % low in the middle of the cell.
@@ -222,7 +222,7 @@ class Table:
 
         The terminals are taken as given, so ID flows into the drain and is negative for a
         negative VDS, gm, gds and gmb are dID/dVG, dID/dVD and dID/dVB, and css and cdd are the
-        total capacitances of the source and drain nodes.
+        total capacitances of the source and drain nodes, of which cjs and cjd are the junctions.
         """
         fingers = self.check_fingers(fingers, finger_width)
         arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float)
@@ -273,7 +273,9 @@ class Table:
                   "gds": np.where(negative, gm + gds + gmb, gds), "gmb": sign * gmb,
                   "cgg": own["cgg"],
                   "css": np.where(negative, own["cdd"], own["css"]),
-                  "cdd": np.where(negative, own["css"], own["cdd"])}
+                  "cdd": np.where(negative, own["css"], own["cdd"]),
+                  "cjs": np.where(negative, own["cjd"], own["cjs"]),
+                  "cjd": np.where(negative, own["cjs"], own["cjd"])}
         return {name: value.reshape(shape) for name, value in values.items()}
 
     def sweep(self, length, vds, vsb):

@@ -14,15 +14,16 @@ MIN_QUAD_LENGTH = 0.35
 # Under 2.5 um the IF capacitor's top-plate joint breaks the 1.64 um TopMetal1 width (TM1.a)
 MIN_IF_CAPACITOR_SIDE = 2.5
 
-# Quad switches: drain, gate, source
+# Quad switches: drain, gate, source. The LO takes the drain, which is the PCell's shared middle
+# diffusion and so about half the junction of the two outer ones.
 SWITCHES = {
-    "MA1": ("IFP", "GP", "LON"),
-    "MA2": ("IFN", "GN", "LON"),
-    "MB1": ("IFN", "GP", "LOP"),
-    "MB2": ("IFP", "GN", "LOP"),
+    "MA1": ("LON", "GP", "IFP"),
+    "MA2": ("LON", "GN", "IFN"),
+    "MB1": ("LOP", "GP", "IFN"),
+    "MB2": ("LOP", "GN", "IFP"),
 }
 
-# Replica: the IBIAS pin is the VB node
+# Replica drains; gate and source are on the IBIAS pin, which is the VB node
 REPLICAS = {"MR1": "LOP", "MR2": "LON"}
 
 # Layout style checked by the layout check
@@ -53,7 +54,8 @@ def check_sizing(sizing):
         raise DescriptionError(f"quad L = {length} um is under {MIN_QUAD_LENGTH} um")
     if common_mode - amplitude < -1e-9:
         raise DescriptionError(
-            f"LO trough {common_mode - amplitude:.3f} V is under 0 V and forward biases the sources")
+            f"LO trough {common_mode - amplitude:.3f} V is under 0 V "
+            "and forward biases the LO junctions")
     if amplitude > MAX_LO_AMPLITUDE + 1e-9:
         raise DescriptionError(f"LO amplitude {amplitude} V is over {MAX_LO_AMPLITUDE} V peak")
 
@@ -79,9 +81,9 @@ def description(sizing=None):
                                    group="quad"))
 
         # LO-driven replica
-        for name, source in REPLICAS.items():
+        for name, drain in REPLICAS.items():
             for unit in range(1, replica["units_per_side"] + 1):
-                devices.append(Mos(f"{name}_{unit}", "IBIAS", "IBIAS", source, "VSS",
+                devices.append(Mos(f"{name}_{unit}", drain, "IBIAS", "IBIAS", "VSS",
                                    TABLE_FINGER, quad["length_um"], replica["fingers_per_unit"],
                                    group="quad"))
 

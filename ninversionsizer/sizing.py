@@ -46,9 +46,13 @@ MAX_VDS = 1.2
 TARGETS = {"gain_db": 6.0, "bandwidth_mhz": 13.0, "supply_ua": 10.0, "lo_drive_uw": 40.0,
            "offset_mv": 4.0, "feedthrough_dbc": -46.0}
 
-# When the targets cannot all be met, the LO drive keeps this share for the LO wiring that
-# extraction adds, and the offset is made as small as the other targets allow.
-LO_WIRING_ALLOWANCE = 1.15
+# LO wiring of each pin, read off the RC extraction of the drawn quad, so that the LO drive
+# target holds on the extracted block and not only on the schematic
+LO_WIRING = 7e-15
+
+# Where the targets cannot all be met, the LO drive is held this far under its target, for the
+# model's error against the extracted block.
+LO_DRIVE_MARGIN = 1.05
 HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw")
 
 # The IF pole is placed this far above the bandwidth target, for the wiring that extraction adds.
@@ -272,6 +276,20 @@ def lo_voltage(amplitude, angle):
     return amplitude + TROUGH + amplitude * np.cos(angle)
 
 
+def junction(table, length, voltage, kind):
+    """Junction of one finger's middle (cjd) or outer (cjs) diffusion at its own reverse bias."""
+    top = table.axes["vsb_v"][-1]
+    bias = np.minimum(voltage, top)
+    lowest = table.axes["vds_v"][0]
+    return table.channel(length, np.zeros_like(bias), lowest, bias, fingers=1)[kind]
+
+
+def lo_capacitance(table, length, values, source):
+    """The LO terminal, drawn on the shared middle diffusion: the tables' node capacitance of
+    that terminal with the middle diffusion's junction in place of the outer one."""
+    return values["css"] - values["cjs"] + junction(table, length, source, "cjd")
+
+
 def replica_grid(table, lengths=LENGTHS, amplitudes=AMPLITUDES, vb=VB_GRID):
     """Average current and pin charge of one replica finger against VB, gate and drain at VB."""
     angle = phases()
@@ -279,7 +297,8 @@ def replica_grid(table, lengths=LENGTHS, amplitudes=AMPLITUDES, vb=VB_GRID):
     source = lo_voltage(amplitude, theta)
     values = table.channel(length, bias - source, bias - source, source, fingers=1)
     return {"current": cycle_mean(values["id"]),
-            "charge": pin_charge(values["css"], amplitude, theta)}
+            "charge": pin_charge(lo_capacitance(table, length, values, source), amplitude,
+                                 theta)}
 
 
 def replica_bias(replica, currents=REPLICA_CURRENTS, vb=VB_GRID):
@@ -312,13 +331,18 @@ SWITCH_QUANTITIES = ("current", "g0", "g1", "i1", "gds", "cdd", "cgg", "charge",
 
 
 def switch_cycle(table, length, amplitude, bias, if_level, angle):
-    """Per-finger cycle figures of one switch, source on the LO, gate at VB and drain at the IF."""
+    """Per-finger cycle figures of one switch, LO on its source side, gate at VB and IF on its
+    drain side."""
     source = lo_voltage(amplitude, angle)
     gate = np.maximum(bias - source, 0.0)
 
     # Above the table's 1.2 V VDS axis, at 1.32 V and the LO trough, the drain is taken at 1.2 V.
     drain = np.minimum(if_level - source, MAX_VDS)
     values = table.channel(length, gate, drain, source, fingers=1)
+
+    # The IF takes the outer diffusions. The tables' four-finger junction reads about a quarter
+    # under a two-finger unit's, on a node that cif dominates.
+    if_node = values["cdd"] - values["cjd"] + junction(table, length, if_level, "cjs")
 
     # Central difference, because at a table knot of L the two segments' slopes differ.
     longer = table.channel(length + LENGTH_STEP, gate, drain, source, fingers=1)
@@ -328,9 +352,9 @@ def switch_cycle(table, length, amplitude, bias, if_level, angle):
             "g1": fundamental(values["gm"], angle),
             "i1": fundamental(values["id"], angle),
             "gds": cycle_mean(values["gds"]),
-            "cdd": cycle_mean(values["cdd"]),
+            "cdd": cycle_mean(if_node),
             "cgg": cycle_mean(values["cgg"]),
-            "charge": pin_charge(values["css"], amplitude, angle),
+            "charge": pin_charge(lo_capacitance(table, length, values, source), amplitude, angle),
             "slope": cycle_mean(longer["id"] - shorter["id"]) / (2 * LENGTH_STEP)}
 
 
@@ -465,15 +489,19 @@ def evaluate(model, corner, frame, if_side, matching=False):
     gain = transconductance * effective / np.sqrt(1 + (f_if / pole) ** 2)
     bandwidth = pole * np.sqrt(1 + 2 * (f_if / pole) ** 2)
     charge = 2 * fingers * q["charge"] + replica_fingers * q_replica
-    drive = corner.vdd * conditions["f_lo"] * 2 * charge
+    amplitude = frame["amplitude"].to_numpy()
+    wiring = 2 * amplitude * LO_WIRING
+    drive = corner.vdd * conditions["f_lo"] * 2 * (charge + wiring)
+    devices_drive = corner.vdd * conditions["f_lo"] * 2 * charge
 
     figures = pd.DataFrame({
         "gain_db": 20 * np.log10(gain), "bandwidth_mhz": bandwidth / 1e6,
         "supply_ua": supply * 1e6, "lo_drive_uw": drive * 1e6,
+        "lo_drive_devices_uw": devices_drive * 1e6,
         "vb_v": vb, "if_v": level, "headroom_v": level - TROUGH,
         "pole_mhz": pole / 1e6, "effective_ohms": effective, "node_ff": node * 1e15,
         "load_ohms_corner": resistance, "switch_ua": switch_current * 1e6,
-        "pin_ff": charge / (2 * frame["amplitude"].to_numpy()) * 1e15,
+        "pin_ff": charge / (2 * amplitude) * 1e15,
     })
     figures.loc[bad] = np.nan
 
@@ -563,7 +591,8 @@ def worst_corner(values, sense):
     return worst, names
 
 
-WORST = {"gain_db": "min", "bandwidth_mhz": "min", "supply_ua": "max", "lo_drive_uw": "max"}
+WORST = {"gain_db": "min", "bandwidth_mhz": "min", "supply_ua": "max", "lo_drive_uw": "max",
+         "lo_drive_devices_uw": "max"}
 MATCHED = ("offset_mv", "feedthrough_dbc")
 
 
@@ -603,11 +632,13 @@ def choose(summary, targets=TARGETS):
     return smallest.idxmax(), smallest
 
 
-def least_offset(summary, targets=TARGETS, allowance=LO_WIRING_ALLOWANCE):
-    """The candidate of least offset that meets the other targets, the LO drive with the
-    wiring allowance."""
-    hard = dict(targets, lo_drive_uw=targets["lo_drive_uw"] / allowance)
-    margin = margins(summary, hard)[list(HARD)]
+def least_offset(summary, targets=TARGETS, drive="lo_drive_uw", margin=LO_DRIVE_MARGIN):
+    """The candidate of least offset that meets the other targets, with the LO drive taken from
+    the named column and held under its target by the margin."""
+    if drive not in summary:
+        raise SizingError(f"the candidate table lacks {drive}")
+    hard = dict(targets, lo_drive_uw=targets["lo_drive_uw"] / margin)
+    margin = margins(summary.assign(lo_drive_uw=summary[drive]), hard)[list(HARD)]
     feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
     if not feasible.any():
         best = margin.max()
@@ -616,6 +647,17 @@ def least_offset(summary, targets=TARGETS, allowance=LO_WIRING_ALLOWANCE):
         raise SizingError(f"no candidate meets {rows or 'the gain, bandwidth, current and LO drive targets together'}")
     ranked = summary[feasible].sort_values(["offset_mv", "feedthrough_dbc"])
     return ranked.index[0]
+
+
+def least_drive(summary, targets=TARGETS):
+    """The candidate of least LO drive, wiring included, that meets the gain, bandwidth and
+    current targets."""
+    others = [name for name in HARD if name != "lo_drive_uw"]
+    margin = margins(summary, targets)[others]
+    feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
+    if not feasible.any():
+        raise SizingError("no candidate meets the gain, bandwidth and current targets together")
+    return summary.loc[feasible, "lo_drive_uw"].idxmin()
 
 
 def summarise(model, corners, frame):
@@ -852,7 +894,7 @@ def chart_candidates(summary, chosen, path):
               color="black", markersize=10, label="chosen")
     axes.axvline(TARGETS["lo_drive_uw"], color="grey", linewidth=0.8)
     axes.axhline(TARGETS["offset_mv"], color="grey", linewidth=0.8)
-    axes.set_xlabel("LO drive at the worst corner (uW)")
+    axes.set_xlabel("LO drive with wiring at the worst corner (uW)")
     axes.set_ylabel("offset sigma at tt (mV)")
     axes.legend(fontsize=8, frameon=False)
     axes.grid(True, alpha=0.3)
@@ -892,7 +934,11 @@ def report(study):
         "on the node. The gain is the fundamental of gm times the IF node impedance at the IF, "
         "the IF pole comes from RL, the switches' output conductance and the node capacitance "
         "(cif, the drains' Cdd, twice the IF capacitor and half the loads' substrate capacitance), "
-        "and the LO drive from the charge of the tables' source capacitance over a cycle.",
+        "and the LO drive from the charge of the LO terminal's capacitance over a cycle. The LO "
+        "is on the shared middle diffusion of each unit, so that terminal carries the tables' "
+        "drain junction at the LO's own voltage in place of the source junction. To that each "
+        f"LO pin adds {LO_WIRING * 1e15:g} fF of wiring, read off the RC extraction of the drawn "
+        "quad, so the LO drive target holds on the extracted block.",
         "",
         f"The candidate grid has {study['candidates']:,} points: quad L, LO amplitude (the LO "
         "trough at 0 V), switch layout, replica fingers, IBIAS at 27 C, fixed or PTAT bias, RL "
@@ -918,24 +964,28 @@ def report(study):
     ]
     lines += table_lines(study["chosen_table"], {"index": "quantity", "value": "value"}, {})
     lines += ["", "## Attempts", "", f"The study's choice: {study['selection']}.", "",
-              "| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive (uW) | gain (dB) |",
-              "|---|---|---|---|---|---|"]
+              "| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive, devices (uW) "
+              "| LO drive with wiring (uW) | gain (dB) |",
+              "|---|---|---|---|---|---|---|"]
     summary = study["summary"]
     for name, outcome, index in study["attempts"]:
         if index is None:
-            lines.append(f"| {name} | {outcome} | | | | |")
+            lines.append(f"| {name} | {outcome} | | | | | |")
             continue
         row = summary.loc[index]
         lines.append(f"| {name} | {outcome} | {row['offset_mv']:.2f} | {row['feedthrough_dbc']:.1f} | "
-                     f"{row['lo_drive_uw']:.1f} | {row['gain_db']:.2f} |")
+                     f"{row['lo_drive_devices_uw']:.1f} | {row['lo_drive_uw']:.1f} | "
+                     f"{row['gain_db']:.2f} |")
     lines += ["", "## Figures at the sizing corners", ""]
     figures = study["figures"]
     lines += table_lines(figures, {"index": "corner", "gain_db": "gain (dB)",
                                    "bandwidth_mhz": "bandwidth (MHz)", "supply_ua": "IDD (uA)",
-                                   "lo_drive_uw": "LO drive (uW)", "vb_v": "VB (V)",
+                                   "lo_drive_devices_uw": "LO drive, devices (uW)",
+                                   "lo_drive_uw": "LO drive with wiring (uW)", "vb_v": "VB (V)",
                                    "if_v": "IF level (V)"},
                          {"gain_db": "{:.2f}", "bandwidth_mhz": "{:.1f}", "supply_ua": "{:.2f}",
-                          "lo_drive_uw": "{:.1f}", "vb_v": "{:.3f}", "if_v": "{:.3f}"})
+                          "lo_drive_devices_uw": "{:.1f}", "lo_drive_uw": "{:.1f}",
+                          "vb_v": "{:.3f}", "if_v": "{:.3f}"})
     lines += ["", "## Targets", ""]
     lines += table_lines(study["targets_table"], {"index": "target", "limit": "limit",
                                                   "value": "model", "corner": "corner",
@@ -978,14 +1028,23 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
         attempts.append(("every target", "met", chosen))
     except SizingError as error:
         attempts.append(("every target", f"refused: {error}", None))
-        for allowance in (1.0, LO_WIRING_ALLOWANCE):
-            found = least_offset(summary, allowance=allowance)
-            attempts.append((f"least offset, LO drive at most {TARGETS['lo_drive_uw'] / allowance:.1f} uW",
-                             "found", found))
+        for name, drive in (("least offset, LO drive of the devices alone", "lo_drive_devices_uw"),
+                            ("least offset, LO drive with the wiring", "lo_drive_uw")):
+            try:
+                attempts.append((name, "found", least_offset(summary, drive=drive)))
+            except SizingError as refusal:
+                attempts.append((name, f"refused: {refusal}", None))
         chosen = attempts[-1][2]
         selection = (f"the targets cannot all be met, so the point of least offset that meets the "
-                     f"gain, bandwidth and current targets and the LO drive target less a "
-                     f"{LO_WIRING_ALLOWANCE - 1:.0%} allowance for the LO wiring is chosen")
+                     f"gain, bandwidth and current targets and the LO drive target with "
+                     f"{LO_WIRING * 1e15:g} fF of wiring on each LO pin and "
+                     f"{LO_DRIVE_MARGIN - 1:.0%} to spare is chosen")
+        if chosen is None:
+            chosen = least_drive(summary)
+            attempts.append(("least LO drive with the wiring", "found", chosen))
+            selection = ("no candidate meets the LO drive target with the wiring and the gain, "
+                         "bandwidth and current targets, so the point of least LO drive that meets "
+                         "the other three is chosen")
     figures = point_figures(model, corners, summary, chosen)
     point = summary.loc[chosen].to_dict()
     tt = figures.loc[corners[0].name]
@@ -1035,6 +1094,8 @@ def tables_for_report(study):
     typical = figures.loc[corners[0].name]
     rows = {}
     for name, sense in WORST.items():
+        if name not in TARGETS:
+            continue
         values = figures[name].astype(float)
         where = values.idxmin() if sense == "min" else values.idxmax()
         rows[name] = {"limit": TARGETS[name], "value": values[where], "corner": where}

@@ -218,16 +218,16 @@ def check_lo_drive(typical, values):
     if found is None:
         return section
     drive, = found
-    model = float(typical["lo_drive_uw"])
+    model = float(typical["lo_drive_devices_uw"])
     section.judged.append(
         Judged(section.title, "LO drive", f"{model:.2f} uW", f"{drive:.2f} uW",
                share_text(model, drive), f"{100 * LO_DRIVE_SHARE:g} %",
                within_share(model, drive, LO_DRIVE_SHARE), command))
     section.body.append(
         f"The lo_load bench on the schematic at tt (`{command}`) gives lo_drive_uw = "
-        f"{drive:.2f} uW against the model's {model:.2f} uW. The model counts the tables' source "
-        f"capacitance of the quad and the replica over the swing, {float(typical['pin_ff']):.1f} "
-        "fF a pin.")
+        f"{drive:.2f} uW against the model's {model:.2f} uW for the devices alone, because the "
+        "schematic has no wiring. The model counts the LO terminals of the quad and the replica "
+        f"over the swing, {float(typical['pin_ff']):.1f} fF a pin.")
     return section
 
 

@@ -35,9 +35,9 @@ SMALL_AXES = {
 AXIS_NAMES = tuple(AXES)
 
 # Stored quantities and the PSP operating-point values they are made of
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "css")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "css", "cjd", "cjs")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdss": "V",
-         "cgg": "F", "cgs": "F", "cdd": "F", "css": "F"}
+         "cgg": "F", "cgs": "F", "cdd": "F", "css": "F", "cjd": "F", "cjs": "F"}
 SUMS = {
     "id": ("ids",), "gm": ("gm",), "gds": ("gds",), "gmb": ("gmb",), "vth": ("vth",),
     "vdss": ("vdss",),
@@ -45,6 +45,8 @@ SUMS = {
     "cgs": ("cgs", "cgsol"),
     "cdd": ("cdd", "cgdol", "cjd"),
     "css": ("css", "cgsol", "cjs"),
+    "cjd": ("cjd",),
+    "cjs": ("cjs",),
 }
 OPERATING_POINT = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cdd", "css", "cgsol",
                    "cgdol", "cjd", "cjs")
@@ -52,7 +54,7 @@ MAGNITUDES = ("id", "vth", "vdss")
 
 MODEL_FILES = ("ngspice/models/cornerMOSlv.lib", "ngspice/models/sg13g2_moslv_mod.lib",
                "ngspice/models/sg13g2_moslv_parm.lib", "ngspice/osdi/psp103.osdi")
-FORMAT = 2
+FORMAT = 3
 
 
 class TableError(RuntimeError):

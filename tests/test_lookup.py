@@ -183,10 +183,17 @@ def test_reversed_device_is_the_swapped_lookup(nmos, vgs, vds, vsb):
     swapped = nmos.at(0.3, vgs - vds, -vds, vsb + vds, fingers=6)
     expected = {"id": -swapped["id"], "gm": -swapped["gm"], "gmb": -swapped["gmb"],
                 "gds": swapped["gm"] + swapped["gds"] + swapped["gmb"], "cgg": swapped["cgg"],
-                "css": swapped["cdd"], "cdd": swapped["css"]}
+                "css": swapped["cdd"], "cdd": swapped["css"],
+                "cjs": swapped["cjd"], "cjd": swapped["cjs"]}
     for name, value in expected.items():
         assert values[name] == pytest.approx(float(value), rel=1e-12), name
     assert values["id"] < 0 < values["gds"]
+
+
+def test_junctions_are_part_of_the_node_capacitances(nmos):
+    values = nmos.channel(0.5, 0.2, [0.005, 0.9, -0.3], 0.35)
+    assert np.all(values["cjs"] > 0) and np.all(values["cjd"] > 0)
+    assert np.all(values["cjs"] < values["css"]) and np.all(values["cjd"] < values["cdd"])
 
 
 def test_channel_goes_through_zero_continuously(nmos, pmos):

@@ -64,6 +64,63 @@ def test_candidate_table_without_a_target_column_fails():
 
 
 # worst corner
+def offset_rows(*rows):
+    """Candidates at every hard target but the LO drive, as (offset, drive with wiring, drive of
+    the devices alone)."""
+    return pd.DataFrame([dict(TARGETS, offset_mv=offset, feedthrough_dbc=-40.0, lo_drive_uw=total,
+                              lo_drive_devices_uw=devices) for offset, total, devices in rows])
+
+
+@pytest.mark.parametrize("rows, expected", [
+    (((4.5, 40.0, 30.0), (4.2, 40.01, 30.0)), 0),
+    (((4.2, 40.01, 30.0), (4.5, 40.0, 30.0)), 1),
+    (((4.5, 39.0, 30.0), (4.2, 38.0, 30.0)), 1),
+    (((4.2, 38.0, 30.0), (4.5, 39.0, 30.0)), 0),
+])
+def test_least_offset_within_the_drive_with_wiring(rows, expected):
+    assert sizing.least_offset(offset_rows(*rows), margin=1.0) == expected
+
+
+def test_least_offset_of_the_devices_alone_ignores_the_wiring():
+    summary = offset_rows((4.5, 40.0, 30.0), (4.2, 50.0, 40.0), (4.0, 50.0, 40.01))
+    assert sizing.least_offset(summary, drive="lo_drive_devices_uw", margin=1.0) == 1
+    assert sizing.least_offset(summary, margin=1.0) == 0
+
+
+@pytest.mark.parametrize("drive, expected", [(38.09, 1), (38.10, 0)])
+def test_least_offset_keeps_the_drive_margin(drive, expected):
+    summary = offset_rows((4.5, 30.0, 20.0), (4.2, drive, 20.0))
+    assert sizing.least_offset(summary) == expected
+
+
+def test_least_offset_without_a_feasible_drive_names_the_row():
+    with pytest.raises(sizing.SizingError, match="lo_drive_uw"):
+        sizing.least_offset(offset_rows((4.5, 40.01, 30.0)), margin=1.0)
+
+
+@pytest.mark.parametrize("rows, expected", [
+    (((4.5, 45.0, 30.0), (5.0, 44.0, 30.0)), 1),
+    (((5.0, 44.0, 30.0), (4.5, 45.0, 30.0)), 0),
+])
+def test_least_drive_in_both_orders(rows, expected):
+    assert sizing.least_drive(offset_rows(*rows)) == expected
+
+
+def test_least_drive_never_takes_a_candidate_short_of_gain():
+    summary = offset_rows((4.5, 45.0, 30.0), (5.0, 41.0, 30.0))
+    summary.loc[1, "gain_db"] = 5.99
+    assert sizing.least_drive(summary) == 0
+    summary.loc[0, "gain_db"] = 5.99
+    with pytest.raises(sizing.SizingError, match="gain, bandwidth and current"):
+        sizing.least_drive(summary)
+
+
+def test_least_offset_of_a_missing_column_fails():
+    with pytest.raises(sizing.SizingError, match="lacks lo_drive_devices_uw"):
+        sizing.least_offset(offset_rows((4.5, 40.0, 30.0)).drop(columns="lo_drive_devices_uw"),
+                            drive="lo_drive_devices_uw")
+
+
 @pytest.mark.parametrize("sense, expected, corner", [("min", 4.0, "b"), ("max", 9.0, "a")])
 def test_worst_corner_in_both_orders(sense, expected, corner):
     forward = pd.DataFrame({"a": [9.0], "b": [4.0]})
@@ -119,6 +176,8 @@ def test_fundamental_of_a_cosine():
 class KneeTable:
     """Drain current piecewise linear in L with a knot at 0.5 um, every other quantity zero."""
 
+    axes = {"vds_v": np.array([0.005, 1.2]), "vsb_v": np.array([0.0, 0.6])}
+
     def __init__(self, below, above):
         self.below, self.above = below, above
 
@@ -126,9 +185,29 @@ class KneeTable:
         shape = np.broadcast(length, gate, drain, source).shape
         step = length - 0.5
         current = 1e-6 + np.where(step < 0, self.below * step, self.above * step)
-        values = {name: np.zeros(shape) for name in ("gm", "gds", "cdd", "cgg", "css")}
+        values = {name: np.zeros(shape) for name in ("gm", "gds", "cdd", "cgg", "css", "cjd", "cjs")}
         values["id"] = np.broadcast_to(current, shape).astype(float)
         return values
+
+
+class JunctionTable:
+    """Junctions that grow with the bias given as VSB, so the test sees which voltage was used."""
+
+    axes = {"vds_v": np.array([0.005, 1.2]), "vsb_v": np.array([0.0, 0.6])}
+
+    def channel(self, length, gate, drain, source, fingers=1):
+        bias = np.asarray(source, dtype=float)
+        return {"cjd": 0.5e-15 * (1 + bias), "cjs": 1e-15 * (1 + bias)}
+
+
+def test_lo_terminal_takes_the_middle_junction_at_the_lo_voltage():
+    values = {"css": np.array(3e-15), "cjs": np.array(1e-15)}
+    capacitance = sizing.lo_capacitance(JunctionTable(), 0.5, values, 0.2)
+    assert capacitance == pytest.approx(2e-15 + 0.5e-15 * 1.2)
+
+
+def test_junction_above_the_vsb_axis_is_read_at_its_top():
+    assert sizing.junction(JunctionTable(), 0.5, 1.05, "cjs") == pytest.approx(1.6e-15)
 
 
 @pytest.mark.parametrize("below, above", [(-4e-6, -1e-6), (-1e-6, -4e-6)])

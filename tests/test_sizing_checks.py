@@ -35,8 +35,8 @@ def values_file(folder, rows):
 
 
 def typical(**figures):
-    base = {"gain_db": 7.5, "supply_ua": 6.5, "lo_drive_uw": 28.0, "vb_v": 0.24, "if_v": 1.06,
-            "pin_ff": 30.0}
+    base = {"gain_db": 7.5, "supply_ua": 6.5, "lo_drive_uw": 48.0, "lo_drive_devices_uw": 28.0,
+            "vb_v": 0.24, "if_v": 1.06, "pin_ff": 30.0}
     return pd.Series(base | figures)
 
 
@@ -63,7 +63,7 @@ def test_supply_current_within_ten_percent(tmp_path, model, passed):
                                            (23.99, False)])
 def test_lo_drive_within_twenty_percent(tmp_path, model, passed):
     path = values_file(tmp_path, ["lo_drive_power,tt,30.0,uW,schematic"])
-    section = sizing_checks.check_lo_drive(typical(lo_drive_uw=model), path)
+    section = sizing_checks.check_lo_drive(typical(lo_drive_devices_uw=model), path)
     assert section.judged[0].passed is passed
 
 

@@ -82,13 +82,14 @@ def test_table_of_an_older_format_is_refused(tmp_path):
         info["quantities"].remove("css")
         arrays.pop("css")
     path = rewrite(tmp_path / "older.npz", older)
-    with pytest.raises(TableError, match="has format 1, not 2, .* rebuild it with make tables"):
+    with pytest.raises(TableError, match="has format 1, not 3, .* rebuild it with make tables"):
         read_table(path)
 
 
 def test_source_node_capacitance_is_its_sum():
     assert tables.SUMS["css"] == ("css", "cgsol", "cjs")
-    assert tables.FORMAT == 2
+    assert tables.SUMS["cjs"] == ("cjs",) and tables.SUMS["cjd"] == ("cjd",)
+    assert tables.FORMAT == 3
     assert tables.AXES["vds_v"][:5] == (0.005, 0.01, 0.025, 0.05, 0.1)
 
 

@@ -7,39 +7,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import pya  # noqa: E402
 
 from ninversionsizer.devices import Block  # noqa: E402
+from ninversionsizer.layers import METALS, VIAS  # noqa: E402
 from ninversionsizer.layout import mos, passive  # noqa: E402
 from ninversionsizer.layout.arrange import load_segments, quad_rows  # noqa: E402
 from ninversionsizer.layout.draw import GRID, Canvas, nm  # noqa: E402
 
 # Floorplan, nm; the block is symmetric about x = 0
 UNIT_GAP = 640
-ROW_A = 6700
-OUTER_OFFSET = 3000
 TRACK_PITCH = 600
 TRACK_WIDTH = 300
 STUB_WIDTH = 200
+VIA = 190
 VIA_END = 145
-# Middle channel, distance of each track below its row. Row B takes the IF and gate tracks in
-# the reverse order, so that the mirror about y = 0, which swaps IFP with IFN and GP with GN,
-# keeps each LO net.
-# The LO tracks are drawn at the metal's minimum width with a wide space to every neighbour,
-# because the LO drive is paid on each femtofarad of them, and LOP against LON twice over.
-MIDDLE_TRACKS = ({"LOP": 1600, "LON": 3600, "IBIAS": 5000, "GP": 5600, "GN": 6200},
-                 {"LOP": 1600, "LON": 3600, "IBIAS": 5000, "GN": 5600, "GP": 6200})
+# Both rows turn their drains, the LO, to the channel between them, and their gates and sources
+# to an outer channel each. Row B takes the IF and gate tracks in the reverse order of row A, and
+# in both a full-width IBIAS track keeps the gate tracks off the IF tracks.
+CHANNEL_HALF = 700
+OUTER_OFFSET = 1700
+OUTER_NETS = (["IFP", "IFN", "IBIAS", "GP", "GN"], ["IFN", "IFP", "IBIAS", "GN", "GP"])
+# The LO is drawn at the metal's minimum width and kept to the channel and a few risers, because
+# the LO drive is paid on each femtofarad of it, and LOP against LON twice over. LOP runs near
+# row A and LON near row B, each one track for both rows.
 LO_WIDTH = 200
-OUTER_NETS = (["IFP", "IFN", "IBIAS"], ["IFN", "IFP", "IBIAS"])
+LO_TRACKS = {"LOP": 600, "LON": -600}
+# Drains are strapped on Metal2. Two wires side by side on one layer couple over several microns
+# in the extraction, so the LOP track and risers are on Metal4 and LON's on Metal5, clear of each
+# other and of the outer tracks on Metal3.
+LO_METALS = {"LOP": "Metal4", "LON": "Metal5"}
+# A 200 nm wide piece of the minimum area, for the vias' pads and for the shortest stubs
+PAD_LENGTH = 720
 RING_WIDTH = 600
+RING_GAP_Y = 500
 RISER_CLEARANCE = 920
 RISER_WIDTH = 400
 RING_GAP = 600
-# Each LO net rises at both +x and -x, so that the mirror which swaps IFP and IFN maps each LO
-# net onto itself and the LO couples equally into both IF routes. The risers stand well clear
-# of the IBIAS riser on the axis and of each other.
-LO_RISERS = {"LOP": 2700, "LON": 6600}
-LO_PIN_SIDE = {"LOP": -1, "LON": 1}
 GATE_JOIN_GAP = 800
+BIAS_JOIN_GAP = 800
 JOIN_WIDTH = 300
-BIAS_BOTTOM = -2000
 BIAS_GAP = 1200
 BIAS_SPACE = 1100
 BIAS_HEADROOM = 1000
@@ -53,7 +57,7 @@ LANDING_DROP = 1600
 PLATE_OVERLAP = 1000
 SIDE_PIN = 1000
 
-# Above the ring: the IF turn, the IF capacitor and the loads
+# Above the ring: the decoupling capacitor, the IF turn, the IF capacitor and the loads
 TURN_GAP = 1000
 CROSS_RISER = 800
 TAB_GAP = 1000
@@ -91,12 +95,12 @@ class Mixer:
         self.tracks = {}
 
     # quad
-    def middle_track_y(self, net, row):
-        offset = ROW_A - MIDDLE_TRACKS[row][net]
+    def row_y(self, row):
+        offset = mos.DRAIN_PAD[1] + CHANNEL_HALF
         return offset if row == 0 else -offset
 
     def outer_track_y(self, net, row):
-        offset = ROW_A + OUTER_OFFSET + TRACK_PITCH * OUTER_NETS[row].index(net)
+        offset = self.row_y(0) + OUTER_OFFSET + TRACK_PITCH * OUTER_NETS[row].index(net)
         return offset if row == 0 else -offset
 
     def reach(self, key, x):
@@ -107,7 +111,7 @@ class Mixer:
         direction = 1 if y_to > y_from else -1
         self.canvas.box("Metal2", x - STUB_WIDTH // 2, y_from, x + STUB_WIDTH // 2,
                         y_to + direction * VIA_END)
-        self.canvas.centred("Via2", x, y_to, 190, 190)
+        self.canvas.centred("Via2", x, y_to, VIA, VIA)
 
     def quad(self):
         canvas = self.canvas
@@ -129,6 +133,8 @@ class Mixer:
         self.riser = snap(middle * pitch + max(widths) // 2 + RISER_CLEARANCE)
         self.cross_riser = self.riser - CROSS_RISER
 
+        # row A upside down, so that both rows face the channel with their drains
+        drains = {}
         for row_index, row in enumerate(rows):
             names = [f"DUMMY_quad_{row_index + 1}_left"] + row + [f"DUMMY_quad_{row_index + 1}_right"]
             for slot, name in enumerate(names):
@@ -136,24 +142,76 @@ class Mixer:
                 centre_x = round((slot - middle) * pitch)
                 flip_x = slot > middle
                 x = centre_x + ports.centre if flip_x else centre_x - ports.centre
-                y = ROW_A if row_index == 0 else -ROW_A
-                transform = canvas.place(cell, x, y, mirror_x=flip_x, mirror_y=row_index == 1)
+                transform = canvas.place(cell, x, self.row_y(row_index), mirror_x=flip_x,
+                                         mirror_y=row_index == 0)
                 if name.startswith("DUMMY"):
                     self.tie_dummy(transform)
                     continue
-                self.connect_unit(self.block.device(name), ports, transform, row_index)
+                device = self.block.device(name)
+                self.connect_unit(device, ports, transform, row_index)
+                drains[slot, row_index] = (device.drain,
+                                           [transform * pya.Point(*point) for point in ports.drain])
+        self.lo_drains(drains, pitch)
         self.ring_extent = self.quad_ring()
 
     def connect_unit(self, device, ports, transform, row):
-        for port, net, channel in ((ports.gate, device.gate, "middle"),
-                                   ([ports.source], device.source, "middle"),
-                                   (ports.drain, device.drain, "outer")):
-            for point in port:
+        for points, net in ((ports.gate, device.gate), ([ports.source], device.source)):
+            for point in points:
                 placed = transform * pya.Point(*point)
-                track = (self.middle_track_y(net, row) if channel == "middle"
-                         else self.outer_track_y(net, row))
-                self.stub(placed.x, placed.y, track)
-                self.reach((channel, net, row), placed.x)
+                self.stub(placed.x, placed.y, self.outer_track_y(net, row))
+                self.reach((net, row), placed.x)
+
+    def lo_drains(self, drains, pitch):
+        """A column whose two units share an LO net is strapped across the channel in one piece.
+
+        The replica's column has LOP above and LON below, so each of its drains takes a stub to
+        its own track instead.
+        """
+        columns = []
+        for slot in sorted({slot for slot, _ in drains}):
+            (upper_net, upper), (lower_net, lower) = drains[slot, 0], drains[slot, 1]
+            if upper_net == lower_net:
+                for top, bottom in zip(upper, lower):
+                    self.lo_strap(upper_net, top.x, (top.y, bottom.y))
+                columns.append((upper[0].x, upper_net))
+                continue
+            for net, points in drains[slot, 0], drains[slot, 1]:
+                for point in points:
+                    self.lo_strap(net, point.x, (point.y,))
+
+        # LON rises on the axis, past the replica or between its units, and LOP at the middle
+        # of the innermost two neighbouring LOP columns on either side.
+        pairs = [(left + right) // 2 for (left, first), (right, second) in zip(columns, columns[1:])
+                 if first == second == "LOP" and right - left == pitch and right < 0]
+        if not pairs:
+            raise ValueError("the quad rows have no two neighbouring LOP columns for the LOP risers")
+        offset = -max(pairs)
+        self.lo_risers = {"LOP": (-offset, offset), "LON": (0,)}
+
+    def lo_strap(self, net, x, ends):
+        """Metal2 strap or stub from drain landings across the net's track, with vias up to it."""
+        canvas = self.canvas
+        y = LO_TRACKS[net]
+        low, high = min(*ends, y) - VIA_END, max(*ends, y) + VIA_END
+
+        # a stub too short for the minimum area runs on past its track
+        shortfall = PAD_LENGTH - (high - low)
+        if shortfall > 0 and y < min(ends):
+            low -= shortfall
+        elif shortfall > 0:
+            high += shortfall
+        canvas.box("Metal2", x - LO_WIDTH // 2, low, x + LO_WIDTH // 2, high)
+
+        # via pads on the strap, on the side away from the other net's track
+        nearest = min(ends, key=lambda end: abs(end - y))
+        toward = 1 if nearest > y else -1
+        first, last = METALS.index("Metal2"), METALS.index(LO_METALS[net])
+        for level in range(first, last):
+            canvas.centred(VIAS[level], x, y, VIA, VIA)
+        for level in range(first + 1, last):
+            canvas.box(METALS[level], x - LO_WIDTH // 2, y - toward * VIA_END, x + LO_WIDTH // 2,
+                       y + toward * (PAD_LENGTH - VIA_END))
+        self.reach(net, x)
 
     def tie_dummy(self, transform):
         bar = transform * pya.Box(mos.TIE_BAR[0], 800, mos.TIE_BAR[1], 1100)
@@ -168,62 +226,60 @@ class Mixer:
 
     def quad_ring(self):
         inner_x = self.ring_inner_x()
-        inner_y = ROW_A + OUTER_OFFSET + TRACK_PITCH * (len(OUTER_NETS[0]) - 1) + 800
+        inner_y = self.outer_track_y(OUTER_NETS[0][-1], 0) + RING_GAP_Y
         passive.guard_ring(self.canvas, -inner_x, -inner_y, inner_x, inner_y, RING_WIDTH)
         return (inner_x + RING_WIDTH, inner_y + RING_WIDTH)
 
     def quad_tracks(self):
         canvas = self.canvas
-        gate_join = self.gate_join
-        bias_first = self.bias_positions[0]
-        bias_last = self.bias_positions[-1]
 
-        # joins between the two halves of the middle channel
-        for net, offset in LO_RISERS.items():
-            for x in (-offset, offset):
-                for row in (0, 1):
-                    self.reach(("middle", net, row), x)
-        for net, x in (("GP", -gate_join), ("GN", gate_join)):
-            for row in (0, 1):
-                self.reach(("middle", net, row), x)
-        self.reach(("middle", "GP", 0), -bias_first)
-        self.reach(("middle", "GN", 0), bias_first)
+        # outer tracks out to their joins and risers
         for row in (0, 1):
-            self.reach(("outer", "IFP", row), -self.riser)
-            self.reach(("outer", "IFN", row), self.riser)
-            self.reach(("outer", "IBIAS", row), 0)
+            self.reach(("IFP", row), -self.riser)
+            self.reach(("IFN", row), self.riser)
+            self.reach(("GP", row), -self.gate_join)
+            self.reach(("GN", row), self.gate_join)
+            self.reach(("IBIAS", row), -self.bias_join)
+            self.reach(("IBIAS", row), self.bias_join)
+        self.reach(("GP", 1), -self.bias_positions[0])
+        self.reach(("GN", 1), self.bias_positions[0])
         if self.if_capacitor:
-            self.reach(("outer", "IFN", 0), -self.cross_riser)
-            self.reach(("outer", "IFP", 0), self.cross_riser)
+            self.reach(("IFN", 0), -self.cross_riser)
+            self.reach(("IFP", 0), self.cross_riser)
+        for net, xs in self.lo_risers.items():
+            for x in xs:
+                self.reach(net, x)
 
-        # A full-width IBIAS track in both rows shields the gate tracks from the LO tracks.
-        for row in (0, 1):
-            self.reach(("middle", "IBIAS", row), -bias_last)
-            self.reach(("middle", "IBIAS", row), bias_last)
+        for key, (low, high) in self.tracks.items():
+            if key in LO_TRACKS:
+                y = LO_TRACKS[key]
+                canvas.box(LO_METALS[key], low - VIA_END, y - LO_WIDTH // 2, high + VIA_END,
+                           y + LO_WIDTH // 2)
+            else:
+                y = self.outer_track_y(*key)
+                canvas.box("Metal3", low - 300, y - TRACK_WIDTH // 2, high + 300, y + TRACK_WIDTH // 2)
 
-        for (channel, net, row), (low, high) in self.tracks.items():
-            y = self.middle_track_y(net, row) if channel == "middle" else self.outer_track_y(net, row)
-            width = LO_WIDTH if net in LO_RISERS else TRACK_WIDTH
-            canvas.box("Metal3", low - 300, y - width // 2, high + 300, y + width // 2)
+        # LO risers on their tracks' layers, down to the pins on the bottom edge
+        for net, xs in self.lo_risers.items():
+            metal = LO_METALS[net]
+            top = LO_TRACKS[net] + LO_WIDTH // 2
+            for x in xs:
+                canvas.box(metal, x - LO_WIDTH // 2, self.pin_bottom, x + LO_WIDTH // 2, top)
+            x = xs[0]
+            canvas.pin(metal, net, x - LO_WIDTH // 2, self.pin_bottom, x + LO_WIDTH // 2,
+                       self.pin_bottom + PIN_LENGTH)
 
-        # Metal4 joins and risers
-        bottom = self.outer_track_y("IBIAS", 1)
-        self.vertical("Metal4", 0, self.outer_track_y("IBIAS", 0), bottom - 3000, JOIN_WIDTH)
-        for y in (self.outer_track_y("IBIAS", 0), self.middle_track_y("IBIAS", 0),
-                  self.middle_track_y("IBIAS", 1), bottom):
-            canvas.via(0, y, "Metal3", "Metal4")
-        for net, offset in LO_RISERS.items():
-            for x in (-offset, offset):
-                self.vertical("Metal4", x, self.middle_track_y(net, 0), self.pin_bottom, LO_WIDTH)
-                for row in (0, 1):
-                    canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
-            x = LO_PIN_SIDE[net] * offset
-            canvas.pin("Metal4", net, x - LO_WIDTH // 2, self.pin_bottom,
-                       x + LO_WIDTH // 2, self.pin_bottom + PIN_LENGTH)
-        for net, x in (("GP", -gate_join), ("GN", gate_join)):
-            self.vertical("Metal4", x, self.middle_track_y(net, 1), CAP_PLATE_TM_Y, JOIN_WIDTH)
+        # gate and bias joins of the two rows, outside the ring
+        for net, x in (("GP", -self.gate_join), ("GN", self.gate_join)):
+            top = max(self.outer_track_y(net, 0), CAP_PLATE_TM_Y)
+            self.vertical("Metal4", x, self.outer_track_y(net, 1), top, JOIN_WIDTH)
             for row in (0, 1):
-                canvas.via(x, self.middle_track_y(net, row), "Metal3", "Metal4")
+                canvas.via(x, self.outer_track_y(net, row), "Metal3", "Metal4")
+        for x in (-self.bias_join, self.bias_join):
+            low, high = self.outer_track_y("IBIAS", 1), self.outer_track_y("IBIAS", 0)
+            self.vertical("Metal4", x, low, high, JOIN_WIDTH)
+            for row in (0, 1):
+                canvas.via(x, self.outer_track_y("IBIAS", row), "Metal3", "Metal4")
 
     def if_routes(self):
         """IF risers from the quad to the pins, turning out past the loads and the IF capacitor."""
@@ -372,9 +428,9 @@ class Mixer:
                 cell, _ = passive.rppd_cell(canvas, name, resistor.width, resistor.length)
                 centre_x = side * distance
                 x = snap(centre_x - width_half)
-                canvas.place(cell, x, BIAS_BOTTOM)
-                ends.append({"bottom": (x + width_half, BIAS_BOTTOM - TERMINAL),
-                             "top": (x + width_half, BIAS_BOTTOM + nm(resistor.length) + TERMINAL)})
+                canvas.place(cell, x, self.bias_bottom)
+                ends.append({"bottom": (x + width_half, self.bias_bottom - TERMINAL),
+                             "top": (x + width_half, self.bias_bottom + nm(resistor.length) + TERMINAL)})
 
             # neighbours joined on Metal1, alternately over the top and under the bottom
             for step in range(len(ends) - 1):
@@ -384,7 +440,7 @@ class Mixer:
             for point, net in ((ends[-1]["bottom"], "IBIAS"), (ends[0]["bottom"], gate)):
                 x, y = point
                 canvas.via(x, y, "Metal1", "Metal2")
-                self.stub(x, y, self.middle_track_y(net, 0))
+                self.stub(x, y, self.outer_track_y(net, 1))
 
     # coupling and decoupling
     def coupling(self):
@@ -410,28 +466,30 @@ class Mixer:
         canvas = self.canvas
         cap = self.block.device("CD")
         width, height = nm(cap.width), nm(cap.length)
-        top = -(self.ring_extent[1] + DECOUPLING_GAP)
+        bottom = self.ring_extent[1] + DECOUPLING_GAP
         cell, plate = passive.cmim_cell(canvas, "CD", cap.width, cap.length)
-        canvas.place(cell, snap(-width // 2), top - height)
+        canvas.place(cell, snap(-width // 2), bottom)
 
-        # bias node onto the top plate
-        landing = -(self.ring_extent[1] + LANDING_DROP)
+        # bias node from row A's track onto the top plate
+        landing = self.ring_extent[1] + LANDING_DROP
+        track = self.outer_track_y("IBIAS", 0)
+        self.vertical("Metal4", 0, track, landing, JOIN_WIDTH)
+        canvas.via(0, track, "Metal3", "Metal4")
         canvas.via(0, landing, "Metal4", "TopMetal1")
-        plate_top = top - height + plate.top
-        canvas.box("TopMetal1", -TM_HALF, plate_top - PLATE_OVERLAP, TM_HALF, landing + TM_HALF)
+        canvas.box("TopMetal1", -TM_HALF, landing - TM_HALF, TM_HALF,
+                   bottom + plate.bottom + PLATE_OVERLAP)
 
         # supply plate to the ring, near the plate's outer edge
         tab_x = -(snap(width // 2) + PLATE_GROWTH - 500)
-        canvas.box("Metal5", tab_x - 500, top, tab_x + 500, landing + 400)
+        canvas.box("Metal5", tab_x - 500, landing - 400, tab_x + 500, bottom)
         canvas.via(tab_x, landing, "Metal1", "Metal5")
-        canvas.box("Metal1", tab_x - 155, landing - 155, tab_x + 155, -self.ring_extent[1] + 300)
+        canvas.box("Metal1", tab_x - 155, self.ring_extent[1] - 300, tab_x + 155, landing + 155)
 
         # pins on the plates
-        plate_bottom = top - height
-        canvas.pin("TopMetal1", "IBIAS", -1000, plate_bottom + 500, 1000, plate_bottom + 1500)
+        plate_top = bottom + height
+        canvas.pin("TopMetal1", "IBIAS", -1000, plate_top - 1500, 1000, plate_top - 500)
         left = snap(-width // 2)
-        canvas.pin("Metal5", "VSS", left + 1000, plate_bottom - PLATE_GROWTH, left + 3000,
-                   plate_bottom)
+        canvas.pin("Metal5", "VSS", left + 1000, plate_top, left + 3000, plate_top + PLATE_GROWTH)
 
     # floorplan
     def plan(self):
@@ -447,7 +505,11 @@ class Mixer:
         bias_pitch = even(nm(resistor.width) + BIAS_SPACE)
         bias_first = self.gate_join + BIAS_GAP
         self.bias_positions = [bias_first + step * bias_pitch for step in range(resistor.segments)]
+        self.bias_join = snap(self.bias_positions[-1] + nm(resistor.width) // 2 + BIAS_JOIN_GAP)
         self.coupling_inner = snap(self.bias_positions[-1] + nm(resistor.width) // 2 + CAP_GAP)
+
+        # the gate-bias resistors start level with row B's first track, so their stubs stay short
+        self.bias_bottom = self.outer_track_y(OUTER_NETS[1][0], 1) + TERMINAL
 
         # the gate's TopMetal1 bar lands inside the coupling plate
         coupling = block.device("CCP")
@@ -456,8 +518,13 @@ class Mixer:
         self.coupling_centre = snap(max(0, lowest))
         coupling_top = self.coupling_centre + height // 2 + PLATE_GROWTH
 
+        # LO pins on the bottom edge, which is the ring's or the coupling plates'
+        coupling_bottom = self.coupling_centre - height // 2 - PLATE_GROWTH
+        self.pin_bottom = min(-(ring_y + passive.PSD_GROWTH), coupling_bottom)
+
         self.if_capacitor = bool(block.group("if_capacitor"))
-        self.turn_y = max(ring_y, coupling_top) + TURN_GAP
+        decoupling_top = ring_y + DECOUPLING_GAP + nm(block.device("CD").length) + PLATE_GROWTH
+        self.turn_y = max(ring_y, coupling_top, decoupling_top) + TURN_GAP
         self.if_side = max(self.riser, self.load_extent() + LOAD_CLEARANCE)
         if self.if_capacitor:
             side = nm(block.device("CIF1").width)
@@ -467,19 +534,16 @@ class Mixer:
         else:
             below_loads = self.turn_y
 
-        # The gate-bias resistors stand well above the ring. Loads wide enough to reach over them
+        # The gate-bias resistors reach well above the ring. Loads wide enough to reach over them
         # start above their top ends, to keep the two rppd bodies and their contacts apart.
         bias_inner = self.bias_positions[0] - nm(resistor.width) // 2
         if self.load_extent() + LOAD_CLEARANCE > bias_inner:
-            bias_top = BIAS_BOTTOM + nm(resistor.length) + TERMINAL
+            bias_top = self.bias_bottom + nm(resistor.length) + TERMINAL
             below_loads = max(below_loads, bias_top + BIAS_HEADROOM)
         self.loads_bottom = below_loads + LOAD_DROP + TERMINAL
         load = block.device("RLP")
         load_top = self.loads_bottom + nm(load.length) + TERMINAL
         self.pin_top = load_top + max(LINK_LEVEL.values()) + PIN_RISE + PIN_LENGTH
-
-        cap = block.device("CD")
-        self.pin_bottom = -(ring_y + DECOUPLING_GAP + nm(cap.length) + PLATE_GROWTH)
 
     def draw(self):
         self.quad()

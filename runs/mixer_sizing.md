@@ -1,10 +1,10 @@
 # Mixer sizing
 
-Made by `make size` on 7b440fd + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
+Made by `make size` on 6b5426d + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
 
 ## Method
 
-The model samples one LO cycle at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own source on the LO, and the replica likewise with its gate and drain at VB, reversed where its VDS turns negative. VB is the level where the replica's cycle-average current equals IBIAS, and the IF level is where the load's drop equals that of the two switches on the node. The gain is the fundamental of gm times the IF node impedance at the IF, the IF pole comes from RL, the switches' output conductance and the node capacitance (cif, the drains' Cdd, twice the IF capacitor and half the loads' substrate capacitance), and the LO drive from the charge of the tables' source capacitance over a cycle.
+The model samples one LO cycle at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own source on the LO, and the replica likewise with its gate and drain at VB, reversed where its VDS turns negative. VB is the level where the replica's cycle-average current equals IBIAS, and the IF level is where the load's drop equals that of the two switches on the node. The gain is the fundamental of gm times the IF node impedance at the IF, the IF pole comes from RL, the switches' output conductance and the node capacitance (cif, the drains' Cdd, twice the IF capacitor and half the loads' substrate capacitance), and the LO drive from the charge of the LO terminal's capacitance over a cycle. The LO is on the shared middle diffusion of each unit, so that terminal carries the tables' drain junction at the LO's own voltage in place of the source junction. To that each LO pin adds 7 fF of wiring, read off the RC extraction of the drawn quad, so the LO drive target holds on the extracted block.
 
 The candidate grid has 779,520 points: quad L, LO amplitude (the LO trough at 0 V), switch layout, replica fingers, IBIAS at 27 C, fixed or PTAT bias, RL and load width. The IF capacitor of each candidate is the largest that keeps the IF pole at 1.05 times the bandwidth target at its worst corner. 0 candidates meet every target, and the one whose smallest margin is largest is chosen.
 
@@ -32,62 +32,62 @@ The left chart is the thesis's Figure 5.7 on SG13G2 at tt: at a fixed VB the gai
 
 ## Attempts
 
-The study's choice: the targets cannot all be met, so the point of least offset that meets the gain, bandwidth and current targets and the LO drive target less a 15% allowance for the LO wiring is chosen.
+The study's choice: the targets cannot all be met, so the point of least offset that meets the gain, bandwidth and current targets and the LO drive target with 7 fF of wiring on each LO pin and 5% to spare is chosen.
 
-| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive (uW) | gain (dB) |
-|---|---|---|---|---|---|
-| every target | refused: no candidate meets every target at once; the closest misses gain_db, bandwidth_mhz, lo_drive_uw, offset_mv, feedthrough_dbc | | | | |
-| least offset, LO drive at most 40.0 uW | found | 4.44 | -42.8 | 39.2 | 6.04 |
-| least offset, LO drive at most 34.8 uW | found | 4.87 | -42.4 | 32.1 | 6.03 |
+| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive, devices (uW) | LO drive with wiring (uW) | gain (dB) |
+|---|---|---|---|---|---|---|
+| every target | refused: no candidate meets every target at once; the closest misses gain_db, bandwidth_mhz, lo_drive_uw, offset_mv, feedthrough_dbc | | | | | |
+| least offset, LO drive of the devices alone | found | 4.39 | -42.5 | 38.0 | 48.0 | 6.11 |
+| least offset, LO drive with the wiring | found | 4.87 | -42.5 | 28.4 | 35.6 | 6.03 |
 
 ## Figures at the sizing corners
 
-| corner | gain (dB) | bandwidth (MHz) | IDD (uA) | LO drive (uW) | VB (V) | IF level (V) |
-|---|---|---|---|---|---|---|
-| tt | 7.57 | 15.4 | 6.53 | 28.2 | 0.236 | 1.065 |
-| ss_hot | 7.66 | 14.2 | 7.49 | 29.2 | 0.239 | 1.028 |
-| ff_cold | 7.26 | 16.9 | 5.18 | 27.5 | 0.240 | 1.104 |
-| ss_cold | 8.55 | 14.0 | 4.69 | 28.0 | 0.337 | 1.095 |
-| ff_hot | 6.59 | 17.1 | 8.50 | 28.7 | 0.143 | 1.039 |
-| ss_hot_low_r | 6.03 | 16.9 | 7.61 | 29.2 | 0.239 | 1.057 |
-| ff_cold_high_r | 8.98 | 14.1 | 5.12 | 27.5 | 0.240 | 1.085 |
-| tt_1v08 | 7.01 | 15.5 | 6.14 | 25.4 | 0.236 | 0.953 |
-| ss_hot_1v08 | 7.10 | 14.2 | 7.05 | 26.3 | 0.239 | 0.919 |
-| ff_cold_1v08 | 6.70 | 16.9 | 4.87 | 24.7 | 0.240 | 0.990 |
-| tt_1v32 | 8.08 | 15.4 | 6.90 | 31.0 | 0.236 | 1.177 |
-| ss_hot_1v32 | 8.18 | 14.2 | 7.92 | 32.1 | 0.239 | 1.138 |
-| ff_cold_1v32 | 7.72 | 16.9 | 5.44 | 30.2 | 0.240 | 1.219 |
+| corner | gain (dB) | bandwidth (MHz) | IDD (uA) | LO drive, devices (uW) | LO drive with wiring (uW) | VB (V) | IF level (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.57 | 15.3 | 6.53 | 25.2 | 31.8 | 0.236 | 1.065 |
+| ss_hot | 7.66 | 14.0 | 7.49 | 25.8 | 32.4 | 0.239 | 1.028 |
+| ff_cold | 7.26 | 16.7 | 5.18 | 24.9 | 31.5 | 0.240 | 1.104 |
+| ss_cold | 8.55 | 13.9 | 4.69 | 24.9 | 31.5 | 0.337 | 1.095 |
+| ff_hot | 6.58 | 16.9 | 8.50 | 25.8 | 32.4 | 0.143 | 1.039 |
+| ss_hot_low_r | 6.03 | 16.7 | 7.61 | 25.8 | 32.4 | 0.239 | 1.057 |
+| ff_cold_high_r | 8.98 | 13.9 | 5.12 | 24.9 | 31.5 | 0.240 | 1.085 |
+| tt_1v08 | 7.01 | 15.3 | 6.14 | 22.7 | 28.6 | 0.236 | 0.953 |
+| ss_hot_1v08 | 7.10 | 14.1 | 7.05 | 23.2 | 29.2 | 0.239 | 0.919 |
+| ff_cold_1v08 | 6.70 | 16.7 | 4.87 | 22.4 | 28.3 | 0.240 | 0.990 |
+| tt_1v32 | 8.08 | 15.2 | 6.90 | 27.7 | 35.0 | 0.236 | 1.177 |
+| ss_hot_1v32 | 8.17 | 14.0 | 7.92 | 28.4 | 35.6 | 0.239 | 1.138 |
+| ff_cold_1v32 | 7.72 | 16.7 | 5.44 | 27.4 | 34.6 | 0.240 | 1.219 |
 
 ## Targets
 
 | target | limit | model | corner | margin (dB) |
 |---|---|---|---|---|
 | gain_db | 6 | 6.03 | ss_hot_low_r | 0.03 |
-| bandwidth_mhz | 13 | 14.01 | ss_cold | 0.65 |
+| bandwidth_mhz | 13 | 13.85 | ss_cold | 0.55 |
 | supply_ua | 10 | 8.50 | ff_hot | 1.41 |
-| lo_drive_uw | 40 | 32.08 | ss_hot_1v32 | 0.96 |
+| lo_drive_uw | 40 | 35.64 | ss_hot_1v32 | 0.50 |
 | offset_mv | 4 | 4.87 | tt | -1.71 |
-| feedthrough_dbc | -46 | -42.39 | tt | -3.61 |
+| feedthrough_dbc | -46 | -42.46 | tt | -3.54 |
 
 ## Offset estimate at tt
 
 | term | sigma (mV) |
 |---|---|
-| length | 0.067 |
+| length | 0.141 |
 | loads | 0.114 |
 | mobility | 0.222 |
 | threshold | 4.861 |
 | width | 0.063 |
-| total | 4.868 |
+| total | 4.870 |
 
 ## Cost
 
 | item | value |
 |---|---|
 | ngspice runs of the study (passives) | 5 |
-| table operating points looked up | 24,583,552 |
-| time of the study | 51.8 s |
+| table operating points looked up | 37,674,391 |
+| time of the study | 67.3 s |
 | candidates times sizing corners | 10,133,760 |
-| one schematic conversion transient, mean of the sample | 7.0 s over 2 runs |
-| brute-force transient sweep of the same grid, scaled | 7.1e+07 s of one core (2 core-years) |
-| ratio of brute force to the study | 1.37e+06 |
+| one schematic conversion transient, mean of the sample | 8.4 s over 2 runs |
+| brute-force transient sweep of the same grid, scaled | 8.51e+07 s of one core (3 core-years) |
+| ratio of brute force to the study | 1.26e+06 |
