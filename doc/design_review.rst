@@ -27,17 +27,20 @@ from our own reading of the plan and the specification before the second review.
        every sizing corner and at 1.08 and 1.32 V, and the supply-current hand check uses it.
      - `make bench-checks` predicts the supply current from the tables at each device's own VDS
        within 1.6 % of the conversion bench at the three binding corners, where taking the
-       switch drains at VB misses by 27 to 30 % (the bench check report, check 4). The sizing study
-       is not built yet (planned:mixer:sizing).
+       switch drains at VB missed by 27 to 30 % on the first cut. On the sized block the same
+       prediction is within 0.6 % at the three binding corners (the bench check report, check 4),
+       and the sizing model's supply current is checked against the schematic transient at tt in
+       the sizing check report.
    * - 2
      - VB settles with a 60 to 70 ns time constant, so a bench that settles for 200 ns still reads
        the supply current 9 to 10 % high.
      - medium
      - Every bench settles for at least five VB time constants at the slowest corner, written to
        sizing.toml by the sizing.
-     - Every bench settles for 400 ns, over seven time constants of the 54 ns measured at ss_hot.
-       `make bench-checks` doubles the settling time at ss_hot on the schematic, and every figure
-       moved by under 1 % (the bench check report, check 5).
+     - Every bench settles for 550 ns, which the sizing writes as six times its slowest VB time
+       constant (91.5 ns). `make bench-checks` doubles the settling time at ss_hot on the
+       schematic for all four benches, and every figure moved by under 1 % or its stated limit
+       (the bench check report, check 5).
    * - 3
      - PSP's operating-point capacitances are intrinsic only, so the planned tables gave an fT
        several times too high in weak inversion, and the planned proof measured a third quantity.
@@ -61,27 +64,32 @@ from our own reading of the plan and the specification before the second review.
      - The quad uses L of at least 0.35 um, and every drawn unit of two fingers is its own
        instance in the description, so the schematic and the extracted netlist carry the same
        mismatch samples. The sizing's offset estimate adds the length term.
-     - tests/test_netlist.py, test_quad_length (18 quad instances at 0.35 um), tests/test_mixer.py,
-       test_quad_too_short, and signoff's lvs on every CI run (29 devices match). The matching
-       bench runs 40 samples on the extracted netlist in every CI run. The offset estimate is not
-       built yet (planned:mixer:sizing).
+     - tests/test_netlist.py, test_quad_length (18 quad instances of at least 0.35 um),
+       tests/test_mixer.py, test_quad_too_short, and signoff's lvs on every CI run (22 devices
+       match after series segments are merged). The matching bench runs 40 samples on the
+       extracted netlist in every CI run. The sizing report gives the length term of the offset
+       estimate (0.14 mV of 4.87 mV), and the sizing check report measures it with the kit's length
+       mismatch scaled up.
    * - 6
      - With matched devices the LO fundamental cancels at the IF, so a feedthrough row at the
        nominal corners passes any design. Kit mismatch gave 0.50 mV worst over 24 samples.
      - medium
      - The matching bench prints the LO component against the IF carrier in each of 40 Monte
        Carlo samples, and a row holds every sample at -40 dBc.
-     - benches/mixer/matching.sp on 40 samples in every CI run. The first cut misses the row
-       (-32.7 dBc in the worst sample), so it stays open in signoff/pending until the sizing.
+     - benches/mixer/matching.sp on 40 samples in every CI run. The first cut missed the row
+       (-32.7 dBc in the worst sample). The sized block meets it on the extracted netlist, at
+       -45.0 dBc in the worst of the 40 samples (the mixer's design note, section Results) and
+       -44.7 dBc in the worst of 200 (`make mc RUNS=200`, runs/mixer_mc.md).
    * - 7
      - The binding corners pair high resistance with heat, so they lie within 0.7 dB, while fast
        transistors with low-resistance passives at 85 C and 1.08 V lose 2.0 dB.
      - medium
      - The sizing runs at the binding corners and the four crossings and holds 5 dB on the
        schematic at the worst of them.
-     - The four crossings are corners of signoff/mixer.toml, so every row holds there on the
-       extracted netlist in CI. The sizing at the crossings is not built yet
-       (planned:mixer:sizing).
+     - The four crossings are corners of signoff/mixer.toml, so every row that runs at the
+       corners is held there on the extracted netlist in CI. The sizing study holds its 6 dB gain
+       target at all 13 sizing corners in the model (6.03 dB at ss_hot_low_r, the sizing report),
+       and the extracted block gives 5.29 dB there against the 4 dB row.
    * - 8
      - The datasheet read a file of the sign-off run that it was compared in, and `make` followed
        by `make test` would have run sign-off twice.
@@ -121,10 +129,11 @@ from our own reading of the plan and the specification before the second review.
      - medium
      - The offset and Monte Carlo feedthrough targets hold at tt, and the sizing chose a PTAT
        reference, which the benches model with a B source that follows temper.
-     - The sizing report: the gain spans 6.0 to 9.0 dB over the 13 sizing corners in the model.
-       The matching bench over 40 samples at tt on the extracted netlist gave 3.96 mV of offset
-       sigma against the 5 mV limit (``signoff run signoff/mixer.toml``, see the mixer's design
-       note, section Results). The LO drive row is still missed, as the design note explains.
+     - The sizing report: the gain spans 6.0 to 9.0 dB over the 13 sizing corners in the model,
+       and the offset estimate at tt is 4.87 mV. The matching bench on the extracted netlist gave
+       5.33 mV of offset sigma over the 40 samples of ``signoff run signoff/mixer.toml`` and
+       5.10 mV over 200 (``make mc RUNS=200``), against the 5 mV limit, so the offset rows are
+       still open (the mixer's design note, section Results).
    * - 13
      - The benches expected an RF frequency that the limits file does not give.
      - low
@@ -139,8 +148,10 @@ from our own reading of the plan and the specification before the second review.
      - The mixer's sizing counts the supply power and, for each LO pin, its capacitance times the
        peak-to-peak swing times the LO frequency times VDD against its share of 100 uW. The rule
        is written in the mixer's design note, section Power budget.
-     - The sizing counts it, and the lo_load bench holds it under sign-off in the lo_drive_power
-       row, which the sized block still misses (the mixer's design note, section Results).
+     - The sizing counts it, the LO wiring of the extracted layout included, and the lo_load
+       bench holds it under sign-off in the lo_drive_power row. The sized block meets the row at
+       29.4 to 36.2 uW over the ten corners on the extracted netlist (the mixer's design note,
+       section Results).
    * - P2
      - The run that closes the temperature and supply ranges was the matching bench, which prints
        only offset and feedthrough. A mixer that loses gain at fast, hot and 1.08 V would pass it.

@@ -6,9 +6,14 @@ switches take the RF on their gates and the LO on their sources, so no device is
 whole LO swing reaches the gate-source voltage. Each IF pin sums one switch whose source is on LOP
 and one on LON, so the LO fundamental cancels at the IF in a matched quad.
 
+Each switch is drawn as units of two fingers, and the LO goes to the unit's shared middle
+diffusion, which the netlist names the drain. That diffusion has about half the junction of the
+two outer ones, and the LO pays for every femtofarad on its pins. The device is symmetric, and
+since the LO sits below the IF, the middle diffusion still works as the source.
+
 The switches are biased by an LO-driven replica. MR1 and MR2 copy one switch pair with gate and
-drain tied to the bias node, which is the IBIAS pin, and their sources on LOP and LON. The reference
-current flows into IBIAS, so the bias node settles where the replica's average current under the
+outer diffusions tied to the bias node, which is the IBIAS pin, and their middle diffusions on LOP
+and LON. The reference current flows into IBIAS, so the bias node settles where the replica's average current under the
 real LO equals the reference. CD filters the ripple at twice the LO frequency, and RBP and RBN carry
 the bias to the switch gates behind the RF coupling capacitors CCP and CCN. The switches run in weak
 inversion, a few hundred nA each averaged over the LO cycle.
@@ -23,8 +28,8 @@ Pins
 pin         direction function
 =========== ========= ====================================================================
 RFP, RFN    in        differential RF, AC coupled inside
-LOP, LON    in        differential LO, DC coupled to the switch sources, which sink the
-                      switch current
+LOP, LON    in        differential LO, DC coupled to the switches' middle diffusions, which
+                      sink the switch current
 IBIAS       in        reference current into the replica, the bias node itself
 IFP, IFN    out       differential IF
 VDD         supply    1.2 V
@@ -39,18 +44,19 @@ Devices
 -------
 
 Every matched transistor is listed once for each drawn unit of two 2 um fingers, so the schematic
-and the extracted netlist carry the same number of mismatch samples. The resistors are drawn as
+and the extracted netlist carry the same number of mismatch samples. Connections are given as
+drain, gate and source. The resistors are drawn as
 series segments of equal length.
 
 =================== ============= ================= ============================== =========
 device              kind          connections       size                           group
 =================== ============= ================= ============================== =========
-MA1_1 to MA1_4      sg13_lv_nmos  IFP, GP, LON      2 x 2 um, L 0.5 um, each unit  quad
-MA2_1 to MA2_4      sg13_lv_nmos  IFN, GN, LON      2 x 2 um, L 0.5 um, each unit  quad
-MB1_1 to MB1_4      sg13_lv_nmos  IFN, GP, LOP      2 x 2 um, L 0.5 um, each unit  quad
-MB2_1 to MB2_4      sg13_lv_nmos  IFP, GN, LOP      2 x 2 um, L 0.5 um, each unit  quad
-MR1_1, MR2_1        sg13_lv_nmos  IBIAS, IBIAS,     2 x 2 um, L 0.5 um             quad
-                                  LOP or LON
+MA1_1 to MA1_4      sg13_lv_nmos  LON, GP, IFP      2 x 2 um, L 0.5 um, each unit  quad
+MA2_1 to MA2_4      sg13_lv_nmos  LON, GN, IFN      2 x 2 um, L 0.5 um, each unit  quad
+MB1_1 to MB1_4      sg13_lv_nmos  LOP, GP, IFN      2 x 2 um, L 0.5 um, each unit  quad
+MB2_1 to MB2_4      sg13_lv_nmos  LOP, GN, IFP      2 x 2 um, L 0.5 um, each unit  quad
+MR1_1, MR2_1        sg13_lv_nmos  LOP or LON,       2 x 2 um, L 0.5 um             quad
+                                  IBIAS, IBIAS
 RLP, RLN            rppd          VDD to IFP, IFN   w 2 um, 6 segments of 56.105   loads
                                                     um, 43.7 kOhm
 RBP, RBN            rppd          IBIAS to GP, GN   w 0.5 um, 2 segments of 20 um  gate_bias
@@ -66,19 +72,21 @@ chosen point has its pole at 14 MHz at the worst corner without them.
 Sizing
 ------
 
-``make size`` runs the study in ninversionsizer/sizing.py and writes the sizing file and the
-report runs/mixer_sizing.md with its charts. The model works from the device tables over one LO
-cycle sampled at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own
-source on the LO. The replica is looked up the same way with gate and drain at VB, and where its
-VDS turns negative over the cycle the tables are read with drain and source swapped. VB is the
-level at which the replica's cycle-average current equals IBIAS, and the IF level is where the
-load's drop equals the current of the two switches on the node. The conversion gain is the
-fundamental of gm times the IF node's impedance at the IF, times the coupling capacitors' share of
-the RF. The IF pole comes from RL, the switches' output conductance and the node capacitance
-(cif, the drains' Cdd, twice any IF capacitor and half the loads' substrate capacitance). The LO
-drive comes from the charge of the tables' source-node capacitance over the cycle. The passive
-values at each corner come from one small ngspice run for each combination of resistor corner,
-capacitor corner and temperature.
+``make size`` runs the study in ninversionsizer/sizing.py and writes the sizing file and the report
+runs/mixer_sizing.md with its charts. The model works from the device tables over one LO cycle
+sampled at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own source on
+the LO. The replica is looked up the same way with gate and drain at VB, and where its VDS turns
+negative over the cycle the tables are read with drain and source swapped. VB is the level at which
+the replica's cycle-average current equals IBIAS, and the IF level is where the load's drop equals
+the current of the two switches on the node. The conversion gain is the fundamental of gm times the
+IF node's impedance at the IF, times the coupling capacitors' share of the RF. The IF pole comes
+from RL, the switches' output conductance and the node capacitance (cif, the switches' IF-side
+capacitance, twice any IF capacitor and half the loads' substrate capacitance). The LO drive comes
+from the charge into the LO terminals over the cycle. The tables store the junctions apart from the
+node capacitances, so the model puts the middle diffusion's junction at the LO's own voltage on the
+LO terminal, and adds 7 fF of wiring to each LO pin, the figure that the RC extraction of the drawn
+quad gives (section Where the LO charge goes). The passive values at each corner come from one small
+ngspice run for each combination of resistor corner, capacitor corner and temperature.
 
 The study reproduces the trends of the FD-SOI receiver front-end thesis, Section 5.2, on SG13G2.
 At a fixed VB the gain peaks at an RL that falls as the switch widens (its Figure 5.7), and with the
@@ -97,10 +105,11 @@ most -46 dBc in the worst of 200 samples at tt.
 No candidate meets all six. The offset needs switch area, the LO drive grows with switch width,
 and L may not exceed 0.5 um, so the two trade against each other directly. The study therefore
 takes the candidate of least offset among those that meet the gain, bandwidth and current targets
-and an LO drive 15 % under its target, which leaves room for the LO wiring. Its offset estimate is
-4.87 mV, of which the switch thresholds give 4.86 mV, and its feedthrough estimate is -42.4 dBc.
-runs/mixer_sizing.md lists the attempts, the figures at every sizing corner and the cost of the
-study against a brute-force transient sweep.
+and an LO drive, wiring included, 5 % under its target, which leaves room for the model's error.
+Its offset estimate is 4.87 mV, of which the switch thresholds give 4.86 mV, and its feedthrough
+estimate is -42.5 dBc. Without the wiring the same rule would take a wider switch with 4.39 mV of
+offset that draws 48 uW once wired. runs/mixer_sizing.md lists the attempts, the figures at every
+sizing corner and the cost of the study against a brute-force transient sweep.
 
 .. image:: ../runs/mixer_sizing_candidates.png
 
@@ -129,17 +138,26 @@ its trough costs such a buffer nothing from the supply.
 Layout
 ------
 
-The quad and the replica are drawn as unit cells of the kit's nmos PCell in two rows, one above and
-one below a routing channel, with a dummy unit at each row end whose terminals are tied to VSS.
-Each switch has its four units placed symmetrically about the block's centre, and row B is row A
-with P and N swapped. A closed ptap guard ring of diffusion, contacts and Metal1 surrounds the quad
-and is tied to VSS.
+The quad and the replica are drawn as unit cells of the kit's nmos PCell in two rows, with a dummy
+unit at each row end whose terminals are tied to VSS. Each switch has its four units placed
+symmetrically about the block's centre, and row B is row A with P and N swapped. A closed ptap
+guard ring of diffusion, contacts and Metal1 surrounds the quad and is tied to VSS.
+
+Row A is placed upside down, so both rows turn their middle diffusions, the LO, to a narrow
+channel between them, and their gates and outer diffusions to an outer channel each. Swapping P
+and N keeps the LO net of a switch (MA1 and MA2 are both on LON), so the two units of every switch
+column share an LO net and one short Metal2 strap joins them across the channel. Only the replica
+column, with MR1 on LOP above MR2 on LON, takes two stubs. Each LO net has a single track at the
+metal's minimum width, LOP on Metal4 near row A and LON on Metal5 near row B, because two wires
+side by side on one layer couple over several microns and LOP against LON costs the LO drive
+twice. The LO pins are on the bottom edge of the block, about 9 um below the channel.
 
 The LO must couple alike into IFP and IFN, or it appears at the IF even with matched devices. The
 mirror about the vertical axis swaps IFP with IFN and GP with GN, so every LO shape must map onto
-its own net under it. Each LO net therefore rises at both plus and minus x, the IF and gate tracks
-of row B are in the reverse order of row A's, and a full-width IBIAS track in both rows shields
-the gate tracks from the LO tracks.
+its own net under it. LON therefore rises on the axis and LOP at both plus and minus x, and the IF
+and gate tracks of row B are in the reverse order of row A's. A full-width IBIAS track in each outer
+channel keeps the gate tracks off the IF tracks. The decoupling capacitor CD sits above the ring,
+fed by an IBIAS riser on the axis, and carries the IBIAS and VSS pins.
 
 The two loads are interleaved rppd segments between dummy segments tied to VSS, RLP on the even
 positions and RLN on the odd ones, so the mirror maps each RLP segment onto the RLN segment at the
@@ -188,39 +206,71 @@ Results
 -------
 
 The sized block on the RC-extracted netlist gave the figures below in ``signoff run
-signoff/mixer.toml`` on commit af1b246, run on four cores of the development machine.
-The area is 78.5 by 106.345 um, which is 8,348 um2.
+signoff/mixer.toml`` on commit 9a13966, run on four cores of the development machine. The area is
+78.5 by 92.855 um, which is 7,289 um2.
 
 =============== ======== ======== ========== ========== ========== ==========
 corner          supply   gain     bandwidth  LO at IF   cg_loss    LO drive
                 (uA)     (dB)     (MHz)      (dBc)      (dB)       (uW)
 =============== ======== ======== ========== ========== ========== ==========
-tt              6.48     6.81     14.4       -66.8      0.61       51.0
-ss_hot          7.50     6.99     13.3       -67.0      0.58       52.5
-ff_cold         5.15     6.44     15.7       -66.4      0.65       49.7
-ss_cold         4.68     7.85     13.1       -67.8      0.57       51.0
-ff_hot_1v08     7.94     5.26     15.9       -65.3      0.65       46.1
-ss_hot_low_r    7.60     5.24     15.8       -65.3      0.67       52.5
-ff_cold_high_r  5.12     8.30     13.2       -68.3      0.56       49.8
-tt_1v32         6.84     7.32     14.4       -67.3      0.61       56.0
-ss_hot_1v32     7.92     7.51     13.3       -67.5      0.58       57.7
-ff_cold_1v32    5.44     6.95     15.7       -66.9      0.65       54.7
+tt              6.47     6.85     13.9       -78.1      0.57       32.1
+ss_hot          7.49     7.03     12.8       -78.5      0.54       32.9
+ff_cold         5.15     6.49     15.1       -77.4      0.60       31.6
+ss_cold         4.68     7.89     12.6       -78.6      0.53       31.9
+ff_hot_1v08     7.93     5.30     15.3       -76.9      0.61       29.4
+ss_hot_low_r    7.59     5.29     15.1       -76.8      0.62       32.9
+ff_cold_high_r  5.11     8.34     12.7       -79.1      0.52       31.6
+tt_1v32         6.84     7.36     13.8       -78.7      0.57       35.3
+ss_hot_1v32     7.92     7.54     12.7       -79.2      0.54       36.2
+ff_cold_1v32    5.44     6.99     15.1       -78.0      0.61       34.8
 limit           10       4        10         -40        +-1        40
 =============== ======== ======== ========== ========== ========== ==========
 
 The supply current meets both its 80 uA row and the 10 uA budget row, and the gain, bandwidth,
-nominal feedthrough and gain loss rows hold at every corner. Over the 40 Monte Carlo samples at
-tt the worst LO at the IF was -47.2 dBc, which meets its row.
+nominal feedthrough, gain loss and LO drive rows hold at every corner. Over the 40 Monte Carlo
+samples at tt the worst LO at the IF was -45.0 dBc, which meets its row.
 
-Two rows are missed. The LO drive reads 46.1 to 57.7 uW against 40 uW. On the schematic at tt it
-is 32.7 uW, so the LO wiring adds about half again. Moving the LOP and LON tracks apart and
-narrowing them took the tt figure from 69.3 to 51.0 uW (``signoff sim signoff/mixer.toml lo_load
---corner tt`` before and after). The offset sigma over the 40 samples is 5.49 mV against 5 mV, and
-the mean plus and minus three sigma runs from -16.5 to +16.4 mV against +-15 mV. The sizing model
-estimated 4.87 mV. With the same 40 seeds, the layout before the LO tracks moved gave 3.96 mV, so
-the draw alone moves this figure by more than the row's margin. Both rows stay open in
-signoff/pending. Meeting the offset needs more switch area, which raises the LO drive, and L may
-not exceed 0.5 um, so within this architecture the two rows cannot both be met at the 40 uW budget.
+The two offset rows are missed. Over the 40 samples the offset sigma is 5.33 mV against 5 mV, and
+the mean plus and minus three sigma runs from -14.0 to +17.9 mV against +-15 mV. ``make mc
+RUNS=200`` on the same commit gives 5.10 mV and -14.3 to +16.3 mV (runs/mixer_mc.md), and the
+sizing model estimates 4.87 mV. The matching deck run by hand with the nominal models gives an
+offset of 0.02 mV, so the envelope follows from the sigma and not from a systematic offset. The
+layout before this one gave 5.49 mV over the 40 samples and 4.80 mV over 200, so the figure moves
+with the draw by about as much as the row's margin. Meeting the offset needs more switch area,
+and the next switch layout of the study doubles the width, which the LO drive row cannot afford.
+Both rows stay open in signoff/pending, with the attempts in the sizing report.
+
+Where the LO charge goes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the sized block took 51.0 uW of LO drive at tt and 57.7 uW at ss_hot_1v32,
+against 32.5 uW on the schematic at tt. Two changes brought it to 32.1 and 36.2 uW.
+
+The first is the LO on the middle diffusion. The kit gives each outer diffusion of a two-finger
+unit 0.68 um2 and 4.68 um of perimeter a finger, against 0.38 um2 and 2.38 um for the shared
+middle one. With the LO moved to the middle, the schematic at tt takes 26.7 uW in ``signoff sim
+signoff/mixer.toml lo_load --corner tt --schematic``.
+
+The second is the LO routing. The table below sums the coupling capacitors of the RC-extracted
+netlist by the net at their other end, before (commit 04fb984) and after (commit 9a13966). LOP and
+LON swing in antiphase, so the capacitance between them costs each pin twice its value.
+
+===================== =========== =========== ========== ==========
+other net             LOP before  LON before  LOP after  LON after
+                      (fF)        (fF)        (fF)       (fF)
+===================== =========== =========== ========== ==========
+VSS                   5.71        6.40        2.19       2.15
+LON or LOP            3.32        3.32        0.57       0.57
+GP and GN             3.40        4.69        1.43       1.30
+IBIAS                 1.64        2.61        0.46       0.42
+IFP and IFN           2.19        1.90        1.90       1.80
+total                 16.3        18.9        6.55       6.24
+===================== =========== =========== ========== ==========
+
+With the antiphase pair counted twice, the wiring fell from about 21 fF to about 7 fF a pin. Most
+of what is left towards the IF, the gates and IBIAS is the PCell's own Metal1 beside its poly, so
+routing cannot remove it. The sizing model adds 7 fF to each LO pin, and at ss_hot_1v32 it gives
+35.6 uW against the 36.2 uW of the extracted block.
 
 Faults
 ------
@@ -228,10 +278,14 @@ Faults
 Four faults, each a patch that signoff applies to a copy of the project, guard the tables, the
 layout and the benches. swapped_tables makes the table reader return PMOS data for NMOS and must
 fail ``make proof``. guard_ring_gap must fail ``make layout-check``. half_finger_switch draws MA1
-with fingers of half the width in the description, so schematic and layout agree and only the
-offset can show it, and it must fail if_offset_envelope. short_load draws every RLP segment at half
-its length in the layout only and must fail cg_loss; signoff's LVS also reports it, because it
-compares the summed length of series resistor segments.
+with fingers of half the width in the description, so schematic and layout agree and LVS passes. The
+unbalanced quad lets the LO through to the IF, and the fault must fail the nominal feedthrough row
+(-34.2 to -36.8 dBc at the binding corners against -40 dBc, in ``signoff sim signoff/mixer.toml
+conversion`` on a patched copy). It was first held to the offset envelope, which the sized block
+itself misses, so it could not turn that row from pass to fail, and the feedthrough row costs one
+conversion run a corner where the envelope costs 40 matching samples. short_load draws every RLP
+segment at half its length in the layout only and must fail cg_loss; signoff's LVS also reports it,
+because it compares the summed length of series resistor segments.
 
 Corners beyond the binding three
 --------------------------------

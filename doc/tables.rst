@@ -30,8 +30,8 @@ voltages are applied with the opposite sign, so every axis is a magnitude, and I
 are stored as magnitudes too. Each file holds the arrays below, indexed [L, VGS, VDS, VSB], and a
 header with the kit, a digest of the model files, the axes and the command that made it. The
 reader checks the header against the device, corner and temperature asked for. The header also
-holds a format number, 2 since Css and the low VDS points were added, and the reader refuses a
-table of another format and asks for it to be rebuilt.
+holds a format number, 3 since the junctions were stored apart, and the reader refuses a table
+of another format and asks for it to be rebuilt.
 
 ======== ==== =====================================
 quantity unit PSP operating-point values
@@ -46,10 +46,14 @@ cgg      F    cgg + cgsol + cgdol
 cgs      F    cgs + cgsol
 cdd      F    cdd + cgdol + cjd
 css      F    css + cgsol + cjs
+cjd      F    cjd
+cjs      F    cjs
 ======== ==== =====================================
 
 Cgg, Cgs, Cdd and Css are totals that include the overlap and junction parts, so Cdd and Css are
-the whole capacitance of the drain and source nodes. The PSP operating-point
+the whole capacitance of the drain and source nodes. Cjd and Cjs are those nodes' junctions alone,
+so that a user can put another diffusion's junction on a terminal. The mixer does this, because it
+draws the LO on the shared middle diffusion of each two-finger unit. The PSP operating-point
 capacitances are intrinsic only, and an fT taken from the intrinsic Cgg comes out several times too
 high in weak inversion.
 
@@ -108,6 +112,8 @@ gmb      -gmb'
 cgg      cgg'
 css      cdd'
 cdd      css'
+cjs      cjd'
+cjd      cjs'
 ======== ===============================
 
 Between zero and the first VDS point of 5 mV the current follows the weak-inversion law: it is

@@ -10,6 +10,7 @@ import statistics
 import subprocess
 import sys
 import time
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -608,8 +609,8 @@ def chart_variants(measured, path, made):
     axes.set_ylabel("sigma of the offset change (mV)")
     axes.legend(fontsize=8, frameon=False)
     axes.grid(True, axis="y", alpha=0.3)
-    figure.text(0.01, 0.01, f"made by {made}", fontsize=7, color="#555555")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, textwrap.fill(f"made by {made}", 130), fontsize=7, color="#555555")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(figure, path, "chart", CheckError)
     return Path(path).name
 
