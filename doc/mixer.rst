@@ -38,15 +38,14 @@ VSS         supply    ground, substrate and guard-ring tie
 
 The bias source must deliver 0.3536 uA at 27 C into IBIAS, proportional to absolute temperature
 (0.2747 uA at -40 C and 0.4219 uA at 85 C). The LO must swing 0.08 V peak on each pin about a
-common mode of 0.08 V, so its trough sits at 0 V and no source junction is forward biased.
+common mode of 0.08 V, so its trough sits at 0 V and no LO junction is forward biased.
 
 Devices
 -------
 
 Every matched transistor is listed once for each drawn unit of two 2 um fingers, so the schematic
-and the extracted netlist carry the same number of mismatch samples. Connections are given as
-drain, gate and source. The resistors are drawn as
-series segments of equal length.
+and the extracted netlist carry the same number of mismatch samples. Connections are given as drain,
+gate and source. The resistors are drawn as series segments of equal length.
 
 =================== ============= ================= ============================== =========
 device              kind          connections       size                           group
@@ -75,12 +74,12 @@ Sizing
 ``make size`` runs the study in ninversionsizer/sizing.py and writes the sizing file and the report
 runs/mixer_sizing.md with its charts. The model works from the device tables over one LO cycle
 sampled at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own source on
-the LO. The replica is looked up the same way with gate and drain at VB, and where its VDS turns
-negative over the cycle the tables are read with drain and source swapped. VB is the level at which
-the replica's cycle-average current equals IBIAS, and the IF level is where the load's drop equals
-the current of the two switches on the node. The conversion gain is the fundamental of gm times the
-IF node's impedance at the IF, times the coupling capacitors' share of the RF. The IF pole comes
-from RL, the switches' output conductance and the node capacitance (cif, the switches' IF-side
+the LO. The replica is looked up the same way with gate and outer diffusions at VB, and where its
+VDS turns negative over the cycle the tables are read with drain and source swapped. VB is the level
+at which the replica's cycle-average current equals IBIAS, and the IF level is where the load's drop
+equals the current of the two switches on the node. The conversion gain is the fundamental of gm
+times the IF node's impedance at the IF, times the coupling capacitors' share of the RF. The IF pole
+comes from RL, the switches' output conductance and the node capacitance (cif, the switches' IF-side
 capacitance, twice any IF capacitor and half the loads' substrate capacitance). The LO drive comes
 from the charge into the LO terminals over the cycle. The tables store the junctions apart from the
 node capacitances, so the model puts the middle diffusion's junction at the LO's own voltage on the

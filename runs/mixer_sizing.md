@@ -1,6 +1,6 @@
 # Mixer sizing
 
-Made by `make size` on 6b5426d + uncommitted changes, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
+Made by `make size` on b0df2b3, reading the device tables in build/tables (ihp-sg13g2 models sha256:ca13189e09bc84d6).
 
 ## Method
 
@@ -86,8 +86,8 @@ The study's choice: the targets cannot all be met, so the point of least offset 
 |---|---|
 | ngspice runs of the study (passives) | 5 |
 | table operating points looked up | 37,674,391 |
-| time of the study | 67.3 s |
+| time of the study | 83.3 s |
 | candidates times sizing corners | 10,133,760 |
-| one schematic conversion transient, mean of the sample | 8.4 s over 2 runs |
-| brute-force transient sweep of the same grid, scaled | 8.51e+07 s of one core (3 core-years) |
-| ratio of brute force to the study | 1.26e+06 |
+| one schematic conversion transient, mean of the sample | 9.9 s over 2 runs |
+| brute-force transient sweep of the same grid, scaled | 1e+08 s of one core (3 core-years) |
+| ratio of brute force to the study | 1.2e+06 |
