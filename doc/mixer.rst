@@ -13,10 +13,10 @@ since the LO sits below the IF, the middle diffusion still works as the source.
 
 The switches are biased by an LO-driven replica. MR1 and MR2 copy one switch pair with gate and
 outer diffusions tied to the bias node, which is the IBIAS pin, and their middle diffusions on LOP
-and LON. The reference current flows into IBIAS, so the bias node settles where the replica's average current under the
-real LO equals the reference. CD filters the ripple at twice the LO frequency, and RBP and RBN carry
-the bias to the switch gates behind the RF coupling capacitors CCP and CCN. The switches run in weak
-inversion, a few hundred nA each averaged over the LO cycle.
+and LON. The reference current flows into IBIAS, so the bias node settles where the replica's
+average current under the real LO equals the reference. CD filters the ripple at twice the LO
+frequency, and RBP and RBN carry the bias to the switch gates behind the RF coupling capacitors CCP
+and CCN. The switches run in weak inversion, a few hundred nA each averaged over the LO cycle.
 
 Every size and bias value comes from designs/mixer/sizing.toml, which ``make size`` writes from the
 device tables. The views and every bench read it, so nothing is typed twice.
@@ -231,13 +231,13 @@ samples at tt the worst LO at the IF was -45.0 dBc, which meets its row.
 
 The two offset rows are missed. Over the 40 samples the offset sigma is 5.33 mV against 5 mV, and
 the mean plus and minus three sigma runs from -14.0 to +17.9 mV against +-15 mV. ``make mc
-RUNS=200`` on the same commit gives 5.10 mV and -14.3 to +16.3 mV (runs/mixer_mc.md), and the
-sizing model estimates 4.87 mV. The matching deck run by hand with the nominal models gives an
+RUNS=200`` on the same commit gives 5.10 mV and -14.3 to +16.3 mV (runs/mixer_mc.md), and the sizing
+model estimates 4.87 mV. The matching deck run directly in ngspice with the nominal models gives an
 offset of 0.02 mV, so the envelope follows from the sigma and not from a systematic offset. The
 layout before this one gave 5.49 mV over the 40 samples and 4.80 mV over 200, so the figure moves
-with the draw by about as much as the row's margin. Meeting the offset needs more switch area,
-and the next switch layout of the study doubles the width, which the LO drive row cannot afford.
-Both rows stay open in signoff/pending, with the attempts in the sizing report.
+with the draw by about as much as the row's margin. Meeting the offset needs more switch area, and
+the next switch layout of the study doubles the width, which the LO drive row cannot afford. Both
+rows stay open in signoff/pending, with the attempts in the sizing report.
 
 Where the LO charge goes
 ~~~~~~~~~~~~~~~~~~~~~~~~

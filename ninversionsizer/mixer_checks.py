@@ -1056,6 +1056,16 @@ def markdown_table(rows):
     return "\n".join(lines)
 
 
+def section_lines(sections):
+    """Each section under its heading, text as paragraphs and row lists as tables."""
+    lines = []
+    for section in sections:
+        lines += [f"## {section.title}", ""]
+        for part in section.body:
+            lines += [part if isinstance(part, str) else markdown_table(part), ""]
+    return lines
+
+
 def summary_rows(sections):
     rows = [("check", "figure", "value", "reference", "limit", "result")]
     for section in sections:
@@ -1086,10 +1096,7 @@ def report(sections, results, seconds, revision, workers):
              "(`python -m ninversionsizer.mixer_checks`) on the commit in the first line, "
              "with each deck and log in build/runs/mixer_checks.", "",
              markdown_table(summary_rows(sections)), ""]
-    for section in sections:
-        lines += [f"## {section.title}", ""]
-        for part in section.body:
-            lines += [part if isinstance(part, str) else markdown_table(part), ""]
+    lines += section_lines(sections)
     lines += ["## Runs", "",
               f"{len(results.runs)} ngspice runs on {workers} workers took {seconds:.0f} s of "
               "wall time, one thread a run.", ""]

@@ -652,12 +652,6 @@ def time_transients(study, runs, folder):
 
 
 # report
-def markdown_table(rows):
-    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows[1:]]
-    return "\n".join(lines)
-
-
 def summary_rows(sections):
     rows = [("check", "figure", "model", "simulated", "difference", "limit", "result",
              "command")]
@@ -689,12 +683,9 @@ def report(sections, made, revision, seconds, workers):
              "run_study, and every simulated figure from the command named in its row, on "
              f"commit {revision}. Runs and decks are kept in build/sizing_checks.",
              "",
-             markdown_table(summary_rows(sections)),
+             mixer_checks.markdown_table(summary_rows(sections)),
              ""]
-    for section in sections:
-        lines += [f"## {section.title}", ""]
-        for part in section.body:
-            lines += [part if isinstance(part, str) else markdown_table(part), ""]
+    lines += mixer_checks.section_lines(sections)
     lines += ["## Runs", "",
               f"The checks took {seconds / 60:.0f} minutes of wall time on {workers} cores, one "
               "ngspice thread a run.", "", verdict(sections), ""]
