@@ -9,8 +9,8 @@ import shutil
 import statistics
 import subprocess
 import sys
-import time
 import textwrap
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
