@@ -7,7 +7,8 @@ BUILD = build/$(BLOCK)
 VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/bias.spice $(BUILD)/$(BLOCK).gds \
 	$(BUILD)/$(BLOCK).lef
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
-	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/mixer.py ninversionsizer/netlist.py \
+	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/$(BLOCK)/description.py \
+	ninversionsizer/$(BLOCK)/layout.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
@@ -39,29 +40,29 @@ TABLES = build/tables/.built
 
 tables: $(TABLES)
 
-$(TABLES): ninversionsizer/tables.py ninversionsizer/kit.py | $(STAMP)
-	$(PYTHON) -m ninversionsizer.tables build
+$(TABLES): ninversionsizer/tables/build.py ninversionsizer/kit.py | $(STAMP)
+	$(PYTHON) -m ninversionsizer.tables.build build
 	touch $@
 
 # The proof and the charts read the tables that are there and fail when one is missing. They do
 # not rebuild them, so a fault's copy of the project runs on the tables it was copied with.
 proof: | $(STAMP)
-	$(PYTHON) -m ninversionsizer.proof
+	$(PYTHON) -m ninversionsizer.tables.proof
 
 charts: | $(STAMP)
-	$(PYTHON) -m ninversionsizer.charts
+	$(PYTHON) -m ninversionsizer.tables.charts
 
 speed: | $(STAMP)
-	$(PYTHON) -m ninversionsizer.speed
+	$(PYTHON) -m ninversionsizer.tables.speed
 
 # sizing study, which rewrites the sizing file that the views are built from
 size: export PDK = ihp-sg13g2
 size: $(TABLES)
-	$(PYTHON) -m ninversionsizer.sizing
+	$(PYTHON) -m ninversionsizer.$(BLOCK).sizing
 
 # checks
 layout-check: views
-	$(PYTHON) -m ninversionsizer.layout_check $(BLOCK)
+	$(PYTHON) -m ninversionsizer.layout.check $(BLOCK)
 
 signoff: export PDK = ihp-sg13g2
 signoff: views
@@ -70,18 +71,18 @@ signoff: views
 # schematic gain that cg_loss is taken against
 prelayout: export PDK = ihp-sg13g2
 prelayout: views
-	$(PYTHON) -m ninversionsizer.prelayout
+	$(PYTHON) -m ninversionsizer.$(BLOCK).prelayout
 
 # studies
 RUNS ?= 200
 
 bench-checks: export PDK = ihp-sg13g2
 bench-checks: views | $(STAMP)
-	$(PYTHON) -m ninversionsizer.mixer_checks
+	$(PYTHON) -m ninversionsizer.$(BLOCK).bench_checks
 
 mc: export PDK = ihp-sg13g2
 mc: views
-	$(PYTHON) -m ninversionsizer.monte_carlo --runs $(RUNS)
+	$(PYTHON) -m ninversionsizer.$(BLOCK).monte_carlo --runs $(RUNS)
 
 # LO drive of the schematic at the typical corner, as sign-off runs the bench
 lo-load: export PDK = ihp-sg13g2
@@ -97,4 +98,4 @@ test: setup views tables
 # sizing model against simulation
 sizing-checks: export PDK = ihp-sg13g2
 sizing-checks: views | $(STAMP)
-	$(PYTHON) -m ninversionsizer.sizing_checks
+	$(PYTHON) -m ninversionsizer.$(BLOCK).sizing_checks

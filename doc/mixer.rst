@@ -71,7 +71,7 @@ chosen point has its pole at 14 MHz at the worst corner without them.
 Sizing
 ------
 
-``make size`` runs the study in ninversionsizer/sizing.py and writes the sizing file and the report
+``make size`` runs the study in ninversionsizer/mixer/sizing.py and writes the sizing file and the report
 runs/mixer_sizing.md with its charts. The model works from the device tables over one LO cycle
 sampled at 64 phases. Each switch is looked up at its own VGS, VDS and VSB against its own source on
 the LO. The replica is looked up the same way with gate and outer diffusions at VB, and where its
@@ -173,7 +173,7 @@ Four benches under benches/mixer/ measure the binding rows. Each is a plain ngsp
 instantiates the block, feeds it from {vdd} and takes cif, rf_amp, f_lo and f_if from the corner,
 with the RF at f_lo + f_if. The bias comes from build/mixer/bias.spice, which ``make views`` writes
 from the sizing file and signoff includes in every run. The RF, LO and reference sources and the IF
-loads are ideal and belong to the bench. ``python -m ninversionsizer.post BENCH`` reads the
+loads are ideal and belong to the bench. ``python -m ninversionsizer.mixer.post BENCH`` reads the
 waveforms that the deck writes and prints the figures.
 
 ============ ======================================================= =============================

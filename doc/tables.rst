@@ -140,7 +140,7 @@ Commands
 command         what it does
 =============== =================================================================================
 ``make tables`` Builds all 30 tables into build/tables, one ngspice run per corner and
-                temperature, run in parallel. It reruns when tables.py or kit.py changes.
+                temperature, run in parallel. It reruns when tables/build.py or kit.py changes.
 ``make charts`` Draws the four charts below into doc/tables from the built tables.
 ``make proof``  Checks the tables against independent ngspice decks (see Proof).
 ``make speed``  Times the table build against one ngspice run per point, and the lookup.
@@ -150,7 +150,7 @@ The build must stay within 10 minutes on 2 cores. ``taskset -c 6,7 make tables``
 commit 7cdccca + uncommitted changes, with the 16-point VDS axis.
 
 The unit tests use a small table in tests/cases/tables (mos_tt at 27 C on a coarser grid), made
-by ``python -m ninversionsizer.tables small --out tests/cases/tables``.
+by ``python -m ninversionsizer.tables.build small --out tests/cases/tables``.
 
 Charts
 ------

@@ -4,18 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, lef, mixer, netlist, spice
+from . import kit, lef, netlist, spice
+from .mixer import description as mixer
 from .devices import DescriptionError
 
 BLOCKS = {"mixer": mixer}
 SIZING = "designs/{block}/sizing.toml"
-LAYOUT = kit.ROOT / "ninversionsizer" / "layout" / "{block}.py"
+LAYOUT = kit.ROOT / "ninversionsizer" / "{block}" / "layout.py"
 
 
 def write_netlist(name, out):
     if name not in BLOCKS:
         raise DescriptionError(f"block {name} is unknown, known are {', '.join(BLOCKS)}")
-    block = BLOCKS[name].description()
+    block = BLOCKS[name].block()
     out.mkdir(parents=True, exist_ok=True)
 
     description = out / f"{name}.json"

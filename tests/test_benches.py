@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from ninversionsizer import kit, post
+from ninversionsizer import kit
+from ninversionsizer.mixer import post
 from ninversionsizer.spectrum import engineering
 
 BENCHES = kit.ROOT / "benches" / "mixer"

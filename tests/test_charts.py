@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from ninversionsizer import charts
+from ninversionsizer.tables import charts
 
 CASES = Path(__file__).parent / "cases" / "tables"
 LENGTHS = ["--lengths", "0.13", "0.25", "1.0"]

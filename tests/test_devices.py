@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ninversionsizer import mixer
+from ninversionsizer.mixer import description as mixer
 from ninversionsizer.devices import Block, Capacitor, DescriptionError, Mos, Resistor
 
 
@@ -15,7 +15,7 @@ def block(*devices, pins=("D", "G", "S", "B")):
 
 
 def test_json_round_trip():
-    original = mixer.description()
+    original = mixer.block()
     assert Block.from_json(original.to_json()) == original
 
 

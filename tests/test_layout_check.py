@@ -1,9 +1,10 @@
 import klayout.db as db
 import pytest
 
-from ninversionsizer import layout_check, mixer
+from ninversionsizer.layout import check as layout_check
+from ninversionsizer.mixer import description as mixer
 from ninversionsizer.devices import Block, Mos, Resistor
-from ninversionsizer.layout_check import check
+from ninversionsizer.layout.check import check
 
 POLY = (5, 0)
 ACTIV = (1, 0)

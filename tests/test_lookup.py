@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from ninversionsizer import lookup
-from ninversionsizer.tables import AXIS_NAMES, QUANTITIES, TableError
+from ninversionsizer.tables import lookup
+from ninversionsizer.tables.build import AXIS_NAMES, QUANTITIES, TableError
 
 CASES = lookup.Path(__file__).parent / "cases" / "tables"
 EDGE = 1e-3

@@ -1,6 +1,6 @@
 import pytest
 
-from ninversionsizer import mixer
+from ninversionsizer.mixer import description as mixer
 from ninversionsizer.devices import DescriptionError
 from ninversionsizer.layout.arrange import SWAP, load_segments, quad_rows
 
@@ -34,13 +34,13 @@ def test_quad_too_short():
 def test_no_if_capacitor_without_its_section():
     values = mixer.load_sizing()
     values.pop("if_capacitor", None)
-    assert mixer.description(values).group("if_capacitor") == []
+    assert mixer.block(values).group("if_capacitor") == []
 
 
 def test_if_capacitor_halves_are_anti_parallel():
     values = mixer.load_sizing()
     values["if_capacitor"] = {"side_um": 8.0}
-    halves = mixer.description(values).group("if_capacitor")
+    halves = mixer.block(values).group("if_capacitor")
     assert [(cap.name, cap.plus, cap.minus, cap.width, cap.length) for cap in halves] == [
         ("CIF1", "IFP", "IFN", 8.0, 8.0), ("CIF2", "IFN", "IFP", 8.0, 8.0)]
 
@@ -49,14 +49,14 @@ def test_if_capacitor_too_small():
     values = mixer.load_sizing()
     values["if_capacitor"] = {"side_um": 2.0}
     with pytest.raises(DescriptionError, match="IF capacitor side 2.0 um is under 2.5 um"):
-        mixer.description(values)
+        mixer.block(values)
 
 
 def test_if_capacitor_lacks_its_side():
     values = mixer.load_sizing()
     values["if_capacitor"] = {}
     with pytest.raises(DescriptionError, match="side_um"):
-        mixer.description(values)
+        mixer.block(values)
 
 
 @pytest.mark.parametrize("segments", range(1, 9))
@@ -84,7 +84,7 @@ def test_quad_rows_common_centroid():
     values = mixer.load_sizing()
     values["quad"]["units_per_switch"] = 8
     values["replica"]["units_per_side"] = 2
-    rows = quad_rows(mixer.description(values))
+    rows = quad_rows(mixer.block(values))
 
     # the mirror about the axis swaps the pairs of each switch and keeps the replica
     mirror = {name: SWAP[name] for name in mixer.SWITCHES} | {name: name for name in mixer.REPLICAS}
@@ -99,4 +99,4 @@ def test_quad_rows_refuse_a_broken_pattern():
     values = mixer.load_sizing()
     values["quad"]["units_per_switch"] = 6
     with pytest.raises(ValueError, match="multiple of 4"):
-        quad_rows(mixer.description(values))
+        quad_rows(mixer.block(values))

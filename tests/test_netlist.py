@@ -1,4 +1,5 @@
-from ninversionsizer import mixer, netlist
+from ninversionsizer import netlist
+from ninversionsizer.mixer import description as mixer
 from ninversionsizer.devices import KINDS, Block, Capacitor, Resistor
 
 
@@ -14,7 +15,7 @@ def parameters(words):
     return dict(word.split("=") for word in words if "=" in word)
 
 
-MIXER = netlist.subcircuit(mixer.description(), header="test")
+MIXER = netlist.subcircuit(mixer.block(), header="test")
 
 
 def test_only_kit_devices_carry_m():
@@ -38,7 +39,7 @@ def test_mixer_pins_and_transistors():
 
 
 def test_quad_length():
-    quad = {f"X{device.name}" for device in mixer.description().group("quad")}
+    quad = {f"X{device.name}" for device in mixer.block().group("quad")}
     lengths = [parameters(words)["l"] for words in instances(MIXER) if words[0] in quad]
     assert len(lengths) == 18
     assert all(float(length.removesuffix("u")) >= 0.35 for length in lengths)

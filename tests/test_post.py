@@ -8,8 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from ninversionsizer import post
-from ninversionsizer.post import BenchError
+from ninversionsizer.mixer import post
+from ninversionsizer.mixer.post import BenchError
 
 START = 400e-9
 F_LO = 2.448e9
@@ -384,7 +384,7 @@ def test_no_corner(tmp_path, capsys):
 def test_module_entry(tmp_path):
     bench(tmp_path, "matching", {post.MATCHING_IF: 0.02, F_LO: 0.002}, offset=-2e-3,
           window=125e-9, points=8192)
-    result = subprocess.run([sys.executable, "-m", "ninversionsizer.post", "matching"],
+    result = subprocess.run([sys.executable, "-m", "ninversionsizer.mixer.post", "matching"],
                             env=dict(os.environ, **environment(tmp_path)), capture_output=True,
                             text=True, check=False)
     assert result.returncode == 0, result.stderr

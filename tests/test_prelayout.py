@@ -1,7 +1,7 @@
 import pytest
 
-from ninversionsizer import prelayout
-from ninversionsizer.prelayout import PrelayoutError
+from ninversionsizer.mixer import prelayout
+from ninversionsizer.mixer.prelayout import PrelayoutError
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 HEADER = "row,where,value,unit,netlist\n"

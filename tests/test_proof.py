@@ -3,8 +3,8 @@ from dataclasses import replace
 
 import pytest
 
-from ninversionsizer import lookup, proof
-from ninversionsizer.proof import Point, ProofError
+from ninversionsizer.tables import lookup, proof
+from ninversionsizer.tables.proof import Point, ProofError
 
 CASES = lookup.Path(__file__).parent / "cases" / "tables"
 DECK = {"id": 1e-6, "gm": 2e-5, "cgs": 1e-14}

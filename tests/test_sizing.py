@@ -4,7 +4,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ninversionsizer import mixer, sizing
+from ninversionsizer.mixer import description as mixer, sizing
 
 TARGETS = sizing.TARGETS
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from ninversionsizer import monte_carlo, sizing_checks
-from ninversionsizer.sizing_checks import CheckError
+from ninversionsizer.mixer import monte_carlo, sizing_checks
+from ninversionsizer.mixer.sizing_checks import CheckError
 
 LIMITS = Path(__file__).parent / "fixtures" / "mixer.limits.toml"
 

@@ -6,8 +6,8 @@ import textwrap
 import numpy as np
 import pytest
 
-from ninversionsizer import speed, tables
-from ninversionsizer.speed import SpeedError
+from ninversionsizer.tables import build as tables, speed
+from ninversionsizer.tables.speed import SpeedError
 
 CASES = tables.Path(__file__).parent / "cases" / "tables"
 

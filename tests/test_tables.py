@@ -4,8 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
-from ninversionsizer import kit, tables
-from ninversionsizer.tables import TableError, read_table
+from ninversionsizer import kit
+from ninversionsizer.tables import build as tables
+from ninversionsizer.tables.build import TableError, read_table
 
 CASES = tables.Path(__file__).parent / "cases" / "tables"
 NMOS = CASES / "sg13_lv_nmos_mos_tt_27C.npz"

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import layers
-from .devices import Block, DescriptionError, Resistor
-from .layers import LAYERS
+from .. import layers
+from ..devices import Block, DescriptionError, Resistor
+from ..layers import LAYERS
 
-BUILD = Path(__file__).resolve().parent.parent / "build"
+BUILD = Path(__file__).resolve().parents[2] / "build"
 OPTIONS = ("LAYOUT_RINGS", "LAYOUT_MATCHED", "LAYOUT_MIRRORED")
 
 # GDS layers
@@ -356,8 +356,7 @@ def check(gds_path, description_path, rings, matched, mirrored):
 
 
 def block_options(block):
-    package = __package__ or "ninversionsizer"
-    name = f"{package}.{block}"
+    name = f"ninversionsizer.{block}.description"
     if not block.isidentifier():
         sys.exit(f"layout check: {block!r} is not a block name")
     try:
@@ -373,7 +372,7 @@ def block_options(block):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.layout_check",
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.layout.check",
                                      description="Check guard rings, dummies and mirrored routes.")
     parser.add_argument("block", help="block name, for example mixer")
     parser.add_argument("--build", type=Path, default=BUILD, help="build folder")

@@ -17,8 +17,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import kit
-from .charts import save
+from .. import kit
+from ..tables.charts import save
 
 CONFIG = "signoff/mixer.toml"
 BENCH = "matching"
@@ -229,7 +229,7 @@ def check_output(stdout, stderr, returncode):
 def command(options):
     if not options.schematic and options.out == OUT and options.folder == FOLDER:
         return f"make mc RUNS={options.runs}"
-    words = ["python", "-m", "ninversionsizer.monte_carlo", "--runs", str(options.runs)]
+    words = ["python", "-m", "ninversionsizer.mixer.monte_carlo", "--runs", str(options.runs)]
     if options.schematic:
         words.append("--schematic")
     if options.out != OUT:
@@ -344,7 +344,7 @@ def study(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.monte_carlo")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.monte_carlo")
     parser.add_argument("--runs", type=int, default=RUNS, help="samples, %(default)s by default")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate the schematic in place of the extracted netlist")

@@ -3,11 +3,11 @@
 import tomllib
 from pathlib import Path
 
-from .devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor
+from ..devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor
 
 NAME = "mixer"
 PINS = ("RFP", "RFN", "LOP", "LON", "IBIAS", "IFP", "IFN", "VDD", "VSS")
-SIZING = Path(__file__).resolve().parent.parent / "designs" / NAME / "sizing.toml"
+SIZING = Path(__file__).resolve().parents[2] / "designs" / NAME / "sizing.toml"
 
 MAX_LO_AMPLITUDE = 0.4
 MIN_QUAD_LENGTH = 0.35
@@ -60,7 +60,7 @@ def check_sizing(sizing):
         raise DescriptionError(f"LO amplitude {amplitude} V is over {MAX_LO_AMPLITUDE} V peak")
 
 
-def description(sizing=None):
+def block(sizing=None):
     if sizing is None:
         sizing = load_sizing()
     check_sizing(sizing)

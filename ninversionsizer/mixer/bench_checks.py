@@ -2,30 +2,28 @@
 
 import argparse
 import math
-import re
-import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
-from scipy.special import iv
 
-from . import kit, lookup, mixer, post, spice
-from .devices import DescriptionError
-from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
-from .tables import TableError
+from .. import kit
+from ..devices import DescriptionError
+from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
+from ..tables import lookup
+from ..tables.build import TableError
+from . import post
+from .bench_runs import (NETLIST, CheckError, Run, deck_parameter, fragment, read_columns,
+                         read_printed, run_all)
+from .hand_model import geometry, replica_current, solve_bias, supply_current, weak_gain
+from .judgement import (Judged, Section, console_table, failed, finite, interval_within,
+                        markdown_table, percent, relation, section_lines, share_error,
+                        summary_rows, within, within_share, worst)
+
 
 SOURCES = ("ninversionsizer", "benches", "designs")
 
-BENCHES = kit.ROOT / "benches" / "mixer"
-FRAGMENTS = BENCHES / "checks"
-NETLIST = kit.ROOT / "build" / "mixer" / "mixer.spice"
-BIAS_DECK = kit.ROOT / "build" / "mixer" / "bias.spice"
 RUNS = kit.ROOT / "build" / "runs" / "mixer_checks"
 TABLES = kit.ROOT / "build" / "tables"
 REPORT = kit.ROOT / "runs" / "mixer_checks.md"
@@ -33,8 +31,6 @@ COMMAND = "make bench-checks"
 
 DEVICE = "sg13_lv_nmos"
 WORKERS = 3
-RUN_TIMEOUT = 900
-PHASES = 720
 
 # limits
 GAIN_SHARE = 0.10
@@ -73,51 +69,9 @@ SMALL_RF_AMP = "5m"
 SETTLE_LONG = 2
 SEED = 1
 
-WAVES = post.WAVES
 GATES = ("v(xmixer.gp)", "v(xmixer.gn)")
 BIAS = "v(ibias)"
 OPERATING_POINT = ("v(ibias)", "v(ifp)", "v(ifn)", "id_unit", "gm_unit")
-
-
-class CheckError(RuntimeError):
-    pass
-
-
-# judgements
-def finite(*values):
-    return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
-
-
-def share_error(value, reference):
-    """Error of value against reference as a share of the reference, NaN when undefined."""
-    if not finite(value, reference) or reference == 0:
-        return math.nan
-    return value / reference - 1
-
-
-def within_share(value, reference, share):
-    error = share_error(value, reference)
-    return math.isfinite(error) and abs(error) <= share
-
-
-def within(value, reference, limit):
-    return finite(value, reference) and abs(value - reference) <= limit
-
-
-def worst(differences):
-    """Key and value of the largest difference by magnitude; a value that is not finite wins."""
-    if not differences:
-        raise CheckError("no differences to judge")
-    for key, value in differences.items():
-        if not finite(value):
-            return key, value
-    key = max(differences, key=lambda name: abs(differences[name]))
-    return key, differences[key]
-
-
-def interval_within(low, high, measured, share):
-    """A measurement against a prediction that a bound turns into an interval."""
-    return finite(low, high, measured) and low * (1 - share) <= measured <= high * (1 + share)
 
 
 def settle_rule(name):
@@ -159,28 +113,6 @@ def settle_changes(short, long):
     return results
 
 
-# run outputs
-def judge_run(returncode, text, source):
-    if returncode != 0:
-        raise CheckError(f"{source}: ngspice exited with status {returncode}")
-    errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
-    if errors:
-        raise CheckError(f"{source}: {errors[0]}")
-
-
-def read_printed(text, names, source):
-    """Values that a deck printed as name = value, each exactly once and finite."""
-    return spice.printed(text, names, source, CheckError)
-
-
-def read_columns(path, names, scale="frequency"):
-    """Scale and named columns of a wrdata file of an AC analysis."""
-    sweep, columns = read_data(path, names, scale, least=2, error=CheckError)
-    if not np.all(np.diff(sweep) > 0):
-        raise CheckError(f"{path}: the {scale} does not rise")
-    return sweep, columns
-
-
 # IF node response
 def level_db(frequencies, magnitudes, frequency):
     """Magnitude in dB at one frequency, interpolated on a log frequency axis."""
@@ -209,266 +141,6 @@ def corner_frequency(frequencies, magnitudes, reference):
     low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
     share = (levels[index - 1] - target) / (levels[index - 1] - levels[index])
     return math.exp(low + share * (high - low))
-
-
-# device tables
-def branch_average(table, length, fingers, gate, drain, source):
-    """Cycle average of a device's current and a bound on the phases that leave the table.
-
-    The terminal voltages are arrays over one LO cycle with the bulk at 0 V. The lower of drain
-    and source acts as the source, and current from source to drain counts negative. A phase
-    outside the table on the low-VGS, low-VDS or high-VSB side is taken at the table edge, which
-    bounds its current from above, and is kept apart from the average.
-    """
-    gate, drain, source = np.broadcast_arrays(*(np.asarray(value, dtype=float)
-                                                for value in (gate, drain, source)))
-    forward = drain >= source
-    low = np.minimum(drain, source)
-    vgs, vds, vsb = gate - low, np.abs(drain - source), low
-    axes = table.axes
-    tolerance = lookup.TOLERANCE
-    if (vgs.max() > axes["vgs_v"][-1] + tolerance or vds.max() > axes["vds_v"][-1] + tolerance
-            or vsb.min() < axes["vsb_v"][0] - tolerance):
-        raise TableError(f"a phase lies past the top of the {table.device} table "
-                         f"(VGS up to {vgs.max():.3f} V, VDS up to {vds.max():.3f} V, "
-                         f"VSB down to {vsb.min():.3f} V), where the edge bounds nothing")
-    inside = ((vgs >= axes["vgs_v"][0] - tolerance) & (vds >= axes["vds_v"][0] - tolerance)
-              & (vsb <= axes["vsb_v"][-1] + tolerance))
-    current = table.at(length, np.clip(vgs, axes["vgs_v"][0], axes["vgs_v"][-1]),
-                       np.clip(vds, axes["vds_v"][0], axes["vds_v"][-1]),
-                       np.clip(vsb, axes["vsb_v"][0], axes["vsb_v"][-1]),
-                       fingers=fingers)["id"]
-    signed = np.where(forward, current, -current)
-    return {"average": float(np.mean(np.where(inside, signed, 0.0))),
-            "bound": float(np.mean(np.where(inside, 0.0, current))),
-            "outside": float(1 - np.mean(inside))}
-
-
-@dataclass(frozen=True)
-class Geometry:
-    length: float
-    switch_units: int
-    switch_fingers: int
-    replica_fingers: int
-
-
-def geometry(sizing=None):
-    sizing = mixer.load_sizing() if sizing is None else sizing
-    try:
-        quad, replica = sizing["quad"], sizing["replica"]
-        return Geometry(quad["length_um"], quad["units_per_switch"],
-                        quad["units_per_switch"] * quad["fingers_per_unit"],
-                        replica["units_per_side"] * replica["fingers_per_unit"])
-    except KeyError as error:
-        raise CheckError(f"sizing lacks {error}") from None
-
-
-def lo_waves(lo_cm, lo_amp, phases=PHASES):
-    phase = np.linspace(0, 2 * np.pi, phases, endpoint=False)
-    return lo_cm + lo_amp * np.sin(phase), lo_cm - lo_amp * np.sin(phase)
-
-
-def replica_current(table, shape, vb, lo_cm, lo_amp):
-    lop, lon = lo_waves(lo_cm, lo_amp)
-    parts = [branch_average(table, shape.length, shape.replica_fingers, vb, vb, source)
-             for source in (lop, lon)]
-    return {key: sum(part[key] for part in parts) for key in ("average", "bound")} | {
-        "outside": max(part["outside"] for part in parts)}
-
-
-def supply_current(table, shape, vb, vif, lo_cm, lo_amp, ibias):
-    """Supply current predicted from the tables: IBIAS and the four switches over one LO cycle."""
-    lop, lon = lo_waves(lo_cm, lo_amp)
-    parts = [branch_average(table, shape.length, shape.switch_fingers, vb, vif, source)
-             for source in (lop, lon)]
-    return {"supply": ibias + 2 * sum(part["average"] for part in parts),
-            "bound": 2 * sum(part["bound"] for part in parts),
-            "switch": parts[0]["average"],
-            "outside": max(part["outside"] for part in parts)}
-
-
-def solve_bias(table, shape, ibias, lo_cm, lo_amp, low=0.05, high=1.0):
-    """VB at which the replica's cycle average equals IBIAS, phases off the table taken as zero."""
-    def excess(vb):
-        return replica_current(table, shape, vb, lo_cm, lo_amp)["average"] - ibias
-    if not excess(low) < 0 < excess(high):
-        raise CheckError(f"the replica average does not cross {ibias * 1e6:g} uA between "
-                         f"{low:g} and {high:g} V")
-    return brentq(excess, low, high, xtol=1e-6)
-
-
-def large_lo(x):
-    """Fundamental of exp(x sin) against its first-order term, 2 I1(x) / x."""
-    return 2 * iv(1, x) / x if x else 1.0
-
-
-def weak_gain(table, shape, vb, vif, lo_cm, lo_amp, load, gate_share):
-    """Conversion gain of a weakly inverted quad with the LO on the sources, several ways.
-
-    Each switch carries id = ID exp(vg / (n UT) - vs / UT) about its point. The cross term of
-    the second-order expansion is -gm vg vs / UT, and with vg = +-vRF / 2 at the gates and
-    vs = +-a sin at the sources the four switches give CG = gm RL a / UT, a per side. Eq. 5.23
-    of the thesis puts the source in the exponent with 1 / (n UT) and reads 1 / n of this.
-    """
-    values = table.at(shape.length, vb - lo_cm, vif - lo_cm, lo_cm, fingers=shape.switch_fingers)
-    quantity = {name: float(values[name]) for name in ("id", "gm", "gmb", "gds", "n", "ic")}
-    thermal = table.thermal_voltage
-    gm, slope = quantity["gm"], quantity["n"]
-    source = (quantity["gm"] + quantity["gmb"] + quantity["gds"]) / quantity["id"]
-    load_share = 1 / (1 + 2 * quantity["gds"] * load)
-    common = gate_share * load_share
-    ekv = gm * load * lo_amp / thermal
-    thesis = gm * load * (2 * lo_amp) / (2 * slope * thermal)
-    return quantity | {
-        "thermal": thermal, "source": source, "load_share": load_share,
-        "ekv": ekv, "thesis": thesis, "thesis_per_side": thesis / 2,
-        "ekv_corrected": ekv * common * large_lo(lo_amp / thermal),
-        "thesis_corrected": thesis * common * large_lo(lo_amp / (slope * thermal)),
-        "expected": gm * source * load * lo_amp * common * large_lo(lo_amp * source),
-        "large_lo": large_lo(lo_amp * source)}
-
-
-# decks
-def fragment(name):
-    path = FRAGMENTS / name
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    return path.read_text()
-
-
-def deck_parameter(text, name):
-    """Value of a plain .param of a deck, as a number."""
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            match = re.search(rf"\b{re.escape(name)}\s*=\s*([^\s{{}}=]+)(?=\s|$)", line)
-            if match:
-                return engineering(match.group(1))
-    raise CheckError(f"the deck has no plain .param {name}")
-
-
-def substitute(text, values):
-    """The deck with the given plain .param values replaced, each found exactly once."""
-    lines = text.splitlines()
-    for name, value in values.items():
-        pattern = re.compile(rf"(\b{re.escape(name)}\s*=\s*)([^\s{{}}=]+)(?=\s|$)")
-        hits = [index for index, line in enumerate(lines)
-                if line.lower().startswith(".param") and pattern.search(line)]
-        if len(hits) != 1:
-            raise CheckError(f"the deck has {len(hits)} plain .param {name}, not one")
-        lines[hits[0]] = pattern.sub(lambda match: match.group(1) + value, lines[hits[0]])
-    return "\n".join(lines) + "\n"
-
-
-def analysis_line(lines):
-    hits = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
-    if len(hits) != 1:
-        raise CheckError(f"the deck has {len(hits)} .tran lines, not one")
-    return hits[0]
-
-
-def add_probes(text, probes):
-    lines = text.splitlines()
-    found = {"linearize": 0, "wrdata": 0}
-    for index, line in enumerate(lines):
-        word = line.split()[0].lower() if line.split() else ""
-        if word in found:
-            found[word] += 1
-            lines[index] = line.rstrip() + " " + " ".join(probes)
-    if found["wrdata"] != 1:
-        raise CheckError(f"the deck has {found['wrdata']} wrdata lines, not one")
-    return "\n".join(lines) + "\n"
-
-
-def bias_text(path=BIAS_DECK):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing; make views writes it")
-    return path.read_text()
-
-
-def silence(text, keep):
-    """The bandwidth deck with every RF tone but one set to zero."""
-    pattern = re.compile(r"^(vrf[pn](\d+))\s+(\S+)\s+(\S+)\s+sin\(")
-    lines, kept = [], 0
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if match and int(match.group(2)) != keep:
-            line = f"{match.group(1)} {match.group(3)} {match.group(4)} 0"
-        elif match:
-            kept += 1
-        lines.append(line)
-    if kept != 2:
-        raise CheckError(f"the deck has {kept} RF sources of tone {keep}, not two")
-    return "\n".join(lines) + "\n"
-
-
-def header(corner, netlist=NETLIST, rf_amp=None, seed=None):
-    """Models, temperature and conditions of a corner, as signoff writes them ahead of a bench."""
-    suffix = "" if seed is None else "_mismatch"
-    lines = [] if seed is None else [f".option seed={seed}"]
-    lines += [f".lib cornerMOSlv.lib mos_{corner['process']}{suffix}",
-              f".lib cornerRES.lib res_{corner['res']}{suffix}",
-              f".lib cornerCAP.lib cap_{corner['cap']}{suffix}",
-              f".temp {corner['temp']:g}"]
-    params = {"vdd": f"{corner['vdd']:g}"} | {name: str(value)
-                                              for name, value in corner["params"].items()}
-    if rf_amp is not None:
-        params["rf_amp"] = rf_amp
-    lines.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
-    lines.append(f".include {Path(netlist).resolve()}")
-    return "\n".join(lines) + "\n"
-
-
-@dataclass(frozen=True)
-class Run:
-    name: str
-    bench: str
-    corner: str = "tt"
-    params: tuple = ()
-    rf_amp: str | None = None
-    insert: str | None = None
-    analysis: str | None = None
-    probes: tuple = ()
-    seed: int | None = None
-    alone: int | None = None
-    scaled: tuple = ()
-
-    def deck(self, corners, netlist=NETLIST, bias=BIAS_DECK):
-        """The bench with the build's bias file written in, as signoff includes it.
-
-        A scaled parameter is the bias file's value times the factor, so a doubled settle follows
-        the sizing file.
-        """
-        path = BENCHES / f"{self.bench}.sp"
-        if not path.is_file():
-            raise CheckError(f"{path} is missing")
-        title, _, body = path.read_text().partition("\n")
-        text = title + "\n" + bias_text(bias) + body
-        values = dict(self.params) | {name: f"{factor * deck_parameter(text, name):g}"
-                                      for name, factor in self.scaled}
-        text = substitute(text, values)
-        if self.alone is not None:
-            text = silence(text, self.alone)
-        if self.probes:
-            text = add_probes(text, self.probes)
-        lines = text.splitlines()
-        start = analysis_line(lines)
-        if self.insert:
-            lines[start:start] = fragment(self.insert).splitlines()
-            start = analysis_line(lines)
-        if self.analysis:
-            lines[start:] = fragment(self.analysis).splitlines()
-        title, body = lines[0], "\n".join(lines[1:]) + "\n"
-        return title + "\n" + header(corners[self.corner], netlist, self.rf_amp, self.seed) + body
-
-    def environment(self, corners):
-        corner = corners[self.corner]
-        values = {f"SIGNOFF_{name.upper()}": str(value) for name, value in corner["params"].items()}
-        if self.rf_amp is not None:
-            values["SIGNOFF_RF_AMP"] = self.rf_amp
-        values.update(SIGNOFF_CORNER=corner["name"], SIGNOFF_VDD=f"{corner['vdd']:g}")
-        values[post.PRELAYOUT_RUN] = "1"
-        return values
 
 
 WEAK = (("ibias", WEAK_IBIAS), ("lo_amp", WEAK_LO_AMP))
@@ -500,109 +172,6 @@ RUN_LIST = (
     Run("lo_pin_ac", "lo_load", analysis="lo_pin_ac.sp"),
 ) + tuple(Run(f"bandwidth_tt_tone_{index}", "bandwidth", alone=index)
           for index in range(1, TONES + 1))
-
-
-def simulate(text, folder):
-    """Runs one deck in a fresh folder of its own."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    env = kit.environment()
-    if shutil.which("ngspice", path=env.get("PATH")) is None:
-        raise CheckError("ngspice is not on PATH")
-    (folder / "deck.sp").write_text(text)
-    log_path = folder / "ngspice.log"
-    started = time.perf_counter()
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
-                                    stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{log_path}: ngspice ran longer than {RUN_TIMEOUT} s") from None
-    judge_run(result.returncode, log_path.read_text(errors="replace"), log_path)
-    return time.perf_counter() - started
-
-
-# evaluation helpers
-@dataclass
-class Judged:
-    check: str
-    figure: str
-    value: str
-    reference: str
-    limit: str
-    passed: bool
-
-
-@dataclass
-class Section:
-    title: str
-    body: list = field(default_factory=list)
-    judged: list = field(default_factory=list)
-
-
-class Results:
-    """Run folders and failures, looked up by run name."""
-
-    def __init__(self, runs, corners, folder):
-        self.runs = {run.name: run for run in runs}
-        self.corners = corners
-        self.folder = Path(folder)
-        self.failures = {}
-        self.seconds = {}
-
-    def path(self, name):
-        if name in self.failures:
-            raise CheckError(f"run {name} failed: {self.failures[name]}")
-        return self.folder / name
-
-    def run(self, name):
-        return self.runs[name]
-
-    def deck_value(self, name, parameter):
-        return deck_parameter((self.path(name) / "deck.sp").read_text(), parameter)
-
-    def reference(self, name):
-        """The reference current of a run at its corner's temperature."""
-        temperature = float(self.corners[self.run(name).corner]["temp"])
-        return spice.reference_current(self.deck_value(name, "ibias"),
-                                       bool(self.deck_value(name, "ibias_ptat")), temperature)
-
-    def figures(self, name):
-        run = self.run(name)
-        return post.BENCHES[run.bench](self.path(name), run.environment(self.corners))
-
-    def waves(self, name, probes=()):
-        run = self.run(name)
-        time_axis, columns = read_data(self.path(name) / f"{run.bench}.dat", WAVES + tuple(probes))
-        return time_axis, columns
-
-    def levels(self, name, probes=()):
-        """DC levels over the bench window: VB, the IF common mode and the supply current."""
-        time_axis, columns = self.waves(name, probes)
-        dc = {key: Spectrum(time_axis, values, key).dc() for key, values in columns.items()}
-        return dc | {"vif": (dc["v(ifp)"] + dc["v(ifn)"]) / 2}
-
-    def tone_gains(self, name, present=None):
-        """Gain at each IF tone of the bandwidth bench, as post.bandwidth reads them."""
-        run = self.run(name)
-        return post.tone_gains(self.path(name), run.environment(self.corners), run.bench,
-                               present)
-
-
-def failed(check, error):
-    return Judged(check, "run or read", "error", "-", "-", False), f"{error}"
-
-
-def relation(error):
-    if not math.isfinite(error):
-        return "not comparable with"
-    return f"{100 * abs(error):.1f} % {'above' if error >= 0 else 'below'}"
-
-
-def percent(error):
-    return f"{100 * error:+.1f} %" if math.isfinite(error) else "-"
 
 
 # check 1
@@ -1049,32 +618,6 @@ def check_lo_drive(results):
     return section
 
 
-# report
-def markdown_table(rows):
-    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "|".join("---" for _ in rows[0]) + "|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows[1:]]
-    return "\n".join(lines)
-
-
-def section_lines(sections):
-    """Each section under its heading, text as paragraphs and row lists as tables."""
-    lines = []
-    for section in sections:
-        lines += [f"## {section.title}", ""]
-        for part in section.body:
-            lines += [part if isinstance(part, str) else markdown_table(part), ""]
-    return lines
-
-
-def summary_rows(sections):
-    rows = [("check", "figure", "value", "reference", "limit", "result")]
-    for section in sections:
-        for judged in section.judged:
-            rows.append((judged.check, judged.figure, judged.value, judged.reference,
-                         judged.limit, "pass" if judged.passed else "miss"))
-    return rows
-
-
 def verdict(sections, failures):
     misses = [judged for section in sections for judged in section.judged if not judged.passed]
     if not misses and not failures:
@@ -1093,7 +636,7 @@ def report(sections, results, seconds, revision, workers):
              "The bench figures of the mixer schematic are held against hand calculations from "
              "the device tables and against second simulations built from the same bench decks. "
              "Every figure here comes from `" + COMMAND + "` "
-             "(`python -m ninversionsizer.mixer_checks`) on the commit in the first line, "
+             "(`python -m ninversionsizer.mixer.bench_checks`) on the commit in the first line, "
              "with each deck and log in build/runs/mixer_checks.", "",
              markdown_table(summary_rows(sections)), ""]
     lines += section_lines(sections)
@@ -1122,33 +665,8 @@ def report(sections, results, seconds, revision, workers):
     return "\n".join(lines)
 
 
-def console_table(rows):
-    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
-    return "\n".join("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-                     for row in rows)
-
-
-def run_all(runs, corners, folder, workers):
-    results = Results(runs, corners, folder)
-    decks = {}
-    for run in runs:
-        try:
-            decks[run.name] = run.deck(corners)
-        except (CheckError, OSError) as error:
-            results.failures[run.name] = str(error)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(simulate, text, Path(folder) / name)
-                   for name, text in decks.items()}
-        for name, future in futures.items():
-            try:
-                results.seconds[name] = future.result()
-            except (CheckError, kit.KitError, OSError) as error:
-                results.failures[name] = str(error)
-    return results
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer_checks")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.bench_checks")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--tables", type=Path, default=TABLES)
     parser.add_argument("--report", type=Path, default=REPORT)

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
+from .. import kit
+from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
 # IF tones of the bandwidth bench as multiples of f_if, the first one the reference. The others
 # bracket a -3 dB point from 4 to 60 times f_if in steps of at most 1.29 in frequency.
@@ -211,7 +211,7 @@ BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matchin
 
 
 def main(arguments=None, environment=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.post")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     options = parser.parse_args(arguments)
     environment = dict(os.environ if environment is None else environment)

@@ -16,8 +16,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from . import kit, lookup, proof, tables
-from .tables import (AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, FINGERS, TEMPERATURES,
+from .. import kit
+from . import build, lookup, proof
+from .build import (AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, FINGERS, TEMPERATURES,
                      TableError)
 
 COMMAND = "make speed"
@@ -103,7 +104,7 @@ def folder_size(folder):
 def measure_build(folder, workers, corners, temperatures):
     """Whole table set on a pool of workers: wall time, peak memory and size."""
     started = time.perf_counter()
-    tables.build(folder / "tables", folder / "runs", corners=corners, temperatures=temperatures,
+    build.build(folder / "tables", folder / "runs", corners=corners, temperatures=temperatures,
                  jobs=workers, command=COMMAND)
     seconds = time.perf_counter() - started
 
@@ -123,8 +124,8 @@ def measure_build(folder, workers, corners, temperatures):
 def measure_batch(folder, axes=AXES):
     """One corner and temperature alone in this process, as on one worker."""
     (folder / "tables").mkdir(parents=True, exist_ok=True)
-    _, _, seconds = tables.build_one(CORNER, TEMPERATURE, folder / "tables", folder / "runs", axes,
-                                     tables.kit_version(), COMMAND)
+    _, _, seconds = build.build_one(CORNER, TEMPERATURE, folder / "tables", folder / "runs", axes,
+                                     build.kit_version(), COMMAND)
     return {"batch_seconds": seconds, "batch_points": job_points(axes)}
 
 
@@ -142,9 +143,9 @@ def naive_deck(values, number):
              f"l={values['length_um']:g}u ng={FINGERS}",
              ".control",
              "op",
-             "print " + " ".join(tables.operating_point_name(DEVICE, name, quantity)
-                                 for quantity in tables.OPERATING_POINT),
-             f"let id = abs({tables.operating_point_name(DEVICE, name, 'ids')})",
+             "print " + " ".join(build.operating_point_name(DEVICE, name, quantity)
+                                 for quantity in build.OPERATING_POINT),
+             f"let id = abs({build.operating_point_name(DEVICE, name, 'ids')})",
              "print id",
              ".endc",
              ".end"]
@@ -180,8 +181,8 @@ def agreement(naive, table, limit=AGREEMENT):
 def measure_naive(count, folder, table_folder, axes=AXES):
     indices = draw(count, axes)
     seconds, currents = run_naive(indices, folder, axes)
-    path = Path(table_folder) / tables.file_name(DEVICE, CORNER, TEMPERATURE)
-    _, arrays = tables.read_table(path, DEVICE, CORNER, TEMPERATURE)
+    path = Path(table_folder) / build.file_name(DEVICE, CORNER, TEMPERATURE)
+    _, arrays = build.read_table(path, DEVICE, CORNER, TEMPERATURE)
     expected = arrays["id"][tuple(indices.T)]
     return {"naive_points": count, "naive_seconds": seconds,
             "naive_difference": agreement(currents, expected)}
@@ -207,11 +208,11 @@ def best_time(call, repeats=LOOKUP_REPEATS):
 def scipy_interpolation(table_folder):
     """The interpolation of the earlier lookup: scipy's RegularGridInterpolator on the stored
     grid, once for the quantities and once each for n and log IS."""
-    path = Path(table_folder) / tables.file_name(DEVICE, CORNER, TEMPERATURE)
-    info, arrays = tables.read_table(path, DEVICE, CORNER, TEMPERATURE)
+    path = Path(table_folder) / build.file_name(DEVICE, CORNER, TEMPERATURE)
+    info, arrays = build.read_table(path, DEVICE, CORNER, TEMPERATURE)
     table = lookup.Table(info, arrays, path)
     grid = [np.log(table.axes["length_um"])] + [table.axes[name] for name in AXIS_NAMES[1:]]
-    stacked = np.stack([table.stored(quantity, arrays) for quantity in tables.QUANTITIES], axis=-1)
+    stacked = np.stack([table.stored(quantity, arrays) for quantity in build.QUANTITIES], axis=-1)
     slope, log_specific = table.ekv(arrays)
     curve_grid = (grid[0], grid[2], grid[3])
     interpolators = (RegularGridInterpolator(grid, stacked),
@@ -425,7 +426,7 @@ def measure(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.speed")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.tables.speed")
     parser.add_argument("--jobs", type=int, help="build workers, nproc by default")
     parser.add_argument("--naive-points", type=int, default=NAIVE_POINTS)
     parser.add_argument("--out", type=Path, default=OUT)

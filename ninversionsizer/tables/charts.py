@@ -11,7 +11,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from . import lookup
-from .tables import DEVICES, TableError
+from .build import DEVICES, TableError
 
 CORNER = "mos_tt"
 TEMPERATURE = 27
@@ -131,7 +131,7 @@ def write(tables, out, lengths=LENGTHS):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.charts")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.tables.charts")
     parser.add_argument("--tables", type=Path, default=Path("build/tables"))
     parser.add_argument("--out", type=Path, default=Path("doc/tables"))
     parser.add_argument("--lengths", type=float, nargs="+", default=list(LENGTHS),

@@ -18,9 +18,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, mixer, mixer_checks, monte_carlo, netlist, post, sizing, spice
-from .devices import DescriptionError
-from .spectrum import SpectrumError
+from .. import kit, netlist, spice
+from ..devices import DescriptionError
+from ..spectrum import SpectrumError
+from . import bench_runs, description, judgement, monte_carlo, post, sizing
 
 CONFIG = "signoff/mixer.toml"
 LIMITS = kit.ROOT / kit.LIMITS
@@ -93,7 +94,7 @@ class Judged:
     command: str
 
 
-class Section(mixer_checks.Section):
+class Section(judgement.Section):
     def fail(self, figure, error, command="-"):
         self.judged.append(Judged(self.title, figure, "-", "error", "-", "-", False, command))
         self.body.append(f"The check could not run: {error}")
@@ -235,9 +236,9 @@ def check_lo_drive(typical, values):
 # check 3
 def quad_instances(sizing_data=None):
     """Instance names of the quad switches in the netlist, without the replica."""
-    block = mixer.description(sizing_data)
+    block = description.block(sizing_data)
     return {f"X{device.name}" for device in block.devices
-            if device.name.split("_")[0] in mixer.SWITCHES}
+            if device.name.split("_")[0] in description.SWITCHES}
 
 
 def rfmode_netlist(text, instances):
@@ -321,11 +322,11 @@ def check_rfmode(folder, workers, made=COMMAND):
         copy = folder / "mixer_rfmode.spice"
         copy.write_text(rfmode_netlist(NETLIST.read_text(), instances))
         runs = {"default": NETLIST, "rfmode": copy}
-        bench = mixer_checks.Run("conversion", "conversion")
+        bench = bench_runs.Run("conversion", "conversion")
         with ThreadPoolExecutor(max_workers=min(workers, 3)) as pool:
-            jobs = {name: pool.submit(mixer_checks.simulate, bench.deck(corners, netlist=path),
+            jobs = {name: pool.submit(bench_runs.simulate, bench.deck(corners, netlist=path),
                                       folder / name) for name, path in runs.items()}
-            probe = pool.submit(mixer_checks.simulate,
+            probe = pool.submit(bench_runs.simulate,
                                 PROBE_DECK.format(netlist=copy.resolve()), folder / "probe")
             seconds = {name: job.result() for name, job in jobs.items()}
             probe.result()
@@ -335,7 +336,7 @@ def check_rfmode(folder, workers, made=COMMAND):
                              f"not on the {len(instances)} quad devices alone")
         environment = bench.environment(corners)
         gains = {name: post.conversion(folder / name, environment)["cg_db"] for name in runs}
-    except (CheckError, mixer_checks.CheckError, DescriptionError, post.BenchError,
+    except (CheckError, bench_runs.CheckError, DescriptionError, post.BenchError,
             SpectrumError, kit.KitError, OSError) as error:
         section.fail("cg_db with rfmode=1", error, command)
         return section
@@ -380,7 +381,7 @@ def read_monte_carlo(report, folder, runs=MC_SAMPLES):
 
 
 def run_monte_carlo(report, folder, runs=MC_SAMPLES):
-    argv = [sys.executable, "-m", "ninversionsizer.monte_carlo", "--runs", str(runs),
+    argv = [sys.executable, "-m", "ninversionsizer.mixer.monte_carlo", "--runs", str(runs),
             "--out", str(report), "--folder", str(folder)]
     print(f"sizing checks: {shlex.join(argv[1:])}", flush=True)
     result = subprocess.run(argv, cwd=kit.ROOT, env=kit.environment())
@@ -464,7 +465,7 @@ def model_copy(variant, folder):
 
 def mismatch_deck(corner, seed, models, netlist_path=NETLIST, bias=BIAS):
     """The matching bench as signoff writes a mismatch sample, with the models from a folder."""
-    path = mixer_checks.BENCHES / "matching.sp"
+    path = bench_runs.BENCHES / "matching.sp"
     title, _, body = path.read_text().partition("\n")
     params = {"vdd": f"{corner['vdd']:g}"} | {name: str(value)
                                               for name, value in corner["params"].items()}
@@ -476,7 +477,7 @@ def mismatch_deck(corner, seed, models, netlist_path=NETLIST, bias=BIAS):
              f".temp {corner['temp']:g}",
              ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
              f".include {Path(netlist_path).resolve()}"]
-    return "\n".join(lines) + "\n" + mixer_checks.bias_text(bias) + body
+    return "\n".join(lines) + "\n" + bench_runs.bias_text(bias) + body
 
 
 def offset_samples(models, folder, samples, workers, corner):
@@ -485,14 +486,14 @@ def offset_samples(models, folder, samples, workers, corner):
 
     def one(seed):
         run = Path(folder) / f"sample_{seed}"
-        mixer_checks.simulate(mismatch_deck(corner, seed, models), run)
+        bench_runs.simulate(mismatch_deck(corner, seed, models), run)
         return post.matching(run, environment)["if_offset_mv"]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, range(1, samples + 1)))
 
 
-VARIANT_ERRORS = (CheckError, mixer_checks.CheckError, post.BenchError, SpectrumError,
+VARIANT_ERRORS = (CheckError, bench_runs.CheckError, post.BenchError, SpectrumError,
                   kit.KitError, OSError)
 
 
@@ -596,7 +597,7 @@ def chart_variants(measured, path, made):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    from .charts import save
+    from ..tables.charts import save
 
     figure = Figure(figsize=(6, 3.4))
     FigureCanvasAgg(figure)
@@ -633,7 +634,7 @@ def time_transients(study, runs, folder):
                                  f"fewer than {runs}")
     picks = np.random.default_rng(SEED).choice(len(usable), size=runs, replace=False)
     corners = {corner["name"]: corner for corner in kit.corners()}
-    bench = mixer_checks.Run("conversion", "conversion")
+    bench = bench_runs.Run("conversion", "conversion")
     seconds = []
     for count, pick in enumerate(picks, 1):
         row = usable.iloc[int(pick)].to_dict()
@@ -641,12 +642,12 @@ def time_transients(study, runs, folder):
         run.mkdir(parents=True, exist_ok=True)
         try:
             data = candidate_sizing(row, study["settle_ns"])
-            block = mixer.description(data)
+            block = description.block(data)
             (run / "mixer.spice").write_text(netlist.subcircuit(block, header="sizing checks"))
             (run / "bias.spice").write_text(spice.bias_deck(data["bias"], "sizing checks"))
             text = bench.deck(corners, netlist=run / "mixer.spice", bias=run / "bias.spice")
-            seconds.append(mixer_checks.simulate(text, run / "conversion"))
-        except (DescriptionError, spice.BiasError, mixer_checks.CheckError) as error:
+            seconds.append(bench_runs.simulate(text, run / "conversion"))
+        except (DescriptionError, spice.BiasError, bench_runs.CheckError) as error:
             raise sizing.SizingError(f"candidate {count}: {error}") from None
     return {"seconds": float(np.mean(seconds)), "runs": runs}
 
@@ -676,16 +677,16 @@ def report(sections, made, revision, seconds, workers):
     lines = [f"<!-- Generated by {made} on commit {revision}; do not edit. -->",
              "# Mixer sizing checks",
              "",
-             "The sizing model (`make size`, python -m ninversionsizer.sizing) predicts the "
+             "The sizing model (`make size`, python -m ninversionsizer.mixer.sizing) predicts the "
              "mixer's figures from the device tables over one sampled LO cycle. Here its "
              "figures at tt for the chosen point are held against simulation of the block that "
              "designs/mixer/sizing.toml describes. Every model figure comes from a fresh "
              "run_study, and every simulated figure from the command named in its row, on "
              f"commit {revision}. Runs and decks are kept in build/sizing_checks.",
              "",
-             mixer_checks.markdown_table(summary_rows(sections)),
+             judgement.markdown_table(summary_rows(sections)),
              ""]
-    lines += mixer_checks.section_lines(sections)
+    lines += judgement.section_lines(sections)
     lines += ["## Runs", "",
               f"The checks took {seconds / 60:.0f} minutes of wall time on {workers} cores, one "
               "ngspice thread a run.", "", verdict(sections), ""]
@@ -693,7 +694,7 @@ def report(sections, made, revision, seconds, workers):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.sizing_checks")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.sizing_checks")
     parser.add_argument("--tables", default=str(TABLES))
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--report", type=Path, default=REPORT)
@@ -705,8 +706,8 @@ def main(arguments=None):
     parser.add_argument("--variant-samples", type=int, default=VARIANT_SAMPLES)
     options = parser.parse_args(arguments)
     given = sys.argv[1:] if arguments is None else list(arguments)
-    made = shlex.join(["python", "-m", "ninversionsizer.sizing_checks", *given]) if given \
-        else f"{COMMAND} (python -m ninversionsizer.sizing_checks)"
+    made = shlex.join(["python", "-m", "ninversionsizer.mixer.sizing_checks", *given]) if given \
+        else f"{COMMAND} (python -m ninversionsizer.mixer.sizing_checks)"
     started = time.perf_counter()
     workers = kit.cores()
 
@@ -742,7 +743,7 @@ def main(arguments=None):
 
     seconds = time.perf_counter() - started
     kit.write_atomically(options.report, report(sections, made, revision, seconds, workers))
-    print(mixer_checks.console_table(summary_rows(sections)))
+    print(judgement.console_table(summary_rows(sections)))
     print(verdict(sections))
     return 0 if verdict(sections) == "sizing checks: pass" else 1
 

@@ -3,9 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from ninversionsizer import kit, lookup, mixer_checks as checks
-from ninversionsizer.mixer_checks import CheckError, Geometry
-from ninversionsizer.tables import TableError
+from ninversionsizer import kit
+from ninversionsizer.mixer import bench_checks as checks, bench_runs, hand_model
+from ninversionsizer.mixer import judgement
+from ninversionsizer.mixer.bench_runs import CheckError
+from ninversionsizer.mixer.hand_model import Geometry
+from ninversionsizer.tables import lookup
+from ninversionsizer.tables.build import TableError
 
 CASES = lookup.Path(__file__).parent / "cases" / "tables"
 SHAPE = Geometry(length=0.35, switch_units=4, switch_fingers=8, replica_fingers=2)
@@ -25,50 +29,50 @@ def corners():
 @pytest.mark.parametrize("value, passed", [(1.099, True), (0.901, True), (1.101, False),
                                            (0.899, False)])
 def test_share_limit_in_both_signs(value, passed):
-    assert checks.within_share(value, 1.0, 0.10) is passed
+    assert judgement.within_share(value, 1.0, 0.10) is passed
 
 
 @pytest.mark.parametrize("value, reference", [(math.nan, 1.0), (1.0, math.inf), (1.0, 0.0)])
 def test_share_of_bad_values_misses(value, reference):
-    assert not checks.within_share(value, reference, 0.10)
+    assert not judgement.within_share(value, reference, 0.10)
 
 
 @pytest.mark.parametrize("first, second", [(10.0, 10.0999), (10.0999, 10.0)])
 def test_difference_just_inside(first, second):
-    assert checks.within(first, second, 0.1)
+    assert judgement.within(first, second, 0.1)
 
 
 @pytest.mark.parametrize("first, second", [(10.0, 10.1001), (10.1001, 10.0)])
 def test_difference_just_past(first, second):
-    assert not checks.within(first, second, 0.1)
+    assert not judgement.within(first, second, 0.1)
 
 
 def test_difference_not_finite_misses():
-    assert not checks.within(math.nan, 10.0, 0.1)
+    assert not judgement.within(math.nan, 10.0, 0.1)
 
 
 @pytest.mark.parametrize("differences, key", [
     ({10e6: 0.05, 20e6: -0.25}, 20e6), ({10e6: -0.25, 20e6: 0.05}, 10e6),
     ({10e6: 0.31, 20e6: -0.29}, 10e6), ({10e6: -0.29, 20e6: 0.31}, 20e6)])
 def test_worst_in_both_orders(differences, key):
-    assert checks.worst(differences) == (key, differences[key])
+    assert judgement.worst(differences) == (key, differences[key])
 
 
 def test_worst_takes_a_value_that_is_not_finite():
-    assert checks.worst({1: 0.2, 2: math.nan})[0] == 2
+    assert judgement.worst({1: 0.2, 2: math.nan})[0] == 2
     with pytest.raises(CheckError):
-        checks.worst({})
+        judgement.worst({})
 
 
 @pytest.mark.parametrize("measured, passed", [(1.19, True), (0.81, True), (1.21, False),
                                               (0.79, False)])
 def test_current_limit(measured, passed):
-    assert checks.interval_within(1.0, 1.0, measured, 0.20) is passed
+    assert judgement.interval_within(1.0, 1.0, measured, 0.20) is passed
 
 
 def test_bound_widens_the_interval():
-    assert checks.interval_within(0.9, 1.1, 1.3, 0.20)
-    assert not checks.interval_within(0.9, 1.1, 1.33, 0.20)
+    assert judgement.interval_within(0.9, 1.1, 1.3, 0.20)
+    assert not judgement.interval_within(0.9, 1.1, 1.33, 0.20)
 
 
 # settling
@@ -112,11 +116,11 @@ def test_settle_figure_missing_or_not_finite_misses():
 
 # run outputs
 def test_run_status():
-    checks.judge_run(0, "No. of Data Rows : 1\n", "log")
+    bench_runs.judge_run(0, "No. of Data Rows : 1\n", "log")
     with pytest.raises(CheckError, match="exited with status 1"):
-        checks.judge_run(1, "", "log")
+        bench_runs.judge_run(1, "", "log")
     with pytest.raises(CheckError, match="Error: no such vector"):
-        checks.judge_run(0, "Error: no such vector gm_unit\n", "log")
+        bench_runs.judge_run(0, "Error: no such vector gm_unit\n", "log")
 
 
 PRINTED = "v(ibias) = 6.354390e-01\nv(ifp) = 1.178718e+00\ngm_unit = 6.606442e-06\n"
@@ -124,7 +128,7 @@ NAMES = ("v(ibias)", "v(ifp)", "gm_unit")
 
 
 def test_printed_values_read():
-    assert checks.read_printed(PRINTED, NAMES, "log")["gm_unit"] == pytest.approx(6.606442e-06)
+    assert bench_runs.read_printed(PRINTED, NAMES, "log")["gm_unit"] == pytest.approx(6.606442e-06)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -134,7 +138,7 @@ def test_printed_values_read():
     (PRINTED.replace("6.354390e-01", "nan"), "not finite")])
 def test_bad_printed_values_fail(text, message):
     with pytest.raises(CheckError, match=message):
-        checks.read_printed(text, NAMES, "log")
+        bench_runs.read_printed(text, NAMES, "log")
 
 
 AC_DATA = " frequency zdiff\n 1e5 9.5e3\n 1e6 9.4e3\n 1e7 9.0e3\n"
@@ -143,7 +147,7 @@ AC_DATA = " frequency zdiff\n 1e5 9.5e3\n 1e6 9.4e3\n 1e7 9.0e3\n"
 def test_ac_columns_read(tmp_path):
     path = tmp_path / "if_node.dat"
     path.write_text(AC_DATA)
-    frequency, columns = checks.read_columns(path, ("zdiff",))
+    frequency, columns = bench_runs.read_columns(path, ("zdiff",))
     assert list(frequency) == [1e5, 1e6, 1e7] and columns["zdiff"][1] == 9.4e3
 
 
@@ -160,7 +164,7 @@ def test_bad_ac_columns_fail(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(CheckError, match=message):
-        checks.read_columns(path, ("zdiff",))
+        bench_runs.read_columns(path, ("zdiff",))
 
 
 # IF node response
@@ -186,7 +190,7 @@ def test_flat_response_has_no_corner():
 
 # table averages
 def test_branch_average_inside_the_table(nmos):
-    average = checks.branch_average(nmos, 0.35, 8, 0.7, 0.9, np.full(8, 0.2))
+    average = hand_model.branch_average(nmos, 0.35, 8, 0.7, 0.9, np.full(8, 0.2))
     expected = float(nmos.at(0.35, 0.5, 0.7, 0.2, fingers=8)["id"])
     assert average["average"] == pytest.approx(expected)
     assert average["bound"] == 0 and average["outside"] == 0
@@ -195,7 +199,7 @@ def test_branch_average_inside_the_table(nmos):
 def test_phases_off_the_table_are_bounded_not_averaged(nmos):
     # The small table ends at VSB = 0.4 V.
     sources = np.array([0.2, 0.5])
-    average = checks.branch_average(nmos, 0.35, 8, 0.6, 0.9, sources)
+    average = hand_model.branch_average(nmos, 0.35, 8, 0.6, 0.9, sources)
     inside = float(nmos.at(0.35, 0.4, 0.7, 0.2, fingers=8)["id"])
     edge = float(nmos.at(0.35, 0.1, 0.4, 0.4, fingers=8)["id"])
     assert average["average"] == pytest.approx(inside / 2)
@@ -204,22 +208,22 @@ def test_phases_off_the_table_are_bounded_not_averaged(nmos):
 
 
 def test_reverse_current_counts_negative(nmos):
-    forward = checks.branch_average(nmos, 0.35, 2, 0.7, 0.8, 0.1)
-    reverse = checks.branch_average(nmos, 0.35, 2, 0.7, 0.1, 0.8)
+    forward = hand_model.branch_average(nmos, 0.35, 2, 0.7, 0.8, 0.1)
+    reverse = hand_model.branch_average(nmos, 0.35, 2, 0.7, 0.1, 0.8)
     assert reverse["average"] == pytest.approx(-forward["average"])
 
 
 def test_phase_past_the_top_of_the_table_fails(nmos):
     with pytest.raises(TableError, match="past the top"):
-        checks.branch_average(nmos, 0.35, 8, 1.4, 0.9, 0.1)
+        hand_model.branch_average(nmos, 0.35, 8, 1.4, 0.9, 0.1)
 
 
 def test_bias_solves_to_the_replica_current(nmos):
-    vb = checks.solve_bias(nmos, SHAPE, 4e-6, 0.2, 0.2)
-    replica = checks.replica_current(nmos, SHAPE, vb, 0.2, 0.2)
+    vb = hand_model.solve_bias(nmos, SHAPE, 4e-6, 0.2, 0.2)
+    replica = hand_model.replica_current(nmos, SHAPE, vb, 0.2, 0.2)
     assert replica["average"] == pytest.approx(4e-6, rel=1e-4)
     with pytest.raises(CheckError, match="does not cross"):
-        checks.solve_bias(nmos, SHAPE, 1.0, 0.2, 0.2)
+        hand_model.solve_bias(nmos, SHAPE, 1.0, 0.2, 0.2)
 
 
 class ExponentialTable:
@@ -238,61 +242,61 @@ class ExponentialTable:
 
 def test_weak_gain_of_an_ideal_device():
     table = ExponentialTable()
-    gain = checks.weak_gain(table, SHAPE, 0.6, 1.1, 0.4, 0.01, 1e4, 1.0)
+    gain = hand_model.weak_gain(table, SHAPE, 0.6, 1.1, 0.4, 0.01, 1e4, 1.0)
     ekv = gain["gm"] * 1e4 * 0.01 / table.thermal_voltage
     assert gain["source"] * table.thermal_voltage == pytest.approx(1.0)
     assert gain["ekv"] == pytest.approx(ekv)
     assert gain["thesis"] == pytest.approx(ekv / table.slope)
     assert gain["thesis_per_side"] == pytest.approx(ekv / table.slope / 2)
-    assert gain["expected"] == pytest.approx(ekv * checks.large_lo(0.01 / 0.025))
-    assert checks.large_lo(0.4) == pytest.approx(1 + 0.4 ** 2 / 8, rel=1e-3)
+    assert gain["expected"] == pytest.approx(ekv * hand_model.large_lo(0.01 / 0.025))
+    assert hand_model.large_lo(0.4) == pytest.approx(1 + 0.4 ** 2 / 8, rel=1e-3)
 
 
 # decks
-BENCH = (checks.BENCHES / "conversion.sp").read_text()
+BENCH = (bench_runs.BENCHES / "conversion.sp").read_text()
 BIAS = (".param lo_cm = 0.4 lo_amp = 0.4\n.param ibias = 4u ibias_ptat = 0\n"
         ".param settle = 400n\n")
 
 
 def test_parameter_is_substituted():
-    text = checks.substitute(BIAS + BENCH, {"settle": "800n", "ibias": "0.2u"})
-    assert checks.deck_parameter(text, "settle") == pytest.approx(800e-9)
-    assert checks.deck_parameter(text, "ibias") == pytest.approx(0.2e-6)
-    assert checks.deck_parameter(text, "ibias_ptat") == 0
-    assert checks.deck_parameter(text, "points") == 32768
+    text = bench_runs.substitute(BIAS + BENCH, {"settle": "800n", "ibias": "0.2u"})
+    assert bench_runs.deck_parameter(text, "settle") == pytest.approx(800e-9)
+    assert bench_runs.deck_parameter(text, "ibias") == pytest.approx(0.2e-6)
+    assert bench_runs.deck_parameter(text, "ibias_ptat") == 0
+    assert bench_runs.deck_parameter(text, "points") == 32768
 
 
 def test_deck_carries_the_build_bias(tmp_path, corners):
     bias = tmp_path / "bias.spice"
     bias.write_text("* generated\n" + BIAS)
-    text = checks.Run("x", "conversion", params=(("lo_amp", "10m"),)).deck(corners, bias=bias)
+    text = bench_runs.Run("x", "conversion", params=(("lo_amp", "10m"),)).deck(corners, bias=bias)
     lines = text.splitlines()
     assert lines.index("* generated") > lines.index(next(line for line in lines
                                                          if line.startswith(".include")))
-    assert checks.deck_parameter(text, "lo_amp") == pytest.approx(0.01)
+    assert bench_runs.deck_parameter(text, "lo_amp") == pytest.approx(0.01)
     with pytest.raises(CheckError, match="bias.spice is missing; make views"):
-        checks.Run("x", "conversion").deck(corners, bias=tmp_path / "none" / "bias.spice")
+        bench_runs.Run("x", "conversion").deck(corners, bias=tmp_path / "none" / "bias.spice")
 
 
 def test_scaled_parameter_follows_the_bias_file(tmp_path, corners):
     bias = tmp_path / "bias.spice"
     bias.write_text(BIAS.replace("400n", "550n"))
-    text = checks.Run("x", "conversion", scaled=(("settle", 2),)).deck(corners, bias=bias)
-    assert checks.deck_parameter(text, "settle") == pytest.approx(1100e-9)
+    text = bench_runs.Run("x", "conversion", scaled=(("settle", 2),)).deck(corners, bias=bias)
+    assert bench_runs.deck_parameter(text, "settle") == pytest.approx(1100e-9)
 
 
 @pytest.mark.parametrize("bench, short, long", checks.SETTLE_PAIRS, ids=lambda name: name)
 def test_settle_runs_double_the_build_settle(corners, bench, short, long):
     runs = {run.name: run for run in checks.RUN_LIST}
-    settle = checks.deck_parameter(checks.bias_text(), "settle")
-    assert checks.deck_parameter(runs[short].deck(corners), "settle") == pytest.approx(settle)
-    assert checks.deck_parameter(runs[long].deck(corners), "settle") == pytest.approx(2 * settle)
+    settle = bench_runs.deck_parameter(bench_runs.bias_text(), "settle")
+    assert bench_runs.deck_parameter(runs[short].deck(corners), "settle") == pytest.approx(settle)
+    assert bench_runs.deck_parameter(runs[long].deck(corners), "settle") == pytest.approx(2 * settle)
 
 
 def test_weak_run_settles_four_times_the_build_settle(corners):
     weak = next(run for run in checks.RUN_LIST if run.name == "weak_gain")
-    settle = checks.deck_parameter(checks.bias_text(), "settle")
-    assert checks.deck_parameter(weak.deck(corners), "settle") == pytest.approx(4 * settle)
+    settle = bench_runs.deck_parameter(bench_runs.bias_text(), "settle")
+    assert bench_runs.deck_parameter(weak.deck(corners), "settle") == pytest.approx(4 * settle)
 
 
 def test_pin_drive():
@@ -301,47 +305,47 @@ def test_pin_drive():
 
 
 def test_one_tone_alone(corners):
-    text = checks.Run("x", "bandwidth", alone=3).deck(corners)
+    text = bench_runs.Run("x", "bandwidth", alone=3).deck(corners)
     sources = [line for line in text.splitlines() if line.startswith("vrf")]
     playing = [line for line in sources if "sin(" in line]
     assert len(sources) == 2 * len(checks.post.BANDWIDTH_TONES)
     assert [line.split()[0] for line in playing] == ["vrfp3", "vrfn3"]
     assert "vrfp2 rfp1 rfp2 0" in sources
     with pytest.raises(CheckError, match="RF sources of tone 40"):
-        checks.silence(text, 40)
+        bench_runs.silence(text, 40)
 
 
 @pytest.mark.parametrize("ptat, temperature, current", [
     (0, "ss_hot", 4e-6), (1, "ss_hot", 4e-6 * 358.15 / 300.15),
     (1, "ff_cold", 4e-6 * 233.15 / 300.15)])
 def test_reference_current_at_the_corner(tmp_path, corners, ptat, temperature, current):
-    run = checks.Run("probe", "conversion", temperature)
+    run = bench_runs.Run("probe", "conversion", temperature)
     (tmp_path / "probe").mkdir()
     (tmp_path / "probe" / "deck.sp").write_text(BIAS.replace("ibias_ptat = 0",
                                                              f"ibias_ptat = {ptat}"))
-    results = checks.Results((run,), corners, tmp_path)
+    results = bench_runs.Results((run,), corners, tmp_path)
     assert results.reference("probe") == pytest.approx(current)
 
 
 @pytest.mark.parametrize("name", ["nothing", "f_rf"])
 def test_missing_or_expression_parameter_fails(name):
     with pytest.raises(CheckError, match=f"0 plain .param {name}"):
-        checks.substitute(BENCH, {name: "1"})
+        bench_runs.substitute(BENCH, {name: "1"})
 
 
 def test_probes_go_to_the_written_waves():
-    text = checks.add_probes(BENCH, ("v(ibias)",))
+    text = bench_runs.add_probes(BENCH, ("v(ibias)",))
     written = [line for line in text.splitlines() if line.startswith(("wrdata", "linearize"))]
     assert len(written) == 2 and all(line.endswith("i(vdd) v(ibias)") for line in written)
     with pytest.raises(CheckError, match="0 wrdata lines"):
-        checks.add_probes(BENCH.replace("wrdata", "print"), ("v(ibias)",))
+        bench_runs.add_probes(BENCH.replace("wrdata", "print"), ("v(ibias)",))
 
 
 @pytest.mark.parametrize("run", checks.RUN_LIST, ids=lambda run: run.name)
 def test_every_deck_builds(run, corners):
     text = run.deck(corners)
     lines = text.splitlines()
-    bench = (checks.BENCHES / f"{run.bench}.sp").read_text().splitlines()
+    bench = (bench_runs.BENCHES / f"{run.bench}.sp").read_text().splitlines()
     assert lines[0] == bench[0]
     assert sum(line.startswith(".lib cornerMOSlv.lib") for line in lines) == 1
     assert (".option seed=1" in lines) is (run.seed is not None)
@@ -352,7 +356,7 @@ def test_every_deck_builds(run, corners):
 
 
 def test_mismatch_header(corners):
-    text = checks.header(corners["ss_hot"], seed=3)
+    text = bench_runs.header(corners["ss_hot"], seed=3)
     assert text.splitlines()[:4] == [".option seed=3", ".lib cornerMOSlv.lib mos_ss_mismatch",
                                      ".lib cornerRES.lib res_wcs_mismatch",
                                      ".lib cornerCAP.lib cap_wcs_mismatch"]
@@ -361,7 +365,7 @@ def test_mismatch_header(corners):
 
 # a failed or garbled run never passes
 def test_failed_run_fails_its_check(tmp_path, corners):
-    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
     results.failures["conversion_tt_small"] = "ngspice exited with status 1"
     section = checks.check_rf_amp(results)
     assert [judged.passed for judged in section.judged] == [False]
@@ -371,14 +375,14 @@ def test_garbled_waves_fail_the_check(tmp_path, corners):
     for name in ("conversion_tt", "conversion_tt_small"):
         (tmp_path / name).mkdir()
         (tmp_path / name / "conversion.dat").write_text(" time v(ifp) v(ifn) i(vdd)\n 0 1 1\n")
-    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
     section = checks.check_rf_amp(results)
     assert [judged.passed for judged in section.judged] == [False]
     assert "fields" in section.body[0]
 
 
 def test_missing_outputs_fail_every_check(tmp_path, corners):
-    results = checks.Results(checks.RUN_LIST, corners, tmp_path)
+    results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
     sections = [checks.check_weak_gain(results, CASES), checks.check_rf_amp(results),
                 checks.check_bandwidth(results), checks.check_supply(results, CASES),
                 checks.check_settling(results), checks.check_intermodulation(results),
@@ -389,7 +393,7 @@ def test_missing_outputs_fail_every_check(tmp_path, corners):
 
 
 def test_verdict():
-    passed = checks.Section("x", judged=[checks.Judged("1", "cg", "1", "1", "10 %", True)])
+    passed = judgement.Section("x", judged=[judgement.Judged("1", "cg", "1", "1", "10 %", True)])
     assert checks.verdict([passed], {}) == "bench checks: pass"
     assert checks.verdict([passed], {"weak_gain": "timeout"}) == \
         "bench checks: 1 runs failed: weak_gain"

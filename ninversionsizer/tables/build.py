@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from .. import kit
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
@@ -247,7 +247,7 @@ def build(out, runs, corners=CORNERS, temperatures=TEMPERATURES, axes=AXES, jobs
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.tables")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.tables.build")
     parser.add_argument("command", choices=("build", "small"))
     parser.add_argument("--out", type=Path, default=Path("build/tables"))
     parser.add_argument("--runs", type=Path, default=Path("build/runs/tables"))
@@ -259,7 +259,7 @@ def main(arguments=None):
         else:
             build(options.out, options.runs, corners=("mos_tt",), temperatures=(27,),
                   axes=SMALL_AXES, jobs=1,
-                  command=f"python -m ninversionsizer.tables small --out {options.out}")
+                  command=f"python -m ninversionsizer.tables.build small --out {options.out}")
     except (TableError, kit.KitError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, lookup, spice
-from .tables import AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, TEMPERATURES, TableError
+from .. import kit, spice
+from . import lookup
+from .build import AXES, AXIS_NAMES, CORNERS, DEVICES, FINGER_WIDTH, TEMPERATURES, TableError
 
 QUANTITIES = ("id", "gm", "cgs")
 CHANNEL_QUANTITIES = ("id", "gm", "css")
@@ -371,7 +372,7 @@ def report(points, first, tools, measured, columns, quantities):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.proof")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.tables.proof")
     parser.add_argument("--tables", type=Path, default=Path("build/tables"))
     parser.add_argument("--runs", type=Path, default=Path("build/runs/proof"))
     options = parser.parse_args(arguments)

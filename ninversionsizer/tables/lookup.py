@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import AXIS_NAMES, QUANTITIES, TableError, file_name, read_table
+from .build import AXIS_NAMES, QUANTITIES, TableError, file_name, read_table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 ZERO_CELSIUS = 273.15

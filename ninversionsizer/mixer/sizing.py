@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kit, lookup
-from .spectrum import engineering
+from .. import kit
+from ..spectrum import engineering
+from ..tables import lookup
 
 DEVICE = "sg13_lv_nmos"
 FINGER_WIDTH = 2.0
@@ -211,7 +212,7 @@ class Passives:
 
 
 def read_passives(text, source, widths=LOAD_WIDTHS):
-    from .spice import printed
+    from ..spice import printed
 
     names = [f"{kind}{index}_{length}" for kind in "rs" for index in range(len(widths))
              for length in RPPD_LENGTHS] + [f"c{side}" for side in CMIM_SIDES]
@@ -851,7 +852,7 @@ def chart_trends(by_load, by_amplitude, path):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    from .charts import save
+    from ..tables.charts import save
 
     figure = Figure(figsize=(9, 3.6))
     FigureCanvasAgg(figure)
@@ -878,7 +879,7 @@ def chart_candidates(summary, chosen, path):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    from .charts import save
+    from ..tables.charts import save
 
     margin = margins(summary)
     others = margin[["gain_db", "bandwidth_mhz", "supply_ua"]].ge(0).all(axis=1)
@@ -1008,7 +1009,7 @@ REPORT = Path("runs/mixer_sizing.md")
 def run_study(tables_folder, runs_folder, command=COMMAND):
     import time
 
-    from .tables import kit_version
+    from ..tables.build import kit_version
 
     started = time.perf_counter()
     corners = sizing_corners()
@@ -1130,7 +1131,7 @@ def main(arguments=None):
     import argparse
     import sys
 
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.sizing")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.sizing")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--runs", default="build/runs/sizing")
     parser.add_argument("--sizing", type=Path, default=kit.ROOT / "designs/mixer/sizing.toml")
@@ -1150,7 +1151,7 @@ def main(arguments=None):
         chart_trends(study["by_load"], study["by_amplitude"], folder / "mixer_sizing_trends.png")
         chart_candidates(study["summary"], study["chosen"], folder / "mixer_sizing_candidates.png")
         kit.write_atomically(options.sizing, sizing_text(study["point"], study["settle_ns"],
-                                                         f"{COMMAND} (python -m ninversionsizer.sizing)"))
+                                                         f"{COMMAND} (python -m ninversionsizer.mixer.sizing)"))
         kit.write_atomically(options.report, report(study))
     except (SizingError, kit.KitError) as error:
         print(f"sizing: {error}", file=sys.stderr)

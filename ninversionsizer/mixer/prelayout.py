@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit
+from .. import kit
 from .post import BIAS, NETLIST, PRELAYOUT, PRELAYOUT_RUN, netlist_digest
 
 COMMAND = ("signoff", "sim", kit.CONFIG, "conversion", "--schematic")
@@ -56,7 +56,7 @@ def text(found, digest, bias_digest):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.prelayout")
+    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.mixer.prelayout")
     parser.add_argument("--out", type=Path, default=PRELAYOUT)
     options = parser.parse_args(arguments)
     try:
