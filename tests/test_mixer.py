@@ -100,3 +100,8 @@ def test_quad_rows_refuse_a_broken_pattern():
     values["quad"]["units_per_switch"] = 6
     with pytest.raises(ValueError, match="multiple of 4"):
         quad_rows(mixer.block(values))
+
+
+def test_pin_roles_follow_the_pin_order():
+    assert tuple(mixer.PIN_ROLES) == mixer.PINS
+    assert {role for role, _ in mixer.PIN_ROLES.values()} == {"input", "output", "inout"}

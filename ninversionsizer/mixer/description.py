@@ -7,6 +7,19 @@ from ..devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Res
 
 NAME = "mixer"
 PINS = ("RFP", "RFN", "LOP", "LON", "IBIAS", "IFP", "IFN", "VDD", "VSS")
+
+# pin directions and functions, for the symbol and the datasheet
+PIN_ROLES = {
+    "RFP": ("input", "RF, positive side, AC coupled inside"),
+    "RFN": ("input", "RF, negative side, AC coupled inside"),
+    "LOP": ("input", "LO, positive side, DC coupled to the switches, sinks the switch current"),
+    "LON": ("input", "LO, negative side, DC coupled to the switches, sinks the switch current"),
+    "IBIAS": ("input", "reference current into the bias replica"),
+    "IFP": ("output", "IF, positive side"),
+    "IFN": ("output", "IF, negative side"),
+    "VDD": ("inout", "supply, 1.2 V"),
+    "VSS": ("inout", "ground, also the substrate and guard-ring tie"),
+}
 SIZING = Path(__file__).resolve().parents[2] / "designs" / NAME / "sizing.toml"
 
 MAX_LO_AMPLITUDE = 0.4
