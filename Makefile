@@ -5,11 +5,12 @@ STAMP = .venv/installed
 BLOCK = mixer
 BUILD = build/$(BLOCK)
 VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/bias.spice $(BUILD)/$(BLOCK).gds \
-	$(BUILD)/$(BLOCK).lef
+	$(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/$(BLOCK)/description.py \
 	ninversionsizer/$(BLOCK)/layout.py ninversionsizer/netlist.py \
-	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
+	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py ninversionsizer/symbol.py \
+	designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
 	prelayout bench-checks mc size sizing-checks
@@ -33,7 +34,7 @@ $(VIEWS) &: $(SOURCES) | $(STAMP)
 
 update-views: views
 	mkdir -p views/$(BLOCK)
-	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef views/$(BLOCK)/
+	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym views/$(BLOCK)/
 
 # device tables
 TABLES = build/tables/.built
