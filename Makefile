@@ -5,14 +5,15 @@ STAMP = .venv/installed
 BLOCK = mixer
 BUILD = build/$(BLOCK)
 VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/bias.spice $(BUILD)/$(BLOCK).gds \
-	$(BUILD)/$(BLOCK).lef
+	$(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).va
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/$(BLOCK)/description.py \
 	ninversionsizer/$(BLOCK)/layout.py ninversionsizer/netlist.py \
-	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
+	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml \
+	ninversionsizer/$(BLOCK)/veriloga.py designs/$(BLOCK)/model.toml signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size sizing-checks
+	prelayout bench-checks mc size sizing-checks model-check
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -33,7 +34,7 @@ $(VIEWS) &: $(SOURCES) | $(STAMP)
 
 update-views: views
 	mkdir -p views/$(BLOCK)
-	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef views/$(BLOCK)/
+	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).va views/$(BLOCK)/
 
 # device tables
 TABLES = build/tables/.built
@@ -67,6 +68,14 @@ layout-check: views
 signoff: export PDK = ihp-sg13g2
 signoff: views
 	signoff run signoff/$(BLOCK).toml
+
+# Verilog-A model against the figures of the last sign-off run
+$(BUILD)/$(BLOCK).osdi: $(BUILD)/$(BLOCK).va
+	openvaf -o $@ $<
+
+model-check: export PDK = ihp-sg13g2
+model-check: $(BUILD)/$(BLOCK).osdi
+	$(PYTHON) -m ninversionsizer.$(BLOCK).model_check
 
 # schematic gain that cg_loss is taken against
 prelayout: export PDK = ihp-sg13g2

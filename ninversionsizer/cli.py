@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import kit, lef, netlist, spice
 from .mixer import description as mixer
+from .mixer import veriloga
 from .devices import DescriptionError
 
 BLOCKS = {"mixer": mixer}
@@ -46,6 +47,7 @@ def write_bias(name, out):
 def write_views(name, out):
     env = kit.environment()
     block, description = write_netlist(name, out)
+    veriloga.write(block, out / f"{name}.va")
     gds = out / f"{name}.gds"
     kit.klayout(str(LAYOUT).format(block=name),
                 {"description": description.resolve(), "gds": gds.resolve()}, env)
