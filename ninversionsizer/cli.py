@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from . import kit, lef, netlist, spice, symbol
-from .mixer import description as mixer
 from .devices import DescriptionError
+from .mixer import description as mixer, veriloga
 
 BLOCKS = {"mixer": mixer}
 SIZING = "designs/{block}/sizing.toml"
@@ -46,6 +46,7 @@ def write_bias(name, out):
 def write_views(name, out):
     env = kit.environment()
     block, description = write_netlist(name, out)
+    veriloga.write(block, out / f"{name}.va")
     gds = out / f"{name}.gds"
     kit.klayout(str(LAYOUT).format(block=name),
                 {"description": description.resolve(), "gds": gds.resolve()}, env)
