@@ -12,7 +12,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py designs/$(BLOCK)/sizing.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size sizing-checks
+	prelayout bench-checks mc size sizing-checks datasheet
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -67,6 +67,10 @@ layout-check: views
 signoff: export PDK = ihp-sg13g2
 signoff: views
 	signoff run signoff/$(BLOCK).toml
+
+# datasheet from the last sign-off run, which it needs and does not start
+datasheet: build/signoff/$(BLOCK)/report.json | $(STAMP)
+	$(PYTHON) -m ninversionsizer.$(BLOCK).datasheet
 
 # schematic gain that cg_loss is taken against
 prelayout: export PDK = ihp-sg13g2
