@@ -14,7 +14,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size sizing-checks model-check
+	prelayout bench-checks mc size sizing-checks model-check datasheet iip3-levels
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -77,6 +77,10 @@ $(BUILD)/$(BLOCK).osdi: $(BUILD)/$(BLOCK).va
 model-check: export PDK = ihp-sg13g2
 model-check: $(BUILD)/$(BLOCK).osdi
 	$(PYTHON) -m ninversionsizer.$(BLOCK).model_check
+
+# datasheet from the last sign-off run, which it needs and does not start
+datasheet: build/signoff/$(BLOCK)/report.json | $(STAMP)
+	$(PYTHON) -m ninversionsizer.$(BLOCK).datasheet
 
 # schematic gain that cg_loss is taken against
 prelayout: export PDK = ihp-sg13g2
