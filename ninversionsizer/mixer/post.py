@@ -18,6 +18,15 @@ from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 BANDWIDTH_TONES = (1, 4, 5, 6, 7, 9, 11, 13, 16, 19, 23, 28, 34, 41, 50, 60)
 MATCHING_IF = 8e6
 
+# Two-tone plan of the iip3 bench: each IM3 product with the tone beside it
+IIP3_TONES = (2e6, 3e6)
+IIP3_PRODUCTS = {1e6: 2e6, 4e6: 3e6}
+IIP3_RUNS = ("low", "high")
+IIP3_WAVES = ("v(ifp)", "v(ifn)", "v(level)")
+IIP3_SLOPE_TOLERANCE = 0.1
+IIP3_LEVEL_STEP_DB = 3.0
+REFERENCE_OHMS = 50.0
+
 # LO cycles that the lo_load record must hold
 LO_LOAD_CYCLES = 8
 LO_LOAD_WAVES = ("v(lop)", "v(lon)", "i(vlop)", "i(vlon)")
@@ -206,8 +215,91 @@ def lo_load(folder, environment):
     return {"lo_drive_uw": vdd * f_lo * charge / whole * 1e6}
 
 
+# IIP3
+def dbm(amplitude, resistance=REFERENCE_OHMS):
+    """Power of a sine of the given peak voltage into the resistance, in dBm."""
+    if not amplitude > 0:
+        raise BenchError(f"a tone of {amplitude:g} V peak has no power in dBm")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+def two_tone_run(folder, name, f_lo):
+    """Tone amplitude and the IF amplitudes of the tones and IM3 products of one run."""
+    path = Path(folder) / f"iip3_{name}.dat"
+    time, columns = read_data(path, IIP3_WAVES, error=BenchError)
+    level = columns["v(level)"]
+    amplitude = float(level[0])
+    if not amplitude > 0 or np.max(np.abs(level - amplitude)) > 1e-9 * amplitude:
+        raise BenchError(f"{path}: the level node is not one positive value")
+    spectrum = Spectrum(time, columns["v(ifp)"] - columns["v(ifn)"], str(path))
+    bins = IIP3_TONES + tuple(IIP3_PRODUCTS)
+    others = ()
+    for tone in IIP3_TONES:
+        others += tones(f_lo, f_lo + tone)
+    others = tuple(dict.fromkeys(others))
+    return amplitude, {frequency: spectrum.carrier(frequency, tuple(other for other in bins
+                                                                    if other != frequency)
+                                                   + others)
+                       for frequency in bins}
+
+
+def slope(low, high, low_level, high_level):
+    return math.log(high / low) / math.log(high_level / low_level)
+
+
+def intercepts(level, outputs):
+    """IIP3 in dBm on each IM3 side, from the tone level and the output amplitudes."""
+    return {product: dbm(level) + decibels(outputs[tone], outputs[product]) / 2
+            for product, tone in IIP3_PRODUCTS.items()}
+
+
+def iip3(folder, environment):
+    f_lo = condition("f_lo", environment, "Hz")
+    (low_level, low), (high_level, high) = (two_tone_run(folder, name, f_lo)
+                                            for name in IIP3_RUNS)
+    step = decibels(high_level, low_level)
+    if not step >= IIP3_LEVEL_STEP_DB:
+        raise BenchError(f"the high level is {step:.2f} dB over the low one, under the "
+                         f"{IIP3_LEVEL_STEP_DB:g} dB needed for a slope")
+
+    # slopes between the two levels, 1 for the tones and 3 for IM3
+    figures = {}
+    for frequency, expected in [(tone, 1) for tone in IIP3_TONES] + [(product, 3) for product
+                                                                       in IIP3_PRODUCTS]:
+        value = slope(low[frequency], high[frequency], low_level, high_level)
+        if abs(value - expected) > IIP3_SLOPE_TOLERANCE * expected:
+            raise BenchError(f"the IF at {frequency / 1e6:g} MHz rises with slope {value:.3f} "
+                             f"from {low_level * 1e3:g} to {high_level * 1e3:g} mV, not "
+                             f"{expected} within {IIP3_SLOPE_TOLERANCE:.0%}")
+        kind = "im3" if expected == 3 else "tone"
+        figures[f"{kind}_slope_{frequency / 1e6:g}mhz"] = value
+
+    # intercept at the low level, the worse side printed as the figure
+    sides = intercepts(low_level, low)
+    products = max(decibels(low[product], low[tone]) for product, tone in IIP3_PRODUCTS.items())
+    return {"iip3_dbm": min(sides.values()),
+            **{f"iip3_{product / 1e6:g}mhz_dbm": value for product, value in sides.items()},
+            "im3_dbc": products, **figures}
+
+
+def iip3_floor(folder, environment):
+    """The iip3 runs with the 3 MHz tone alone: what the IM3 bins hold without IM3."""
+    f_lo = condition("f_lo", environment, "Hz")
+    tone = IIP3_TONES[1]
+    figures = {}
+    for name in IIP3_RUNS:
+        path = Path(folder) / f"iip3_{name}.dat"
+        time, columns = read_data(path, IIP3_WAVES, error=BenchError)
+        spectrum = Spectrum(time, columns["v(ifp)"] - columns["v(ifn)"], str(path))
+        others = tuple(IIP3_PRODUCTS) + tones(f_lo, f_lo + tone)
+        carrier = spectrum.carrier(tone, others)
+        figures[f"floor_{name}_dbc"] = max(spectrum.relative(product, carrier, others)
+                                           for product in IIP3_PRODUCTS)
+    return figures
+
+
 BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matching,
-           "lo_load": lo_load}
+           "lo_load": lo_load, "iip3": iip3, "iip3_floor": iip3_floor}
 
 
 def main(arguments=None, environment=None):
