@@ -98,6 +98,11 @@ mc: export PDK = ihp-sg13g2
 mc: views
 	$(PYTHON) -m ninversionsizer.$(BLOCK).monte_carlo --runs $(RUNS)
 
+# IIP3 from a second pair of levels and the single-tone floor, at every corner
+iip3-levels: export PDK = ihp-sg13g2
+iip3-levels: views
+	$(PYTHON) -m ninversionsizer.$(BLOCK).iip3_levels
+
 # LO drive of the schematic at the typical corner, as sign-off runs the bench
 lo-load: export PDK = ihp-sg13g2
 lo-load: views
@@ -109,6 +114,7 @@ test: setup views tables
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory model-check
+	$(MAKE) --no-print-directory datasheet
 
 # sizing model against simulation
 sizing-checks: export PDK = ihp-sg13g2

@@ -1,13 +1,14 @@
 # ninversionsizer
 
 ninversionsizer sizes RF blocks whose transistors run in weak or moderate inversion on IHP SG13G2.
-From one typed description of every device it writes the SPICE netlist, the GDS (drawn with the kit's KLayout PCells) and the LEF abstract, so schematic and layout cannot drift apart.
+From one typed description of every device it writes the SPICE netlist, the GDS (drawn with the kit's KLayout PCells), the LEF abstract, the xschem symbol and a Verilog-A behavioural model, so the views cannot drift apart.
 The first block is a double-balanced switched-transconductance mixer for a 2.4 GHz receiver.
 
 ## Use
 
     make          # builds the mixer's views with the kit installed on the machine, then checks and signs them off
-    make test     # builds the device tables, runs the unit tests, the table proof, the layout check and sign-off
+    make test     # builds the device tables, runs the unit tests, the table proof, the layout check, sign-off
+                  # and the model check
 
 Both commands first create the Python environment in `.venv`, with numpy, scipy, pandas, spicelib, matplotlib and KLayout's Python module from PyPI, which serves all of them.
 The kit is found under `$PDK_ROOT/ihp-sg13g2`.
@@ -19,6 +20,8 @@ The device tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` in
 
 The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prelayout` writes the schematic gain that the extracted gain is compared with, `make bench-checks` holds the bench figures against hand calculations and second simulations, and `make mc RUNS=N` runs the matching bench for N Monte Carlo samples (200 by default). The last two run outside CI.
 
+The committed small views are in `views/mixer/`. `make model-check` compiles the Verilog-A model with openvaf, runs it in the conversion and bandwidth benches at tt and compares it with the extracted block's figures of the last sign-off run.
+
 `make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` runs the lo_load bench on the schematic at tt, the drive power that the mixer's LO pins take from an LO buffer.
 The design notes are in `doc/`.
 
@@ -29,4 +32,4 @@ It runs the kit's DRC and LVS, extracts parasitics, simulates our benches at eve
 Only its last line `SIGNOFF PASS` means the block is signed off.
 Items that are not met yet are listed in `signoff/pending`.
 
-ngspice, KLayout, Magic and Netgen are also taken from the machine.
+ngspice, KLayout, Magic, Netgen, openvaf and xschem are also taken from the machine.
