@@ -18,6 +18,18 @@ from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 BANDWIDTH_TONES = (1, 4, 5, 6, 7, 9, 11, 13, 16, 19, 23, 28, 34, 41, 50, 60)
 MATCHING_IF = 8e6
 
+# Noise windows hold four IF cycles, so the gain tone is on bin 4. The noise bins beside it span
+# 0.5 to 3.5 MHz, over which the IF pole's |Z|^2 averages to within 0.5 % of its value at f_if.
+NOISE_IF_CYCLES = 4
+NOISE_BINS = (1, 2, 3, 5, 6, 7)
+NOISE_WINDOWS = 3
+NOISE_SIZING = ("supply_current", "load_density", "switch_density")
+
+# DSB reference: a 50 Ohm differential source at 290 K
+SOURCE_RESISTANCE = 50.0
+SOURCE_KELVIN = 290.0
+BOLTZMANN = 1.380649e-23
+
 # LO cycles that the lo_load record must hold
 LO_LOAD_CYCLES = 8
 LO_LOAD_WAVES = ("v(lop)", "v(lon)", "i(vlop)", "i(vlon)")
@@ -27,6 +39,7 @@ NETLIST = kit.ROOT / "views" / "mixer" / "mixer.spice"
 BIAS = kit.ROOT / "build" / "mixer" / "bias.spice"
 
 WAVES = ("v(ifp)", "v(ifn)", "i(vdd)")
+IF_WAVES = ("v(ifp)", "v(ifn)")
 PRELAYOUT_RUN = "MIXER_PRELAYOUT_RUN"
 
 
@@ -175,6 +188,77 @@ def matching(folder, environment):
             "lo_if_dbc": spectrum.relative(f_lo, carrier, (MATCHING_IF,) + others[1:])}
 
 
+# noise
+def noise_windows(time, output, f_if, source):
+    """Spectra of the whole windows of f_if cycles that a record holds, at least NOISE_WINDOWS."""
+    window = NOISE_IF_CYCLES / f_if
+    count = (time[-1] - time[0]) / window
+    whole = round(count)
+    if abs(count - whole) > 1e-3:
+        raise BenchError(f"{source} spans {count:.4f} noise windows, not a whole number")
+    if whole < NOISE_WINDOWS:
+        raise BenchError(f"{source} holds {whole} noise windows, fewer than the "
+                         f"{NOISE_WINDOWS} needed")
+    points = (len(time) - 1) / whole
+    if points != int(points):
+        raise BenchError(f"{source}: {len(time) - 1} samples do not split into {whole} windows")
+    points = int(points)
+    return [Spectrum(time[start:start + points + 1], output[start:start + points + 1],
+                     f"{source} window {index + 1}")
+            for index, start in enumerate(range(0, whole * points, points))]
+
+
+def if_noise(spectra, f_if):
+    """IF amplitude at f_if and the mean one-sided noise density of the bins beside it."""
+    carriers, powers = [], []
+    for spectrum in spectra:
+        if spectrum.bin(f_if) != NOISE_IF_CYCLES:
+            raise BenchError(f"{spectrum.source}: f_if is not on bin {NOISE_IF_CYCLES}")
+        if len(spectrum.amplitudes) <= max(NOISE_BINS):
+            raise BenchError(f"{spectrum.source} has too few samples for the noise bins")
+        carriers.append(spectrum.carrier(f_if))
+        powers += [2 * spectrum.window * abs(spectrum.amplitudes[index]) ** 2
+                   for index in NOISE_BINS]
+    return float(np.mean(carriers)), float(np.mean(powers))
+
+
+def dsb_noise_figure(density, gain):
+    """Noise figure with the source's noise converted from both sidebands at the same gain."""
+    source = 2 * gain ** 2 * 4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_RESISTANCE
+    return 10 * math.log10(1 + density / source)
+
+
+def noise_sizing(path):
+    """Densities that the deck's operating point and .noise gave, one named row."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) != 2 or len(lines[0].split()) != len(lines[1].split()):
+        raise BenchError(f"{path} is not one row of named values")
+    try:
+        values = dict(zip(lines[0].split(), (float(field) for field in lines[1].split())))
+    except ValueError:
+        raise BenchError(f"{path}: the values are not numeric") from None
+    for name in NOISE_SIZING:
+        if name not in values:
+            raise BenchError(f"{path} lacks {name}")
+        if not math.isfinite(values[name]) or not values[name] > 0:
+            raise BenchError(f"{path}: {name} is {values[name]:g}, not a positive number")
+    return values
+
+
+def noise(folder, environment):
+    f_if = condition("f_if", environment, "Hz")
+    rf_amp = condition("rf_amp", environment, "V")
+    noise_sizing(Path(folder) / "noise_sizing.dat")
+    path = Path(folder) / "noise.dat"
+    time, columns = read_data(path, IF_WAVES, error=BenchError)
+    output = columns["v(ifp)"] - columns["v(ifn)"]
+    carrier, density = if_noise(noise_windows(time, output, f_if, str(path)), f_if)
+    return {"nf_dsb_db": dsb_noise_figure(density, carrier / rf_amp)}
+
+
 # LO drive
 def swing_charge(time, voltage, current):
     """Charge into a pin while its voltage rises minus the charge while it falls.
@@ -207,7 +291,7 @@ def lo_load(folder, environment):
 
 
 BENCHES = {"conversion": conversion, "bandwidth": bandwidth, "matching": matching,
-           "lo_load": lo_load}
+           "lo_load": lo_load, "noise": noise}
 
 
 def main(arguments=None, environment=None):

@@ -1,0 +1,80 @@
+Mixer double-sideband noise figure at the IF from trnoise sources sized by .noise
+* Four 2 us windows follow the settling time, each holding 4896 LO cycles and four IF cycles, so
+* the gain tone at f_if sits on its own bin and the noise is read from the bins around it.
+.param window = {4 / f_if} windows = 4 points = 8000
+.param f_rf = {f_lo + f_if}
+.param noise_step = 4n
+.csparam f_noise = {f_if}
+.csparam noise_step = {noise_step}
+.csparam record_start = {settle}
+.csparam record_stop = {settle + windows * window}
+.csparam sample_step = {window / points}
+
+xmixer rfp rfn lop lon ibias ifp ifn vddpin 0 mixer
+xreference vdd ibias reference
+vdd vdd 0 {vdd}
+vsupply vdd vddpin 0
+vrfp rfp 0 sin(0 {rf_amp / 2} {f_rf})
+vrfn rfn 0 sin(0 {-rf_amp / 2} {f_rf})
+vlop lop 0 sin({lo_cm} {lo_amp} {f_lo})
+vlon lon 0 sin({lo_cm} {-lo_amp} {f_lo})
+cifp ifp 0 {cif}
+cifn ifn 0 {cif}
+
+* differential test current and temperature for the sizing
+itest ifn ifp dc 0 ac 1
+bkelvin kelvin 0 v = temper + 273.15
+
+* unit white noise, one source a device
+vunitlp unitlp 0 trnoise(1 {noise_step} 0 0)
+vunitln unitln 0 trnoise(1 {noise_step} 0 0)
+vunita1 unita1 0 trnoise(1 {noise_step} 0 0)
+vunita2 unita2 0 trnoise(1 {noise_step} 0 0)
+vunitb1 unitb1 0 trnoise(1 {noise_step} 0 0)
+vunitb2 unitb2 0 trnoise(1 {noise_step} 0 0)
+
+* Each load's noise is placed across it, from VDD to its IF pin, and each switch's from its drain
+* on an IF pin to its source on an LO pin. A switch's density follows the supply current, of
+* which each switch carries a quarter on average, so its share of shot noise holds under the LO.
+vloadscale loadscale 0 0
+vswitchscale switchscale 0 0
+bloadp vdd ifp i = v(loadscale) * v(unitlp)
+bloadn vdd ifn i = v(loadscale) * v(unitln)
+bswitcha1 ifp lon i = v(switchscale) * sqrt(abs(i(vsupply))) * v(unita1)
+bswitchb2 ifp lop i = v(switchscale) * sqrt(abs(i(vsupply))) * v(unitb2)
+bswitcha2 ifn lon i = v(switchscale) * sqrt(abs(i(vsupply))) * v(unita2)
+bswitchb1 ifn lop i = v(switchscale) * sqrt(abs(i(vsupply))) * v(unitb1)
+
+.control
+set num_threads = 1
+
+* operating point, LO at its common mode
+op
+let supply_current = i(vsupply)
+let kelvin = v(kelvin)
+let load = 2 * (v(vddpin) - v(ifp)) / supply_current
+
+* ngspice runs no noise analysis under KLU, so the sparse solver takes this one
+option sparse
+noise v(ifp, ifn) itest lin 1 $&f_noise $&f_noise
+let side_density = 2 * inoise_spectrum ^ 2
+setplot op1
+let side_density = noise1.side_density
+option klu
+
+* densities per side and per ampere of switch current
+let load_density = 4 * 1.380649e-23 * kelvin / load
+let switch_density = (side_density - load_density) / (supply_current / 2)
+let loadscale = sqrt(load_density / (2 * noise_step))
+let switchscale = sqrt(switch_density / (8 * noise_step))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sizing.dat supply_current kelvin load side_density load_density switch_density
+alter vloadscale dc = $&loadscale
+alter vswitchscale dc = $&switchscale
+
+tran $&sample_step $&record_stop $&record_start 150p
+linearize v(ifp) v(ifn)
+wrdata noise.dat v(ifp) v(ifn)
+.endc
+.end
