@@ -169,7 +169,7 @@ routes. The fault guard_ring_gap leaves out the right side of the ring and must 
 Benches
 -------
 
-Four benches under benches/mixer/ measure the binding rows. Each is a plain ngspice deck that
+Four benches under benches/mixer/ measure the binding rows, and two more the stretch rows. Each is a plain ngspice deck that
 instantiates the block, feeds it from {vdd} and takes cif, rf_amp, f_lo and f_if from the corner,
 with the RF at f_lo + f_if. The bias comes from build/mixer/bias.spice, which ``make views`` writes
 from the sizing file and signoff includes in every run. The RF, LO and reference sources and the IF
@@ -186,6 +186,8 @@ bandwidth    16 RF tones at once, for IF tones from f_if to 60 f_if  if_bw_mhz
 matching     RF at f_lo + 8 MHz, 125 ns holding 306 LO cycles and    if_offset_mv, lo_if_dbc
              one IF cycle, one Monte Carlo sample a run
 lo_load      the LO alone, 32 settled LO cycles at a 20 ps step      lo_drive_uw
+iip3         two RF tones at f_lo + 2 MHz and f_lo + 3 MHz, 1 us     iip3_dbm
+             holding 2448 LO cycles, at 20 and 40 mV per tone
 ============ ======================================================= =============================
 
 Every bench settles for 550 ns, six times the slowest VB time constant of the sizing model
@@ -194,6 +196,12 @@ tones that bracket it, and fails when the first tone past f_if is already 3 dB d
 lo_load prints VDD times f_lo times the sum over LOP and LON of half the difference between the
 charge that enters the pin while it rises and while it falls, so the switches' DC current
 cancels.
+
+The iip3 bench runs both levels in one deck and settles for twice the sizing's time, because
+after 550 ns the gain still drifts by enough to put sidebands at -63 dBc on the IM3 bins. Its post
+fails unless the fundamentals rise with slope 1 and the IM3 products at 1 and 4 MHz with slope 3,
+each within 10 %, and it prints the lower of the two IIP3s. The input power of a tone is its peak
+differential voltage squared over 2 x 50 Ohm.
 
 cg_loss_db is the schematic gain at the same corner minus the gain just measured. The schematic
 gains are in views/mixer/prelayout.toml, written by ``make prelayout``, which records digests of
