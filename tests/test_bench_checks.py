@@ -106,6 +106,25 @@ def test_settle_spur(short, long, passed):
     assert checks.settle_judgement("lo_if_dbc", short, long)[2] is passed
 
 
+@pytest.mark.parametrize("name, rule", [
+    ("iip3_dbm", "db"), ("iip3_1mhz_dbm", "db"), ("iip3_4mhz_dbm", "db"), ("im3_dbc", "db"),
+    ("tone_slope_2mhz", "share"), ("im3_slope_4mhz", "share"), ("lo_if_dbc", "spur")])
+def test_settle_rule_of_the_iip3_figures(name, rule):
+    assert checks.settle_rule(name) == rule
+
+
+@pytest.mark.parametrize("change, passed", [(DB_LIMIT - 1e-4, True), (DB_LIMIT + 1e-4, False)])
+def test_settle_intercept(change, passed):
+    assert checks.settle_judgement("iip3_dbm", -4.0, -4.0 + change)[2] is passed
+    assert checks.settle_judgement("iip3_dbm", -4.0 + change, -4.0)[2] is passed
+
+
+@pytest.mark.parametrize("long, passed", [(3.0299, True), (2.9701, True), (3.0301, False),
+                                          (2.9699, False)])
+def test_settle_slope(long, passed):
+    assert checks.settle_judgement("im3_slope_1mhz", 3.0, long)[2] is passed
+
+
 def test_settle_figure_missing_or_not_finite_misses():
     results = checks.settle_changes({"cg_db": 10.0, "idd_ua": 50.0}, {"cg_db": 10.0,
                                                                       "lo_if_dbc": -119.0})
@@ -293,6 +312,61 @@ def test_settle_runs_double_the_build_settle(corners, bench, short, long):
     assert bench_runs.deck_parameter(runs[long].deck(corners), "settle") == pytest.approx(2 * settle)
 
 
+def record(folder, start):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = " time v(ifp)\n" + "".join(f" {start + index * 1e-9:.9e} 0\n" for index in range(3))
+    for name in ("low", "high"):
+        (folder / f"iip3_{name}.dat").write_text(text)
+
+
+def test_settled_time_from_the_records(tmp_path, corners):
+    results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
+    record(tmp_path / "iip3_ss_hot", 1.1e-6)
+    assert checks.settled_time(results, "iip3_ss_hot") == pytest.approx(1.1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "iip3_high.dat is missing"), ("later", "start at different times"),
+    ("garbled", "line 3 is not numeric")])
+def test_bad_records_fail_the_settled_time(tmp_path, corners, change, message):
+    results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
+    folder = tmp_path / "iip3_ss_hot"
+    record(folder, 1.1e-6)
+    high = folder / "iip3_high.dat"
+    if change == "missing":
+        high.unlink()
+    elif change == "later":
+        record(tmp_path / "other", 1.2e-6)
+        high.write_text((tmp_path / "other" / "iip3_high.dat").read_text())
+    else:
+        high.write_text(high.read_text().replace("1.101", "1.1x1"))
+    with pytest.raises(CheckError, match=message):
+        checks.settled_time(results, "iip3_ss_hot")
+
+
+@pytest.mark.parametrize("long_start, passed", [(2.2e-6, True), (1.1e-6, False),
+                                                (2.2e-6 * (1 + 1e-6), False)])
+def test_iip3_settling_needs_a_doubled_window_start(tmp_path, corners, monkeypatch, long_start,
+                                                    passed):
+    monkeypatch.setattr(checks, "settle_figures", lambda results, name: {"iip3_dbm": -4.0})
+    record(tmp_path / "iip3_ss_hot", 1.1e-6)
+    record(tmp_path / "iip3_ss_hot_long", long_start)
+    section = checks.check_settling(bench_runs.Results(checks.RUN_LIST, corners, tmp_path))
+    judged = [judged for judged in section.judged if judged.check == "5 Settling, iip3"]
+    assert [judged.figure for judged in judged] == (["iip3_dbm change"] if passed
+                                                    else ["settle", "iip3_dbm change"])
+    assert all(judged.passed for judged in judged) is passed
+
+
+def test_settle_pairs_cover_every_repeatable_bench():
+    runs = {run.name: run for run in checks.RUN_LIST}
+    benches = {runs[short].bench for _, short, _ in checks.SETTLE_PAIRS}
+    assert benches == {"conversion", "bandwidth", "matching", "lo_load", "iip3"}
+    assert all(runs[short].corner == runs[long].corner == "ss_hot"
+               and runs[long].scaled == checks.LONG and not runs[short].scaled
+               for _, short, long in checks.SETTLE_PAIRS)
+
+
 def test_weak_run_settles_four_times_the_build_settle(corners):
     weak = next(run for run in checks.RUN_LIST if run.name == "weak_gain")
     settle = bench_runs.deck_parameter(bench_runs.bias_text(), "settle")
@@ -389,7 +463,7 @@ def test_missing_outputs_fail_every_check(tmp_path, corners):
                 checks.check_lo_drive(results)]
     assert all(section.judged and not any(judged.passed for judged in section.judged)
                for section in sections)
-    assert checks.verdict(sections, {}).startswith("bench checks: 12 missed")
+    assert checks.verdict(sections, {}).startswith("bench checks: 13 missed")
 
 
 def test_verdict():

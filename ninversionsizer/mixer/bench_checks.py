@@ -79,7 +79,7 @@ def settle_rule(name):
         return "offset"
     if name == "lo_if_dbc":
         return "spur"
-    if name.endswith("_db"):
+    if name.endswith(("_db", "_dbm", "_dbc")):
         return "db"
     return "share"
 
@@ -151,6 +151,8 @@ TONES = len(post.BANDWIDTH_TONES)
 
 # longest runs first
 RUN_LIST = (
+    Run("iip3_ss_hot_long", "iip3", "ss_hot", scaled=LONG),
+    Run("iip3_ss_hot", "iip3", "ss_hot"),
     Run("weak_gain", "conversion", params=WEAK, scaled=WEAK_SCALED, probes=PROBED + GATES),
     Run("conversion_ss_hot_long", "conversion", "ss_hot", scaled=LONG, probes=PROBED),
     Run("bandwidth_ss_hot_long", "bandwidth", "ss_hot", scaled=LONG),
@@ -476,7 +478,26 @@ def check_supply(results, tables):
 SETTLE_PAIRS = (("conversion", "conversion_ss_hot", "conversion_ss_hot_long"),
                 ("bandwidth", "bandwidth_ss_hot", "bandwidth_ss_hot_long"),
                 ("matching, mismatch sample", "matching_ss_hot_mc", "matching_ss_hot_mc_long"),
-                ("lo_load", "lo_load_ss_hot", "lo_load_ss_hot_long"))
+                ("lo_load", "lo_load_ss_hot", "lo_load_ss_hot_long"),
+                ("iip3", "iip3_ss_hot", "iip3_ss_hot_long"))
+
+# The iip3 deck settles for its own multiple of settle and writes two records.
+RECORDS = {"iip3": tuple(f"iip3_{name}.dat" for name in post.IIP3_RUNS)}
+
+
+def settled_time(results, name):
+    """Start of the recorded window, the settling time that ngspice ran; every record agrees."""
+    bench = results.run(name).bench
+    starts = {}
+    for record in RECORDS.get(bench, (f"{bench}.dat",)):
+        time_axis, _ = read_data(results.path(name) / record, (), error=CheckError)
+        starts[record] = float(time_axis[0])
+    first = next(iter(starts.values()))
+    if not all(math.isclose(start, first, rel_tol=1e-9) for start in starts.values()):
+        raise CheckError(f"the records of {name} start at different times: "
+                         + ", ".join(f"{record} {start * 1e9:g} ns"
+                                     for record, start in starts.items()))
+    return first
 
 
 def settle_figures(results, name):
@@ -492,19 +513,21 @@ def check_settling(results):
     title = "5 Settling"
     section = Section(title)
     rows = [("bench", "figure", "bench settle", "doubled", "change", "limit", "result")]
+    times = [("bench", "bench settle", "doubled")]
     for bench, short_name, long_name in SETTLE_PAIRS:
         check = f"{title}, {bench}"
         try:
             short = settle_figures(results, short_name)
             long = settle_figures(results, long_name)
-            short_settle = results.deck_value(short_name, "settle")
-            long_settle = results.deck_value(long_name, "settle")
+            short_settle = settled_time(results, short_name)
+            long_settle = settled_time(results, long_name)
         except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
             judged, message = failed(check, error)
             section.judged.append(judged)
             section.body.append(f"{bench} could not be judged: {message}")
             continue
-        if not math.isclose(long_settle, 2 * short_settle):
+        times.append((bench, f"{short_settle * 1e9:g} ns", f"{long_settle * 1e9:g} ns"))
+        if not math.isclose(long_settle, 2 * short_settle, rel_tol=1e-9):
             section.judged.append(Judged(check, "settle", f"{long_settle * 1e9:g} ns",
                                          f"2 x {short_settle * 1e9:g} ns", "-", False))
         for name, (change, limit, passed) in settle_changes(short, long).items():
@@ -515,12 +538,19 @@ def check_settling(results):
                          "pass" if passed else "miss"))
     section.body.insert(0, (
         "Every bench runs at ss_hot, the slowest corner, with its own settling time and with it "
-        f"doubled. A dB figure of an amplitude may move {SETTLE_DB:.3f} dB, which is 1 % of the "
-        "linear quantity, and idd_ua and if_bw_mhz may move 1 %. The nominal quad's lo_if_dbc is "
+        "doubled, and every figure that its post script prints is compared. The settling time "
+        "is read from the start of each recorded window, so it is the time that ngspice ran. "
+        "The iip3 deck settles for twice the sizing's settle, which the doubled run doubles "
+        f"again. A dB figure of an amplitude may move {SETTLE_DB:.3f} dB, which is 1 % of the "
+        "linear quantity. For iip3_dbm that is 1 % of the intercept's tone amplitude, and for "
+        "im3_dbc 1 % of the ratio of IM3 to its tone. Plain numbers (idd_ua, if_bw_mhz, "
+        "lo_drive_uw and the iip3 slopes) may move 1 %. The nominal quad's lo_if_dbc is "
         f"numerical residue, so under {RESIDUE_DBC:g} dBc both runs need only stay there. The "
         "matching bench runs one mismatch sample (the kit's _mismatch corner sections with "
         f".option seed={SEED}), whose offset may move {OFFSET_MV:g} mV, 1 % of the 5 mV sigma "
-        "row."))
+        "row. The noise bench is left out, because its trnoise sources draw anew in every run, "
+        "so a second run differs by the noise itself and not by the settling."))
+    section.body.append(tuple(times))
     section.body.append(tuple(rows))
     return section
 
