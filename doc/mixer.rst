@@ -166,6 +166,41 @@ mirror images about the axis. Every pin is labelled on its metal in the top cell
 ``make layout-check`` confirms the guard ring, the dummies at the row ends and the mirrored IF
 routes. The fault guard_ring_gap leaves out the right side of the ring and must make it fail.
 
+Views
+-----
+
+``make views`` writes every view from the description and the sizing file into build/mixer/. The
+small ones are committed under views/mixer/, and signoff's rebuilt check compares them with the
+build in every run.
+
+=============== ======================================================================
+view            contents
+=============== ======================================================================
+mixer.spice     the subcircuit that LVS and the schematic benches use
+mixer.lef       the abstract, with each pin on its metal and everything else as obstruction
+mixer.sym       the xschem symbol, inputs on the left, IF on the right, VDD on top
+mixer.va        the Verilog-A behavioural model
+=============== ======================================================================
+
+The symbol is a primitive in xschem's terms, so that xschem netlists the instance line alone and
+writes no empty subcircuit of its own that would shadow mixer.spice. A test netlists a small
+schematic that places it and holds the instance's pins to the subcircuit's order.
+
+The Verilog-A model multiplies the differential RF by the differential LO, scaled so that the gain
+at f_if is the signed-off 6.85 dB at 0.08 V of LO per side, and passes it through one pole. Its IF
+pins are voltages referred to VDD, so the pole does not move with the IF load. It draws the supply
+current through the LO pins, as the switches do, loads each LO pin with the capacitance that the LO
+drive figure implies, and takes the offset and the LO feedthrough as parameters. Its figures are in
+designs/mixer/model.toml, with the run they came from. The model holds tt only. ``make model-check``
+compiles it with openvaf, runs the conversion and bandwidth benches on it and compares it with the
+extracted block's figures at tt from the last sign-off run. The gain must agree within 0.5 dB, the
+IF -3 dB point within 10 % and the supply current within 5 %. ``make test`` runs it after
+sign-off.
+
+``make datasheet`` builds build/mixer/datasheet.rst from the sign-off report, its values and the
+characterisation reports under runs/, and fails on any row or value that is missing. It is copied
+to views/mixer/ only at a release.
+
 Benches
 -------
 
@@ -188,6 +223,8 @@ matching     RF at f_lo + 8 MHz, 125 ns holding 306 LO cycles and    if_offset_m
 lo_load      the LO alone, 32 settled LO cycles at a 20 ps step      lo_drive_uw
 iip3         two RF tones at f_lo + 2 MHz and f_lo + 3 MHz, 1 us     iip3_dbm
              holding 2448 LO cycles, at 20 and 40 mV per tone
+noise        trnoise sources across the loads and switches, four 2 us  nf_dsb_db
+             windows, a gain tone on the 2 MHz bin
 ============ ======================================================= =============================
 
 Every bench settles for 550 ns, six times the slowest VB time constant of the sizing model
@@ -202,6 +239,17 @@ after 550 ns the gain still drifts by enough to put sidebands at -63 dBc on the 
 fails unless the fundamentals rise with slope 1 and the IM3 products at 1 and 4 MHz with slope 3,
 each within 10 %, and it prints the lower of the two IIP3s. The input power of a tone is its peak
 differential voltage squared over 2 x 50 Ohm.
+
+The noise bench places its sources between pins, because the devices of the extracted netlist
+are renumbered. Each load gets a source from VDD to its IF pin, and each switch one from its IF pin
+to its LO pin. The deck sizes them in the same run. A .noise analysis at the operating point with
+the LO at its common mode gives the differential IF noise of every extracted device, the loads'
+4kT/RL is taken off, and what is left sets the switches' noise per ampere (0.96 times 2q at tt). In
+the transient each switch source follows a quarter of the supply current. The post averages the IF
+noise density over four coherent windows and the six bins from 0.5 to 3.5 MHz beside the gain tone,
+and takes the double-sideband figure against a 50 Ohm differential source at 290 K, as the
+reference thesis refers its noise to the antenna (section 4.3.2). ngspice's trnoise does not repeat
+from run to run under any seed, so the figure scatters by about 0.9 dB between runs.
 
 cg_loss_db is the schematic gain at the same corner minus the gain just measured. The schematic
 gains are in views/mixer/prelayout.toml, written by ``make prelayout``, which records digests of
