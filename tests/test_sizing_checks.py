@@ -190,7 +190,7 @@ def test_monte_carlo_garbled_values_fail(tmp_path):
     (folder / "spec" / "values.csv").write_text("row,where,value\nif_offset_sigma,tt,x\n")
     report = tmp_path / "mc.md"
     report.write_text(REPORT_HEAD)
-    with pytest.raises(CheckError, match="lo_if_feedthrough_mismatch at tt sample 1 is None"):
+    with pytest.raises(CheckError, match="garbled: it lacks the columns unit, netlist"):
         sizing_checks.read_monte_carlo(report, folder, runs=4)
 
 

@@ -1,7 +1,6 @@
 """The mixer's datasheet, built from a finished sign-off run and the characterisation reports."""
 
 import argparse
-import csv
 import hashlib
 import json
 import math
@@ -20,6 +19,7 @@ from ..devices import TABLE_FINGER, DescriptionError
 from ..spectrum import SpectrumError
 from ..spice import BiasError, bias_deck, bias_field, reference_current
 from ..tables.charts import save
+from ..values import read_records
 from . import monte_carlo, post
 from .description import NAME, PIN_ROLES, PINS, load_sizing
 
@@ -174,25 +174,9 @@ def read_rows(path):
 
 def read_values(path):
     """signoff's values.csv as a list of values for each row."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; sign-off writes it with its report")
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        needed = {"row", "where", "value", "unit"}
-        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} lacks the columns {', '.join(sorted(needed))}")
-        for line, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                value = math.nan
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{line}: {record['row']} at {record['where']} "
-                                     f"is {record['value']!r}, not a number")
-            found.setdefault(record["row"], []).append(
-                Value(record["where"], value, record["unit"]))
+    for record in read_records(path, DatasheetError):
+        found.setdefault(record.row, []).append(Value(record.where, record.value, record.unit))
     return found
 
 

@@ -1,8 +1,6 @@
 """The mixer's Verilog-A model in the conversion and bandwidth benches against the extracted block."""
 
 import argparse
-import csv
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +9,7 @@ from pathlib import Path
 from .. import kit
 from ..devices import DescriptionError
 from ..spectrum import SpectrumError
+from ..values import read_records
 from . import description, post, veriloga
 from .bench_runs import CheckError, Run, simulate
 from .judgement import (Judged, Section, console_table, finite, markdown_table, percent,
@@ -48,33 +47,17 @@ MODEL_NAME = "mixer_model"
 def reference_figures(path):
     """The extracted block's figures at tt from signoff's values.csv, each exactly once."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing; signoff run writes it")
     found = {}
-    try:
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            needed = {"row", "where", "value", "unit", "netlist"}
-            if not needed <= set(reader.fieldnames or ()):
-                raise CheckError(f"{path} is garbled: its columns are {reader.fieldnames}")
-            for record in reader:
-                row = record["row"]
-                if row not in FIGURES or record["where"] != CORNER or record["netlist"] != NETLIST:
-                    continue
-                where = f"{path}: {row} at {CORNER}"
-                if record["unit"] != FIGURES[row][2]:
-                    raise CheckError(f"{where} is in {record['unit']!r}, not {FIGURES[row][2]}")
-                if row in found:
-                    raise CheckError(f"{where} is listed twice")
-                try:
-                    value = float(record["value"])
-                except (TypeError, ValueError):
-                    value = math.nan
-                if not math.isfinite(value):
-                    raise CheckError(f"{where} is {record['value']!r}, not a number")
-                found[row] = value
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise CheckError(f"{path} is garbled: {error}") from None
+    for record in read_records(path, CheckError):
+        row = record.row
+        if row not in FIGURES or record.where != CORNER or record.netlist != NETLIST:
+            continue
+        where = f"{path}: {row} at {CORNER}"
+        if record.unit != FIGURES[row][2]:
+            raise CheckError(f"{where} is in {record.unit!r}, not {FIGURES[row][2]}")
+        if row in found:
+            raise CheckError(f"{where} is listed twice")
+        found[row] = record.value
     missing = [row for row in FIGURES if row not in found]
     if missing:
         raise CheckError(f"{path} has no {', '.join(missing)} at {CORNER} of the {NETLIST}")

@@ -1,7 +1,6 @@
 """Monte Carlo study of the mixer IF offset and LO feedthrough, from signoff's matching bench."""
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -19,6 +18,7 @@ from matplotlib.ticker import MaxNLocator
 
 from .. import kit
 from ..tables.charts import save
+from ..values import read_records
 
 CONFIG = "signoff/mixer.toml"
 BENCH = "matching"
@@ -138,21 +138,16 @@ def read_samples(folder, runs, corner=CORNER):
 def check_values(path, samples, summary, corner=CORNER):
     """The samples must be the ones that signoff judged in its values.csv."""
     path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    judged = {row["where"]: number(row["value"]) for row in rows
-              if row.get("row") == FEEDTHROUGH_ROW}
+    records = read_records(path, MonteCarloError)
+    judged = {record.where: record.value for record in records if record.row == FEEDTHROUGH_ROW}
     for sample in samples:
         where = f"{corner} sample {sample.index}"
         value = judged.get(where)
         if value is None or not math.isclose(value, sample.feedthrough_dbc, rel_tol=1e-9):
             raise MonteCarloError(f"{path}: {FEEDTHROUGH_ROW} at {where} is {value}, "
                                   f"and its post.log says {sample.feedthrough_dbc:g}")
-    sigmas = [number(row["value"]) for row in rows if row.get("row") == SIGMA_ROW]
-    if len(sigmas) != 1 or sigmas[0] is None \
-            or not math.isclose(sigmas[0], summary.sigma_mv, rel_tol=1e-9):
+    sigmas = [record.value for record in records if record.row == SIGMA_ROW]
+    if len(sigmas) != 1 or not math.isclose(sigmas[0], summary.sigma_mv, rel_tol=1e-9):
         raise MonteCarloError(f"{path}: {SIGMA_ROW} is {sigmas}, "
                               f"and the post logs give {summary.sigma_mv:g}")
 

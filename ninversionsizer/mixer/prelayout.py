@@ -1,14 +1,13 @@
 """Schematic conversion gain at each corner, which cg_loss is taken against."""
 
 import argparse
-import csv
-import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 from .. import kit
+from ..values import read_records
 from .post import BIAS, NETLIST, PRELAYOUT, PRELAYOUT_RUN, netlist_digest
 
 COMMAND = ("signoff", "sim", kit.CONFIG, "conversion", "--schematic")
@@ -23,23 +22,13 @@ class PrelayoutError(RuntimeError):
 def gains(values_path, corners):
     """Schematic gain of every corner from signoff's values.csv."""
     path = Path(values_path)
-    if not path.is_file():
-        raise PrelayoutError(f"{path} is missing")
     found = {}
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record.get("row") != ROW or record.get("where") not in corners:
-                continue
-            if record.get("netlist") != "schematic":
-                raise PrelayoutError(f"{path}: {ROW} at {record['where']} is not of the schematic")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                value = math.nan
-            if not math.isfinite(value):
-                raise PrelayoutError(f"{path}: {ROW} at {record['where']} is "
-                                     f"{record.get('value')!r}, not a number")
-            found[record["where"]] = value
+    for record in read_records(path, PrelayoutError):
+        if record.row != ROW or record.where not in corners:
+            continue
+        if record.netlist != "schematic":
+            raise PrelayoutError(f"{path}: {ROW} at {record.where} is not of the schematic")
+        found[record.where] = record.value
     missing = [corner for corner in corners if corner not in found]
     if missing:
         raise PrelayoutError(f"{path} has no {ROW} at {', '.join(missing)}")

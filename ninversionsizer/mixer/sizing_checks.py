@@ -1,7 +1,6 @@
 """Checks of the mixer sizing model against simulation of the block it sized."""
 
 import argparse
-import csv
 import math
 import re
 import shlex
@@ -21,6 +20,7 @@ import numpy as np
 from .. import kit, netlist, spice
 from ..devices import DescriptionError
 from ..spectrum import SpectrumError
+from ..values import read_records
 from . import bench_runs, description, judgement, monte_carlo, post, sizing
 
 CONFIG = "signoff/mixer.toml"
@@ -117,26 +117,11 @@ def figure_rows(figure, limits=None):
 def read_value(path, figure, where=TYPICAL, limits=None):
     """A figure at one place from signoff's values.csv; every row that judges it must agree."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
+    records = read_records(path, CheckError)
     names = figure_rows(figure, limits)
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        needed = {"row", "where", "value"}
-        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
-            raise CheckError(f"{path} lacks the columns {', '.join(sorted(needed))}")
-        found = [row["value"] for row in reader if row["row"] in names and row["where"] == where]
-    if not found:
+    values = {record.value for record in records if record.row in names and record.where == where}
+    if not values:
         raise CheckError(f"{path} has no value of {figure} at {where}")
-    values = set()
-    for text in found:
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise CheckError(f"{path}: {figure} at {where} reads {text!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{path}: {figure} at {where} is {text}")
-        values.add(value)
     if len(values) != 1:
         raise CheckError(f"{path}: the rows of {figure} at {where} disagree: {sorted(values)}")
     return values.pop()
