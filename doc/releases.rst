@@ -55,7 +55,7 @@ dsb_noise_figure   at most 15 dB    29.5 dB    ff_hot_1v08             -14.5 dB 
 
 The gain at 0.8 V misses at ss_hot_low_r and ff_hot_1v08 only. The noise figure is referred to a
 50 Ohm differential source and is set by the loads' and switches' noise against a gain of about
-2.2. It misses at every corner by 11 to 14 dB, and it scatters from run to run because ngspice's
+2.2. It misses at every corner by 10.8 to 14.5 dB, and it scatters from run to run because ngspice's
 trnoise does not repeat under any seed. At tt it read 28.4 dB in this run and 25.9 to 27.0 dB in
 four earlier runs (runs/mixer_noise.md).
 
