@@ -101,15 +101,17 @@ def klayout(script, variables, env):
     return result.stdout
 
 
-def revision(paths):
+def revision(paths, root=ROOT):
     """Short hash of HEAD, marked when any of the paths differs from it or holds new files."""
     def git(*arguments):
+        # no optional locks, because the tree may belong to another job
+        command = ["git", "--no-optional-locks", "-C", str(root), *arguments]
         try:
-            result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+            result = subprocess.run(command, capture_output=True, text=True)
         except FileNotFoundError:
             raise KitError("git is not on PATH") from None
         if result.returncode != 0:
-            raise KitError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+            raise KitError(f"git {' '.join(arguments)} in {root} failed: {result.stderr.strip()}")
         return result.stdout.strip()
 
     head = git("rev-parse", "--short", "HEAD")

@@ -5,7 +5,6 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -223,25 +222,6 @@ def run_figures(root):
         value = read_table_cell(Path(root) / report, match, column)
         figures.append(RunFigure(shown, value, report, command, commit))
     return figures
-
-
-def revision(root):
-    """Short hash of the tree's HEAD, marked when its sources differ from it."""
-    def git(*arguments):
-        # no optional locks, because the tree may belong to another job
-        command = ["git", "--no-optional-locks", "-C", str(root), *arguments]
-        try:
-            result = subprocess.run(command, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise DatasheetError("git is not on PATH") from None
-        if result.returncode != 0:
-            raise DatasheetError(f"git {' '.join(arguments)} in {root} failed: "
-                                 f"{result.stderr.strip()}")
-        return result.stdout.strip()
-
-    head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", *SOURCES)
-    return f"{head} + uncommitted changes" if changed else head
 
 
 # specification
@@ -578,7 +558,11 @@ def gather(root, limits):
     typical_bandwidth = [value for value in values[bandwidth_row.name] if value.where == TYPICAL]
     if not typical_bandwidth:
         raise DatasheetError(f"values.csv has no value of row {bandwidth_row.name} at {TYPICAL}")
-    return {"report": report, "signoff_commit": revision(root), "lines": lines,
+    try:
+        signoff_commit = kit.revision(SOURCES, root)
+    except kit.KitError as error:
+        raise DatasheetError(str(error)) from None
+    return {"report": report, "signoff_commit": signoff_commit, "lines": lines,
             "design": design(sizing), "bias": supply,
             "samples": samples, "summary": summary, "mc_limits": mc_limits,
             "gain_row": gain_row, "gains": values[gain_row.name],
