@@ -171,7 +171,10 @@ Views
 
 ``make views`` writes every view from the description and the sizing file into build/mixer/. The
 small ones are committed under views/mixer/, and signoff's rebuilt check compares them with the
-build in every run.
+build in every run. The GDS is drawn by KLayout with the kit's PCells. Each KLayout run gets a
+temporary folder of its own, because the kit's PCell library writes its preprocessed modules to
+fixed names in the temporary folder and deletes them, which broke view builds that started
+together, such as signoff's fault copies on 8 cores.
 
 =============== ======================================================================
 view            contents
@@ -198,8 +201,9 @@ IF -3 dB point within 10 % and the supply current within 5 %. ``make test`` runs
 sign-off.
 
 ``make datasheet`` builds build/mixer/datasheet.rst from the sign-off report, its values and the
-characterisation reports under runs/, and fails on any row or value that is missing. It is copied
-to views/mixer/ only at a release.
+characterisation reports under runs/, and fails on any row or value that is missing. A row that
+sign-off holds open through signoff/pending and that has no value is shown as open, and every open
+row is listed with its pending reason. It is copied to views/mixer/ only at a release.
 
 Benches
 -------

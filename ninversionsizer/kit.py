@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -93,8 +94,11 @@ def klayout(script, variables, env):
     if shutil.which("klayout", path=env.get("PATH")) is None:
         raise KlayoutError("klayout is not on PATH")
 
-    result = subprocess.run(command, env=env, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    # The kit's PCell library writes its modules to fixed names in the temporary folder and
+    # deletes them after loading, so two KLayout runs that start together break each other.
+    with tempfile.TemporaryDirectory(prefix="klayout-", dir=env.get("TMPDIR")) as scratch:
+        result = subprocess.run(command, env={**env, "TMPDIR": scratch}, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-LOG_TAIL:])
         raise KlayoutError(f"klayout {script} exited with {result.returncode}\n{tail}")

@@ -1,6 +1,8 @@
 import os
 import re
 import shutil
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,11 @@ import pytest
 from ninversionsizer import kit
 
 FIXTURE = Path(__file__).parent / "fixtures" / "mixer.limits.toml"
+PCELL = Path(__file__).parent / "cases" / "kit" / "pcell.py"
+
+# KLayout runs started together, and how many times
+AT_ONCE = 8
+ROUNDS = 3
 
 
 def fake_kit(root, osdi=True, pcells=True):
@@ -108,6 +115,38 @@ def test_klayout_failure_shows_log(tmp_path):
     script.write_text("print('drawing ' + name)\nraise RuntimeError('no shapes')\n")
     with pytest.raises(kit.KlayoutError, match="no shapes"):
         kit.klayout(script, {"name": "quad"}, dict(os.environ))
+
+
+def test_klayout_has_a_temporary_folder_of_its_own(tmp_path):
+    script = tmp_path / "where.py"
+    script.write_text("import tempfile\nopen(out, 'w').write(tempfile.gettempdir())\n")
+    out = tmp_path / "where.txt"
+    kit.klayout(script, {"out": out}, dict(os.environ, TMPDIR=str(tmp_path)))
+    scratch = Path(out.read_text())
+    assert scratch.parent == tmp_path
+    assert not scratch.exists()
+
+
+def test_klayout_runs_at_once_load_the_kit(tmp_path):
+    env = kit.environment()
+    start = threading.Barrier(AT_ONCE)
+
+    def draw(name):
+        gds = tmp_path / f"{name}.gds"
+        start.wait()
+        try:
+            kit.klayout(PCELL, {"gds": gds}, env)
+        except kit.KlayoutError as error:
+            return f"{name}: {error}"
+        return None if gds.is_file() else f"{name}: no GDS"
+
+    failures = []
+    for round_number in range(ROUNDS):
+        with ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
+            names = [f"round{round_number}_run{index}" for index in range(AT_ONCE)]
+            failures += [failure for failure in pool.map(draw, names) if failure]
+    summary = f"{len(failures)} of {AT_ONCE * ROUNDS} runs failed"
+    assert not failures, "\n".join([summary, *failures])
 
 
 def test_corners_of_the_configuration_follow_the_specification(tmp_path):
