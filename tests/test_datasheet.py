@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -254,6 +255,74 @@ def test_missing_limits_fail(tree):
 def test_row_without_value_fails(tree):
     with pytest.raises(DatasheetError, match="no value of row iip3"):
         build(tree, LOCKED)
+    assert sheet_files(tree) == []
+
+
+# a row without a value
+OPEN_REASON = "the conversion bench does not print the RF pins' capacitance yet"
+
+
+def with_rf_input_row(root, pending=OPEN_REASON, figure=None):
+    """Limits with the RF input row, and a report that judged it without a value."""
+    limits = root / "signoff" / "rf_input.limits.toml"
+    limits.write_text(BENCHED.read_text() + (CASES / "rf_input_row.toml").read_text())
+    path = root / SIGNOFF / "report.json"
+    report = json.loads(path.read_text())
+    item = {"name": "rf_input_capacitance", "status": "fail",
+            "text": "not measured: 10 of 10 runs gave no value"}
+    if pending:
+        item["pending"] = pending
+    report["checks"]["spec"]["items"].append(item)
+    if figure is not None:
+        report["figures"]["spec.rf_input_capacitance"] = figure
+    path.write_text(json.dumps(report))
+    return limits
+
+
+def test_pending_row_without_value_is_open(tree):
+    out, _ = build(tree, with_rf_input_row(tree))
+    text = out.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("rf_input_capacitance "))
+    assert row.split() == ["rf_input_capacitance", "at", "most", "100", "fF", "not", "measured",
+                           "open"]
+    assert re.search(rf"^rf_input_capacitance +{re.escape(OPEN_REASON)}$", text, re.MULTILINE)
+
+
+def test_pending_reasons_of_missed_rows_are_listed(tree):
+    text = build(tree)[0].read_text()
+    assert re.search(r"^if_offset_sigma +the sized block misses: 5.33 mV", text, re.MULTILINE)
+
+
+def test_row_without_value_fails_unless_pending(tree):
+    with pytest.raises(DatasheetError, match="no value of row rf_input_capacitance"):
+        build(tree, with_rf_input_row(tree, pending=""))
+    assert sheet_files(tree) == []
+
+
+def test_row_without_item_fails(tree):
+    limits = tree / "signoff" / "rf_input.limits.toml"
+    limits.write_text(BENCHED.read_text() + (CASES / "rf_input_row.toml").read_text())
+    with pytest.raises(DatasheetError, match="no value of row rf_input_capacitance"):
+        build(tree, limits)
+
+
+def test_open_row_with_a_recorded_figure_fails(tree):
+    with pytest.raises(DatasheetError, match="has a figure spec.rf_input_capacitance"):
+        build(tree, with_rf_input_row(tree, figure={"value": 80.0}))
+    assert sheet_files(tree) == []
+
+
+def test_plot_row_without_value_fails_even_when_pending(tree):
+    path = tree / SIGNOFF / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "if_bandwidth":
+            item.update(status="fail", pending="bench not written")
+    del report["figures"]["spec.if_bandwidth"]
+    path.write_text(json.dumps(report))
+    place(tree, "values_without_bandwidth.csv", SIGNOFF / "spec" / "values.csv")
+    with pytest.raises(DatasheetError, match="no value of row if_bandwidth, which the plots"):
+        build(tree)
     assert sheet_files(tree) == []
 
 

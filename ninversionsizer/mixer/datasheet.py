@@ -104,6 +104,7 @@ class Line:
     worst: Value
     margin: float
     met: bool
+    pending: str = ""
 
 
 @dataclass(frozen=True)
@@ -239,8 +240,15 @@ def specification(rows, values, report, path):
         raise DatasheetError(f"values.csv holds rows that the limits lack: {', '.join(extra)}")
     lines = []
     for row in rows:
+        pending = items.get(row.name, {}).get("pending", "")
         if not values.get(row.name):
-            raise DatasheetError(f"values.csv has no value of row {row.name} ({row.figure})")
+            if not pending:
+                raise DatasheetError(f"values.csv has no value of row {row.name} ({row.figure})")
+            if report["figures"].get(f"spec.{row.name}") is not None:
+                raise DatasheetError(f"sign-off report {path} has a figure spec.{row.name}, and "
+                                     "values.csv has no value of it, so they are not of one run")
+            lines.append(Line(row, None, None, False, pending))
+            continue
         units = {value.unit for value in values[row.name]}
         if units != {row.unit}:
             raise DatasheetError(f"values.csv gives row {row.name} in {', '.join(sorted(units))}"
@@ -262,7 +270,7 @@ def specification(rows, values, report, path):
                 raise DatasheetError(f"sign-off report {path} has spec item {row.name} "
                                      f"{item.get('status')}, and values.csv puts it "
                                      f"{margin:+.4g} {row.unit} from its limit")
-        lines.append(Line(row, chosen, margin, margin >= 0))
+        lines.append(Line(row, chosen, margin, margin >= 0, pending))
     return lines
 
 
@@ -411,7 +419,21 @@ def table(headers, rows):
     return lines + [rule]
 
 
+def worst_text(line):
+    if line.worst is None:
+        return "not measured"
+    return f"{number(line.worst.value)} {line.row.unit}".strip()
+
+
+def margin_text(line):
+    if line.worst is None:
+        return ""
+    return f"{number(line.margin, '+')} {line.row.unit}".strip()
+
+
 def where_text(line):
+    if line.worst is None:
+        return ""
     where = line.worst.where
     if line.row.samples and line.row.statistic == "worst":
         where += f" of {line.row.samples}"
@@ -419,7 +441,10 @@ def where_text(line):
 
 
 def status_text(line):
-    word = "met" if line.met else "missed"
+    if line.worst is None:
+        word = "open"
+    else:
+        word = "met" if line.met else "missed"
     return f"{word} (stretch)" if line.row.stretch else word
 
 
@@ -460,10 +485,14 @@ def text(sheet):
     if report["not_run"]:
         lines += [f"Sign-off left out {', '.join(report['not_run'])}.", ""]
     lines += table(("row", "limit", "worst", "where", "margin", "status"),
-                   [(line.row.name, line.row.limit(),
-                     f"{number(line.worst.value)} {line.row.unit}".strip(), where_text(line),
-                     f"{number(line.margin, '+')} {line.row.unit}".strip(), status_text(line))
+                   [(line.row.name, line.row.limit(), worst_text(line), where_text(line),
+                     margin_text(line), status_text(line))
                     for line in sheet["lines"]])
+    pending = [line for line in sheet["lines"] if line.pending]
+    if pending:
+        lines += ["", "The pending list of sign-off holds these rows open, for these reasons.",
+                  ""]
+        lines += table(("row", "reason"), [(line.row.name, line.pending) for line in pending])
 
     lines += ["", "Bias", "----", "",
               f"The bias source must deliver {supply['ibias_ua']:.4g} uA into IBIAS at 27 C"
@@ -555,6 +584,10 @@ def gather(root, limits):
 
     gain_row = row_of(rows, GAIN_FIGURE)
     bandwidth_row = row_of(rows, BANDWIDTH_FIGURE)
+    for row in (gain_row, bandwidth_row):
+        if not values.get(row.name):
+            raise DatasheetError(f"values.csv has no value of row {row.name}, which the plots "
+                                 "are drawn from")
     typical_bandwidth = [value for value in values[bandwidth_row.name] if value.where == TYPICAL]
     if not typical_bandwidth:
         raise DatasheetError(f"values.csv has no value of row {bandwidth_row.name} at {TYPICAL}")
