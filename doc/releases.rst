@@ -93,6 +93,10 @@ Not met
 
 The offset sigma and the offset envelope are missed, with their figures and attempts in
 signoff/pending and in the sizing report. The 0.8 V gain and the noise figure are stretch rows that
-miss. signoff/pending also holds a row whose reason starts with 'tool:'. The locked 0.8 V rows run at
-every corner, and at the three 1.32 V corners their runs repeat those of tt, ss_hot and ff_cold
-figure for figure, because no configuration can narrow a locked row's corners.
+missed in the run above.
+
+The locked limits have changed since that run. The four stretch rows now run at tt, ss_hot and
+ff_cold only, so the 'tool:' row that recorded the repeated 0.8 V runs at the 1.32 V corners is
+gone. A binding row, rf_input_capacitance, holds each RF pin to 100 fF at f_rf, because the LNA's
+specification loads the LNA with 100 fF for the mixer. The conversion bench does not print that
+figure yet, so the row stands open in signoff/pending.
