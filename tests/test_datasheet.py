@@ -262,10 +262,15 @@ def test_row_without_value_fails(tree):
 OPEN_REASON = "the conversion bench does not print the RF pins' capacitance yet"
 
 
-def with_rf_input_row(root, pending=OPEN_REASON, figure=None):
-    """Limits with the RF input row, and a report that judged it without a value."""
+def rf_input_limits(root):
     limits = root / "signoff" / "rf_input.limits.toml"
     limits.write_text(BENCHED.read_text() + (CASES / "rf_input_row.toml").read_text())
+    return limits
+
+
+def with_rf_input_row(root, pending=OPEN_REASON, figure=None):
+    """Limits with the RF input row, and a report that judged it without a value."""
+    limits = rf_input_limits(root)
     path = root / SIGNOFF / "report.json"
     report = json.loads(path.read_text())
     item = {"name": "rf_input_capacitance", "status": "fail",
@@ -300,10 +305,8 @@ def test_row_without_value_fails_unless_pending(tree):
 
 
 def test_row_without_item_fails(tree):
-    limits = tree / "signoff" / "rf_input.limits.toml"
-    limits.write_text(BENCHED.read_text() + (CASES / "rf_input_row.toml").read_text())
     with pytest.raises(DatasheetError, match="no value of row rf_input_capacitance"):
-        build(tree, limits)
+        build(tree, rf_input_limits(tree))
 
 
 def test_open_row_with_a_recorded_figure_fails(tree):
