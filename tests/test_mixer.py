@@ -80,11 +80,24 @@ def test_loads_interleaved_and_mirrored(segments):
             assert step.supply_end == following.if_end
 
 
-def test_quad_rows_common_centroid():
+@pytest.mark.parametrize("units, replica", [(4, 1), (6, 1), (8, 2), (10, 1)])
+def test_quad_rows_common_centroid(units, replica):
     values = mixer.load_sizing()
-    values["quad"]["units_per_switch"] = 8
-    values["replica"]["units_per_side"] = 2
+    values["quad"]["units_per_switch"] = units
+    values["replica"]["units_per_side"] = replica
     rows = quad_rows(mixer.block(values))
+
+    # every switch has half its units in each row, and its centroid on the axis
+    for row in rows:
+        names = [unit.rsplit("_", 1)[0] for unit in row]
+        middle = (len(names) - 1) / 2
+        for switch in mixer.SWITCHES:
+            slots = [slot - middle for slot, name in enumerate(names) if name == switch]
+            assert len(slots) == units // 2
+    for switch in mixer.SWITCHES:
+        slots = [slot - (len(row) - 1) / 2 for row in rows
+                 for slot, unit in enumerate(row) if unit.rsplit("_", 1)[0] == switch]
+        assert sum(slots) == pytest.approx(0)
 
     # the mirror about the axis swaps the pairs of each switch and keeps the replica
     mirror = {name: SWAP[name] for name in mixer.SWITCHES} | {name: name for name in mixer.REPLICAS}
@@ -95,10 +108,11 @@ def test_quad_rows_common_centroid():
         SWAP[unit.rsplit("_", 1)[0]] for unit in rows[0]]
 
 
-def test_quad_rows_refuse_a_broken_pattern():
+@pytest.mark.parametrize("units", [3, 5])
+def test_quad_rows_refuse_an_odd_count(units):
     values = mixer.load_sizing()
-    values["quad"]["units_per_switch"] = 6
-    with pytest.raises(ValueError, match="multiple of 4"):
+    values["quad"]["units_per_switch"] = units
+    with pytest.raises(ValueError, match="even number"):
         quad_rows(mixer.block(values))
 
 

@@ -15,11 +15,13 @@ def quad_rows(block):
     """Unit names of rows A and B without their dummies; row B is row A with P and N swapped."""
     units = count_units(block, list(SWAP))
     per_switch = units["MA1"]
-    if per_switch % 4 or any(units[name] != per_switch for name in SWITCH_ORDER):
-        raise ValueError(f"the quad pattern needs the same multiple of 4 units per switch, not {units}")
+    if per_switch < 2 or per_switch % 2 or any(units[name] != per_switch for name in SWITCH_ORDER):
+        raise ValueError(f"the quad pattern needs the same even number of units per switch, not {units}")
     if units["MR1"] != units["MR2"]:
         raise ValueError("the replica needs as many units on LOP as on LON")
-    left = list(SWITCH_ORDER) * (per_switch // 4)
+
+    # A half row of an odd number of pairs ends on MA1 and MB2, which the mirror balances.
+    left = (list(SWITCH_ORDER) * (per_switch // 4 + 1))[:per_switch]
     right = [SWAP[name] for name in reversed(left)]
     row_a = left + ["MR1"] * units["MR1"] + right
     row_b = [SWAP[name] for name in row_a]

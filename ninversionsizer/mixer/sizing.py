@@ -2,6 +2,7 @@
 
 import math
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,16 +19,20 @@ PHASES = 64
 
 # Candidate grid
 LENGTHS = (0.35, 0.4, 0.45, 0.5)
-AMPLITUDES = tuple(round(0.07 + 0.01 * step, 2) for step in range(10))
-SWITCH_LAYOUTS = ((4, 2), (4, 4))
+AMPLITUDES = tuple(round(0.07 + 0.01 * step, 2) for step in range(6))
+SWITCH_LAYOUTS = ((4, 2), (6, 2), (8, 2), (4, 4))
 REPLICA_FINGERS = (2, 4)
-IBIAS_UA = tuple(float(value) for value in np.round(np.geomspace(0.25, 1.0, 29), 4))
+IBIAS_UA = tuple(float(value) for value in np.round(np.geomspace(0.2, 1.0, 33), 4))
 LOAD_OHMS = tuple(float(value) for value in np.round(np.geomspace(15e3, 80e3, 37), -1))
 LOAD_WIDTHS = (1.0, 2.0, 4.0)
+COUPLING_SIDES = (16.0, 20.0, 24.0)
 TROUGH = 0.0
 
+# Reference laws: fixed, proportional to absolute temperature, and to T/R of a kit rppd
+LAWS = ("fixed", "ptat", "t_over_r")
+REFERENCE_RESISTOR = {"width_um": 2.0, "length_um": 40.0}
+
 # Fixed parts
-COUPLING_SIDE = 16.0
 DECOUPLING_SIDE = 8.0
 GATE_BIAS = {"width_um": 0.5, "segment_length_um": 20.0, "segments": 2}
 SEGMENT_RANGE = (5.0, 60.0)
@@ -43,18 +48,30 @@ IF_GRID = tuple(round(0.36 + 0.02 * step, 2) for step in range(49))
 LENGTH_STEP = 0.005
 MAX_VDS = 1.2
 
-# Targets at the worst sizing corner on the schematic, and at tt for matching
-TARGETS = {"gain_db": 6.0, "bandwidth_mhz": 13.0, "supply_ua": 10.0, "lo_drive_uw": 40.0,
-           "offset_mv": 4.0, "feedthrough_dbc": -46.0}
+# Largest cg_loss of the sign-off run on dd41020 (ss_hot_low_r), which the gain target adds to
+# the 4 dB row with 0.5 dB to spare
+EXTRACTION_LOSS_DB = 0.62
+
+# Targets at the worst sizing corner on the schematic, and at tt for matching. The LO line holds
+# the LO buffer's 40 uW row at the binding corners, of which its inverters take about 12 uW.
+TARGETS = {"gain_db": round(4.0 + EXTRACTION_LOSS_DB + 0.5, 2), "bandwidth_mhz": 13.0,
+           "supply_ua": 10.0, "lo_drive_uw": 40.0, "lo_line_uw": 28.0, "rf_pin_ff": 100.0,
+           "offset_mv": 3.9, "feedthrough_dbc": -46.0}
+
+# Margin of each target in dB: the sense, and 10 for a power or 20 for an amplitude
+MARGINS = {"gain_db": ("min", 0), "bandwidth_mhz": ("min", 20), "supply_ua": ("max", 20),
+           "lo_drive_uw": ("max", 10), "lo_line_uw": ("max", 10), "rf_pin_ff": ("max", 20),
+           "offset_mv": ("max", 20), "feedthrough_dbc": ("max", 0)}
 
 # LO wiring of each pin, read off the RC extraction of the drawn quad, so that the LO drive
 # target holds on the extracted block and not only on the schematic
 LO_WIRING = 7e-15
 
-# Where the targets cannot all be met, the LO drive is held this far under its target, for the
-# model's error against the extracted block.
+# Where the targets cannot all be met, the LO drive and the RF pin are held this far under their
+# targets, for the model's error against the extracted block.
 LO_DRIVE_MARGIN = 1.05
-HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw")
+HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw", "lo_line_uw", "rf_pin_ff")
+HELD = ("lo_drive_uw", "lo_line_uw", "rf_pin_ff")
 
 # The IF pole is placed this far above the bandwidth target, for the wiring that extraction adds.
 BANDWIDTH_MARGIN = 1.05
@@ -78,6 +95,10 @@ REFERENCE_TEMPERATURE = 27.0
 ZERO_CELSIUS = 273.15
 
 
+LAW_NAMES = {"fixed": "fixed", "ptat": "proportional to absolute temperature",
+             "t_over_r": "proportional to absolute temperature over the reference rppd"}
+
+
 class SizingError(RuntimeError):
     pass
 
@@ -96,13 +117,16 @@ class Corner:
         return (f"mos_{self.process}", int(self.temp))
 
 
-# Crossings of the specification's ranges, at 1.2 V
+# Crossings of the specification's ranges at 1.2 V, and fast and hot at 1.08 V, which sign-off
+# runs in their place
 CROSSINGS = (
     Corner("ss_cold", "ss", -40, 1.2, "wcs", "wcs"),
     Corner("ff_hot", "ff", 85, 1.2, "bcs", "bcs"),
     Corner("ss_hot_low_r", "ss", 85, 1.2, "bcs", "bcs"),
     Corner("ff_cold_high_r", "ff", -40, 1.2, "wcs", "wcs"),
+    Corner("ff_hot_1v08", "ff", 85, 1.08, "bcs", "bcs"),
 )
+BINDING = 3
 
 
 def sizing_corners(limits=kit.LIMITS):
@@ -127,11 +151,15 @@ def conditions(limits=kit.LIMITS):
         raise SizingError(f"the limits file's typical corner lacks {error}") from None
 
 
-def bias_current(ibias, temp, ptat):
-    """Reference current at a temperature; PTAT scales with absolute temperature from 27 C."""
-    if not ptat:
-        return ibias
-    return ibias * (temp + ZERO_CELSIUS) / (REFERENCE_TEMPERATURE + ZERO_CELSIUS)
+def bias_current(ibias, temp, law, ratio=1.0):
+    """Reference current at a corner. PTAT scales with absolute temperature from 27 C, and T/R
+    also with the ratio of the reference rppd at 27 C and tt to its value at the corner."""
+    law = np.asarray(law)
+    if not np.isin(law, LAWS).all():
+        raise SizingError(f"bias law {law!r} is none of {', '.join(LAWS)}")
+    kelvin = (temp + ZERO_CELSIUS) / (REFERENCE_TEMPERATURE + ZERO_CELSIUS)
+    factor = np.select([law == "fixed", law == "ptat"], [1.0, kelvin], kelvin * ratio)
+    return ibias * factor
 
 
 # passives
@@ -196,6 +224,11 @@ class Passives:
         long = np.vectorize(lambda key: self.substrate[key][1])(width)
         per_length = (long - short) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0])
         return segments * (per_length * (length - RPPD_LENGTHS[0]) + short)
+
+    def reference_ohms(self):
+        """The reference resistor of the T/R law."""
+        return float(self.resistance(REFERENCE_RESISTOR["width_um"],
+                                     REFERENCE_RESISTOR["length_um"], 1))
 
     def cmim(self, side):
         side = np.asarray(side, dtype=float)
@@ -398,8 +431,8 @@ def load_geometry(frame, passive):
 def candidates(passive):
     axes = {"length_index": range(len(LENGTHS)), "amplitude_index": range(len(AMPLITUDES)),
             "layout_index": range(len(SWITCH_LAYOUTS)), "replica_fingers": REPLICA_FINGERS,
-            "ibias_ua": IBIAS_UA, "ptat": (False, True), "load_ohms": LOAD_OHMS,
-            "load_width": LOAD_WIDTHS}
+            "ibias_ua": IBIAS_UA, "law": LAWS, "coupling_side": COUPLING_SIDES,
+            "load_ohms": LOAD_OHMS, "load_width": LOAD_WIDTHS}
     index = pd.MultiIndex.from_product(list(axes.values()), names=list(axes))
     frame = index.to_frame(index=False)
     layouts = np.asarray(SWITCH_LAYOUTS)
@@ -445,8 +478,9 @@ def evaluate(model, corner, frame, if_side, matching=False):
     ai = frame["amplitude_index"].to_numpy()
     fingers = frame["switch_fingers"].to_numpy().astype(float)
     replica_fingers = frame["replica_fingers"].to_numpy().astype(float)
-    reference = bias_current(frame["ibias_ua"].to_numpy() * 1e-6, corner.temp, True)
-    reference = np.where(frame["ptat"].to_numpy(), reference, frame["ibias_ua"].to_numpy() * 1e-6)
+    ratio = model["reference_ohms"] / passive.reference_ohms()
+    reference = bias_current(frame["ibias_ua"].to_numpy() * 1e-6, corner.temp,
+                             frame["law"].to_numpy(), ratio)
 
     # replica current per finger on its grid
     per_finger = reference / (2 * replica_fingers)
@@ -482,8 +516,9 @@ def evaluate(model, corner, frame, if_side, matching=False):
     substrate = passive.substrate_capacitance(width, segment_length, segments)
     capacitor = passive.cmim(if_side)
     node = conditions["cif"] + 2 * fingers * q["cdd"] + 2 * capacitor + substrate / 2
-    coupling = passive.cmim(COUPLING_SIDE)
-    attenuation = coupling / (coupling + 2 * fingers * q["cgg"])
+    coupling = passive.cmim(frame["coupling_side"].to_numpy())
+    gate = 2 * fingers * q["cgg"]
+    attenuation = coupling / (coupling + gate)
     pole = 1 / (2 * np.pi * effective * node)
     f_if = conditions["f_if"]
     transconductance = fingers * q["g1"] * attenuation
@@ -503,6 +538,8 @@ def evaluate(model, corner, frame, if_side, matching=False):
         "pole_mhz": pole / 1e6, "effective_ohms": effective, "node_ff": node * 1e15,
         "load_ohms_corner": resistance, "switch_ua": switch_current * 1e6,
         "pin_ff": charge / (2 * amplitude) * 1e15,
+        "rf_pin_ff": coupling * gate / (coupling + gate) * 1e15,
+        "ibias_ua_corner": reference * 1e6,
     })
     figures.loc[bad] = np.nan
 
@@ -569,6 +606,7 @@ def build_model(corners, folder, tables_folder, counter=None):
             raise SizingError(str(error)) from None
     model = {"conditions": conditions(), "passives": passives(corners, folder),
              "tables": {}, "replica": {}, "replica_grid": {}, "switch": {}}
+    model["reference_ohms"] = model["passives"][corners[0].name].reference_ohms()
     for key, table in tables.items():
         if counter is not None:
             table = counter(table)
@@ -593,20 +631,22 @@ def worst_corner(values, sense):
 
 
 WORST = {"gain_db": "min", "bandwidth_mhz": "min", "supply_ua": "max", "lo_drive_uw": "max",
-         "lo_drive_devices_uw": "max"}
+         "lo_drive_devices_uw": "max", "rf_pin_ff": "max"}
 MATCHED = ("offset_mv", "feedthrough_dbc")
 
 
 def margins(summary, targets=TARGETS):
     """Margin of each target in dB, negative where it is missed."""
-    return pd.DataFrame({
-        "gain_db": summary["gain_db"] - targets["gain_db"],
-        "bandwidth_mhz": 20 * np.log10(summary["bandwidth_mhz"] / targets["bandwidth_mhz"]),
-        "supply_ua": 20 * np.log10(targets["supply_ua"] / summary["supply_ua"]),
-        "lo_drive_uw": 10 * np.log10(targets["lo_drive_uw"] / summary["lo_drive_uw"]),
-        "offset_mv": 20 * np.log10(targets["offset_mv"] / summary["offset_mv"]),
-        "feedthrough_dbc": targets["feedthrough_dbc"] - summary["feedthrough_dbc"],
-    })
+    columns = {}
+    for name, target in targets.items():
+        sense, scale = MARGINS[name]
+        value = summary[name]
+        if scale == 0:
+            columns[name] = value - target if sense == "min" else target - value
+        else:
+            ratio = value / target if sense == "min" else target / value
+            columns[name] = scale * np.log10(ratio)
+    return pd.DataFrame(columns)
 
 
 def choose(summary, targets=TARGETS):
@@ -633,52 +673,70 @@ def choose(summary, targets=TARGETS):
     return smallest.idxmax(), smallest
 
 
+def held(targets, margin):
+    """The hard targets, with the LO drive and the RF pin held under theirs by the margin."""
+    return {name: targets[name] / margin if name in HELD else targets[name] for name in HARD}
+
+
 def least_offset(summary, targets=TARGETS, drive="lo_drive_uw", margin=LO_DRIVE_MARGIN):
-    """The candidate of least offset that meets the other targets, with the LO drive taken from
-    the named column and held under its target by the margin."""
-    if drive not in summary:
-        raise SizingError(f"the candidate table lacks {drive}")
-    hard = dict(targets, lo_drive_uw=targets["lo_drive_uw"] / margin)
-    margin = margins(summary.assign(lo_drive_uw=summary[drive]), hard)[list(HARD)]
+    """The candidate of least offset that meets the hard targets, with the LO drive of every
+    corner taken from the named column and held under its target by the margin."""
+    missing = [name for name in (drive,) + HARD if name not in summary]
+    if missing:
+        raise SizingError(f"the candidate table lacks {', '.join(missing)}")
+    taken = summary.assign(lo_drive_uw=summary[drive])
+    margin = margins(taken, held(targets, margin))
     feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
     if not feasible.any():
         best = margin.max()
         rows = ", ".join(f"{name} (best margin {best[name]:.2f} dB)" for name in HARD
                          if best[name] < 0)
-        raise SizingError(f"no candidate meets {rows or 'the gain, bandwidth, current and LO drive targets together'}")
+        raise SizingError(f"no candidate meets {rows or 'the hard targets together'}")
     ranked = summary[feasible].sort_values(["offset_mv", "feedthrough_dbc"])
     return ranked.index[0]
 
 
 def least_drive(summary, targets=TARGETS):
-    """The candidate of least LO drive, wiring included, that meets the gain, bandwidth and
-    current targets."""
-    others = [name for name in HARD if name != "lo_drive_uw"]
-    margin = margins(summary, targets)[others]
+    """The candidate of least LO drive at the binding corners that meets the other hard targets."""
+    others = {name: targets[name] for name in HARD if name not in ("lo_drive_uw", "lo_line_uw")}
+    margin = margins(summary, others)
     feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
     if not feasible.any():
-        raise SizingError("no candidate meets the gain, bandwidth and current targets together")
-    return summary.loc[feasible, "lo_drive_uw"].idxmin()
+        raise SizingError("no candidate meets the gain, bandwidth, current and RF pin targets "
+                          "together")
+    return summary.loc[feasible, "lo_line_uw"].idxmin()
+
+
+CHUNK = 250_000
 
 
 def summarise(model, corners, frame):
-    """Worst figures over the sizing corners and the matching figures at tt, one row a candidate."""
+    """Worst figures over the sizing corners, the LO drive over the binding corners and the
+    matching figures at tt, one row a candidate, in chunks to bound the memory."""
+    parts = []
+    for start in range(0, len(frame), CHUNK):
+        parts.append(summarise_part(model, corners, frame.iloc[start:start + CHUNK]))
+    return pd.concat(parts)
+
+
+def summarise_part(model, corners, frame):
     target_pole = TARGETS["bandwidth_mhz"] * 1e6 * BANDWIDTH_MARGIN
     sides = []
     for corner in corners:
         figures = evaluate(model, corner, frame, 0.0)
         passive = model["passives"][corner.name]
-        allowed = (1 / (2 * np.pi * figures["effective_ohms"] * target_pole)
-                   - figures["node_ff"] * 1e-15) / 2
-        sides.append(passive.cmim_side(allowed.fillna(0).to_numpy()))
+        allowed = (1 / (2 * np.pi * figures["effective_ohms"].to_numpy() * target_pole)
+                   - figures["node_ff"].to_numpy() * 1e-15) / 2
+        sides.append(passive.cmim_side(np.nan_to_num(allowed)))
     frame = frame.assign(if_side=np.min(sides, axis=0))
 
     columns = {name: {} for name in WORST}
-    corner_figures = {}
     for corner in corners:
         matching = corner.name == corners[0].name
         figures = evaluate(model, corner, frame, frame["if_side"].to_numpy(), matching=matching)
-        corner_figures[corner.name] = figures
+        figures.index = frame.index
+        if matching:
+            typical = figures
         for name in WORST:
             columns[name][corner.name] = figures[name]
     summary = frame.copy()
@@ -686,13 +744,15 @@ def summarise(model, corners, frame):
         worst, where = worst_corner(pd.DataFrame(columns[name]), sense)
         summary[name] = worst
         summary[f"{name}_corner"] = where
-    typical = corner_figures[corners[0].name]
+    binding = pd.DataFrame({corner.name: columns["lo_drive_uw"][corner.name]
+                            for corner in corners[:BINDING]})
+    summary["lo_line_uw"], summary["lo_line_uw_corner"] = worst_corner(binding, "max")
     for name in typical.columns:
         if name.startswith("offset") or name.startswith("feedthrough"):
             summary[name] = typical[name]
     for name in ("gain_db", "supply_ua", "lo_drive_uw", "vb_v", "if_v", "pole_mhz"):
         summary[f"tt_{name}"] = typical[name]
-    return summary, corner_figures
+    return summary
 
 
 # thesis trends
@@ -706,13 +766,43 @@ def solved(values, position):
     return np.interp(position, np.arange(len(IF_GRID)), values)
 
 
+LOAD_SWEEP = (5e3, 400e3)
+LOAD_SWEEP_LIMIT = 100e6
+LOADS_PER_DECADE = 24
+
+
 def gain_against_load(model, corner, point, widths_fingers=(4, 8, 16), loads=None):
-    """Gain against RL at a fixed VB for three switch widths (thesis Figure 5.7)."""
+    """Gain against RL at a fixed VB for three switch widths (thesis Figure 5.7). Without given
+    loads the sweep is doubled at its top until every curve has an interior peak."""
+    if loads is not None:
+        return load_curves(model, corner, point, widths_fingers, np.asarray(loads))
+    low, high = LOAD_SWEEP
+    while True:
+        count = int(np.ceil(LOADS_PER_DECADE * np.log10(high / low))) + 1
+        curves = load_curves(model, corner, point, widths_fingers, np.geomspace(low, high, count))
+        if high >= LOAD_SWEEP_LIMIT or all(
+                optimum(group) is not None for _, group in curves.groupby("width_um")):
+            return curves
+        high *= 2
+
+
+def optimum(curve):
+    """The row of an interior gain peak, with a lower point on the grid at each side, or None."""
+    gains = curve["gain_db"].to_numpy()
+    finite = np.isfinite(gains)
+    if not finite.any():
+        return None
+    best = int(np.nanargmax(np.where(finite, gains, -np.inf)))
+    if best == 0 or best == len(gains) - 1 or not (finite[best - 1] and finite[best + 1]):
+        return None
+    return curve.iloc[best]
+
+
+def load_curves(model, corner, point, widths_fingers, loads):
     table = model["tables"][corner.table]
     passive = model["passives"][corner.name]
-    loads = np.geomspace(5e3, 400e3, 60) if loads is None else np.asarray(loads)
     cycle = if_curve(table, point["length"], point["amplitude"], point["vb_v"])
-    coupling = passive.cmim(COUPLING_SIDE)
+    coupling = passive.cmim(point["coupling_side"])
     rows = []
     for fingers in widths_fingers:
         count = np.full(len(loads), float(fingers))
@@ -721,6 +811,7 @@ def gain_against_load(model, corner, point, widths_fingers=(4, 8, 16), loads=Non
         g1, gds, cgg = (solved(cycle[name], position) for name in ("g1", "gds", "cgg"))
         effective = 1 / (1 / loads + 2 * fingers * gds)
         gain = fingers * g1 * effective * coupling / (coupling + 2 * fingers * cgg)
+        gain = np.where(np.isfinite(position), gain, np.nan)
         rows.append(pd.DataFrame({"width_um": fingers * FINGER_WIDTH, "load_ohms": loads,
                                   "gain_db": 20 * np.log10(gain)}))
     return pd.concat(rows, ignore_index=True)
@@ -738,7 +829,7 @@ def gain_against_amplitude(model, corner, point, amplitudes=None):
     reference = switch_cycle(table, point["length"], point["amplitude"],
                              np.asarray([[point["vb_v"]]]), level, angle)
     target = float(reference["g0"][0])
-    coupling = passive.cmim(COUPLING_SIDE)
+    coupling = passive.cmim(point["coupling_side"])
     effective = point["effective_ohms"]
     rows = []
     for amplitude in amplitudes:
@@ -769,7 +860,7 @@ def settling(model, corners, point):
         slope = np.gradient(curve, np.asarray(VB_GRID))
         vb = point[f"vb_{corner.name}"]
         transconductance = 2 * point["replica_fingers"] * np.interp(vb, VB_GRID, slope)
-        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(COUPLING_SIDE)
+        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(point["coupling_side"])
         slowest = max(slowest, float(capacitance / transconductance))
     return slowest
 
@@ -786,7 +877,7 @@ def point_figures(model, corners, frame, index):
     return pd.DataFrame(rows).T
 
 
-def sizing_text(point, settle_ns, command):
+def sizing_text(point, settle_ns, command, reference_ohms=None):
     """The sizing file of the chosen point."""
     lines = [f"# Generated by {command} from the device tables; rerun it rather than edit this file",
              "",
@@ -810,7 +901,7 @@ def sizing_text(point, settle_ns, command):
              f"segments = {GATE_BIAS['segments']}",
              "",
              "[coupling]",
-             f"side_um = {COUPLING_SIDE:g}",
+             f"side_um = {point['coupling_side']:g}",
              "",
              "[decoupling]",
              f"side_um = {DECOUPLING_SIDE:g}"]
@@ -821,8 +912,16 @@ def sizing_text(point, settle_ns, command):
               f"ibias_ua = {point['ibias_ua']:g}",
               f"lo_common_mode_v = {point['amplitude'] + TROUGH:g}",
               f"lo_amplitude_v = {point['amplitude']:g}",
-              f"ibias_ptat = {'true' if point['ptat'] else 'false'}",
+              f"ibias_law = \"{point['law']}\"",
               f"settle_ns = {settle_ns:g}"]
+    if point["law"] == "t_over_r":
+        if reference_ohms is None:
+            raise SizingError("the T/R law needs the reference resistor's value")
+        lines += ["",
+                  "[reference_resistor]",
+                  f"width_um = {REFERENCE_RESISTOR['width_um']:g}",
+                  f"length_um = {REFERENCE_RESISTOR['length_um']:g}",
+                  f"ohms = {reference_ohms:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -875,28 +974,37 @@ def chart_trends(by_load, by_amplitude, path):
     return save(figure, path, "chart", SizingError)
 
 
+def drive_front(summary, targets=TARGETS):
+    """Least offset at or under each LO line figure, in 0.5 uW steps, of the candidates that meet
+    the hard targets other than the LO line."""
+    others = {name: targets[name] for name in HARD if name != "lo_line_uw"}
+    margin = margins(summary, others)
+    shown = summary[margin.notna().all(axis=1) & (margin >= 0).all(axis=1)]
+    bins = np.floor(shown["lo_line_uw"] * 2) / 2
+    return shown.groupby(bins)["offset_mv"].min().cummin()
+
+
 def chart_candidates(summary, chosen, path):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
     from ..tables.charts import save
 
-    margin = margins(summary)
-    others = margin[["gain_db", "bandwidth_mhz", "supply_ua"]].ge(0).all(axis=1)
-    figure = Figure(figsize=(6, 4))
+    figure = Figure(figsize=(6.4, 4.2))
     FigureCanvasAgg(figure)
     axes = figure.subplots()
-    shown = summary[others & (summary["lo_drive_uw"] <= 4 * TARGETS["lo_drive_uw"])]
-    bins = np.floor(shown["lo_drive_uw"])
-    front = shown.groupby(bins)["offset_mv"].min().cummin()
-    axes.step(front.index, front.to_numpy(), where="post",
-              label="least offset with gain, bandwidth and current met")
-    axes.plot(summary.loc[chosen, "lo_drive_uw"], summary.loc[chosen, "offset_mv"], "*",
+    for law in LAWS:
+        front = drive_front(summary[summary["law"] == law])
+        front = front[front.index <= 2 * TARGETS["lo_line_uw"]]
+        if len(front):
+            axes.step(front.index, front.to_numpy(), where="post", label=LAW_NAMES[law])
+    axes.plot(summary.loc[chosen, "lo_line_uw"], summary.loc[chosen, "offset_mv"], "*",
               color="black", markersize=10, label="chosen")
-    axes.axvline(TARGETS["lo_drive_uw"], color="grey", linewidth=0.8)
-    axes.axhline(TARGETS["offset_mv"], color="grey", linewidth=0.8)
-    axes.set_xlabel("LO drive with wiring at the worst corner (uW)")
+    axes.axvline(TARGETS["lo_line_uw"], color="grey", linewidth=0.8)
+    axes.axhline(TARGETS["offset_mv"], color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("LO drive with wiring, worst binding corner (uW)")
     axes.set_ylabel("offset sigma at tt (mV)")
+    axes.set_title("least offset with gain, bandwidth, current and RF pin met", fontsize=10)
     axes.legend(fontsize=8, frameon=False)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -965,8 +1073,8 @@ def report(study):
     ]
     lines += table_lines(study["chosen_table"], {"index": "quantity", "value": "value"}, {})
     lines += ["", "## Attempts", "", f"The study's choice: {study['selection']}.", "",
-              "| attempt | outcome | offset (mV) | feedthrough (dBc) | LO drive, devices (uW) "
-              "| LO drive with wiring (uW) | gain (dB) |",
+              "| attempt | outcome | offset (mV) | feedthrough (dBc) | LO line (uW) "
+              "| gain at tt (dB) | worst gain (dB) |",
               "|---|---|---|---|---|---|---|"]
     summary = study["summary"]
     for name, outcome, index in study["attempts"]:
@@ -975,8 +1083,23 @@ def report(study):
             continue
         row = summary.loc[index]
         lines.append(f"| {name} | {outcome} | {row['offset_mv']:.2f} | {row['feedthrough_dbc']:.1f} | "
-                     f"{row['lo_drive_devices_uw']:.1f} | {row['lo_drive_uw']:.1f} | "
+                     f"{row['lo_line_uw']:.1f} | {row['tt_gain_db']:.2f} | "
                      f"{row['gain_db']:.2f} |")
+    lines += ["", "## Levers", "",
+              "Least offset as each lever of the plan is added to the first sizing's grid, with "
+              "the hard targets and the LO line target held throughout.", "",
+              "| grid and targets | offset (mV) | LO line (uW) | gain at tt (dB) | worst gain (dB) "
+              "| switch | coupling (um) |",
+              "|---|---|---|---|---|---|---|"]
+    for name, index in study["levers"]:
+        if index is None:
+            lines.append(f"| {name} | | | | | | |")
+            continue
+        row = summary.loc[index]
+        lines.append(f"| {name} | {row['offset_mv']:.2f} | {row['lo_line_uw']:.1f} | "
+                     f"{row['tt_gain_db']:.2f} | {row['gain_db']:.2f} | "
+                     f"{int(row['units'])} x {int(row['fingers'])} at L = {row['length']:g} | "
+                     f"{row['coupling_side']:g} |")
     lines += ["", "## Figures at the sizing corners", ""]
     figures = study["figures"]
     lines += table_lines(figures, {"index": "corner", "gain_db": "gain (dB)",
@@ -1001,9 +1124,97 @@ def report(study):
     return "\n".join(lines)
 
 
+# brute-force timing
+TIMING_SEED = 1
+
+
+def candidate_sizing(row, settle_ns, reference_ohms):
+    """The sizing file of one candidate row of the study's summary, as a dict."""
+    return tomllib.loads(sizing_text(row, settle_ns, "sizing study", reference_ohms))
+
+
+def time_transients(study, runs, folder):
+    """Mean wall time of one schematic conversion transient at tt, over candidates drawn from
+    the study with a fixed seed."""
+    from .. import netlist, spice
+    from ..devices import DescriptionError
+    from . import bench_runs, description
+
+    if runs < 1:
+        raise SizingError(f"{runs} transient runs time nothing")
+    summary = study["summary"]
+    usable = summary[np.isfinite(summary["tt_gain_db"])]
+    if len(usable) < runs:
+        raise SizingError(f"the study has {len(usable)} candidates on its grids, fewer than {runs}")
+    picks = np.random.default_rng(TIMING_SEED).choice(len(usable), size=runs, replace=False)
+    corners = {corner["name"]: corner for corner in kit.corners()}
+    bench = bench_runs.Run("conversion", "conversion")
+    seconds = []
+    for count, pick in enumerate(picks, 1):
+        row = usable.iloc[int(pick)].to_dict()
+        run = Path(folder).resolve() / "transients" / f"candidate_{count}"
+        run.mkdir(parents=True, exist_ok=True)
+        try:
+            data = candidate_sizing(row, study["settle_ns"], study["model"]["reference_ohms"])
+            block = description.block(data)
+            (run / "mixer.spice").write_text(netlist.subcircuit(block, header="sizing study"))
+            (run / "bias.spice").write_text(spice.bias_deck(data["bias"], "sizing study"))
+            text = bench.deck(corners, netlist=run / "mixer.spice", bias=run / "bias.spice")
+            seconds.append(bench_runs.simulate(text, run / "conversion"))
+        except (DescriptionError, spice.BiasError, bench_runs.CheckError) as error:
+            raise SizingError(f"candidate {count}: {error}") from None
+    return {"seconds": float(np.mean(seconds)), "runs": runs}
+
+
 # study
 COMMAND = "make size"
 REPORT = Path("runs/mixer_sizing.md")
+
+
+FIRST_LAYOUTS = ((4, 2), (4, 4))
+FIRST_GAIN_DB = 6.0
+
+
+def lever_steps(summary, targets=TARGETS):
+    """Least offset as the levers are added one by one to the first sizing's grid and targets,
+    under the LO line target throughout."""
+    layouts = list(zip(summary["units"], summary["fingers"]))
+    first_layout = np.asarray([layout in FIRST_LAYOUTS for layout in layouts])
+    first = dict(targets, gain_db=FIRST_GAIN_DB)
+    steps = (
+        ("first grid: PTAT, 16 um coupling, 16 and 32 um switches, 6 dB gain target",
+         (summary["law"] == "ptat") & (summary["coupling_side"] == COUPLING_SIDES[0])
+         & first_layout, first),
+        ("T/R law in place of PTAT",
+         (summary["law"] == "t_over_r") & (summary["coupling_side"] == COUPLING_SIDES[0])
+         & first_layout, first),
+        (f"coupling sides up to {COUPLING_SIDES[-1]:g} um",
+         (summary["law"] == "t_over_r") & first_layout, first),
+        (f"gain target {targets['gain_db']:g} dB from the extraction loss",
+         (summary["law"] == "t_over_r") & first_layout, targets),
+        ("switches of 6 and 8 units of 2 fingers (24 and 32 um)",
+         summary["law"] == "t_over_r", targets),
+    )
+    rows = []
+    for name, mask, goals in steps:
+        try:
+            rows.append((name, least_offset(summary[mask.to_numpy()], goals)))
+        except SizingError as refusal:
+            rows.append((f"{name} (refused: {refusal})", None))
+    return rows
+
+
+def optima_text(by_load):
+    """Interior gain peaks of the Figure 5.7 curves, and where a curve has none."""
+    parts = []
+    for width, group in by_load.groupby("width_um"):
+        peak = optimum(group.reset_index(drop=True))
+        if peak is None:
+            top = group["load_ohms"].max() / 1e3
+            parts.append(f"{width:g} um has no interior peak up to {top:.0f} kOhm")
+        else:
+            parts.append(f"{width:g} um at {peak['load_ohms'] / 1e3:.0f} kOhm")
+    return ", ".join(parts)
 
 
 def run_study(tables_folder, runs_folder, command=COMMAND):
@@ -1021,31 +1232,33 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
 
     model = build_model(corners, runs_folder, tables_folder, counter)
     frame = candidates(model["passives"][corners[0].name])
-    summary, _ = summarise(model, corners, frame)
+    summary = summarise(model, corners, frame)
     attempts = []
+    for law in LAWS:
+        name = f"least offset, {LAW_NAMES[law]}"
+        try:
+            attempts.append((name, "found", least_offset(summary[summary["law"] == law])))
+        except SizingError as refusal:
+            attempts.append((name, f"refused: {refusal}", None))
     try:
         chosen, _ = choose(summary)
         selection = "every target is met, and the candidate whose smallest margin is largest is chosen"
         attempts.append(("every target", "met", chosen))
     except SizingError as error:
         attempts.append(("every target", f"refused: {error}", None))
-        for name, drive in (("least offset, LO drive of the devices alone", "lo_drive_devices_uw"),
-                            ("least offset, LO drive with the wiring", "lo_drive_uw")):
-            try:
-                attempts.append((name, "found", least_offset(summary, drive=drive)))
-            except SizingError as refusal:
-                attempts.append((name, f"refused: {refusal}", None))
-        chosen = attempts[-1][2]
-        selection = (f"the targets cannot all be met, so the point of least offset that meets the "
-                     f"gain, bandwidth and current targets and the LO drive target with "
-                     f"{LO_WIRING * 1e15:g} fF of wiring on each LO pin and "
-                     f"{LO_DRIVE_MARGIN - 1:.0%} to spare is chosen")
-        if chosen is None:
+        found = [index for _, _, index in attempts if index is not None]
+        if found:
+            chosen = summary.loc[found].sort_values(["offset_mv", "feedthrough_dbc"]).index[0]
+            selection = (f"the targets cannot all be met, so the point of least offset over the "
+                         f"three laws that meets the hard targets, with the LO drive and the RF "
+                         f"pin {LO_DRIVE_MARGIN - 1:.0%} under theirs, is chosen")
+        else:
             chosen = least_drive(summary)
-            attempts.append(("least LO drive with the wiring", "found", chosen))
-            selection = ("no candidate meets the LO drive target with the wiring and the gain, "
-                         "bandwidth and current targets, so the point of least LO drive that meets "
-                         "the other three is chosen")
+            attempts.append(("least LO drive at the binding corners", "found", chosen))
+            selection = ("no candidate meets the LO drive targets with the other hard targets, "
+                         "so the point of least LO drive at the binding corners that meets the "
+                         "others is chosen")
+    levers = lever_steps(summary)
     figures = point_figures(model, corners, summary, chosen)
     point = summary.loc[chosen].to_dict()
     tt = figures.loc[corners[0].name]
@@ -1057,13 +1270,12 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
 
     by_load = gain_against_load(model, corners[0], point)
     by_amplitude = gain_against_amplitude(model, corners[0], point)
-    optima = ", ".join(
-        f"{width:g} um at {group.loc[group['gain_db'].idxmax(), 'load_ohms'] / 1e3:.0f} kOhm"
-        for width, group in by_load.groupby("width_um"))
+    optima = optima_text(by_load)
     elapsed = time.perf_counter() - started
     points = sum(table.points for table in counted)
     return {"model": model, "corners": corners, "summary": summary, "chosen": chosen,
-            "selection": selection, "attempts": attempts, "figures": figures, "point": point, "tau": tau,
+            "selection": selection, "attempts": attempts, "levers": levers,
+            "figures": figures, "point": point, "tau": tau,
             "settle_ns": settle_ns, "by_load": by_load, "by_amplitude": by_amplitude,
             "optima": optima, "seconds": elapsed, "points": points,
             "ngspice_runs": len({(c.res, c.cap, c.temp) for c in corners}),
@@ -1086,9 +1298,8 @@ def tables_for_report(study):
         "IF capacitor": (f"two of {point['if_side']:g} um side, anti-parallel"
                          if point["if_side"] > 0 else "none"),
         "LO": f"{point['amplitude'] + TROUGH:g} V common mode, {point['amplitude']:g} V amplitude",
-        "IBIAS": f"{point['ibias_ua']:g} uA at 27 C, " + (
-            "proportional to absolute temperature" if point["ptat"] else "fixed"),
-        "coupling and decoupling": f"{COUPLING_SIDE:g} and {DECOUPLING_SIDE:g} um side",
+        "IBIAS": f"{point['ibias_ua']:g} uA at 27 C and tt, {LAW_NAMES[point['law']]}",
+        "coupling and decoupling": f"{point['coupling_side']:g} and {DECOUPLING_SIDE:g} um side",
         "slowest VB time constant": f"{study['tau'] * 1e9:.1f} ns, settling {study['settle_ns']:g} ns",
     }
     chosen_table = pd.DataFrame({"value": chosen})
@@ -1100,9 +1311,12 @@ def tables_for_report(study):
         values = figures[name].astype(float)
         where = values.idxmin() if sense == "min" else values.idxmax()
         rows[name] = {"limit": TARGETS[name], "value": values[where], "corner": where}
+    binding = figures["lo_drive_uw"].astype(float).iloc[:BINDING]
+    rows["lo_line_uw"] = {"limit": TARGETS["lo_line_uw"], "value": binding.max(),
+                          "corner": binding.idxmax()}
     for name in MATCHED:
         rows[name] = {"limit": TARGETS[name], "value": float(typical[name]), "corner": corners[0].name}
-    targets_table = pd.DataFrame(rows).T
+    targets_table = pd.DataFrame(rows).T.loc[list(TARGETS)]
     worst = pd.DataFrame({name: [row["value"]] for name, row in rows.items()})
     targets_table["margin"] = margins(worst).iloc[0]
     offset_table = pd.DataFrame({"value": {
@@ -1142,7 +1356,6 @@ def main(arguments=None):
     try:
         study = run_study(options.tables, options.runs)
         if options.brute_runs:
-            from .sizing_checks import time_transients
             study["brute"] = time_transients(study, options.brute_runs, Path(options.runs))
         study["revision"] = kit.revision(["ninversionsizer", "designs", "signoff"])
         (study["chosen_table"], study["targets_table"], study["offset_table"],
@@ -1150,8 +1363,9 @@ def main(arguments=None):
         folder = options.report.parent
         chart_trends(study["by_load"], study["by_amplitude"], folder / "mixer_sizing_trends.png")
         chart_candidates(study["summary"], study["chosen"], folder / "mixer_sizing_candidates.png")
-        kit.write_atomically(options.sizing, sizing_text(study["point"], study["settle_ns"],
-                                                         f"{COMMAND} (python -m ninversionsizer.mixer.sizing)"))
+        kit.write_atomically(options.sizing, sizing_text(
+            study["point"], study["settle_ns"], f"{COMMAND} (python -m ninversionsizer.mixer.sizing)",
+            study["model"]["reference_ohms"]))
         kit.write_atomically(options.report, report(study))
     except (SizingError, kit.KitError) as error:
         print(f"sizing: {error}", file=sys.stderr)

@@ -50,8 +50,6 @@ MC_FOLDER = RUNS / "mc"
 MC_REPORT = RUNS / "mixer_mc.md"
 VARIANT_SAMPLES = 40
 
-# transient timing for the sizing report
-SEED = 1
 
 # The kit's NQS switch reads swnqs = rfmode * 5 in its PSP parameters.
 NQS_POINTS = 5
@@ -153,7 +151,8 @@ def signoff_sim(bench, corner=TYPICAL, schematic=True):
 def model_point(study):
     """The model's figures at tt and its offset terms, after checking that the built netlist is
     the point the study chose."""
-    chosen = sizing.sizing_text(study["point"], study["settle_ns"], "-").partition("\n")[2]
+    chosen = sizing.sizing_text(study["point"], study["settle_ns"], "-",
+                                study["model"]["reference_ohms"]).partition("\n")[2]
     if not SIZING.is_file():
         raise CheckError(f"{SIZING} is missing")
     committed = SIZING.read_text().partition("\n")[2]
@@ -599,42 +598,6 @@ def chart_variants(measured, path, made):
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     save(figure, path, "chart", CheckError)
     return Path(path).name
-
-
-# brute-force timing
-def candidate_sizing(row, settle_ns):
-    """The sizing file of one candidate row of the study's summary, as a dict."""
-    return tomllib.loads(sizing.sizing_text(row, settle_ns, "sizing checks"))
-
-
-def time_transients(study, runs, folder):
-    """Mean wall time of one schematic conversion transient at tt, over candidates drawn from
-    the study with a fixed seed."""
-    if runs < 1:
-        raise sizing.SizingError(f"{runs} transient runs time nothing")
-    summary = study["summary"]
-    usable = summary[np.isfinite(summary["tt_gain_db"])]
-    if len(usable) < runs:
-        raise sizing.SizingError(f"the study has {len(usable)} candidates on its grids, "
-                                 f"fewer than {runs}")
-    picks = np.random.default_rng(SEED).choice(len(usable), size=runs, replace=False)
-    corners = {corner["name"]: corner for corner in kit.corners()}
-    bench = bench_runs.Run("conversion", "conversion")
-    seconds = []
-    for count, pick in enumerate(picks, 1):
-        row = usable.iloc[int(pick)].to_dict()
-        run = Path(folder).resolve() / "transients" / f"candidate_{count}"
-        run.mkdir(parents=True, exist_ok=True)
-        try:
-            data = candidate_sizing(row, study["settle_ns"])
-            block = description.block(data)
-            (run / "mixer.spice").write_text(netlist.subcircuit(block, header="sizing checks"))
-            (run / "bias.spice").write_text(spice.bias_deck(data["bias"], "sizing checks"))
-            text = bench.deck(corners, netlist=run / "mixer.spice", bias=run / "bias.spice")
-            seconds.append(bench_runs.simulate(text, run / "conversion"))
-        except (DescriptionError, spice.BiasError, bench_runs.CheckError) as error:
-            raise sizing.SizingError(f"candidate {count}: {error}") from None
-    return {"seconds": float(np.mean(seconds)), "runs": runs}
 
 
 # report
