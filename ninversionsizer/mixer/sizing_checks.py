@@ -629,7 +629,7 @@ def time_transients(study, runs, folder):
             data = candidate_sizing(row, study["settle_ns"])
             block = description.block(data)
             (run / "mixer.spice").write_text(netlist.subcircuit(block, header="sizing checks"))
-            (run / "bias.spice").write_text(spice.bias_deck(data["bias"], "sizing checks"))
+            (run / "bias.spice").write_text(spice.bias_deck(data, "sizing checks"))
             text = bench.deck(corners, netlist=run / "mixer.spice", bias=run / "bias.spice")
             seconds.append(bench_runs.simulate(text, run / "conversion"))
         except (DescriptionError, spice.BiasError, bench_runs.CheckError) as error:
