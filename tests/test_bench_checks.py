@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ninversionsizer import kit
+from ninversionsizer import kit, spice
 from ninversionsizer.mixer import bench_checks as checks, bench_runs, hand_model
 from ninversionsizer.mixer import judgement
 from ninversionsizer.mixer.bench_runs import CheckError
@@ -273,15 +273,13 @@ def test_weak_gain_of_an_ideal_device():
 
 # decks
 BENCH = (bench_runs.BENCHES / "conversion.sp").read_text()
-BIAS = (".param lo_cm = 0.4 lo_amp = 0.4\n.param ibias = 4u ibias_ptat = 0\n"
-        ".param settle = 400n\n")
+BIAS = ".param lo_cm = 0.4 lo_amp = 0.4\n.param ibias = 4u\n.param settle = 400n\n"
 
 
 def test_parameter_is_substituted():
     text = bench_runs.substitute(BIAS + BENCH, {"settle": "800n", "ibias": "0.2u"})
     assert bench_runs.deck_parameter(text, "settle") == pytest.approx(800e-9)
     assert bench_runs.deck_parameter(text, "ibias") == pytest.approx(0.2e-6)
-    assert bench_runs.deck_parameter(text, "ibias_ptat") == 0
     assert bench_runs.deck_parameter(text, "points") == 32768
 
 
@@ -389,16 +387,44 @@ def test_one_tone_alone(corners):
         bench_runs.silence(text, 40)
 
 
-@pytest.mark.parametrize("ptat, temperature, current", [
-    (0, "ss_hot", 4e-6), (1, "ss_hot", 4e-6 * 358.15 / 300.15),
-    (1, "ff_cold", 4e-6 * 233.15 / 300.15)])
-def test_reference_current_at_the_corner(tmp_path, corners, ptat, temperature, current):
-    run = bench_runs.Run("probe", "conversion", temperature)
+SIZING = {"bias": {"ibias_ua": 4, "ibias_law": "fixed", "lo_common_mode_v": 0.4,
+                   "lo_amplitude_v": 0.4, "settle_ns": 400}}
+RESISTOR = {"width_um": 2, "length_um": 40, "ohms": 5204.0}
+
+
+def probe(folder, corners, corner, sizing):
+    """Results of one run whose deck is the bias deck of the sizing."""
+    (folder / "probe").mkdir()
+    (folder / "probe" / "deck.sp").write_text(spice.bias_deck(sizing, "probe"))
+    return bench_runs.Results((bench_runs.Run("probe", "conversion", corner),), corners, folder)
+
+
+@pytest.mark.parametrize("law, corner, current", [
+    ("fixed", "ss_hot", 4e-6), ("ptat", "ss_hot", 4e-6 * 358.15 / 300.15),
+    ("ptat", "ff_cold", 4e-6 * 233.15 / 300.15)])
+def test_reference_current_at_the_corner(tmp_path, corners, law, corner, current):
+    sizing = {"bias": SIZING["bias"] | {"ibias_law": law}}
+    assert probe(tmp_path, corners, corner, sizing).reference("probe") == pytest.approx(current)
+
+
+def test_t_over_r_reference_takes_the_rppd_at_the_corner(tmp_path, corners):
+    sizing = SIZING | {"bias": SIZING["bias"] | {"ibias_law": "t_over_r"},
+                       "reference_resistor": RESISTOR}
+    results = probe(tmp_path, corners, "ss_hot", sizing)
+    resistor = spice.Resistor(2, 40, 5204.0)
+    resistance = spice.measure_resistance(resistor, "wcs", 85, tmp_path / "separate")
+    assert results.reference("probe") == pytest.approx(
+        4e-6 * 358.15 / 300.15 * 5204 / resistance, rel=1e-9)
+    assert results.resistances == {(resistor, "wcs", 85.0): resistance}
+    assert (tmp_path / "rppd_wcs_85C" / "rppd.log").is_file()
+
+
+def test_reference_of_a_deck_without_reference_fails(tmp_path, corners):
     (tmp_path / "probe").mkdir()
-    (tmp_path / "probe" / "deck.sp").write_text(BIAS.replace("ibias_ptat = 0",
-                                                             f"ibias_ptat = {ptat}"))
-    results = bench_runs.Results((run,), corners, tmp_path)
-    assert results.reference("probe") == pytest.approx(current)
+    (tmp_path / "probe" / "deck.sp").write_text(BIAS)
+    results = bench_runs.Results((bench_runs.Run("probe", "conversion", "tt"),), corners, tmp_path)
+    with pytest.raises(CheckError, match="run probe: the deck has no reference subcircuit"):
+        results.reference("probe")
 
 
 @pytest.mark.parametrize("name", ["nothing", "f_rf"])

@@ -225,6 +225,7 @@ class Results:
         self.folder = Path(folder)
         self.failures = {}
         self.seconds = {}
+        self.resistances = {}
 
     def path(self, name):
         if name in self.failures:
@@ -238,10 +239,25 @@ class Results:
         return deck_parameter((self.path(name) / "deck.sp").read_text(), parameter)
 
     def reference(self, name):
-        """The reference current of a run at its corner's temperature."""
-        temperature = float(self.corners[self.run(name).corner]["temp"])
-        return spice.reference_current(self.deck_value(name, "ibias"),
-                                       bool(self.deck_value(name, "ibias_ptat")), temperature)
+        """The reference current of a run at its corner, as the run's bias deck gives it."""
+        corner = self.corners[self.run(name).corner]
+        temperature = float(corner["temp"])
+        try:
+            bias = spice.read_bias_deck((self.path(name) / "deck.sp").read_text())
+            resistance = None
+            if bias.law == "t_over_r":
+                resistance = self.resistance(bias.resistor, corner["res"], temperature)
+            return spice.reference_current(bias, temperature, resistance)
+        except (spice.BiasError, spice.ResistanceError) as error:
+            raise CheckError(f"run {name}: {error}") from None
+
+    def resistance(self, resistor, res, temperature):
+        """The reference rppd at a resistor corner and temperature, one run for each."""
+        key = (resistor, res, temperature)
+        if key not in self.resistances:
+            folder = self.folder / f"rppd_{res}_{temperature:g}C"
+            self.resistances[key] = spice.measure_resistance(resistor, res, temperature, folder)
+        return self.resistances[key]
 
     def figures(self, name):
         run = self.run(name)
