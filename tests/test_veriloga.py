@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from ninversionsizer import kit
+from ninversionsizer import kit, spice
 from ninversionsizer.devices import Block, DescriptionError
 from ninversionsizer.mixer import description, veriloga
 
@@ -24,8 +24,8 @@ if_common_mode_v = 1.0654
 """
 TT = {"name": "tt", "vdd": 1.2, "temp": 27,
       "params": {"cif": "200f", "rf_amp": "10m", "f_lo": "2.448G", "f_if": "2meg"}}
-BIAS = {"ibias_ua": 0.3536, "ibias_ptat": True, "lo_amplitude_v": 0.08,
-        "lo_common_mode_v": 0.08, "settle_ns": 550}
+BIAS = {"bias": {"ibias_ua": 0.3536, "ibias_law": "ptat", "lo_amplitude_v": 0.08,
+                 "lo_common_mode_v": 0.08, "settle_ns": 550}}
 
 
 def figures_file(tmp_path, text=GOOD):
@@ -72,7 +72,30 @@ def test_missing_condition_fails(tmp_path):
     with pytest.raises(DescriptionError, match="no parameter 'rf_amp'"):
         veriloga.parameters(figures, corner, BIAS)
     with pytest.raises(DescriptionError, match="lacks lo_amplitude_v"):
-        veriloga.parameters(figures, TT, {"ibias_ua": 0.3536, "ibias_ptat": True})
+        veriloga.parameters(figures, TT, {"bias": {
+            key: value for key, value in BIAS["bias"].items() if key != "lo_amplitude_v"}})
+
+
+def t_over_r(ohms):
+    return {"bias": BIAS["bias"] | {"ibias_law": "t_over_r"},
+            "reference_resistor": {"width_um": 2, "length_um": 40, "ohms": ohms}}
+
+
+def test_t_over_r_reference_at_tt_follows_the_kit_rppd(tmp_path):
+    figures = veriloga.load_figures(figures_file(tmp_path))
+    ohms = spice.measure_resistance(spice.Resistor(2, 40, 1.0), "typ", 27, tmp_path / "rppd")
+    assert veriloga.parameters(figures, TT | {"res": "typ"}, t_over_r(ohms))["ibias"] == \
+        pytest.approx(0.3536e-6, rel=1e-4)
+    assert veriloga.parameters(figures, TT | {"res": "typ"}, t_over_r(1.1 * ohms))["ibias"] == \
+        pytest.approx(1.1 * 0.3536e-6, rel=1e-4)
+
+
+def test_t_over_r_without_resistor_fails(tmp_path):
+    figures = veriloga.load_figures(figures_file(tmp_path))
+    sizing = t_over_r(5204.0)
+    del sizing["reference_resistor"]
+    with pytest.raises(DescriptionError, match="needs a \\[reference_resistor\\]"):
+        veriloga.parameters(figures, TT | {"res": "typ"}, sizing)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -80,20 +80,19 @@ def pole_for(bandwidth, f_if):
                                f"bench's tones: {error}") from None
 
 
-def parameters(figures, corner, bias):
+def parameters(figures, corner, sizing):
     """Model parameters at the corner's bench conditions and the sizing's bias."""
     try:
         f_if = engineering(str(corner["params"]["f_if"]), "Hz")
         f_lo = engineering(str(corner["params"]["f_lo"]), "Hz")
         rf_amp = engineering(str(corner["params"]["rf_amp"]), "V")
-        lo_amp = spice.bias_field(bias, "lo_amplitude_v")
-        reference = spice.reference_current(spice.bias_field(bias, "ibias_ua") * 1e-6,
-                                            spice.bias_field(bias, "ibias_ptat", bool),
-                                            float(corner["temp"]))
+        bias = spice.read_bias(sizing)
+        reference, _ = spice.corner_currents(bias, [corner])[corner["name"]]
     except KeyError as error:
         raise DescriptionError(f"corner {corner['name']} has no parameter {error}") from None
-    except (spice.BiasError, SpectrumError) as error:
+    except (spice.BiasError, spice.ResistanceError, SpectrumError) as error:
         raise DescriptionError(f"model conditions: {error}") from None
+    lo_amp = bias.lo_amplitude_v
 
     pole = pole_for(figures["if_bandwidth_mhz"] * 1e6, f_if)
     gain = 10 ** (figures["conversion_gain_db"] / 20) * math.hypot(1, f_if / pole)
@@ -183,7 +182,7 @@ def write(block, path, figures_path=FIGURES):
         raise DescriptionError(f"{kit.LIMITS} has no corner tt")
     if "cif" not in corners["tt"]["params"]:
         raise DescriptionError(f"{kit.LIMITS}: corner tt has no parameter cif")
-    values = parameters(figures, corners["tt"], description.load_sizing().get("bias", {}))
+    values = parameters(figures, corners["tt"], description.load_sizing())
     path = Path(path)
     path.write_text(model_text(block.pins, values, figures, corners["tt"]["params"]["cif"]))
     return path
