@@ -1,13 +1,16 @@
+import hashlib
 import json
 import math
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ninversionsizer import spice
 from ninversionsizer.mixer import datasheet, post
 from ninversionsizer.mixer.datasheet import DatasheetError, Row, Value
 
@@ -110,8 +113,10 @@ def test_whole_build_from_the_fixture(tree):
     assert "missed (stretch)" in text and "met (stretch)" in text
 
     # bias, runs and provenance
-    assert "0.3536 uA into IBIAS at 27 C, proportional to absolute temperature" in text
-    assert "IBIAS at -40 C" in text and "0.2747 uA" in text
+    assert "0.3536 uA into IBIAS at 27 C, proportional to absolute temperature." in text
+    assert re.search(r"^ff_cold +-40 C +0.2747 uA$", text, re.MULTILINE)
+    assert re.search(r"^ss_hot +85 C +0.4219 uA$", text, re.MULTILINE)
+    assert re.search(r"^IBIAS law +proportional to absolute temperature$", text, re.MULTILINE)
     assert "0.08 V peak" in text
     assert f"commit {head(tree)}," in text
     assert "verdict was OPEN" in text
@@ -220,8 +225,10 @@ BROKEN = [
      "bandwidth.dat is missing"),
     (lambda root: (root / "designs" / "mixer" / "sizing.toml").unlink(),
      "sizing.toml is missing"),
-    (lambda root: place(root, "sizing_without_ptat.toml", "designs/mixer/sizing.toml"),
-     "lacks ibias_ptat"),
+    (lambda root: place(root, "sizing_without_law.toml", "designs/mixer/sizing.toml"),
+     "lacks ibias_law"),
+    (lambda root: place(root, "sizing_t_over_r_without_resistor.toml",
+                        "designs/mixer/sizing.toml"), "needs a \\[reference_resistor\\]"),
     (lambda root: place(root, "sizing_other_bias.toml", "designs/mixer/sizing.toml"),
      "does not give the bias of build/mixer/bias.spice"),
     (lambda root: place(root, "report_without_bias.json", SIGNOFF / "report.json"),
@@ -242,6 +249,46 @@ def test_missing_input_fails_and_leaves_no_datasheet(tree, damage, message):
     build(tree)
     damage(tree)
     with pytest.raises(DatasheetError, match=message):
+        build(tree)
+    assert sheet_files(tree) == []
+
+
+# a reference proportional to T/R
+def with_t_over_r(root, case="sizing_t_over_r.toml"):
+    """The tree with a t_over_r sizing, its bias deck, and a report that read that deck."""
+    place(root, case, "designs/mixer/sizing.toml")
+    deck = root / "build" / "mixer" / "bias.spice"
+    header = deck.read_text().splitlines()[0][2:]
+    sizing = tomllib.loads((root / "designs" / "mixer" / "sizing.toml").read_text())
+    deck.write_text(spice.bias_deck(sizing, header))
+    path = root / SIGNOFF / "report.json"
+    report = json.loads(path.read_text())
+    report["inputs"]["build/mixer/bias.spice"] = hashlib.sha256(deck.read_bytes()).hexdigest()
+    path.write_text(json.dumps(report))
+    return spice.read_bias(sizing)
+
+
+def test_t_over_r_bias_is_stated_with_the_rppd_at_each_corner(tree, tmp_path):
+    source = with_t_over_r(tree)
+    text = build(tree)[0].read_text()
+    assert ("must deliver 0.3536 uA into IBIAS at 27 C with a typical rppd, proportional to "
+            "absolute temperature and inversely proportional to the resistance of an rppd of "
+            "2 by 40 um, which is 5204.0 Ohm at tt and 27 C.") in text
+    assert re.search(r"^IBIAS law +proportional to T/R of an rppd$", text, re.MULTILINE)
+    for name, res, temperature in (("tt", "typ", 27), ("ss_hot", "wcs", 85),
+                                   ("ff_cold", "bcs", -40)):
+        resistance = spice.measure_resistance(source.resistor, res, temperature,
+                                              tmp_path / name)
+        current = spice.reference_current(source, temperature, resistance)
+        row = rf"^{name} +{temperature} C +{res} +{resistance:.1f} Ohm +{current * 1e6:.4g} uA$"
+        assert re.search(row, text, re.MULTILINE), row
+    assert re.search(r"^tt +27 C +typ +5204.0 Ohm +0.3536 uA$", text, re.MULTILINE)
+
+
+def test_t_over_r_bias_without_kit_fails(tree, monkeypatch):
+    with_t_over_r(tree)
+    monkeypatch.setenv("PDK_ROOT", str(tree / "nowhere"))
+    with pytest.raises(DatasheetError, match="reference rppd: .*nowhere"):
         build(tree)
     assert sheet_files(tree) == []
 

@@ -16,7 +16,7 @@ from matplotlib.figure import Figure
 from .. import kit
 from ..devices import TABLE_FINGER, DescriptionError
 from ..spectrum import SpectrumError
-from ..spice import BiasError, bias_deck, bias_field, reference_current
+from ..spice import BiasError, ResistanceError, bias_deck, corner_currents, read_bias
 from ..tables.charts import save
 from ..values import read_records
 from . import monte_carlo, post
@@ -293,21 +293,17 @@ def sample_rows(rows):
 
 # bias
 def bias(sizing, corners):
+    """The sizing's bias and its reference current at each sign-off corner."""
     try:
-        section = sizing["bias"]
-        ibias = bias_field(section, "ibias_ua")
-        ptat = bias_field(section, "ibias_ptat", bool)
-        common_mode = bias_field(section, "lo_common_mode_v")
-        amplitude = bias_field(section, "lo_amplitude_v")
-    except KeyError:
-        raise DatasheetError("sizing has no [bias] section") from None
+        source = read_bias(sizing)
+        currents = corner_currents(source, corners)
     except BiasError as error:
         raise DatasheetError(f"sizing: {error}") from None
-    temperatures = sorted({float(corner["temp"]) for corner in corners})
-    currents = [(temperature, reference_current(ibias, ptat, temperature))
-                for temperature in temperatures]
-    return {"ibias_ua": ibias, "ptat": ptat, "currents": currents,
-            "lo_common_mode_v": common_mode, "lo_amplitude_v": amplitude}
+    except ResistanceError as error:
+        raise DatasheetError(f"reference rppd: {error}") from None
+    rows = [(corner["name"], float(corner["temp"]), corner["res"], *currents[corner["name"]])
+            for corner in corners]
+    return {"source": source, "corners": rows}
 
 
 def check_bias_deck(sizing, report, root, path):
@@ -318,7 +314,7 @@ def check_bias_deck(sizing, report, root, path):
     text = (Path(root) / BIAS_DECK).read_text()
     header = text.splitlines()[0].removeprefix("* ") if text else ""
     try:
-        expected = bias_deck(sizing["bias"], header)
+        expected = bias_deck(sizing, header)
     except BiasError as error:
         raise DatasheetError(f"sizing: {error}") from None
     if expected != text:
@@ -456,6 +452,25 @@ def pin_rows():
     return [(pin, *PIN_ROLES[pin]) for pin in PINS]
 
 
+LAW_NAMES = {"fixed": "constant", "ptat": "proportional to absolute temperature",
+             "t_over_r": "proportional to T/R of an rppd"}
+
+
+def bias_sentence(source):
+    start = f"The bias source must deliver {source.ibias_ua:.4g} uA into IBIAS"
+    if source.law == "fixed":
+        return start + ", constant over temperature."
+    if source.law == "ptat":
+        return start + " at 27 C, proportional to absolute temperature."
+    resistor = source.resistor
+    return (start + " at 27 C with a typical rppd, proportional to absolute temperature and "
+            f"inversely proportional to the resistance of an rppd of {resistor.width_um:g} by "
+            f"{resistor.length_um:g} um, which is {resistor.ohms:.1f} Ohm at tt and 27 C. A "
+            "weak-inversion beta multiplier on such a resistor gives this law (I = UT ln K / R). "
+            "The benches model it with the kit's rppd, so each corner's current below follows "
+            "that corner's rppd model.")
+
+
 def text(sheet):
     report, made = sheet["report"], sheet["made"]
     shape, supply = sheet["design"], sheet["bias"]
@@ -494,20 +509,27 @@ def text(sheet):
                   ""]
         lines += table(("row", "reason"), [(line.row.name, line.pending) for line in pending])
 
-    lines += ["", "Bias", "----", "",
-              f"The bias source must deliver {supply['ibias_ua']:.4g} uA into IBIAS at 27 C"
-              + (", proportional to absolute temperature." if supply["ptat"]
-                 else ", constant over temperature."),
-              "The LO must swing {:g} V peak on each pin about a common mode of {:g} V."
-              .format(supply["lo_amplitude_v"], supply["lo_common_mode_v"]), ""]
+    source = supply["source"]
+    lines += ["", "Bias", "----", "", bias_sentence(source), "",
+              "The table gives the current at each corner of the sign-off run.", ""]
+    if source.law == "t_over_r":
+        lines += table(("corner", "temperature", "rppd corner", "rppd resistance", "IBIAS"),
+                       [(name, f"{temperature:g} C", res, f"{resistance:.1f} Ohm",
+                         f"{current * 1e6:.4g} uA")
+                        for name, temperature, res, current, resistance in supply["corners"]])
+    else:
+        lines += table(("corner", "temperature", "IBIAS"),
+                       [(name, f"{temperature:g} C", f"{current * 1e6:.4g} uA")
+                        for name, temperature, _, current, _ in supply["corners"]])
+    lines += ["", "The LO must swing {:g} V peak on each pin about a common mode of {:g} V."
+              .format(source.lo_amplitude_v, source.lo_common_mode_v), ""]
     lines += table(("requirement", "value"),
-                   [*((f"IBIAS at {temperature:g} C", f"{current:.4g} uA")
-                      for temperature, current in supply["currents"]),
-                    ("IBIAS proportional to absolute temperature",
-                     "yes" if supply["ptat"] else "no"),
-                    ("LO common mode", f"{supply['lo_common_mode_v']:g} V"),
-                    ("LO amplitude, each pin", f"{supply['lo_amplitude_v']:g} V peak"),
-                    ("LO trough", f"{supply['lo_common_mode_v'] - supply['lo_amplitude_v']:g} V")])
+                   [("IBIAS law", LAW_NAMES[source.law]),
+                    ("IBIAS at 27 C" + (", typical rppd" if source.law == "t_over_r" else ""),
+                     f"{source.ibias_ua:.4g} uA"),
+                    ("LO common mode", f"{source.lo_common_mode_v:g} V"),
+                    ("LO amplitude, each pin", f"{source.lo_amplitude_v:g} V peak"),
+                    ("LO trough", f"{source.lo_common_mode_v - source.lo_amplitude_v:g} V")])
 
     summary = sheet["summary"]
     lines += ["", "Plots", "-----", "",
@@ -570,8 +592,8 @@ def gather(root, limits):
     except DescriptionError as error:
         raise DatasheetError(str(error)) from None
 
-    supply = bias(sizing, corners)
     check_bias_deck(sizing, report, root, report_path)
+    supply = bias(sizing, corners)
 
     envelope = sample_rows(rows)
     try:
