@@ -1,9 +1,12 @@
+import math
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
+from ninversionsizer import spice
 from ninversionsizer.mixer import description as mixer, sizing
 
 TARGETS = sizing.TARGETS
@@ -18,8 +21,8 @@ def summary_rows(**changes):
 
 # targets
 @pytest.mark.parametrize("name, past", [
-    ("gain_db", 5.99), ("bandwidth_mhz", 12.99), ("supply_ua", 10.01),
-    ("lo_drive_uw", 40.01), ("offset_mv", 4.01), ("feedthrough_dbc", -45.99),
+    ("gain_db", 5.11), ("bandwidth_mhz", 12.99), ("supply_ua", 10.01), ("lo_drive_uw", 40.01),
+    ("lo_line_uw", 28.01), ("rf_pin_ff", 100.01), ("offset_mv", 3.91), ("feedthrough_dbc", -45.99),
 ])
 def test_candidate_just_past_a_target_is_refused(name, past):
     with pytest.raises(sizing.SizingError, match=name):
@@ -32,16 +35,20 @@ def test_candidate_at_every_target_is_chosen():
     assert smallest[0] == pytest.approx(0, abs=1e-9)
 
 
+def test_gain_target_adds_the_extraction_loss_and_half_a_decibel():
+    assert TARGETS["gain_db"] == pytest.approx(4.0 + sizing.EXTRACTION_LOSS_DB + 0.5)
+
+
 def test_largest_smallest_margin_wins_in_both_orders():
-    tight = dict(TARGETS, gain_db=6.5, supply_ua=9.9)
-    loose = dict(TARGETS, gain_db=7.0, supply_ua=9.0, offset_mv=3.5, lo_drive_uw=35,
-                 bandwidth_mhz=14, feedthrough_dbc=-47)
+    tight = dict(TARGETS, gain_db=5.5, supply_ua=9.9)
+    loose = dict(TARGETS, gain_db=6.0, supply_ua=9.0, offset_mv=3.5, lo_drive_uw=35,
+                 lo_line_uw=25, rf_pin_ff=80, bandwidth_mhz=14, feedthrough_dbc=-47)
     assert sizing.choose(pd.DataFrame([tight, loose]))[0] == 1
     assert sizing.choose(pd.DataFrame([loose, tight]))[0] == 0
 
 
 def test_infeasible_specification_names_the_row():
-    frame = pd.concat([summary_rows(gain_db=3.0), summary_rows(gain_db=5.0)], ignore_index=True)
+    frame = pd.concat([summary_rows(gain_db=3.0), summary_rows(gain_db=4.12)], ignore_index=True)
     with pytest.raises(sizing.SizingError, match=r"gain_db \(best margin -1.00 dB\)"):
         sizing.choose(frame)
 
@@ -66,9 +73,12 @@ def test_candidate_table_without_a_target_column_fails():
 # worst corner
 def offset_rows(*rows):
     """Candidates at every hard target but the LO drive, as (offset, drive with wiring, drive of
-    the devices alone)."""
+    the devices alone); the LO line is the drive with wiring scaled to its target."""
+    scale = TARGETS["lo_line_uw"] / TARGETS["lo_drive_uw"]
     return pd.DataFrame([dict(TARGETS, offset_mv=offset, feedthrough_dbc=-40.0, lo_drive_uw=total,
-                              lo_drive_devices_uw=devices) for offset, total, devices in rows])
+                              lo_line_uw=total * scale, rf_pin_ff=50.0,
+                              lo_drive_devices_uw=devices)
+                         for offset, total, devices in rows])
 
 
 @pytest.mark.parametrize("rows, expected", [
@@ -79,12 +89,6 @@ def offset_rows(*rows):
 ])
 def test_least_offset_within_the_drive_with_wiring(rows, expected):
     assert sizing.least_offset(offset_rows(*rows), margin=1.0) == expected
-
-
-def test_least_offset_of_the_devices_alone_ignores_the_wiring():
-    summary = offset_rows((4.5, 40.0, 30.0), (4.2, 50.0, 40.0), (4.0, 50.0, 40.01))
-    assert sizing.least_offset(summary, drive="lo_drive_devices_uw", margin=1.0) == 1
-    assert sizing.least_offset(summary, margin=1.0) == 0
 
 
 @pytest.mark.parametrize("drive, expected", [(38.09, 1), (38.10, 0)])
@@ -108,17 +112,16 @@ def test_least_drive_in_both_orders(rows, expected):
 
 def test_least_drive_never_takes_a_candidate_short_of_gain():
     summary = offset_rows((4.5, 45.0, 30.0), (5.0, 41.0, 30.0))
-    summary.loc[1, "gain_db"] = 5.99
+    summary.loc[1, "gain_db"] = 5.11
     assert sizing.least_drive(summary) == 0
-    summary.loc[0, "gain_db"] = 5.99
-    with pytest.raises(sizing.SizingError, match="gain, bandwidth and current"):
+    summary.loc[0, "gain_db"] = 5.11
+    with pytest.raises(sizing.SizingError, match="gain, bandwidth, current and RF pin"):
         sizing.least_drive(summary)
 
 
 def test_least_offset_of_a_missing_column_fails():
-    with pytest.raises(sizing.SizingError, match="lacks lo_drive_devices_uw"):
-        sizing.least_offset(offset_rows((4.5, 40.0, 30.0)).drop(columns="lo_drive_devices_uw"),
-                            drive="lo_drive_devices_uw")
+    with pytest.raises(sizing.SizingError, match="lacks lo_line_uw"):
+        sizing.least_offset(offset_rows((4.5, 40.0, 30.0)).drop(columns="lo_line_uw"))
 
 
 @pytest.mark.parametrize("sense, expected, corner", [("min", 4.0, "b"), ("max", 9.0, "a")])
@@ -144,15 +147,42 @@ def test_worst_corner_refuses_an_unknown_sense():
 # corners and bias
 def test_sizing_corners():
     names = [corner.name for corner in sizing.sizing_corners()]
-    assert names[:3] == ["tt", "ss_hot", "ff_cold"]
-    assert len(names) == 13
-    assert "ff_cold_1v32" in names and "ss_hot_1v08" in names
+    assert names[:sizing.BINDING] == ["tt", "ss_hot", "ff_cold"]
+    assert len(names) == 14
+    assert {"ff_cold_1v32", "ss_hot_1v08", "ff_hot_1v08"} <= set(names)
 
 
-def test_ptat_bias_follows_absolute_temperature():
-    assert sizing.bias_current(1.0, 85, True) == pytest.approx(358.15 / 300.15)
-    assert sizing.bias_current(1.0, -40, True) == pytest.approx(233.15 / 300.15)
-    assert sizing.bias_current(1.0, 85, False) == 1.0
+def test_bias_laws():
+    assert sizing.bias_current(1.0, 85, "ptat") == pytest.approx(358.15 / 300.15)
+    assert sizing.bias_current(1.0, -40, "ptat") == pytest.approx(233.15 / 300.15)
+    assert sizing.bias_current(1.0, 85, "fixed") == 1.0
+    assert sizing.bias_current(1.0, 85, "t_over_r", 0.9) == pytest.approx(0.9 * 358.15 / 300.15)
+
+
+def test_bias_laws_row_by_row():
+    laws = np.array(["t_over_r", "fixed", "ptat"])
+    assert sizing.bias_current(np.ones(3), 27, laws, 0.5) == pytest.approx([0.5, 1.0, 1.0])
+
+
+def test_unknown_bias_law_fails():
+    with pytest.raises(sizing.SizingError, match="none of"):
+        sizing.bias_current(1.0, 27, "nokit")
+
+
+def test_least_offset_holds_the_lo_line_at_the_binding_corners():
+    summary = offset_rows((4.5, 30.0, 20.0), (4.2, 30.0, 20.0))
+    summary.loc[1, "lo_line_uw"] = 28.01
+    assert sizing.least_offset(summary, margin=1.0) == 0
+    summary.loc[0, "lo_line_uw"] = 28.01
+    with pytest.raises(sizing.SizingError, match="lo_line_uw"):
+        sizing.least_offset(summary, margin=1.0)
+
+
+@pytest.mark.parametrize("rf_pin, expected", [(95.23, 1), (95.24, 0)])
+def test_least_offset_keeps_the_rf_pin_margin(rf_pin, expected):
+    summary = offset_rows((4.5, 30.0, 20.0), (4.2, 30.0, 20.0))
+    summary.loc[1, "rf_pin_ff"] = rf_pin
+    assert sizing.least_offset(summary) == expected
 
 
 def test_settling_rounds_up_to_50_ns():
@@ -234,6 +264,19 @@ def test_passives_are_fitted_from_the_printed_values():
     assert passive.substrate_capacitance(1.0, 30.0, 2) == pytest.approx(2 * 30e-16)
 
 
+def test_cmim_of_a_rectangle():
+    passive = sizing.read_passives(PASSIVES_PRINTED, "test")
+    assert passive.cmim(32.0, 16.0) == pytest.approx(1.5e-15 * 512 + 4e-17 * 96)
+    assert passive.cmim(16.0) == pytest.approx(passive.cmim(16.0, 16.0))
+
+
+@pytest.mark.parametrize("units, fingers, replica, share", [
+    (4, 2, 2, 1.0), (6, 2, 2, 15 / 11), (4, 4, 2, 2.0), (4, 2, 4, 2.0),
+])
+def test_lo_wiring_follows_the_row(units, fingers, replica, share):
+    assert sizing.lo_wiring(units, fingers, replica) == pytest.approx(sizing.LO_WIRING * share)
+
+
 def test_cmim_side_inverts_the_capacitance():
     passive = sizing.read_passives(PASSIVES_PRINTED, "test")
     side = passive.cmim_side(passive.cmim(12.0))
@@ -268,7 +311,7 @@ def test_garbled_table_fails(tmp_path):
 
 POINT = {"length": 0.5, "fingers": 2, "units": 4, "replica_fingers": 2, "load_width": 2.0,
          "segment_length": 41.5, "segments": 4, "if_side": 9.5, "ibias_ua": 0.6,
-         "amplitude": 0.1, "ptat": True}
+         "amplitude": 0.1, "law": "ptat", "coupling_width": 32.0}
 
 
 def test_sizing_file_is_marked_generated_and_reads_back(tmp_path):
@@ -278,9 +321,24 @@ def test_sizing_file_is_marked_generated_and_reads_back(tmp_path):
     path.write_text(text)
     loaded = mixer.load_sizing(path)
     mixer.check_sizing(loaded)
-    assert loaded["bias"]["ibias_ptat"] is True
+    assert spice.read_bias(loaded).law == "ptat"
+    assert loaded["coupling"] == {"width_um": 32.0, "length_um": sizing.COUPLING_LENGTH}
     assert loaded["if_capacitor"]["side_um"] == 9.5
     assert loaded["bias"]["lo_common_mode_v"] - loaded["bias"]["lo_amplitude_v"] >= 0
+
+
+def test_sizing_file_of_the_t_over_r_law_names_its_resistor():
+    loaded = tomllib.loads(sizing.sizing_text(dict(POINT, law="t_over_r"), 150.0, "make size",
+                                              5203.99))
+    bias = spice.read_bias(loaded)
+    assert bias.law == "t_over_r"
+    assert bias.resistor.ohms == 5203.99
+    assert bias.resistor.width_um == sizing.REFERENCE_RESISTOR["width_um"]
+
+
+def test_sizing_file_of_the_t_over_r_law_needs_the_resistor():
+    with pytest.raises(sizing.SizingError, match="reference resistor"):
+        sizing.sizing_text(dict(POINT, law="t_over_r"), 150.0, "make size")
 
 
 def test_sizing_file_without_if_capacitor():
@@ -293,3 +351,36 @@ def test_garbled_sizing_file_fails(tmp_path):
     path.write_text("[quad\nlength_um = ")
     with pytest.raises(mixer.DescriptionError, match="garbled"):
         mixer.load_sizing(path)
+
+
+# figure 5.7
+def curve(gains):
+    return pd.DataFrame({"load_ohms": np.arange(len(gains)) + 1.0, "gain_db": gains})
+
+
+@pytest.mark.parametrize("gains, expected", [
+    ([1.0, 3.0, 2.0], 2.0), ([2.0, 3.0, 1.0], 2.0), ([1.0, 2.0, 3.0], None), ([3.0, 2.0, 1.0], None),
+    ([1.0, 3.0, np.nan], None), ([np.nan, np.nan], None),
+])
+def test_optimum_is_an_interior_peak(gains, expected):
+    peak = sizing.optimum(curve(gains))
+    assert (peak is None) if expected is None else peak["load_ohms"] == expected
+
+
+def test_optima_text_names_a_curve_without_a_peak():
+    by_load = pd.concat([curve([1.0, 3.0, 2.0]).assign(width_um=8.0),
+                         curve([1.0, 2.0, 3.0]).assign(width_um=16.0)])
+    text = sizing.optima_text(by_load)
+    assert "8 um at 0 kOhm" in text and "16 um has no interior peak" in text
+
+
+# brute-force timing
+def test_timing_asks_for_a_run():
+    with pytest.raises(sizing.SizingError, match="time nothing"):
+        sizing.time_transients({"summary": pd.DataFrame()}, 0, Path("unused"))
+
+
+def test_timing_needs_enough_candidates():
+    study = {"summary": pd.DataFrame({"tt_gain_db": [7.0, math.nan]})}
+    with pytest.raises(sizing.SizingError, match="1 candidates on its grids"):
+        sizing.time_transients(study, 2, Path("unused"))

@@ -318,14 +318,3 @@ def test_variant_equal_to_nominal_fails():
                                          samples=4)
     assert any("did not reach the runs" in part for part in section.body if isinstance(part, str))
     assert not any(judged.passed for judged in section.judged)
-
-
-def test_timing_asks_for_a_run():
-    with pytest.raises(sizing_checks.sizing.SizingError, match="time nothing"):
-        sizing_checks.time_transients({"summary": pd.DataFrame()}, 0, Path("unused"))
-
-
-def test_timing_needs_enough_candidates():
-    study = {"summary": pd.DataFrame({"tt_gain_db": [7.0, math.nan]})}
-    with pytest.raises(sizing_checks.sizing.SizingError, match="1 candidates on its grids"):
-        sizing_checks.time_transients(study, 2, Path("unused"))

@@ -82,7 +82,7 @@ def block(sizing=None):
         replica = sizing["replica"]
         load = sizing["load"]
         gate_bias = sizing["gate_bias"]
-        coupling = sizing["coupling"]["side_um"]
+        coupling = sizing["coupling"]
         decoupling = sizing["decoupling"]["side_um"]
         devices = []
 
@@ -110,8 +110,9 @@ def block(sizing=None):
                                     group="gate_bias"))
 
         # coupling and decoupling
-        devices.append(Capacitor("CCP", "GP", "RFP", coupling, coupling, group="coupling"))
-        devices.append(Capacitor("CCN", "GN", "RFN", coupling, coupling, group="coupling"))
+        for name, gate, rf in (("CCP", "GP", "RFP"), ("CCN", "GN", "RFN")):
+            devices.append(Capacitor(name, gate, rf, coupling["width_um"], coupling["length_um"],
+                                     group="coupling"))
         devices.append(Capacitor("CD", "IBIAS", "VSS", decoupling, decoupling, group="decoupling"))
 
         # IF capacitor, two anti-parallel halves so that IFP and IFN see the same plates

@@ -19,13 +19,15 @@ PHASES = 64
 
 # Candidate grid
 LENGTHS = (0.35, 0.4, 0.45, 0.5)
-AMPLITUDES = tuple(round(0.07 + 0.01 * step, 2) for step in range(6))
+AMPLITUDES = tuple(round(0.05 + 0.005 * step, 3) for step in range(7))
 SWITCH_LAYOUTS = ((4, 2), (6, 2), (8, 2), (4, 4))
 REPLICA_FINGERS = (2, 4)
 IBIAS_UA = tuple(float(value) for value in np.round(np.geomspace(0.2, 1.0, 33), 4))
 LOAD_OHMS = tuple(float(value) for value in np.round(np.geomspace(15e3, 80e3, 37), -1))
 LOAD_WIDTHS = (1.0, 2.0, 4.0)
-COUPLING_SIDES = (16.0, 20.0, 24.0)
+# The coupling capacitors grow sideways at a fixed length, so the LO pins below them stay put.
+COUPLING_WIDTHS = (16.0, 32.0, 48.0, 64.0)
+COUPLING_LENGTH = 16.0
 TROUGH = 0.0
 
 # Reference laws: fixed, proportional to absolute temperature, and to T/R of a kit rppd
@@ -63,9 +65,12 @@ MARGINS = {"gain_db": ("min", 0), "bandwidth_mhz": ("min", 20), "supply_ua": ("m
            "lo_drive_uw": ("max", 10), "lo_line_uw": ("max", 10), "rf_pin_ff": ("max", 20),
            "offset_mv": ("max", 20), "feedthrough_dbc": ("max", 0)}
 
-# LO wiring of each pin, read off the RC extraction of the drawn quad, so that the LO drive
-# target holds on the extracted block and not only on the schematic
+# LO wiring of each pin, read off the RC extraction of the drawn quad of 4 units of 2 fingers a
+# switch and one replica unit a side, so that the LO drive targets hold on the extracted block.
+# The LO runs along the rows, so a longer row is taken to add wiring in proportion to its slots
+# times the fingers of its widest unit.
 LO_WIRING = 7e-15
+LO_WIRING_ROW = 11 * 2
 
 # Where the targets cannot all be met, the LO drive and the RF pin are held this far under their
 # targets, for the model's error against the extracted block.
@@ -230,9 +235,12 @@ class Passives:
         return float(self.resistance(REFERENCE_RESISTOR["width_um"],
                                      REFERENCE_RESISTOR["length_um"], 1))
 
-    def cmim(self, side):
+    def cmim(self, side, length=None):
+        """A MIM capacitor, square unless a length is given."""
         side = np.asarray(side, dtype=float)
-        return np.where(side > 0, self.cmim_area * side ** 2 + self.cmim_edge * 4 * side, 0.0)
+        length = side if length is None else np.asarray(length, dtype=float)
+        return np.where(side > 0, self.cmim_area * side * length
+                        + self.cmim_edge * 2 * (side + length), 0.0)
 
     def cmim_side(self, capacitance):
         """Side of a square MIM capacitor of that value, zero where none fits."""
@@ -324,10 +332,10 @@ def lo_capacitance(table, length, values, source):
     return values["css"] - values["cjs"] + junction(table, length, source, "cjd")
 
 
-def replica_grid(table, lengths=LENGTHS, amplitudes=AMPLITUDES, vb=VB_GRID):
+def replica_grid(table):
     """Average current and pin charge of one replica finger against VB, gate and drain at VB."""
     angle = phases()
-    length, amplitude, bias, theta = np.meshgrid(lengths, amplitudes, vb, angle, indexing="ij")
+    length, amplitude, bias, theta = np.meshgrid(LENGTHS, AMPLITUDES, VB_GRID, angle, indexing="ij")
     source = lo_voltage(amplitude, theta)
     values = table.channel(length, bias - source, bias - source, source, fingers=1)
     return {"current": cycle_mean(values["id"]),
@@ -392,14 +400,14 @@ def switch_cycle(table, length, amplitude, bias, if_level, angle):
             "slope": cycle_mean(longer["id"] - shorter["id"]) / (2 * LENGTH_STEP)}
 
 
-def switch_grid(table, bias, lengths=LENGTHS, amplitudes=AMPLITUDES, if_grid=IF_GRID):
+def switch_grid(table, bias):
     """Switch figures over (L, amplitude, replica current, IF level); NaN where VB is off grid."""
     angle = phases()
-    shape = bias.shape + (len(if_grid),)
+    shape = bias.shape + (len(IF_GRID),)
     grid = {name: np.full(shape, np.nan) for name in SWITCH_QUANTITIES}
-    levels = np.asarray(if_grid)
-    for length_index, length in enumerate(lengths):
-        for amplitude_index, amplitude in enumerate(amplitudes):
+    levels = np.asarray(IF_GRID)
+    for length_index, length in enumerate(LENGTHS):
+        for amplitude_index, amplitude in enumerate(AMPLITUDES):
             row = bias[length_index, amplitude_index]
             valid = np.nonzero(np.isfinite(row))[0]
             if valid.size == 0:
@@ -431,7 +439,7 @@ def load_geometry(frame, passive):
 def candidates(passive):
     axes = {"length_index": range(len(LENGTHS)), "amplitude_index": range(len(AMPLITUDES)),
             "layout_index": range(len(SWITCH_LAYOUTS)), "replica_fingers": REPLICA_FINGERS,
-            "ibias_ua": IBIAS_UA, "law": LAWS, "coupling_side": COUPLING_SIDES,
+            "ibias_ua": IBIAS_UA, "law": LAWS, "coupling_width": COUPLING_WIDTHS,
             "load_ohms": LOAD_OHMS, "load_width": LOAD_WIDTHS}
     index = pd.MultiIndex.from_product(list(axes.values()), names=list(axes))
     frame = index.to_frame(index=False)
@@ -467,6 +475,12 @@ def if_level(curve, vdd, resistance, fingers, if_grid=IF_GRID):
     low, high = excess[rows, lower], excess[rows, lower + 1]
     position = lower + np.where(high > low, -low / np.where(high > low, high - low, 1), 0)
     return np.where(found, position, np.nan)
+
+
+def lo_wiring(units, fingers, replica_fingers):
+    """LO wiring of each pin for a row of that many units, a replica unit and two dummies."""
+    slots = 2 * np.asarray(units) + 1 + 2
+    return LO_WIRING * slots * np.maximum(fingers, replica_fingers) / LO_WIRING_ROW
 
 
 def evaluate(model, corner, frame, if_side, matching=False):
@@ -516,7 +530,7 @@ def evaluate(model, corner, frame, if_side, matching=False):
     substrate = passive.substrate_capacitance(width, segment_length, segments)
     capacitor = passive.cmim(if_side)
     node = conditions["cif"] + 2 * fingers * q["cdd"] + 2 * capacitor + substrate / 2
-    coupling = passive.cmim(frame["coupling_side"].to_numpy())
+    coupling = passive.cmim(frame["coupling_width"].to_numpy(), COUPLING_LENGTH)
     gate = 2 * fingers * q["cgg"]
     attenuation = coupling / (coupling + gate)
     pole = 1 / (2 * np.pi * effective * node)
@@ -526,7 +540,8 @@ def evaluate(model, corner, frame, if_side, matching=False):
     bandwidth = pole * np.sqrt(1 + 2 * (f_if / pole) ** 2)
     charge = 2 * fingers * q["charge"] + replica_fingers * q_replica
     amplitude = frame["amplitude"].to_numpy()
-    wiring = 2 * amplitude * LO_WIRING
+    wiring = 2 * amplitude * lo_wiring(frame["units"].to_numpy(), frame["fingers"].to_numpy(),
+                                       replica_fingers)
     drive = corner.vdd * conditions["f_lo"] * 2 * (charge + wiring)
     devices_drive = corner.vdd * conditions["f_lo"] * 2 * charge
 
@@ -678,14 +693,13 @@ def held(targets, margin):
     return {name: targets[name] / margin if name in HELD else targets[name] for name in HARD}
 
 
-def least_offset(summary, targets=TARGETS, drive="lo_drive_uw", margin=LO_DRIVE_MARGIN):
-    """The candidate of least offset that meets the hard targets, with the LO drive of every
-    corner taken from the named column and held under its target by the margin."""
-    missing = [name for name in (drive,) + HARD if name not in summary]
+def least_offset(summary, targets=TARGETS, margin=LO_DRIVE_MARGIN):
+    """The candidate of least offset that meets the hard targets, with the LO drive and the RF
+    pin held under their targets by the margin."""
+    missing = [name for name in HARD if name not in summary]
     if missing:
         raise SizingError(f"the candidate table lacks {', '.join(missing)}")
-    taken = summary.assign(lo_drive_uw=summary[drive])
-    margin = margins(taken, held(targets, margin))
+    margin = margins(summary, held(targets, margin))
     feasible = margin.notna().all(axis=1) & (margin >= 0).all(axis=1)
     if not feasible.any():
         best = margin.max()
@@ -802,7 +816,7 @@ def load_curves(model, corner, point, widths_fingers, loads):
     table = model["tables"][corner.table]
     passive = model["passives"][corner.name]
     cycle = if_curve(table, point["length"], point["amplitude"], point["vb_v"])
-    coupling = passive.cmim(point["coupling_side"])
+    coupling = passive.cmim(point["coupling_width"], COUPLING_LENGTH)
     rows = []
     for fingers in widths_fingers:
         count = np.full(len(loads), float(fingers))
@@ -829,7 +843,7 @@ def gain_against_amplitude(model, corner, point, amplitudes=None):
     reference = switch_cycle(table, point["length"], point["amplitude"],
                              np.asarray([[point["vb_v"]]]), level, angle)
     target = float(reference["g0"][0])
-    coupling = passive.cmim(point["coupling_side"])
+    coupling = passive.cmim(point["coupling_width"], COUPLING_LENGTH)
     effective = point["effective_ohms"]
     rows = []
     for amplitude in amplitudes:
@@ -860,7 +874,7 @@ def settling(model, corners, point):
         slope = np.gradient(curve, np.asarray(VB_GRID))
         vb = point[f"vb_{corner.name}"]
         transconductance = 2 * point["replica_fingers"] * np.interp(vb, VB_GRID, slope)
-        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(point["coupling_side"])
+        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(point["coupling_width"], COUPLING_LENGTH)
         slowest = max(slowest, float(capacitance / transconductance))
     return slowest
 
@@ -901,7 +915,8 @@ def sizing_text(point, settle_ns, command, reference_ohms=None):
              f"segments = {GATE_BIAS['segments']}",
              "",
              "[coupling]",
-             f"side_um = {point['coupling_side']:g}",
+             f"width_um = {point['coupling_width']:g}",
+             f"length_um = {COUPLING_LENGTH:g}",
              "",
              "[decoupling]",
              f"side_um = {DECOUPLING_SIDE:g}"]
@@ -1089,7 +1104,7 @@ def report(study):
               "Least offset as each lever of the plan is added to the first sizing's grid, with "
               "the hard targets and the LO line target held throughout.", "",
               "| grid and targets | offset (mV) | LO line (uW) | gain at tt (dB) | worst gain (dB) "
-              "| switch | coupling (um) |",
+              "| switch | coupling width (um) |",
               "|---|---|---|---|---|---|---|"]
     for name, index in study["levers"]:
         if index is None:
@@ -1099,7 +1114,7 @@ def report(study):
         lines.append(f"| {name} | {row['offset_mv']:.2f} | {row['lo_line_uw']:.1f} | "
                      f"{row['tt_gain_db']:.2f} | {row['gain_db']:.2f} | "
                      f"{int(row['units'])} x {int(row['fingers'])} at L = {row['length']:g} | "
-                     f"{row['coupling_side']:g} |")
+                     f"{row['coupling_width']:g} |")
     lines += ["", "## Figures at the sizing corners", ""]
     figures = study["figures"]
     lines += table_lines(figures, {"index": "corner", "gain_db": "gain (dB)",
@@ -1158,7 +1173,7 @@ def time_transients(study, runs, folder):
             data = candidate_sizing(row, study["settle_ns"], study["model"]["reference_ohms"])
             block = description.block(data)
             (run / "mixer.spice").write_text(netlist.subcircuit(block, header="sizing study"))
-            (run / "bias.spice").write_text(spice.bias_deck(data["bias"], "sizing study"))
+            (run / "bias.spice").write_text(spice.bias_deck(data, "sizing study"))
             text = bench.deck(corners, netlist=run / "mixer.spice", bias=run / "bias.spice")
             seconds.append(bench_runs.simulate(text, run / "conversion"))
         except (DescriptionError, spice.BiasError, bench_runs.CheckError) as error:
@@ -1182,13 +1197,13 @@ def lever_steps(summary, targets=TARGETS):
     first_layout = np.asarray([layout in FIRST_LAYOUTS for layout in layouts])
     first = dict(targets, gain_db=FIRST_GAIN_DB)
     steps = (
-        ("first grid: PTAT, 16 um coupling, 16 and 32 um switches, 6 dB gain target",
-         (summary["law"] == "ptat") & (summary["coupling_side"] == COUPLING_SIDES[0])
+        ("first grid: PTAT, 16 by 16 um coupling, 16 and 32 um switches, 6 dB gain target",
+         (summary["law"] == "ptat") & (summary["coupling_width"] == COUPLING_WIDTHS[0])
          & first_layout, first),
         ("T/R law in place of PTAT",
-         (summary["law"] == "t_over_r") & (summary["coupling_side"] == COUPLING_SIDES[0])
+         (summary["law"] == "t_over_r") & (summary["coupling_width"] == COUPLING_WIDTHS[0])
          & first_layout, first),
-        (f"coupling sides up to {COUPLING_SIDES[-1]:g} um",
+        (f"coupling capacitors up to {COUPLING_WIDTHS[-1]:g} by {COUPLING_LENGTH:g} um",
          (summary["law"] == "t_over_r") & first_layout, first),
         (f"gain target {targets['gain_db']:g} dB from the extraction loss",
          (summary["law"] == "t_over_r") & first_layout, targets),
@@ -1299,7 +1314,8 @@ def tables_for_report(study):
                          if point["if_side"] > 0 else "none"),
         "LO": f"{point['amplitude'] + TROUGH:g} V common mode, {point['amplitude']:g} V amplitude",
         "IBIAS": f"{point['ibias_ua']:g} uA at 27 C and tt, {LAW_NAMES[point['law']]}",
-        "coupling and decoupling": f"{point['coupling_side']:g} and {DECOUPLING_SIDE:g} um side",
+        "coupling": f"{point['coupling_width']:g} by {COUPLING_LENGTH:g} um a side",
+        "decoupling": f"{DECOUPLING_SIDE:g} um side",
         "slowest VB time constant": f"{study['tau'] * 1e9:.1f} ns, settling {study['settle_ns']:g} ns",
     }
     chosen_table = pd.DataFrame({"value": chosen})

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, netlist, spice
+from .. import kit
 from ..devices import DescriptionError
 from ..spectrum import SpectrumError
 from ..values import read_records
