@@ -1,4 +1,4 @@
-Mixer double-sideband noise figure at the IF from trnoise sources sized by .noise
+Mixer double-sideband noise figure at the IF from trrandom sources sized by .noise
 * Four 2 us windows follow the settling time, each holding 4896 LO cycles and four IF cycles, so
 * the gain tone at f_if sits on its own bin and the noise is read from the bins around it.
 .param window = {4 / f_if} windows = 4 points = 8000
@@ -25,13 +25,17 @@ cifn ifn 0 {cif}
 itest ifn ifp dc 0 ac 1
 bkelvin kelvin 0 v = temper + 273.15
 
-* unit white noise, one source a device
-vunitlp unitlp 0 trnoise(1 {noise_step} 0 0)
-vunitln unitln 0 trnoise(1 {noise_step} 0 0)
-vunita1 unita1 0 trnoise(1 {noise_step} 0 0)
-vunita2 unita2 0 trnoise(1 {noise_step} 0 0)
-vunitb1 unitb1 0 trnoise(1 {noise_step} 0 0)
-vunitb2 unitb2 0 trnoise(1 {noise_step} 0 0)
+* Unit Gaussian noise, one source a device, each value held for noise_step. The values come from
+* ngspice's generator, which the .option seed line of signoff's header seeds when the deck is
+* read. signoff writes seed 1 for a row without samples, whatever its --seed, so every run of
+* this bench draws the same noise and repeats its figure. set rndseed in .control comes too late
+* to reseed it, and trnoise sources would not repeat under the seed.
+vunitlp unitlp 0 trrandom(2 {noise_step} 0 1 0)
+vunitln unitln 0 trrandom(2 {noise_step} 0 1 0)
+vunita1 unita1 0 trrandom(2 {noise_step} 0 1 0)
+vunita2 unita2 0 trrandom(2 {noise_step} 0 1 0)
+vunitb1 unitb1 0 trrandom(2 {noise_step} 0 1 0)
+vunitb2 unitb2 0 trrandom(2 {noise_step} 0 1 0)
 
 * Each load's noise is placed across it, from VDD to its IF pin, and each switch's from its drain
 * on an IF pin to its source on an LO pin. A switch's density follows the supply current, of
@@ -62,7 +66,8 @@ setplot op1
 let side_density = noise1.side_density
 option klu
 
-* densities per side and per ampere of switch current
+* Densities per side and per ampere of switch current. A held unit value has a one-sided density
+* of 2 noise_step per Hz, within 0.1 % up to 3.5 MHz.
 let load_density = 4 * 1.380649e-23 * kelvin / load
 let switch_density = (side_density - load_density) / (supply_current / 2)
 let loadscale = sqrt(load_density / (2 * noise_step))
@@ -73,8 +78,10 @@ wrdata noise_sizing.dat supply_current kelvin load side_density load_density swi
 alter vloadscale dc = $&loadscale
 alter vswitchscale dc = $&switchscale
 
+* IF pins and one load's noise current, whose white level is checked against its sizing
+save all @bloadp[i]
 tran $&sample_step $&record_stop $&record_start 150p
-linearize v(ifp) v(ifn)
-wrdata noise.dat v(ifp) v(ifn)
+linearize v(ifp) v(ifn) @bloadp[i]
+wrdata noise.dat v(ifp) v(ifn) @bloadp[i]
 .endc
 .end
