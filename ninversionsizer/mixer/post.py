@@ -216,17 +216,21 @@ def noise_windows(time, output, f_if, source):
             for index, start in enumerate(range(0, whole * points, points))]
 
 
+def bin_densities(spectrum, f_if):
+    """One-sided densities of the noise bins of one window."""
+    if spectrum.bin(f_if) != NOISE_IF_CYCLES:
+        raise BenchError(f"{spectrum.source}: f_if is not on bin {NOISE_IF_CYCLES}")
+    if len(spectrum.amplitudes) <= max(NOISE_BINS):
+        raise BenchError(f"{spectrum.source} has too few samples for the noise bins")
+    return [2 * spectrum.window * abs(spectrum.amplitudes[index]) ** 2 for index in NOISE_BINS]
+
+
 def if_noise(spectra, f_if):
     """IF amplitude at f_if and the mean one-sided noise density of the bins beside it."""
     carriers, powers = [], []
     for spectrum in spectra:
-        if spectrum.bin(f_if) != NOISE_IF_CYCLES:
-            raise BenchError(f"{spectrum.source}: f_if is not on bin {NOISE_IF_CYCLES}")
-        if len(spectrum.amplitudes) <= max(NOISE_BINS):
-            raise BenchError(f"{spectrum.source} has too few samples for the noise bins")
+        powers += bin_densities(spectrum, f_if)
         carriers.append(spectrum.carrier(f_if))
-        powers += [2 * spectrum.window * abs(spectrum.amplitudes[index]) ** 2
-                   for index in NOISE_BINS]
     return float(np.mean(carriers)), float(np.mean(powers))
 
 
