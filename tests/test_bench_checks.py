@@ -410,7 +410,7 @@ def test_missing_or_expression_parameter_fails(name):
 def test_probes_go_to_the_written_waves():
     text = bench_runs.add_probes(BENCH, ("v(ibias)",))
     written = [line for line in text.splitlines() if line.startswith(("wrdata", "linearize"))]
-    assert len(written) == 2 and all(line.endswith("i(vdd) v(ibias)") for line in written)
+    assert len(written) == 2 and all(line.endswith("i(vrfn) v(ibias)") for line in written)
     with pytest.raises(CheckError, match="0 wrdata lines"):
         bench_runs.add_probes(BENCH.replace("wrdata", "print"), ("v(ibias)",))
 
@@ -446,9 +446,10 @@ def test_failed_run_fails_its_check(tmp_path, corners):
 
 
 def test_garbled_waves_fail_the_check(tmp_path, corners):
+    names = " ".join(checks.post.WAVES + checks.post.RF_WAVES)
     for name in ("conversion_tt", "conversion_tt_small"):
         (tmp_path / name).mkdir()
-        (tmp_path / name / "conversion.dat").write_text(" time v(ifp) v(ifn) i(vdd)\n 0 1 1\n")
+        (tmp_path / name / "conversion.dat").write_text(f" time {names}\n 0 1 1\n")
     results = bench_runs.Results(checks.RUN_LIST, corners, tmp_path)
     section = checks.check_rf_amp(results)
     assert [judged.passed for judged in section.judged] == [False]

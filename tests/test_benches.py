@@ -83,3 +83,10 @@ def test_lo_load_writes_what_its_post_script_reads():
     body = text("lo_load")
     assert f"wrdata lo_load.dat {' '.join(post.LO_LOAD_WAVES)}" in body
     assert "set num_threads = 1" in body and "vrfp rfp 0 0" in body
+
+
+def test_conversion_writes_the_rf_pins():
+    lines = [line.split() for line in text("conversion").splitlines()
+             if line.startswith(("linearize", "wrdata"))]
+    assert len(lines) == 2
+    assert all(set(post.RF_WAVES) <= set(line) for line in lines)

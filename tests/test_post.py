@@ -15,6 +15,8 @@ START = 400e-9
 F_LO = 2.448e9
 F_IF = 2e6
 RF_AMP = 0.01
+F_RF = F_LO + F_IF
+RF_CAPACITANCE = 50e-15
 FIGURE = re.compile(r"[a-z_]+ = [-+]?\d+(\.\d*)?(e[-+]\d+)?")
 
 
@@ -26,7 +28,22 @@ def environment(folder, **changes):
     return {key: value for key, value in values.items() if value is not None}
 
 
-def bench(folder, name, tones, offset=0.0, supply=-50e-6, window=500e-9, points=32768, shift=0.0):
+def rf_pins(time, capacitances, conductance=0.0):
+    """Both RF pins in antiphase on a capacitor and a conductance each, as the deck writes them."""
+    omega = 2 * np.pi * F_RF
+    columns = {}
+    for pin, capacitance, sign in zip(("rfp", "rfn"), capacitances, (1, -1)):
+        voltage = sign * RF_AMP / 2 * np.sin(omega * time)
+        slope = sign * RF_AMP / 2 * omega * np.cos(omega * time)
+        into_pin = conductance * voltage + capacitance * slope
+
+        # the source current flows out of the pin
+        columns[f"v({pin})"], columns[f"i(v{pin})"] = voltage, -into_pin
+    return columns
+
+
+def bench(folder, name, tones, offset=0.0, supply=-50e-6, window=500e-9, points=32768, shift=0.0,
+          capacitances=(RF_CAPACITANCE, RF_CAPACITANCE), conductance=0.0, columns=None):
     """A wrdata file as the deck writes it, with the given tones on the differential IF."""
     time = START + np.linspace(0.0, window, points + 1)
     time[points // 2] += shift * window / points
@@ -38,9 +55,12 @@ def bench(folder, name, tones, offset=0.0, supply=-50e-6, window=500e-9, points=
     # LO on the common mode, which the difference must cancel
     common = 0.6 + 0.05 * np.sin(2 * np.pi * F_LO * time)
     current = supply + 2e-6 * np.sin(2 * np.pi * F_LO * time + 1.0)
-    data = np.column_stack([time, common + output / 2, common - output / 2, current])
+    values = {"v(ifp)": common + output / 2, "v(ifn)": common - output / 2, "i(vdd)": current}
+    values |= rf_pins(time, capacitances, conductance)
+    names = list(values) if columns is None else columns
+    data = np.column_stack([time] + [values[name] for name in names])
     path = folder / f"{name}.dat"
-    np.savetxt(path, data, fmt="% .8e", header=" time v(ifp) v(ifn) i(vdd)", comments="")
+    np.savetxt(path, data, fmt="% .8e", header=" time " + " ".join(names), comments="")
     return path
 
 
@@ -92,6 +112,100 @@ def test_not_whole_cycles(tmp_path, capsys, window, f_lo, message):
     assert f"{path}: {message}" in error
 
 
+# RF input capacitance
+@pytest.mark.parametrize("capacitances, expected", [
+    ((40e-15, 60e-15), 60.0), ((60e-15, 40e-15), 60.0), ((50e-15, 50e-15), 50.0)])
+def test_rf_input_is_the_larger_pin(tmp_path, capacitances, expected):
+    bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, capacitances=capacitances)
+    result = post.conversion(tmp_path, environment(tmp_path))
+    assert result["rf_cin_ff"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_rf_input_leaves_out_the_conductance(tmp_path):
+    bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, conductance=1e-3)
+    result = post.conversion(tmp_path, environment(tmp_path))
+    assert result["rf_cin_ff"] == pytest.approx(RF_CAPACITANCE * 1e15, rel=1e-6)
+
+
+def test_rf_input_just_above_zero(tmp_path):
+    bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, capacitances=(0.01e-15, 0.01e-15),
+          conductance=1e-4)
+    result = post.conversion(tmp_path, environment(tmp_path))
+    assert result["rf_cin_ff"] == pytest.approx(0.01, rel=1e-4)
+
+
+@pytest.mark.parametrize("capacitances, pin, reading", [
+    ((-50e-15, -50e-15), "RFP", "-50 fF"), ((50e-15, -50e-15), "RFN", "-50 fF"),
+    ((-0.01e-15, 50e-15), "RFP", "-0.01 fF"), ((0.0, 50e-15), "RFP", "fF")])
+def test_rf_input_at_or_under_zero_fails(tmp_path, capsys, capacitances, pin, reading):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, capacitances=capacitances,
+                 conductance=1e-4)
+    code, out, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and out == ""
+    assert f"{path}: {pin} reads " in error and reading in error and "no capacitance" in error
+    with pytest.raises(BenchError, match="no capacitance"):
+        post.conversion(tmp_path, environment(tmp_path))
+
+
+def scale_columns(path, names, factor):
+    header = path.read_text().splitlines()[0].split()
+    data = np.loadtxt(path, skiprows=1)
+    for name in names:
+        data[:, header.index(name)] *= factor
+    np.savetxt(path, data, fmt="% .8e", header=" " + " ".join(header), comments="")
+
+
+def test_rf_input_from_the_source_current_fails(tmp_path, capsys):
+    # The current into the pin written where the source current belongs reads negative.
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
+    scale_columns(path, ("i(vrfp)", "i(vrfn)"), -1)
+    code, _, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and "RFP reads -50 fF" in error
+
+
+@pytest.mark.parametrize("column, message", [
+    ("i(vrfp)", "RFP: no current at 2.45e+09 Hz"), ("v(rfn)", "RFN: no voltage at 2.45e+09 Hz")])
+def test_rf_input_without_a_tone_fails(tmp_path, capsys, column, message):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
+    scale_columns(path, (column,), 0)
+    code, out, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and out == "" and message in error
+
+
+@pytest.mark.parametrize("missing", post.RF_WAVES)
+def test_rf_input_missing_column(tmp_path, capsys, missing):
+    columns = [name for name in list(post.WAVES) + list(post.RF_WAVES) if name != missing]
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192, columns=columns)
+    code, out, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and out == ""
+    assert f"{path} lacks {missing}" in error
+    with pytest.raises(BenchError, match=re.escape(f"lacks {missing}")):
+        post.conversion(tmp_path, environment(tmp_path))
+
+
+@pytest.mark.parametrize("value, message", [("0.0x", "is not numeric"), ("nan", "not finite")])
+def test_rf_input_garbled_column(tmp_path, capsys, value, message):
+    path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    fields[lines[0].split().index("i(vrfn)")] = value
+    lines[100] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    code, out, error = run("conversion", environment(tmp_path), capsys)
+    assert code == 1 and out == "" and message in error
+    with pytest.raises(BenchError, match=message):
+        post.conversion(tmp_path, environment(tmp_path))
+
+
+def test_conversion_without_rf_pins(tmp_path):
+    bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192,
+          columns=list(post.WAVES))
+    result = post.conversion(tmp_path, environment(tmp_path), rf_pins=False)
+    assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua"]
+    with pytest.raises(BenchError, match="lacks v\\(rfp\\)"):
+        post.conversion(tmp_path, environment(tmp_path))
+
+
 # data files seen by signoff
 def cut_last_row(path):
     text = path.read_text()
@@ -104,7 +218,7 @@ def keep_two_rows(path):
 
 @pytest.mark.parametrize("shift, change, message", [
     (0.0, os.remove, "is missing"),
-    (0.0, cut_last_row, "line 8194 has 2 fields, not 4"),
+    (0.0, cut_last_row, "line 8194 has 6 fields, not 8"),
     (0.0, keep_two_rows, "holds 2 rows, too few"),
     (0.05, None, "the samples are not evenly spaced")])
 def test_bad_data_file(tmp_path, capsys, shift, change, message):
@@ -355,10 +469,10 @@ def test_cg_loss(tmp_path, netlist, monkeypatch, capsys, prelayout_run, printed)
     result = figures(out)
     assert result["cg_db"] == pytest.approx(10.0, abs=1e-3)
     if printed:
-        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua", "cg_loss_db"]
+        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua", "cg_loss_db", "rf_cin_ff"]
         assert result["cg_loss_db"] == pytest.approx(1.0, abs=1e-3)
     else:
-        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua"]
+        assert list(result) == ["cg_db", "lo_if_dbc", "idd_ua", "rf_cin_ff"]
 
 
 # entry point

@@ -17,9 +17,9 @@ cifn ifn 0 {cif}
 .control
 set num_threads = 1
 run
-linearize v(ifp) v(ifn) i(vdd)
+linearize v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) i(vrfp) i(vrfn)
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(ifp) v(ifn) i(vdd)
+wrdata conversion.dat v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) i(vrfp) i(vrfn)
 .endc
 .end

@@ -42,12 +42,18 @@ BOLTZMANN = 1.380649e-23
 LO_LOAD_CYCLES = 8
 LO_LOAD_WAVES = ("v(lop)", "v(lon)", "i(vlop)", "i(vlon)")
 
+# An RF pin whose susceptance is under this share of its admittance reads as no capacitance,
+# because the sign of a rounding residue says nothing.
+SUSCEPTANCE_ROUNDING = 1e-9
+
 PRELAYOUT = kit.ROOT / "views" / "mixer" / "prelayout.toml"
 NETLIST = kit.ROOT / "views" / "mixer" / "mixer.spice"
 BIAS = kit.ROOT / "build" / "mixer" / "bias.spice"
 
 WAVES = ("v(ifp)", "v(ifn)", "i(vdd)")
 IF_WAVES = ("v(ifp)", "v(ifn)")
+RF_PINS = ("rfp", "rfn")
+RF_WAVES = tuple(f"v({pin})" for pin in RF_PINS) + tuple(f"i(v{pin})" for pin in RF_PINS)
 PRELAYOUT_RUN = "MIXER_PRELAYOUT_RUN"
 
 
@@ -74,12 +80,50 @@ def tones(f_lo, f_rf):
     return (f_lo, f_rf, 2 * f_lo, f_lo + f_rf, 2 * f_rf)
 
 
+# RF input
+def pin_admittance(time, voltage, current, frequency, others=(), source="data"):
+    """I / V of a pin at one frequency, with I the current into the pin.
+
+    Both the voltage and the current must carry a tone at the frequency, so an open or undriven
+    pin fails instead of reading a small number.
+    """
+    voltages = Spectrum(time, voltage, f"{source} voltage")
+    currents = Spectrum(time, current, f"{source} current")
+    for quantity, spectrum in (("voltage", voltages), ("current", currents)):
+        try:
+            spectrum.carrier(frequency, others)
+        except SpectrumError as error:
+            raise BenchError(f"{source}: no {quantity} at {frequency:g} Hz to read a capacitance "
+                             f"from ({error})") from None
+    index = voltages.bin(frequency)
+    return complex(currents.amplitudes[index] / voltages.amplitudes[index])
+
+
+def rf_input(time, columns, f_lo, f_rf, source):
+    """The larger capacitance of the two RF pins at f_rf in F, Im(I / V) / omega of each."""
+    capacitances = []
+    for pin in RF_PINS:
+        # i(vrfp) flows out of the pin into the source
+        admittance = pin_admittance(time, columns[f"v({pin})"], -columns[f"i(v{pin})"], f_rf,
+                                    tones(f_lo, f_rf), f"{source} {pin.upper()}")
+        capacitance = admittance.imag / (2 * math.pi * f_rf)
+        if not admittance.imag > SUSCEPTANCE_ROUNDING * abs(admittance):
+            raise BenchError(f"{source}: {pin.upper()} reads {capacitance * 1e15:.4g} fF at "
+                             f"{f_rf:g} Hz, which is no capacitance; check the sign of the "
+                             "current into the pin")
+        capacitances.append(capacitance)
+    return max(capacitances)
+
+
 # conversion
-def conversion(folder, environment):
+def conversion(folder, environment, rf_pins=True):
+    """Figures of the conversion bench; rf_pins=False leaves out the RF input capacitance."""
     f_lo = condition("f_lo", environment, "Hz")
     f_if = condition("f_if", environment, "Hz")
     rf_amp = condition("rf_amp", environment, "V")
-    time, output, supply, path = differential(folder, "conversion")
+    path = Path(folder) / "conversion.dat"
+    time, columns = read_data(path, WAVES + (RF_WAVES if rf_pins else ()), error=BenchError)
+    output, supply = columns["v(ifp)"] - columns["v(ifn)"], columns["i(vdd)"]
     spectrum = Spectrum(time, output, str(path))
     f_rf = f_lo + f_if
     others = tones(f_lo, f_rf)
@@ -98,6 +142,8 @@ def conversion(folder, environment):
         if not corner:
             raise BenchError("SIGNOFF_CORNER is not set")
         figures["cg_loss_db"] = prelayout_gain(corner) - gain
+    if rf_pins:
+        figures["rf_cin_ff"] = rf_input(time, columns, f_lo, f_rf, str(path)) * 1e15
     return figures
 
 
