@@ -1,6 +1,7 @@
 """The mixer's Verilog-A model in the conversion and bandwidth benches against the extracted block."""
 
 import argparse
+import functools
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -84,6 +85,10 @@ def model_deck(run, corners, wrapper, osdi):
 
 RUN_LIST = (Run("conversion", "conversion", CORNER), Run("bandwidth", "bandwidth", CORNER))
 
+# The model's RF pins draw no current, so its conversion run is read without the RF input row.
+POSTS = {"conversion": functools.partial(post.conversion, rf_pins=False),
+         "bandwidth": post.bandwidth}
+
 
 def model_figures(corners, folder, osdi=OSDI, workers=WORKERS):
     """Bench figures of the model at tt, and the wall time of each run."""
@@ -98,7 +103,7 @@ def model_figures(corners, folder, osdi=OSDI, workers=WORKERS):
     figures = {}
     for run in RUN_LIST:
         try:
-            printed = post.BENCHES[run.bench](folder / run.name, run.environment(corners))
+            printed = POSTS[run.bench](folder / run.name, run.environment(corners))
         except (post.BenchError, SpectrumError) as error:
             raise CheckError(f"{run.name}: {error}") from None
         figures |= {f"{run.bench}.{name}": value for name, value in printed.items()}
