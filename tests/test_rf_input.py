@@ -1,0 +1,154 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ninversionsizer import kit
+from ninversionsizer.mixer import bench_runs, post
+from ninversionsizer.mixer.post import BenchError
+from ninversionsizer.spectrum import engineering, read_data
+
+CASES = Path(__file__).parent / "cases" / "rf_input"
+NETLIST = CASES / "capacitors.spice"
+TOLERANCE = 0.02
+
+# cap_cmim sides in um, and the kit's model at 27 C: cap_carea w l + 2 CJSW (w + l)
+SIDES = {"rfp": 5.0, "rfn": 6.0}
+AREA_CAPACITANCE = 1.5e-15
+PERIMETER_CAPACITANCE = 40e-18
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner["name"]: corner for corner in kit.corners()}
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory, corners):
+    """The conversion bench and the kit's .ac, both on the stand-in at tt."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("rf_input")
+    run = bench_runs.Run("capacitors", "conversion")
+    bench_runs.simulate(run.deck(corners, netlist=NETLIST, bias=CASES / "bias.spice"),
+                        folder / "bench")
+
+    title, _, body = (CASES / "reference.sp").read_text().partition("\n")
+    header = bench_runs.header(corners["tt"], NETLIST)
+    bench_runs.simulate(title + "\n" + header + body, folder / "reference")
+    log = (folder / "reference" / "ngspice.log").read_text(errors="replace")
+    reference = bench_runs.read_printed(log, ("c_rfp", "c_rfn"), "reference")
+    return folder / "bench", run.environment(corners), {pin: reference[f"c_{pin}"] * 1e15
+                                                        for pin in post.RF_PINS}
+
+
+def capacitances(folder, environment):
+    """Each pin's capacitance in fF, as the post script reads it."""
+    f_rf = (post.condition("f_lo", environment, "Hz")
+            + post.condition("f_if", environment, "Hz"))
+    time, columns = read_data(folder / "conversion.dat", post.RF_WAVES)
+    return {pin: post.pin_admittance(time, columns[f"v({pin})"], -columns[f"i(v{pin})"],
+                                     f_rf).imag / (2 * math.pi * f_rf) * 1e15
+            for pin in post.RF_PINS}
+
+
+def printed(folder, environment, capsys):
+    code = post.main(["conversion"], environment=environment | {"SIGNOFF_DIR": str(folder)})
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    return code, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def test_reference_is_the_kit_capacitor(record):
+    _, _, reference = record
+    for pin, side in SIDES.items():
+        model = AREA_CAPACITANCE * side ** 2 + 2 * PERIMETER_CAPACITANCE * 2 * side
+        assert reference[pin] == pytest.approx(model * 1e15, rel=1e-3, abs=0)
+
+
+def test_rf_cin_ff_holds_the_capacitor(record, capsys):
+    folder, environment, reference = record
+    code, figures, error = printed(folder, environment, capsys)
+    assert code == 0, error
+    assert figures["rf_cin_ff"] == pytest.approx(max(reference.values()), rel=TOLERANCE, abs=0)
+
+
+@pytest.mark.parametrize("pin", post.RF_PINS)
+def test_each_pin_holds_its_capacitor(record, pin):
+    folder, environment, reference = record
+    measured = capacitances(folder, environment)[pin]
+    assert measured == pytest.approx(reference[pin], rel=TOLERANCE, abs=0)
+
+
+def test_pins_read_the_trapezoidal_capacitance(record):
+    # The trapezoidal rule turns C into C tan(x) / x at x = omega h / 2, h the bench's 40 ps
+    # step limit, so at the deck's own step a capacitor reads this much high.
+    folder, environment, reference = record
+    deck = (folder / "deck.sp").read_text()
+    step = engineering(re.search(r"^\.tran .* (\S+)$", deck, re.MULTILINE).group(1))
+    f_rf = (post.condition("f_lo", environment, "Hz")
+            + post.condition("f_if", environment, "Hz"))
+    half = math.pi * f_rf * step
+    for pin, measured in capacitances(folder, environment).items():
+        expected = reference[pin] * math.tan(half) / half
+        assert measured == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+def rewrite(folder, target, change):
+    """A copy of the bench's record with one change made to its columns."""
+    target.mkdir()
+    lines = (folder / "conversion.dat").read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    names, data = change(names, data)
+    np.savetxt(target / "conversion.dat", data, fmt="% .10e", header=" " + " ".join(names),
+               comments="")
+    return target
+
+
+def source_current_as_is(names, data):
+    # the current into the pin written where the source current belongs
+    for pin in post.RF_PINS:
+        data[:, names.index(f"i(v{pin})")] *= -1
+    return names, data
+
+
+def resistive_pins(names, data):
+    for pin in post.RF_PINS:
+        data[:, names.index(f"i(v{pin})")] = -1e-3 * data[:, names.index(f"v({pin})")]
+    return names, data
+
+
+def without_current(names, data):
+    index = names.index("i(vrfn)")
+    return names[:index] + names[index + 1:], np.delete(data, index, axis=1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (source_current_as_is, r"RFP reads -3\d\.\d+ fF .* no capacitance"),
+    (resistive_pins, "RFP reads .* fF .* no capacitance"),
+    (without_current, re.escape("lacks i(vrfn)"))])
+def test_bad_record_fails(record, tmp_path, capsys, change, message):
+    folder, environment, _ = record
+    target = rewrite(folder, tmp_path / "changed", change)
+    code, figures, error = printed(target, environment, capsys)
+    assert code == 1 and not figures
+    assert re.search(message, error)
+    with pytest.raises(BenchError, match=message):
+        post.conversion(target, environment)
+
+
+def test_garbled_record_fails(record, tmp_path, capsys):
+    folder, environment, _ = record
+    target = tmp_path / "garbled"
+    target.mkdir()
+    lines = (folder / "conversion.dat").read_text().splitlines()
+    fields = lines[1000].split()
+    fields[lines[0].split().index("i(vrfp)")] = "1.2x-06"
+    lines[1000] = " ".join(fields)
+    (target / "conversion.dat").write_text("\n".join(lines) + "\n")
+    code, figures, error = printed(target, environment, capsys)
+    assert code == 1 and not figures and "line 1001 is not numeric" in error
