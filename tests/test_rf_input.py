@@ -47,12 +47,11 @@ def record(tmp_path_factory, corners):
 
 def capacitances(folder, environment):
     """Each pin's capacitance in fF, as the post script reads it."""
-    f_rf = (post.condition("f_lo", environment, "Hz")
-            + post.condition("f_if", environment, "Hz"))
+    f_lo = post.condition("f_lo", environment, "Hz")
+    f_rf = f_lo + post.condition("f_if", environment, "Hz")
     time, columns = read_data(folder / "conversion.dat", post.RF_WAVES)
-    return {pin: post.pin_admittance(time, columns[f"v({pin})"], -columns[f"i(v{pin})"],
-                                     f_rf).imag / (2 * math.pi * f_rf) * 1e15
-            for pin in post.RF_PINS}
+    pins = post.rf_capacitances(time, columns, f_lo, f_rf, "conversion.dat")
+    return {pin: capacitance * 1e15 for pin, capacitance in pins.items()}
 
 
 def printed(folder, environment, capsys):

@@ -99,9 +99,9 @@ def pin_admittance(time, voltage, current, frequency, others=(), source="data"):
     return complex(currents.amplitudes[index] / voltages.amplitudes[index])
 
 
-def rf_input(time, columns, f_lo, f_rf, source):
-    """The larger capacitance of the two RF pins at f_rf in F, Im(I / V) / omega of each."""
-    capacitances = []
+def rf_capacitances(time, columns, f_lo, f_rf, source):
+    """Capacitance of each RF pin at f_rf in F, Im(I / V) / omega; each must be positive."""
+    capacitances = {}
     for pin in RF_PINS:
         # i(vrfp) flows out of the pin into the source
         admittance = pin_admittance(time, columns[f"v({pin})"], -columns[f"i(v{pin})"], f_rf,
@@ -111,8 +111,8 @@ def rf_input(time, columns, f_lo, f_rf, source):
             raise BenchError(f"{source}: {pin.upper()} reads {capacitance * 1e15:.4g} fF at "
                              f"{f_rf:g} Hz, which is no capacitance; check the sign of the "
                              "current into the pin")
-        capacitances.append(capacitance)
-    return max(capacitances)
+        capacitances[pin] = capacitance
+    return capacitances
 
 
 # conversion
@@ -143,7 +143,8 @@ def conversion(folder, environment, rf_pins=True):
             raise BenchError("SIGNOFF_CORNER is not set")
         figures["cg_loss_db"] = prelayout_gain(corner) - gain
     if rf_pins:
-        figures["rf_cin_ff"] = rf_input(time, columns, f_lo, f_rf, str(path)) * 1e15
+        pins = rf_capacitances(time, columns, f_lo, f_rf, str(path))
+        figures["rf_cin_ff"] = max(pins.values()) * 1e15
     return figures
 
 
