@@ -18,6 +18,8 @@ from . import post
 BENCHES = kit.ROOT / "benches" / "mixer"
 FRAGMENTS = BENCHES / "checks"
 NETLIST = kit.ROOT / "build" / "mixer" / "mixer.spice"
+EXTRACTED = kit.ROOT / "build" / "extracted" / "mixer.spice"
+EXTRACT_COMMAND = "signoff extract signoff/mixer.toml mixer"
 BIAS_DECK = kit.ROOT / "build" / "mixer" / "bias.spice"
 
 RUN_TIMEOUT = 900
@@ -155,13 +157,19 @@ class Run:
     seed: int | None = None
     alone: int | None = None
     scaled: tuple = ()
+    extracted: bool = False
+    defines: tuple = ()
 
-    def deck(self, corners, netlist=NETLIST, bias=BIAS_DECK):
+    def deck(self, corners, netlist=None, bias=BIAS_DECK):
         """The bench with the build's bias file written in, as signoff includes it.
 
         A scaled parameter is the bias file's value times the factor, so a doubled settle follows
-        the sizing file.
+        the sizing file. A defined parameter is one that a fragment uses and the bench lacks.
         """
+        if netlist is None:
+            netlist = EXTRACTED if self.extracted else NETLIST
+        if self.extracted and not Path(netlist).is_file():
+            raise CheckError(f"{netlist} is missing; {EXTRACT_COMMAND} writes it")
         path = BENCHES / f"{self.bench}.sp"
         if not path.is_file():
             raise CheckError(f"{path} is missing")
@@ -182,7 +190,9 @@ class Run:
         if self.analysis:
             lines[start:] = fragment(self.analysis).splitlines()
         title, body = lines[0], "\n".join(lines[1:]) + "\n"
-        return title + "\n" + header(corners[self.corner], netlist, self.rf_amp, self.seed) + body
+        defined = "".join(f".param {name} = {value}\n" for name, value in self.defines)
+        return (title + "\n" + header(corners[self.corner], netlist, self.rf_amp, self.seed)
+                + defined + body)
 
     def environment(self, corners):
         corner = corners[self.corner]
@@ -263,6 +273,15 @@ class Results:
         run = self.run(name)
         return post.tone_gains(self.path(name), run.environment(self.corners), run.bench,
                                present)
+
+
+def run_more(results, runs, workers):
+    """Runs whose decks need figures of earlier runs, added to the same results."""
+    more = run_all(runs, results.corners, results.folder, workers)
+    results.runs.update(more.runs)
+    results.failures.update(more.failures)
+    results.seconds.update(more.seconds)
+    return results
 
 
 def run_all(runs, corners, folder, workers):
