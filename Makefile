@@ -90,8 +90,15 @@ prelayout: views
 # studies
 RUNS ?= 200
 
+# RC-extracted netlist as sign-off simulates it, for the checks that run on it
+EXTRACTED = build/extracted/$(BLOCK).spice
+
+$(EXTRACTED): export PDK = ihp-sg13g2
+$(EXTRACTED): $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).spice
+	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+
 bench-checks: export PDK = ihp-sg13g2
-bench-checks: views | $(STAMP)
+bench-checks: views $(EXTRACTED) | $(STAMP)
 	$(PYTHON) -m ninversionsizer.$(BLOCK).bench_checks
 
 mc: export PDK = ihp-sg13g2

@@ -461,10 +461,10 @@ def test_missing_outputs_fail_every_check(tmp_path, corners):
     sections = [checks.check_weak_gain(results, CASES), checks.check_rf_amp(results),
                 checks.check_bandwidth(results), checks.check_supply(results, CASES),
                 checks.check_settling(results), checks.check_intermodulation(results),
-                checks.check_lo_drive(results)]
+                checks.check_lo_drive(results), checks.check_rf_input(results)]
     assert all(section.judged and not any(judged.passed for judged in section.judged)
                for section in sections)
-    assert checks.verdict(sections, {}).startswith("bench checks: 13 missed")
+    assert checks.verdict(sections, {}).startswith("bench checks: 15 missed")
 
 
 def test_verdict():
@@ -472,3 +472,112 @@ def test_verdict():
     assert checks.verdict([passed], {}) == "bench checks: pass"
     assert checks.verdict([passed], {"weak_gain": "timeout"}) == \
         "bench checks: 1 runs failed: weak_gain"
+
+
+# RF input
+@pytest.mark.parametrize("first, second", [(40.0, 60.0), (60.0, 40.0)])
+@pytest.mark.parametrize("transient, passed", [(50.0, True), (40.0, True), (60.0, True),
+                                               (39.99, False), (60.01, False)])
+def test_rf_input_between_a_wide_pair(first, second, transient, passed):
+    # 40 and 60 fF lie 40 % of their mean apart, so 39.99 fF misses though it is within 20 %.
+    assert checks.bracket(transient, first, second) == (
+        (True, "between") if passed else (False, "outside the pair"))
+
+
+@pytest.mark.parametrize("first, second", [(48.0, 52.0), (52.0, 48.0)])
+@pytest.mark.parametrize("transient, passed", [(59.99, True), (40.01, True), (60.01, False),
+                                               (39.99, False)])
+def test_rf_input_near_a_close_pair(first, second, transient, passed):
+    passed_now, how = checks.bracket(transient, first, second)
+    assert passed_now is passed
+    assert how == ("within 20 % of the mean of a close pair" if passed
+                   else "past 20 % of the mean of a close pair")
+
+
+def test_rf_input_close_is_within_the_share():
+    # 45 and 55 fF are exactly 20 % of their mean apart, so 56 fF passes; 44.9 and 55.1 are not.
+    assert checks.bracket(56.0, 45.0, 55.0) == (True, "within 20 % of the mean of a close pair")
+    assert checks.bracket(56.0, 44.9, 55.1) == (False, "outside the pair")
+
+
+@pytest.mark.parametrize("values", [(math.nan, 45.0, 55.0), (50.0, math.inf, 55.0),
+                                    (-50.0, -55.0, -45.0), (0.0, 0.0, 0.0), (50.0, 0.0, 55.0)])
+def test_rf_input_bad_figures_miss(values):
+    assert checks.bracket(*values) == (False, "not comparable")
+
+
+FROZEN = """trough_vb = 2.362100e-01
+trough_lop = 0.000000e+00
+trough_lon = 0.000000e+00
+trough_rfp = 5.529812e-14
+trough_rfn = 5.529812e-14
+crest_vb = 2.362100e-01
+crest_lop = 1.600000e-01
+crest_lon = 1.600000e-01
+crest_rfp = 4.592801e-14
+crest_rfn = 4.592801e-14
+"""
+
+
+def frozen_run(folder, log, vb="0.23621"):
+    (folder / "rf_pin_ac").mkdir()
+    (folder / "rf_pin_ac" / "ngspice.log").write_text(log)
+    (folder / "rf_pin_ac" / "deck.sp").write_text(f".param lo_cm = 0.08 lo_amp = 0.08\n"
+                                                  f".param vb_running = {vb}\n")
+    run = bench_runs.Run("rf_pin_ac", "conversion", analysis="rf_pin_ac.sp")
+    return bench_runs.Results((run,), {}, folder)
+
+
+def test_frozen_points_read(tmp_path):
+    points = checks.frozen_points(frozen_run(tmp_path, FROZEN), "rf_pin_ac")
+    assert points["trough"]["rfp"] == pytest.approx(55.29812e-15, rel=1e-9)
+    assert points["crest"]["rfn"] == pytest.approx(45.92801e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("log, vb, message", [
+    (FROZEN.replace("trough_lon = 0.000000e+00", "trough_lon = 1.600000e-01"), "0.23621",
+     "LON sits at 0.1600 V at the trough, not 0.0000 V"),
+    (FROZEN, "0.25", "VB sits at 0.2362 V at the trough, not 0.2500 V"),
+    (FROZEN.replace("crest_rfn = 4.592801e-14\n", ""), "0.23621", "no value of crest_rfn"),
+    (FROZEN.replace("4.592801e-14", "4.59x"), "0.23621", "unparsed line")])
+def test_frozen_points_off_or_garbled_fail(tmp_path, log, vb, message):
+    with pytest.raises(CheckError, match=message):
+        checks.frozen_points(frozen_run(tmp_path, log, vb), "rf_pin_ac")
+
+
+def test_pin_ac_runs_need_the_running_vb(tmp_path, corners):
+    results = bench_runs.Results(checks.RUN_LIST + checks.EXTRACTED_RUNS, corners, tmp_path)
+    results.failures["conversion_tt_extracted"] = "ngspice exited with status 1"
+    folder = tmp_path / "conversion_tt"
+    folder.mkdir()
+    names = checks.post.WAVES + (checks.BIAS,)
+    rows = "".join(f" {index * 1e-9:.3e} 1.1 1.1 -6e-6 0.25\n" for index in range(5))
+    (folder / "conversion.dat").write_text(f" time {' '.join(names)}\n{rows}")
+    runs, failures = checks.pin_ac_runs(results)
+    assert [run.name for run in runs] == ["rf_pin_ac"]
+    assert runs[0].defines == (("vb_running", "0.25"),) and not runs[0].extracted
+    assert list(failures) == ["rf_pin_ac_extracted"]
+    assert "no running VB from conversion_tt_extracted" in failures["rf_pin_ac_extracted"]
+
+
+def test_pin_ac_deck_holds_vb_and_freezes_the_lo(corners):
+    run = bench_runs.Run("rf_pin_ac", "conversion", analysis="rf_pin_ac.sp",
+                         defines=(("vb_running", "0.25"),))
+    lines = run.deck(corners).splitlines()
+    assert ".param vb_running = 0.25" in lines and "vhold ibias 0 {vb_running}" in lines
+    assert lines.index(".param vb_running = 0.25") < lines.index("vhold ibias 0 {vb_running}")
+    assert not any(line.startswith(".tran") for line in lines)
+    for point in checks.RF_POINTS:
+        assert f"alter @vlop[dc] = lo_{point}" in lines and f"alter @vlon[dc] = lo_{point}" in lines
+    printed = " ".join(line for line in lines if line.startswith("print"))
+    assert all(name in printed.split() for name in checks.RF_PRINTED)
+
+
+def test_extracted_deck_needs_the_netlist(tmp_path, corners, monkeypatch):
+    netlist = tmp_path / "mixer.spice"
+    monkeypatch.setattr(bench_runs, "EXTRACTED", netlist)
+    run = checks.EXTRACTED_RUNS[0]
+    with pytest.raises(CheckError, match="mixer.spice is missing; signoff extract"):
+        run.deck(corners)
+    netlist.write_text("* extracted\n")
+    assert f".include {netlist.resolve()}" in run.deck(corners).splitlines()

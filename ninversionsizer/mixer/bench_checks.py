@@ -14,8 +14,8 @@ from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 from ..tables import lookup
 from ..tables.build import TableError
 from . import post
-from .bench_runs import (NETLIST, CheckError, Run, deck_parameter, fragment, read_columns,
-                         read_printed, run_all)
+from .bench_runs import (EXTRACT_COMMAND, NETLIST, CheckError, Run, deck_parameter, fragment,
+                         read_columns, read_printed, run_all, run_more)
 from .hand_model import geometry, replica_current, solve_bias, supply_current, weak_gain
 from .judgement import (Judged, Section, console_table, failed, finite, interval_within,
                         markdown_table, percent, relation, section_lines, share_error,
@@ -63,6 +63,13 @@ WEAK_SETTLE = 4
 # The AC pin load is taken at one DC point, with VB far from where the running LO holds it, and
 # the bench averages the charge over the whole swing, so the two agree only this closely.
 LO_DRIVE_SHARE = 0.25
+
+# Where the two frozen-LO figures of an RF pin lie within this share of their mean, the transient
+# figure may lie within the same share of that mean instead of between them.
+RF_INPUT_SHARE = 0.20
+
+# A frozen point must sit this close to the LO level and VB that it was given.
+FROZEN_VOLTS = 1e-4
 
 # second-run conditions
 SMALL_RF_AMP = "5m"
@@ -174,6 +181,14 @@ RUN_LIST = (
     Run("lo_pin_ac", "lo_load", analysis="lo_pin_ac.sp"),
 ) + tuple(Run(f"bandwidth_tt_tone_{index}", "bandwidth", alone=index)
           for index in range(1, TONES + 1))
+
+# RF input: the conversion run of each netlist, then the .ac runs at its running VB
+RF_INPUT = (("schematic", "conversion_tt", "rf_pin_ac"),
+            ("extracted", "conversion_tt_extracted", "rf_pin_ac_extracted"))
+EXTRACTED_RUNS = (Run("conversion_tt_extracted", "conversion", probes=PROBED, extracted=True),)
+RF_POINTS = ("trough", "crest")
+RF_PRINTED = tuple(f"{point}_{name}" for point in RF_POINTS
+                   for name in ("vb", "lop", "lon") + post.RF_PINS)
 
 
 # check 1
@@ -648,6 +663,109 @@ def check_lo_drive(results):
     return section
 
 
+# check 8
+def pin_ac_runs(results):
+    """The .ac runs of the RF pins at the running VB of each netlist, and those that cannot run."""
+    runs, failures = [], {}
+    for netlist, transient, name in RF_INPUT:
+        try:
+            running = results.levels(transient, (BIAS,))[BIAS]
+        except (CheckError, SpectrumError, KeyError, OSError) as error:
+            failures[name] = f"no running VB from {transient}: {error}"
+            continue
+        runs.append(Run(name, "conversion", analysis="rf_pin_ac.sp",
+                        extracted=netlist == "extracted",
+                        defines=(("vb_running", f"{running:.6g}"),)))
+    return runs, failures
+
+
+def bracket(transient, first, second, share=RF_INPUT_SHARE):
+    """Whether the transient figure lies between the two .ac figures, and how it was judged.
+
+    Where the two lie within share of their mean, the transient may lie within share of that mean.
+    """
+    if not finite(transient, first, second) or min(transient, first, second) <= 0:
+        return False, "not comparable"
+    low, high = sorted((first, second))
+    mean = (low + high) / 2
+    if low <= transient <= high:
+        return True, "between"
+    if high - low > share * mean:
+        return False, "outside the pair"
+    if abs(transient - mean) <= share * mean:
+        return True, f"within {100 * share:g} % of the mean of a close pair"
+    return False, f"past {100 * share:g} % of the mean of a close pair"
+
+
+def frozen_points(results, name):
+    """The pins' capacitances in F at each frozen point, after checking the point's levels."""
+    printed = read_printed((results.path(name) / "ngspice.log").read_text(errors="replace"),
+                           RF_PRINTED, name)
+    lo_cm = results.deck_value(name, "lo_cm")
+    lo_amp = results.deck_value(name, "lo_amp")
+    running = results.deck_value(name, "vb_running")
+    points = {}
+    for point, level in zip(RF_POINTS, (lo_cm - lo_amp, lo_cm + lo_amp)):
+        expected = {"vb": running, "lop": level, "lon": level}
+        for node, value in expected.items():
+            if abs(printed[f"{point}_{node}"] - value) > FROZEN_VOLTS:
+                raise CheckError(f"{name}: {node.upper()} sits at "
+                                 f"{printed[f'{point}_{node}']:.4f} V at the {point}, not "
+                                 f"{value:.4f} V")
+        points[point] = {pin: printed[f"{point}_{pin}"] for pin in post.RF_PINS}
+    return points
+
+
+def check_rf_input(results):
+    title = "8 RF input capacitance"
+    section = Section(title)
+    rows = [("netlist", "running VB", "transient RFP, RFN", "LO trough RFP, RFN",
+             "LO crest RFP, RFN", "rf_cin_ff", "trough, crest", "judged")]
+    for netlist, transient, name in RF_INPUT:
+        check = f"{title}, {netlist}"
+        try:
+            figure = results.figures(transient)["rf_cin_ff"]
+            run = results.run(transient)
+            environment = run.environment(results.corners)
+            f_lo = post.condition("f_lo", environment, "Hz")
+            f_rf = f_lo + post.condition("f_if", environment, "Hz")
+            time_axis, columns = results.waves(transient, post.RF_WAVES)
+            pins = post.rf_capacitances(time_axis, columns, f_lo, f_rf, transient)
+            running = results.levels(transient, (BIAS,))[BIAS]
+            points = frozen_points(results, name)
+        except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
+            judged, message = failed(check, error)
+            section.judged.append(judged)
+            section.body.append(f"The {netlist} could not be judged: {message}")
+            continue
+        trough, crest = (max(points[point].values()) * 1e15 for point in RF_POINTS)
+        passed, how = bracket(figure, trough, crest)
+        section.judged.append(Judged(check, "rf_cin_ff against the frozen LO",
+                                     f"{figure:.2f} fF", f"{trough:.2f} to {crest:.2f} fF",
+                                     f"between, or {100 * RF_INPUT_SHARE:g} % of a close pair",
+                                     passed))
+        rows.append((netlist, f"{running:.4f} V",
+                     ", ".join(f"{pins[pin] * 1e15:.2f}" for pin in post.RF_PINS) + " fF",
+                     *(", ".join(f"{points[point][pin] * 1e15:.2f}" for pin in post.RF_PINS)
+                       + " fF" for point in RF_POINTS),
+                     f"{figure:.2f} fF", f"{trough:.2f} fF, {crest:.2f} fF", how))
+    section.body.insert(0, (
+        "The conversion bench at the typical corner gives rf_cin_ff, the larger of the two RF "
+        "pins' Im(I / V) / omega at f_rf over its coherent window, with the LO running. The "
+        "second method is an .ac analysis at f_rf with both RF pins driven in antiphase and the "
+        "LO frozen as DC, once at its trough (lo_cm - lo_amp) and once at its crest "
+        "(lo_cm + lo_amp), with LON at the same level as LOP at both points, so that all four "
+        "switches sit at the gate voltage of one LO extreme. VB is held at its mean in the "
+        "conversion run on the same netlist, because the replica would otherwise follow the "
+        "frozen LO and give the switches their common-mode gate voltage. The larger pin at "
+        "each point is compared. The transient figure must lie between the two, or, where "
+        f"these lie within {100 * RF_INPUT_SHARE:g} % of their mean, within "
+        f"{100 * RF_INPUT_SHARE:g} % of that mean. The extracted netlist is the one that "
+        f"`{EXTRACT_COMMAND}` writes, which is the netlist that sign-off simulates."))
+    section.body.append(tuple(rows))
+    return section
+
+
 def verdict(sections, failures):
     misses = [judged for section in sections for judged in section.judged if not judged.passed]
     if not misses and not failures:
@@ -679,8 +797,11 @@ def report(sections, results, seconds, revision, workers):
         changes += [f"{name} = {factor:g} x bias file" for name, factor in run.scaled]
         if run.rf_amp is not None:
             changes.append(f"rf_amp = {run.rf_amp}")
+        changes += [f"{name} = {value}" for name, value in run.defines]
         if run.seed is not None:
             changes.append(f"mismatch, seed {run.seed}")
+        if run.extracted:
+            changes.append("extracted netlist")
         if run.alone is not None:
             changes.append(f"tone {run.alone} alone")
         for part in (run.insert, run.analysis):
@@ -716,17 +837,20 @@ def main(arguments=None):
         print(f"bench checks: {error}", file=sys.stderr)
         return 1
 
-    results = run_all(RUN_LIST, corners, options.runs, workers)
+    results = run_all(RUN_LIST + EXTRACTED_RUNS, corners, options.runs, workers)
+    pin_runs, pin_failures = pin_ac_runs(results)
+    run_more(results, pin_runs, workers)
+    results.failures.update(pin_failures)
     sections = [check_weak_gain(results, options.tables), check_rf_amp(results),
                 check_bandwidth(results), check_supply(results, options.tables),
                 check_settling(results), check_intermodulation(results),
-                check_lo_drive(results)]
+                check_lo_drive(results), check_rf_input(results)]
     seconds = time.perf_counter() - started
 
     print(console_table(summary_rows(sections)))
     for name, problem in sorted(results.failures.items()):
         print(f"bench checks: run {name} failed: {problem}", file=sys.stderr)
-    print(f"bench checks: {len(RUN_LIST)} runs on {workers} workers in {seconds:.0f} s")
+    print(f"bench checks: {len(results.runs)} runs on {workers} workers in {seconds:.0f} s")
     print(verdict(sections, results.failures))
     options.report.parent.mkdir(parents=True, exist_ok=True)
     options.report.write_text(report(sections, results, seconds, revision, workers))
