@@ -741,7 +741,8 @@ def check_rf_input(results):
         trough, crest = (max(points[point].values()) * 1e15 for point in RF_POINTS)
         passed, how = bracket(figure, trough, crest)
         section.judged.append(Judged(check, "rf_cin_ff against the frozen LO",
-                                     f"{figure:.2f} fF", f"{trough:.2f} to {crest:.2f} fF",
+                                     f"{figure:.2f} fF",
+                                     f"trough {trough:.2f}, crest {crest:.2f} fF",
                                      f"between, or {100 * RF_INPUT_SHARE:g} % of a close pair",
                                      passed))
         rows.append((netlist, f"{running:.4f} V",
@@ -761,7 +762,10 @@ def check_rf_input(results):
         "each point is compared. The transient figure must lie between the two, or, where "
         f"these lie within {100 * RF_INPUT_SHARE:g} % of their mean, within "
         f"{100 * RF_INPUT_SHARE:g} % of that mean. The extracted netlist is the one that "
-        f"`{EXTRACT_COMMAND}` writes, which is the netlist that sign-off simulates."))
+        f"`{EXTRACT_COMMAND}` writes, which is the netlist that sign-off simulates. Note that "
+        "the transient figure carries the trapezoidal rule's error at the bench's 40 ps step "
+        "limit, which reads a linear capacitor about 3.3 % high in the unit test with kit "
+        "capacitors on the pins, while the .ac figures carry none."))
     section.body.append(tuple(rows))
     return section
 
