@@ -198,7 +198,8 @@ designs/mixer/model.toml, with the run they came from. The model holds tt only. 
 compiles it with openvaf, runs the conversion and bandwidth benches on it and compares it with the
 extracted block's figures at tt from the last sign-off run. The gain must agree within 0.5 dB, the
 IF -3 dB point within 10 % and the supply current within 5 %. ``make test`` runs it after
-sign-off.
+sign-off. The model's RF pins draw no current, so the model check reads its conversion run without
+rf_cin_ff.
 
 ``make datasheet`` builds build/mixer/datasheet.rst from the sign-off report, its values and the
 characterisation reports under runs/, and fails on any row or value that is missing. A row that
@@ -219,7 +220,7 @@ waveforms that the deck writes and prints the figures.
 bench        stimulus and window                                     prints
 ============ ======================================================= =============================
 conversion   RF at f_lo + f_if, one IF cycle (500 ns) holding 1224   cg_db, lo_if_dbc, idd_ua,
-             LO cycles, coherent FFT                                 cg_loss_db
+             LO cycles, coherent FFT                                 cg_loss_db, rf_cin_ff
 bandwidth    16 RF tones at once, for IF tones from f_if to 60 f_if  if_bw_mhz
              in the same window, each at rf_amp / 16
 matching     RF at f_lo + 8 MHz, 125 ns holding 306 LO cycles and    if_offset_mv, lo_if_dbc
@@ -237,6 +238,16 @@ tones that bracket it, and fails when the first tone past f_if is already 3 dB d
 lo_load prints VDD times f_lo times the sum over LOP and LON of half the difference between the
 charge that enters the pin while it rises and while it falls, so the switches' DC current
 cancels.
+
+rf_cin_ff is the capacitance of the RF pins at f_rf with the LO running, the imaginary part of the
+current into the pin over the pin voltage at the f_rf bin, divided by omega, and the larger of RFP
+and RFN. ngspice reports a source's current as flowing from the pin into the source, so the post
+takes minus i(vrfp) and minus i(vrfn). It fails on a figure at or under zero, because a negative
+one would pass the row's maximum. A unit test puts kit cap_cmim capacitors on the pins in place of
+the mixer. At the bench's 40 ps step limit the trapezoidal rule reads them 3.3 % above their .ac
+value, which is tan(x) / x at x = omega h / 2, so the figure errs on the safe side of the maximum.
+``make bench-checks`` compares it with .ac runs at the LO trough and crest on the schematic and on
+the extracted netlist.
 
 The iip3 bench runs both levels in one deck and settles for twice the sizing's time, because
 after 550 ns the gain still drifts by enough to put sidebands at -63 dBc on the IM3 bins. Its post
