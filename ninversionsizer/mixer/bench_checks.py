@@ -724,20 +724,19 @@ def check_rf_input(results):
     for netlist, transient, name in RF_INPUT:
         check = f"{title}, {netlist}"
         try:
-            figure = results.figures(transient)["rf_cin_ff"]
-            run = results.run(transient)
-            environment = run.environment(results.corners)
+            environment = results.run(transient).environment(results.corners)
             f_lo = post.condition("f_lo", environment, "Hz")
             f_rf = f_lo + post.condition("f_if", environment, "Hz")
             time_axis, columns = results.waves(transient, post.RF_WAVES)
             pins = post.rf_capacitances(time_axis, columns, f_lo, f_rf, transient)
-            running = results.levels(transient, (BIAS,))[BIAS]
             points = frozen_points(results, name)
+            running = results.deck_value(name, "vb_running")
         except (CheckError, SpectrumError, post.BenchError, KeyError, OSError) as error:
             judged, message = failed(check, error)
             section.judged.append(judged)
             section.body.append(f"The {netlist} could not be judged: {message}")
             continue
+        figure = max(pins.values()) * 1e15
         trough, crest = (max(points[point].values()) * 1e15 for point in RF_POINTS)
         passed, how = bracket(figure, trough, crest)
         section.judged.append(Judged(check, "rf_cin_ff against the frozen LO",
