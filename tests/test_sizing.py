@@ -22,7 +22,8 @@ def summary_rows(**changes):
 # targets
 @pytest.mark.parametrize("name, past", [
     ("gain_db", 5.11), ("bandwidth_mhz", 12.99), ("supply_ua", 10.01), ("lo_drive_uw", 40.01),
-    ("lo_line_uw", 28.01), ("rf_pin_ff", 100.01), ("offset_mv", 3.91), ("feedthrough_dbc", -45.99),
+    ("lo_line_uw", 28.01), ("rf_pin_ff", 100.01), ("settle_ns", 550.01), ("offset_mv", 3.91),
+    ("feedthrough_dbc", -45.99),
 ])
 def test_candidate_just_past_a_target_is_refused(name, past):
     with pytest.raises(sizing.SizingError, match=name):
@@ -42,7 +43,8 @@ def test_gain_target_adds_the_extraction_loss_and_half_a_decibel():
 def test_largest_smallest_margin_wins_in_both_orders():
     tight = dict(TARGETS, gain_db=5.5, supply_ua=9.9)
     loose = dict(TARGETS, gain_db=6.0, supply_ua=9.0, offset_mv=3.5, lo_drive_uw=35,
-                 lo_line_uw=25, rf_pin_ff=80, bandwidth_mhz=14, feedthrough_dbc=-47)
+                 lo_line_uw=25, rf_pin_ff=80, settle_ns=500, bandwidth_mhz=14,
+                 feedthrough_dbc=-47)
     assert sizing.choose(pd.DataFrame([tight, loose]))[0] == 1
     assert sizing.choose(pd.DataFrame([loose, tight]))[0] == 0
 

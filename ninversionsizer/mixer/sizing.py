@@ -55,14 +55,17 @@ MAX_VDS = 1.2
 EXTRACTION_LOSS_DB = 0.62
 
 # Targets at the worst sizing corner on the schematic, and at tt for matching. The LO line holds
-# the LO buffer's 40 uW row at the binding corners, of which its inverters take about 12 uW.
+# the LO buffer's 40 uW row at the binding corners, of which its inverters take about 12 uW. Every
+# bench settles for six VB time constants, and the benches fill the mixer's CI share at 550 ns,
+# so a larger coupling capacitor or a smaller reference current must not slow VB further.
 TARGETS = {"gain_db": round(4.0 + EXTRACTION_LOSS_DB + 0.5, 2), "bandwidth_mhz": 13.0,
            "supply_ua": 10.0, "lo_drive_uw": 40.0, "lo_line_uw": 28.0, "rf_pin_ff": 100.0,
-           "offset_mv": 3.9, "feedthrough_dbc": -46.0}
+           "settle_ns": 550.0, "offset_mv": 3.9, "feedthrough_dbc": -46.0}
 
 # Margin of each target in dB: the sense, and 10 for a power or 20 for an amplitude
 MARGINS = {"gain_db": ("min", 0), "bandwidth_mhz": ("min", 20), "supply_ua": ("max", 20),
            "lo_drive_uw": ("max", 10), "lo_line_uw": ("max", 10), "rf_pin_ff": ("max", 20),
+           "settle_ns": ("max", 20),
            "offset_mv": ("max", 20), "feedthrough_dbc": ("max", 0)}
 
 # LO wiring of each pin, read off the RC extraction of the drawn quad of 4 units of 2 fingers a
@@ -75,7 +78,8 @@ LO_WIRING_ROW = 11 * 2
 # Where the targets cannot all be met, the LO drive and the RF pin are held this far under their
 # targets, for the model's error against the extracted block.
 LO_DRIVE_MARGIN = 1.05
-HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw", "lo_line_uw", "rf_pin_ff")
+HARD = ("gain_db", "bandwidth_mhz", "supply_ua", "lo_drive_uw", "lo_line_uw", "rf_pin_ff",
+        "settle_ns")
 HELD = ("lo_drive_uw", "lo_line_uw", "rf_pin_ff")
 
 # The IF pole is placed this far above the bandwidth target, for the wiring that extraction adds.
@@ -477,6 +481,20 @@ def if_level(curve, vdd, resistance, fingers, if_grid=IF_GRID):
     return np.where(found, position, np.nan)
 
 
+def vb_tau(model, corner, frame, vb, coupling):
+    """VB time constant: the node's capacitance, both gates' coupling capacitors included, over
+    the replica's d IBIAS / d VB."""
+    slope = model["replica_slope"][corner.table]
+    li = frame["length_index"].to_numpy()
+    ai = frame["amplitude_index"].to_numpy()
+    position = np.interp(np.nan_to_num(vb), VB_GRID, np.arange(len(VB_GRID)))
+    vl, vw = split(position, len(VB_GRID))
+    transconductance = 2 * frame["replica_fingers"].to_numpy() * (
+        slope[li, ai, vl] * (1 - vw) + slope[li, ai, vl + 1] * vw)
+    capacitance = model["passives"][corner.name].cmim(DECOUPLING_SIDE) + 2 * coupling
+    return capacitance / transconductance
+
+
 def lo_wiring(units, fingers, replica_fingers):
     """LO wiring of each pin for a row of that many units, a replica unit and two dummies."""
     slots = 2 * np.asarray(units) + 1 + 2
@@ -554,6 +572,7 @@ def evaluate(model, corner, frame, if_side, matching=False):
         "load_ohms_corner": resistance, "switch_ua": switch_current * 1e6,
         "pin_ff": charge / (2 * amplitude) * 1e15,
         "rf_pin_ff": coupling * gate / (coupling + gate) * 1e15,
+        "settle_ns": 6 * vb_tau(model, corner, frame, vb, coupling) * 1e9,
         "ibias_ua_corner": reference * 1e6,
     })
     figures.loc[bad] = np.nan
@@ -620,7 +639,7 @@ def build_model(corners, folder, tables_folder, counter=None):
         except lookup.TableError as error:
             raise SizingError(str(error)) from None
     model = {"conditions": conditions(), "passives": passives(corners, folder),
-             "tables": {}, "replica": {}, "replica_grid": {}, "switch": {}}
+             "tables": {}, "replica": {}, "replica_grid": {}, "replica_slope": {}, "switch": {}}
     model["reference_ohms"] = model["passives"][corners[0].name].reference_ohms()
     for key, table in tables.items():
         if counter is not None:
@@ -628,6 +647,7 @@ def build_model(corners, folder, tables_folder, counter=None):
         model["tables"][key] = table
         replica = replica_grid(table)
         model["replica_grid"][key] = replica
+        model["replica_slope"][key] = np.gradient(replica["current"], np.asarray(VB_GRID), axis=-1)
         model["replica"][key] = replica_bias(replica)
         model["switch"][key] = switch_grid(table, model["replica"][key][0])
     return model
@@ -646,7 +666,7 @@ def worst_corner(values, sense):
 
 
 WORST = {"gain_db": "min", "bandwidth_mhz": "min", "supply_ua": "max", "lo_drive_uw": "max",
-         "lo_drive_devices_uw": "max", "rf_pin_ff": "max"}
+         "lo_drive_devices_uw": "max", "rf_pin_ff": "max", "settle_ns": "max"}
 MATCHED = ("offset_mv", "feedthrough_dbc")
 
 
@@ -860,23 +880,6 @@ def gain_against_amplitude(model, corner, point, amplitudes=None):
         rows.append({"amplitude_v": amplitude, "vb_v": vb, "g1_over_g0": g1 / target,
                      "gain_db": 20 * np.log10(gain)})
     return pd.DataFrame(rows)
-
-
-def settling(model, corners, point):
-    """Slowest VB time constant over the corners: the VB node's capacitance over d IBIAS / d VB."""
-    slowest = 0.0
-    for corner in corners:
-        passive = model["passives"][corner.name]
-        replica = model["replica_grid"][corner.table]["current"]
-        li = LENGTHS.index(point["length"])
-        ai = AMPLITUDES.index(point["amplitude"])
-        curve = replica[li, ai]
-        slope = np.gradient(curve, np.asarray(VB_GRID))
-        vb = point[f"vb_{corner.name}"]
-        transconductance = 2 * point["replica_fingers"] * np.interp(vb, VB_GRID, slope)
-        capacitance = passive.cmim(DECOUPLING_SIDE) + 2 * passive.cmim(point["coupling_width"], COUPLING_LENGTH)
-        slowest = max(slowest, float(capacitance / transconductance))
-    return slowest
 
 
 # chosen point
@@ -1280,7 +1283,7 @@ def run_study(tables_folder, runs_folder, command=COMMAND):
     point.update({"vb_v": tt["vb_v"], "if_v": tt["if_v"], "effective_ohms": tt["effective_ohms"]})
     for corner in corners:
         point[f"vb_{corner.name}"] = figures.loc[corner.name, "vb_v"]
-    tau = settling(model, corners, point)
+    tau = float(figures["settle_ns"].max()) / 6 * 1e-9
     settle_ns = settle_time(tau)
 
     by_load = gain_against_load(model, corners[0], point)
