@@ -239,15 +239,18 @@ lo_load prints VDD times f_lo times the sum over LOP and LON of half the differe
 charge that enters the pin while it rises and while it falls, so the switches' DC current
 cancels.
 
-rf_cin_ff is the capacitance of the RF pins at f_rf with the LO running, the imaginary part of the
-current into the pin over the pin voltage at the f_rf bin, divided by omega, and the larger of RFP
-and RFN. ngspice reports a source's current as flowing from the pin into the source, so the post
-takes minus i(vrfp) and minus i(vrfn). It fails on a figure at or under zero, because a negative
-one would pass the row's maximum. A unit test puts kit cap_cmim capacitors on the pins in place of
-the mixer. At the bench's 40 ps step limit the trapezoidal rule reads them 3.3 % above their .ac
-value, which is tan(x) / x at x = omega h / 2, so the figure errs on the safe side of the maximum.
-``make bench-checks`` compares it with .ac runs at the LO trough and crest on the schematic and on
-the extracted netlist.
+rf_cin_ff is the capacitance of the RF pins at f_rf with the LO running, the real part of the
+charge into the pin over the pin voltage at the f_rf bin, and the larger of RFP and RFN. The deck
+integrates each RF source's current on ngspice's own time points before it linearizes the
+waveforms. ngspice reports a source's current as flowing from the pin into the source, so the
+charge into the pin is minus integ(i(vrfp)) and minus integ(i(vrfn)). We read the charge rather
+than the current because at the bench's 40 ps step limit the trapezoidal rule gives a capacitor's
+current as C tan(x) / x at x = omega h / 2, 3.3 % high at f_rf, while the integral of that current
+is the capacitor's charge. The post fails on a figure at or under zero, because a negative one
+would pass the row's maximum. A unit test puts kit cap_cmim capacitors on the pins in place of the
+mixer, and the bench reads them within 0.1 % of their .ac values (38.30 and 54.96 fF).
+``make bench-checks`` compares the figure with .ac runs at the LO trough and crest on the
+schematic and on the extracted netlist.
 
 The iip3 bench runs both levels in one deck and settles for twice the sizing's time, because
 after 550 ns the gain still drifts by enough to put sidebands at -63 dBc on the IM3 bins. Its post

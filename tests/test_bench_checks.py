@@ -436,7 +436,7 @@ def test_missing_or_expression_parameter_fails(name):
 def test_probes_go_to_the_written_waves():
     text = bench_runs.add_probes(BENCH, ("v(ibias)",))
     written = [line for line in text.splitlines() if line.startswith(("wrdata", "linearize"))]
-    assert len(written) == 2 and all(line.endswith("i(vrfn) v(ibias)") for line in written)
+    assert len(written) == 2 and all(line.endswith("q_rfn v(ibias)") for line in written)
     with pytest.raises(CheckError, match="0 wrdata lines"):
         bench_runs.add_probes(BENCH.replace("wrdata", "print"), ("v(ibias)",))
 

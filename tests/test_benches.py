@@ -90,3 +90,11 @@ def test_conversion_writes_the_rf_pins():
              if line.startswith(("linearize", "wrdata"))]
     assert len(lines) == 2
     assert all(set(post.RF_WAVES) <= set(line) for line in lines)
+
+
+def test_conversion_integrates_the_rf_charge_before_linearize():
+    body = text("conversion").splitlines()
+    start = body.index("linearize " + " ".join(post.WAVES + post.RF_WAVES))
+    for pin in post.RF_PINS:
+        # the source current flows out of the pin
+        assert body.index(f"let q_{pin} = -integ(i(v{pin}))") < start

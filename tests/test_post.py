@@ -34,11 +34,9 @@ def rf_pins(time, capacitances, conductance=0.0):
     columns = {}
     for pin, capacitance, sign in zip(("rfp", "rfn"), capacitances, (1, -1)):
         voltage = sign * RF_AMP / 2 * np.sin(omega * time)
-        slope = sign * RF_AMP / 2 * omega * np.cos(omega * time)
-        into_pin = conductance * voltage + capacitance * slope
-
-        # the source current flows out of the pin
-        columns[f"v({pin})"], columns[f"i(v{pin})"] = voltage, -into_pin
+        integral = -sign * RF_AMP / 2 * np.cos(omega * time) / omega
+        columns[f"v({pin})"] = voltage
+        columns[f"q_{pin}"] = capacitance * voltage + conductance * integral
     return columns
 
 
@@ -155,16 +153,16 @@ def scale_columns(path, names, factor):
     np.savetxt(path, data, fmt="% .8e", header=" " + " ".join(header), comments="")
 
 
-def test_rf_input_from_the_source_current_fails(tmp_path, capsys):
-    # The current into the pin written where the source current belongs reads negative.
+def test_rf_input_from_the_source_charge_fails(tmp_path, capsys):
+    # The integral of the source current, without the minus, reads negative.
     path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
-    scale_columns(path, ("i(vrfp)", "i(vrfn)"), -1)
+    scale_columns(path, ("q_rfp", "q_rfn"), -1)
     code, _, error = run("conversion", environment(tmp_path), capsys)
     assert code == 1 and "RFP reads -50 fF" in error
 
 
 @pytest.mark.parametrize("column, message", [
-    ("i(vrfp)", "RFP: no current at 2.45e+09 Hz"), ("v(rfn)", "RFN: no voltage at 2.45e+09 Hz")])
+    ("q_rfp", "RFP: no charge at 2.45e+09 Hz"), ("v(rfn)", "RFN: no voltage at 2.45e+09 Hz")])
 def test_rf_input_without_a_tone_fails(tmp_path, capsys, column, message):
     path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
     scale_columns(path, (column,), 0)
@@ -188,7 +186,7 @@ def test_rf_input_garbled_column(tmp_path, capsys, value, message):
     path = bench(tmp_path, "conversion", {F_IF: 0.02, F_LO: 0.002}, points=8192)
     lines = path.read_text().splitlines()
     fields = lines[100].split()
-    fields[lines[0].split().index("i(vrfn)")] = value
+    fields[lines[0].split().index("q_rfn")] = value
     lines[100] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     code, out, error = run("conversion", environment(tmp_path), capsys)

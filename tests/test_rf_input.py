@@ -1,4 +1,3 @@
-import math
 import re
 import shutil
 from pathlib import Path
@@ -9,7 +8,7 @@ import pytest
 from ninversionsizer import kit
 from ninversionsizer.mixer import bench_runs, post
 from ninversionsizer.mixer.post import BenchError
-from ninversionsizer.spectrum import engineering, read_data
+from ninversionsizer.spectrum import read_data
 
 CASES = Path(__file__).parent / "cases" / "rf_input"
 NETLIST = CASES / "capacitors.spice"
@@ -82,18 +81,12 @@ def test_each_pin_holds_its_capacitor(record, pin):
     assert measured == pytest.approx(reference[pin], rel=TOLERANCE, abs=0)
 
 
-def test_pins_read_the_trapezoidal_capacitance(record):
-    # The trapezoidal rule turns C into C tan(x) / x at x = omega h / 2, h the bench's 40 ps
-    # step limit, so at the deck's own step a capacitor reads this much high.
+def test_pins_carry_no_step_error(record):
+    # The trapezoidal rule's tan(x) / x error, 3.3 % at the 40 ps step, is in the current but not
+    # in its integral, so each pin reads its capacitor to 0.1 %.
     folder, environment, reference = record
-    deck = (folder / "deck.sp").read_text()
-    step = engineering(re.search(r"^\.tran .* (\S+)$", deck, re.MULTILINE).group(1))
-    f_rf = (post.condition("f_lo", environment, "Hz")
-            + post.condition("f_if", environment, "Hz"))
-    half = math.pi * f_rf * step
     for pin, measured in capacitances(folder, environment).items():
-        expected = reference[pin] * math.tan(half) / half
-        assert measured == pytest.approx(expected, rel=2e-3, abs=0)
+        assert measured == pytest.approx(reference[pin], rel=1e-3, abs=0)
 
 
 def rewrite(folder, target, change):
@@ -108,28 +101,32 @@ def rewrite(folder, target, change):
     return target
 
 
-def source_current_as_is(names, data):
-    # the current into the pin written where the source current belongs
+def source_charge(names, data):
+    # the integral of the source current, without the minus that turns it into the pin's charge
     for pin in post.RF_PINS:
-        data[:, names.index(f"i(v{pin})")] *= -1
+        data[:, names.index(f"q_{pin}")] *= -1
     return names, data
 
 
 def resistive_pins(names, data):
+    # 1 mA/V into each pin, integrated with the trapezoidal rule as the deck does
+    time = data[:, 0]
     for pin in post.RF_PINS:
-        data[:, names.index(f"i(v{pin})")] = -1e-3 * data[:, names.index(f"v({pin})")]
+        current = 1e-3 * data[:, names.index(f"v({pin})")]
+        steps = np.diff(time) * (current[:-1] + current[1:]) / 2
+        data[:, names.index(f"q_{pin}")] = np.concatenate(([0.0], np.cumsum(steps)))
     return names, data
 
 
-def without_current(names, data):
-    index = names.index("i(vrfn)")
+def without_charge(names, data):
+    index = names.index("q_rfn")
     return names[:index] + names[index + 1:], np.delete(data, index, axis=1)
 
 
 @pytest.mark.parametrize("change, message", [
-    (source_current_as_is, r"RFP reads -3\d\.\d+ fF .* no capacitance"),
+    (source_charge, r"RFP reads -3\d\.\d+ fF .* no capacitance"),
     (resistive_pins, "RFP reads .* fF .* no capacitance"),
-    (without_current, re.escape("lacks i(vrfn)"))])
+    (without_charge, re.escape("lacks q_rfn"))])
 def test_bad_record_fails(record, tmp_path, capsys, change, message):
     folder, environment, _ = record
     target = rewrite(folder, tmp_path / "changed", change)
@@ -146,7 +143,7 @@ def test_garbled_record_fails(record, tmp_path, capsys):
     target.mkdir()
     lines = (folder / "conversion.dat").read_text().splitlines()
     fields = lines[1000].split()
-    fields[lines[0].split().index("i(vrfp)")] = "1.2x-06"
+    fields[lines[0].split().index("q_rfp")] = "1.2x-16"
     lines[1000] = " ".join(fields)
     (target / "conversion.dat").write_text("\n".join(lines) + "\n")
     code, figures, error = printed(target, environment, capsys)

@@ -17,9 +17,17 @@ cifn ifn 0 {cif}
 .control
 set num_threads = 1
 run
-linearize v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) i(vrfp) i(vrfn)
+
+* RF pin charge, integrated on ngspice's own time points before linearize. At the 40 ps step the
+* trapezoidal rule reads a capacitor's current C tan(x) / x high, x = omega h / 2, while the
+* integral of that current is the capacitor's charge. i(vrfp) flows out of the pin into the
+* source, so the charge into the pin is minus its integral.
+let q_rfp = -integ(i(vrfp))
+let q_rfn = -integ(i(vrfn))
+
+linearize v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) q_rfp q_rfn
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.dat v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) i(vrfp) i(vrfn)
+wrdata conversion.dat v(ifp) v(ifn) i(vdd) v(rfp) v(rfn) q_rfp q_rfn
 .endc
 .end

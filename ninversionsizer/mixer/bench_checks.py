@@ -751,7 +751,8 @@ def check_rf_input(results):
                      f"{figure:.2f} fF", f"{trough:.2f} fF, {crest:.2f} fF", how))
     section.body.insert(0, (
         "The conversion bench at the typical corner gives rf_cin_ff, the larger of the two RF "
-        "pins' Im(I / V) / omega at f_rf over its coherent window, with the LO running. The "
+        "pins' Re(Q / V) at f_rf over its coherent window with the LO running, where Q is the "
+        "charge into the pin that the deck integrates on ngspice's own time points. The "
         "second method is an .ac analysis at f_rf with both RF pins driven in antiphase and the "
         "LO frozen as DC, once at its trough (lo_cm - lo_amp) and once at its crest "
         "(lo_cm + lo_amp), with LON at the same level as LOP at both points, so that all four "
@@ -761,10 +762,7 @@ def check_rf_input(results):
         "each point is compared. The transient figure must lie between the two, or, where "
         f"these lie within {100 * RF_INPUT_SHARE:g} % of their mean, within "
         f"{100 * RF_INPUT_SHARE:g} % of that mean. The extracted netlist is the one that "
-        f"`{EXTRACT_COMMAND}` writes, which is the netlist that sign-off simulates. Note that "
-        "the transient figure carries the trapezoidal rule's error at the bench's 40 ps step "
-        "limit, which reads a linear capacitor about 3.3 % high in the unit test with kit "
-        "capacitors on the pins, while the .ac figures carry none."))
+        f"`{EXTRACT_COMMAND}` writes, which is the netlist that sign-off simulates."))
     section.body.append(tuple(rows))
     return section
 

@@ -42,9 +42,9 @@ BOLTZMANN = 1.380649e-23
 LO_LOAD_CYCLES = 8
 LO_LOAD_WAVES = ("v(lop)", "v(lon)", "i(vlop)", "i(vlon)")
 
-# An RF pin whose susceptance is under this share of its admittance reads as no capacitance,
+# An RF pin whose in-phase charge is under this share of its Q / V reads as no capacitance,
 # because the sign of a rounding residue says nothing.
-SUSCEPTANCE_ROUNDING = 1e-9
+CHARGE_ROUNDING = 1e-9
 
 PRELAYOUT = kit.ROOT / "views" / "mixer" / "prelayout.toml"
 NETLIST = kit.ROOT / "views" / "mixer" / "mixer.spice"
@@ -53,7 +53,7 @@ BIAS = kit.ROOT / "build" / "mixer" / "bias.spice"
 WAVES = ("v(ifp)", "v(ifn)", "i(vdd)")
 IF_WAVES = ("v(ifp)", "v(ifn)")
 RF_PINS = ("rfp", "rfn")
-RF_WAVES = tuple(f"v({pin})" for pin in RF_PINS) + tuple(f"i(v{pin})" for pin in RF_PINS)
+RF_WAVES = tuple(f"v({pin})" for pin in RF_PINS) + tuple(f"q_{pin}" for pin in RF_PINS)
 PRELAYOUT_RUN = "MIXER_PRELAYOUT_RUN"
 
 
@@ -81,37 +81,35 @@ def tones(f_lo, f_rf):
 
 
 # RF input
-def pin_admittance(time, voltage, current, frequency, others=(), source="data"):
-    """I / V of a pin at one frequency, with I the current into the pin.
+def pin_charge_ratio(time, voltage, charge, frequency, others=(), source="data"):
+    """Q / V of a pin at one frequency, with Q the charge into the pin.
 
-    Both the voltage and the current must carry a tone at the frequency, so an open or undriven
+    Both the voltage and the charge must carry a tone at the frequency, so an open or undriven
     pin fails instead of reading a small number.
     """
     voltages = Spectrum(time, voltage, f"{source} voltage")
-    currents = Spectrum(time, current, f"{source} current")
-    for quantity, spectrum in (("voltage", voltages), ("current", currents)):
+    charges = Spectrum(time, charge, f"{source} charge")
+    for quantity, spectrum in (("voltage", voltages), ("charge", charges)):
         try:
             spectrum.carrier(frequency, others)
         except SpectrumError as error:
             raise BenchError(f"{source}: no {quantity} at {frequency:g} Hz to read a capacitance "
                              f"from ({error})") from None
     index = voltages.bin(frequency)
-    return complex(currents.amplitudes[index] / voltages.amplitudes[index])
+    return complex(charges.amplitudes[index] / voltages.amplitudes[index])
 
 
 def rf_capacitances(time, columns, f_lo, f_rf, source):
-    """Capacitance of each RF pin at f_rf in F, Im(I / V) / omega; each must be positive."""
+    """Capacitance of each RF pin at f_rf in F, Re(Q / V); each must be positive."""
     capacitances = {}
     for pin in RF_PINS:
-        # i(vrfp) flows out of the pin into the source
-        admittance = pin_admittance(time, columns[f"v({pin})"], -columns[f"i(v{pin})"], f_rf,
-                                    tones(f_lo, f_rf), f"{source} {pin.upper()}")
-        capacitance = admittance.imag / (2 * math.pi * f_rf)
-        if not admittance.imag > SUSCEPTANCE_ROUNDING * abs(admittance):
-            raise BenchError(f"{source}: {pin.upper()} reads {capacitance * 1e15:.4g} fF at "
+        ratio = pin_charge_ratio(time, columns[f"v({pin})"], columns[f"q_{pin}"], f_rf,
+                                 tones(f_lo, f_rf), f"{source} {pin.upper()}")
+        if not ratio.real > CHARGE_ROUNDING * abs(ratio):
+            raise BenchError(f"{source}: {pin.upper()} reads {ratio.real * 1e15:.4g} fF at "
                              f"{f_rf:g} Hz, which is no capacitance; check the sign of the "
-                             "current into the pin")
-        capacitances[pin] = capacitance
+                             "charge into the pin")
+        capacitances[pin] = ratio.real
     return capacitances
 
 
