@@ -6,7 +6,8 @@ the sizing began. Every finding changed it. This table keeps each finding with t
 showed it, the change we made and the test or run that covers it in this repository. A finding
 whose part is not built yet says so, and its part stays open in signoff/pending.
 
-Findings 1 to 8 come from the first review and 9 to 13 from the second. Findings P1 and P2 came
+Findings 1 to 8 come from the first review, 9 to 13 from the second and 14 to 21 from the
+third. Findings P1 and P2 came
 from our own reading of the plan and the specification before the second review.
 
 .. list-table::
@@ -164,3 +165,71 @@ from our own reading of the plan and the specification before the second review.
        corners, so the conversion and bandwidth benches hold gain, supply current and bandwidth
        there on the extracted netlist in every CI run. The rule is in the mixer's design note,
        section Corners beyond the binding three.
+   * - 14
+     - The offset target of the second round still fails the envelope row. Sign-off's 40
+       samples had a mean of 1.95 mV, and at a planned 4.5 mV sigma the envelope would read
+       15.8 mV.
+     - high
+     - The targets come from the envelope: mean plus three sigma at or under 13.5 mV over 200
+       samples, about 3.9 mV in the sizing model. A mean near 1 to 2 mV is looked for in the
+       extracted LO and IF routing first.
+     - The sizing's offset target is 3.9 mV (the sizing report, section Targets), and no
+       candidate within the LO line and the settling target reaches it (the mixer's design note,
+       section Sizing). OFFSET_NOMINAL The two offset rows of ``signoff run signoff/mixer.toml``
+       stay in signoff/pending with their figures.
+   * - 15
+     - The LO buffer's power row and the offset rows cannot both close on the levers first named,
+       because offset squared times LO drive is nearly a constant times the gain squared.
+     - high
+     - The mixer is sized against an LO drive of 28 uW at the binding corners, with the T/R
+       reference, the coupling ratio and the gain target as levers, and a miss is recorded under
+       the three-attempts rule.
+     - The sizing report's sections Attempts and Levers and its chart of offset against LO drive
+       for each reference law. LO_LINE The offset rows stay open, with the attempts in
+       signoff/pending and the mixer's design note, section Sizing.
+   * - 16
+     - The LO buffer would be signed off against the lighter schematic load of the mixer.
+     - high
+     - The buffer's bench loads it with the mixer's RC-extracted netlist and fails when it is
+       missing.
+     - Not built yet (planned:lobuffer:block), taken up by the LO buffer's issue.
+   * - 17
+     - The CI shares overflowed 60 minutes.
+     - high
+     - Shares of 50 minutes planned from measured times, with the mixer at 22 minutes on two
+       cores, and ripple sweeps run outside CI.
+     - The CI time on two cores in each closing note. The mixer's sizing holds every bench's VB
+       settling to 550 ns so that its benches stay within the share.
+   * - 18
+     - The mixer is sized and signed off with a sine LO, while a buffer delivers a squarer wave.
+     - medium
+     - The buffer's topology comparison gives the mixer's gain with each sampled pin waveform,
+       and the mixer's sizing takes the chosen buffer's waveform.
+     - Not built yet (planned:lobuffer:block), taken up by the LO buffer's issue.
+   * - 19
+     - The series-capacitor formula of the capacitive divider was off by two.
+     - low
+     - C_pin x 2A / (VDD - 2A).
+     - Not built yet (planned:lobuffer:block), taken up by the LO buffer's issue.
+   * - 20
+     - The RF input capacitance reads negative from ngspice's source current, and a negative
+       figure passes a maximum.
+     - medium
+     - The bench takes the charge into each pin, which is minus the integral of the source's
+       current, and fails on a figure at or under zero.
+     - The conversion bench prints rf_cin_ff at every corner under sign-off, RF_PIN.
+       tests/test_rf_input.py holds the figure to two kit cap_cmim capacitors (38.30 and
+       54.96 fF) within 2 %, and fails a negative, a zero and a missing figure. ``make
+       bench-checks`` holds the transient figure between .ac runs with the LO frozen at its
+       trough and crest.
+   * - 21
+     - The skew row paired LO crossings in opposite directions, and the beta-multiplier
+       reference was written as n UT ln K / R in place of UT ln K / R.
+     - low
+     - Skew pairs rising crossings, with a test of plus and minus 2 ps in both orders. The
+       reference formula is corrected.
+     - The skew row is not built yet (planned:lobuffer:block). The T/R law of the benches is a
+       voltage proportional to temper across a kit rppd, so its current is UT ln K / R for a
+       fixed K; tests/test_spice.py holds it to ibias times T/300.15 times the resistance ratio
+       at tt, hot, cold and both resistor corners. The transistor-level reference comes with the
+       tile (planned:tile:bias_reference).

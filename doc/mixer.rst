@@ -36,9 +36,9 @@ VDD         supply    1.2 V
 VSS         supply    ground, substrate and guard-ring tie
 =========== ========= ====================================================================
 
-The bias source must deliver 0.3536 uA at 27 C into IBIAS, proportional to absolute temperature
-(0.2747 uA at -40 C and 0.4219 uA at 85 C). The LO must swing 0.08 V peak on each pin about a
-common mode of 0.08 V, so its trough sits at 0 V and no LO junction is forward biased.
+The bias source must deliver 0.3657 uA at 27 C into IBIAS, proportional to absolute temperature
+(0.2841 uA at -40 C and 0.4364 uA at 85 C). The LO must swing 0.065 V peak on each pin about a
+common mode of 0.065 V, so its trough sits at 0 V and no LO junction is forward biased.
 
 Devices
 -------
@@ -94,27 +94,49 @@ thermal voltages (its Figure 5.9).
 
 .. image:: ../runs/mixer_sizing_trends.png
 
-The candidate grid spans quad L from 0.35 to 0.5 um, LO amplitude from 0.07 to 0.16 V with its
-trough at 0 V, two switch layouts, two replica sizes, 29 reference currents, a fixed or a PTAT
-reference, 37 loads and three load widths, at the 13 sizing corners. The targets are a gain of at
-least 6 dB, an IF bandwidth of at least 13 MHz, a supply current of at most 10 uA and an LO drive
-of at most 40 uW at the worst corner, and an offset sigma of at most 4 mV and LO feedthrough of at
-most -46 dBc in the worst of 200 samples at tt.
+The candidate grid spans quad L from 0.35 to 0.5 um, LO amplitude from 0.05 to 0.08 V in 5 mV
+steps with its trough at 0 V, switches of 16, 24 and 32 um (4, 6 or 8 units of two fingers, or 4
+units of four), two replica sizes, 33 reference currents, three reference laws, coupling
+capacitors from 16 to 64 um wide at 16 um length, 37 loads and three load widths, at 14 sizing
+corners. The targets at the worst corner are a gain of at least 5.12 dB, an IF bandwidth of at
+least 13 MHz, a supply current of at most 10 uA, an LO drive of at most 40 uW, and a VB settling
+time (six time constants) of at most 550 ns. At tt they are an offset sigma of at most 3.9 mV and
+LO feedthrough of at most -46 dBc in the worst of 200 samples. The LO drive at the three binding
+corners at 1.2 V (the LO line) must stay under 28 uW, so that the LO buffer's 40 uW row can
+hold, and each RF pin under 100 fF.
 
-No candidate meets all six. The offset needs switch area, the LO drive grows with switch width,
-and L may not exceed 0.5 um, so the two trade against each other directly. The study therefore
-takes the candidate of least offset among those that meet the gain, bandwidth and current targets
-and an LO drive, wiring included, 5 % under its target, which leaves room for the model's error.
-Its offset estimate is 4.87 mV, of which the switch thresholds give 4.86 mV, and its feedthrough
-estimate is -42.5 dBc. Without the wiring the same rule would take a wider switch with 4.39 mV of
-offset that draws 48 uW once wired. runs/mixer_sizing.md lists the attempts, the figures at every
-sizing corner and the cost of the study against a brute-force transient sweep.
+The gain target is the 4 dB row plus the largest extraction loss of the first sizing's sign-off
+run (0.62 dB at ss_hot_low_r) plus 0.5 dB. The settling target keeps the benches within the
+mixer's CI share. Every bench settles for six VB time constants, and that time constant is the VB
+node's capacitance, both coupling capacitors included, over the replica's transconductance.
+
+No candidate meets all targets. The study takes the candidate of least offset among those that
+meet the hard targets (gain, bandwidth, current, both LO drive targets, the RF pin and the
+settling), with the LO drive and the RF pin 5 % under theirs for the model's error. The chosen
+point has a PTAT reference, 16 um switches at L = 0.5 um, an LO amplitude of 0.065 V and 16 by
+16 um coupling capacitors. Its offset estimate is 4.89 mV and its LO line 26.6 uW.
+
+The offset and the LO drive trade against each other through the switch area, and the levers of
+the plan lower the gain at tt for a given worst-corner gain. runs/mixer_sizing.md gives the least
+offset as each lever is added. Without the settling target, a T/R reference, 64 by 16 um coupling
+capacitors and the 5.12 dB gain target bring the estimate down to 4.10 mV within the LO line.
+That point's VB time constant is about 500 ns, because the coupling capacitors load VB through
+the gate-bias resistors and the replica runs on 0.24 uA, so its benches would have to settle for
+3.1 us in place of 0.55 us. Under the settling target the larger coupling capacitors and the T/R
+law's low current at cold and high resistance are both ruled out, and PTAT comes out best.
 
 .. image:: ../runs/mixer_sizing_candidates.png
 
-A PTAT reference holds gm, and with it the gain, nearly flat over temperature, so the gain at tt
-sits only about 1.5 dB over the worst corner, and the offset at tt scales down with it. The
-benches model the reference with a B source whose current follows ngspice's temper.
+The chart gives the least offset against the LO line for each reference law, with the chosen
+point, the 28 uW line and the 3.9 mV target.
+
+The bias source must follow the chosen law. With a PTAT reference gm, and with it the gain, stays
+nearly flat over temperature, and the gain at tt sits about 1.7 dB over the worst corner
+(ss_hot_low_r, where the low-resistance loads take it). The datasheet states the law as a
+requirement on the bias source with its value at each sign-off corner, and the benches model the
+reference with a B source that follows ngspice's temper. For the T/R law they place a kit rppd of
+2 by 40 um in the bench and drive it with a voltage proportional to temper, so that the current
+follows the kit's rppd corner and temperature law.
 
 Power budget
 ------------
@@ -228,12 +250,12 @@ matching     RF at f_lo + 8 MHz, 125 ns holding 306 LO cycles and    if_offset_m
 lo_load      the LO alone, 32 settled LO cycles at a 20 ps step      lo_drive_uw
 iip3         two RF tones at f_lo + 2 MHz and f_lo + 3 MHz, 1 us     iip3_dbm
              holding 2448 LO cycles, at 20 and 40 mV per tone
-noise        trnoise sources across the loads and switches, four 2 us  nf_dsb_db
-             windows, a gain tone on the 2 MHz bin
+noise        trrandom sources across the loads and switches, four     nf_dsb_db
+             2 us windows, a gain tone on the 2 MHz bin
 ============ ======================================================= =============================
 
 Every bench settles for 550 ns, six times the slowest VB time constant of the sizing model
-(91.5 ns). The bandwidth bench interpolates the -3 dB point on a log frequency axis between the two
+(87.7 ns), rounded up to 50 ns. The bandwidth bench interpolates the -3 dB point on a log frequency axis between the two
 tones that bracket it, and fails when the first tone past f_if is already 3 dB down or no tone is.
 lo_load prints VDD times f_lo times the sum over LOP and LON of half the difference between the
 charge that enters the pin while it rises and while it falls, so the switches' DC current
@@ -266,8 +288,10 @@ the LO at its common mode gives the differential IF noise of every extracted dev
 the transient each switch source follows a quarter of the supply current. The post averages the IF
 noise density over four coherent windows and the six bins from 0.5 to 3.5 MHz beside the gain tone,
 and takes the double-sideband figure against a 50 Ohm differential source at 290 K, as the
-reference thesis refers its noise to the antenna (section 4.3.2). ngspice's trnoise does not repeat
-from run to run under any seed, so the figure scatters by about 0.9 dB between runs.
+reference thesis refers its noise to the antenna (section 4.3.2). The unit sources are trrandom
+Gaussian sources, which repeat under the seed that signoff writes into the deck's header, where
+trnoise did not repeat under any seed. runs/mixer_noise.md gives the repeat runs and the check of one
+source's white level against its .noise density.
 
 cg_loss_db is the schematic gain at the same corner minus the gain just measured. The schematic
 gains are in views/mixer/prelayout.toml, written by ``make prelayout``, which records digests of

@@ -386,3 +386,17 @@ def test_timing_needs_enough_candidates():
     study = {"summary": pd.DataFrame({"tt_gain_db": [7.0, math.nan]})}
     with pytest.raises(sizing.SizingError, match="1 candidates on its grids"):
         sizing.time_transients(study, 2, Path("unused"))
+
+
+# VB settling
+def test_vb_time_constant_of_a_constant_slope():
+    passive = sizing.read_passives(PASSIVES_PRINTED, "test")
+    corner = sizing.sizing_corners()[0]
+    slope = np.full((1, 1, len(sizing.VB_GRID)), 2e-6)
+    model = {"replica_slope": {corner.table: slope}, "passives": {corner.name: passive}}
+    frame = pd.DataFrame({"length_index": [0, 0], "amplitude_index": [0, 0],
+                          "replica_fingers": [2, 4]})
+    coupling = np.array([1e-12, 1e-12])
+    tau = sizing.vb_tau(model, corner, frame, np.array([0.2, 0.2]), coupling)
+    expected = (passive.cmim(sizing.DECOUPLING_SIDE) + 2e-12) / (2 * np.array([2, 4]) * 2e-6)
+    assert tau == pytest.approx(expected)

@@ -1,7 +1,9 @@
 Mixer double-sideband noise figure at the IF from trrandom sources sized by .noise
 * Four 2 us windows follow the settling time, each holding 4896 LO cycles and four IF cycles, so
 * the gain tone at f_if sits on its own bin and the noise is read from the bins around it.
-.param window = {4 / f_if} windows = 4 points = 8000
+* The output step is 500 ps. At 250 ps the transient of the extracted netlist ran for over 30
+* minutes at tt, against about 90 s at 500 ps.
+.param window = {4 / f_if} windows = 4 points = 4000
 .param f_rf = {f_lo + f_if}
 .param noise_step = 4n
 .csparam f_noise = {f_if}

@@ -1022,7 +1022,7 @@ def chart_candidates(summary, chosen, path):
     axes.axhline(TARGETS["offset_mv"], color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("LO drive with wiring, worst binding corner (uW)")
     axes.set_ylabel("offset sigma at tt (mV)")
-    axes.set_title("least offset with gain, bandwidth, current and RF pin met", fontsize=10)
+    axes.set_title("least offset with the other hard targets met", fontsize=10)
     axes.legend(fontsize=8, frameon=False)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -1065,14 +1065,20 @@ def report(study):
         "is on the shared middle diffusion of each unit, so that terminal carries the tables' "
         "drain junction at the LO's own voltage in place of the source junction. To that each "
         f"LO pin adds {LO_WIRING * 1e15:g} fF of wiring, read off the RC extraction of the drawn "
-        "quad, so the LO drive target holds on the extracted block.",
+        "quad of 4 units a switch and scaled with the length of the row, so the LO drive targets "
+        "hold on the extracted block. The VB time constant is the VB node's capacitance, both "
+        "coupling capacitors included, over the replica's d IBIAS / d VB, and every bench "
+        "settles for six of them.",
         "",
         f"The candidate grid has {study['candidates']:,} points: quad L, LO amplitude (the LO "
-        "trough at 0 V), switch layout, replica fingers, IBIAS at 27 C, fixed or PTAT bias, RL "
-        "and load width. The IF capacitor of each candidate is the largest that keeps the IF "
-        f"pole at {BANDWIDTH_MARGIN:g} times the bandwidth target at its worst corner. "
-        f"{study['feasible']:,} candidates meet every target, and the one whose smallest margin "
-        "is largest is chosen.",
+        "trough at 0 V), switch layout, replica fingers, IBIAS at 27 C, the reference's law "
+        f"(fixed, PTAT, or T/R of an rppd of {REFERENCE_RESISTOR['width_um']:g} by "
+        f"{REFERENCE_RESISTOR['length_um']:g} um), the coupling capacitors' width at "
+        f"{COUPLING_LENGTH:g} um length, RL and load width, at {len(corners)} sizing corners. "
+        "The IF capacitor of each candidate is the largest that keeps the IF pole at "
+        f"{BANDWIDTH_MARGIN:g} times the bandwidth target at its worst corner. The LO line is "
+        f"the LO drive at the {BINDING} binding corners at 1.2 V. "
+        f"{study['feasible']:,} candidates meet every target.",
         "",
         "## Trends",
         "",

@@ -28,7 +28,7 @@ Each run averages 24 bins, so its density carries a relative sigma of 20 % (abou
 
 One tt run took 92.6 s of user time and 0.9 s of system time on one core (`/usr/bin/time -v taskset -c 6 ngspice -b run.sp` in a copy of the signoff run folder). That includes the operating point, .noise and the 8.55 us transient with a 150 ps step limit. Against the conversion deck's 40 ps limit, 150 ps moves cg_db by 0.02 dB and idd_ua by 0.3 % at tt. Each `signoff sim` call, with its extraction, took 80 to 95 s of wall time.
 
-The trrandom sources cost no more than the trnoise ones did. On the schematic at tt the two decks took the same 64130 transient time points and 209473 against 209470 Newton iterations (ngspice's `rusage`, added to copies of the decks). Their ngspice runs on one core took 20.4 to 28.6 s of user time with trnoise (four runs) and 23.0 to 26.3 s with trrandom (three runs), since other work on the machine made the times scatter. The extracted tt run with trrandom took 90.8 s of wall time under `signoff sim`, extraction included.
+The trrandom sources cost no more than the trnoise ones did. On the schematic at tt the two decks took the same 64130 transient time points and 209473 against 209470 Newton iterations (ngspice's `rusage`, added to copies of the decks). Their ngspice runs on one core took 20.4 to 28.6 s of user time with trnoise (four runs) and 23.0 to 26.3 s with trrandom (three runs), since other work on the machine made the times scatter. The extracted tt run with trrandom took 90.8 s of wall time under `signoff sim`, extraction included. On the sized block of 0.065 V LO amplitude the extracted run at tt had not finished after 30 minutes with the output step at 250 ps, while at 500 ps (4000 points a window) tt, ss_hot and ff_cold took 85 to 88 s each under `signoff sim` and gave 28.94, 30.26 and 27.36 dB.
 
 ## White level of the sources
 
