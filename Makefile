@@ -14,7 +14,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size sizing-checks model-check datasheet iip3-levels
+	prelayout bench-checks mc size sizing-checks model-check datasheet iip3-levels noise-level
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -109,6 +109,12 @@ mc: views
 iip3-levels: export PDK = ihp-sg13g2
 iip3-levels: views
 	$(PYTHON) -m ninversionsizer.$(BLOCK).iip3_levels
+
+# white level of the noise bench's sources against their .noise sizing, over 38 seeds
+noise-level: export PDK = ihp-sg13g2
+noise-level: views
+	signoff sim signoff/$(BLOCK).toml noise --corner tt --out build/noise_level
+	$(PYTHON) -m ninversionsizer.$(BLOCK).noise_level build/noise_level
 
 # LO drive of the schematic at the typical corner, as sign-off runs the bench
 lo-load: export PDK = ihp-sg13g2

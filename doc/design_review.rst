@@ -175,8 +175,9 @@ from our own reading of the plan and the specification before the second review.
        extracted LO and IF routing first.
      - The sizing's offset target is 3.9 mV (the sizing report, section Targets), and no
        candidate within the LO line and the settling target reaches it (the mixer's design note,
-       section Sizing). OFFSET_NOMINAL The two offset rows of ``signoff run signoff/mixer.toml``
-       stay in signoff/pending with their figures.
+       section Sizing). The matching bench without mismatch on the extracted netlist at tt gives
+       0.018 mV, so the 1.94 mV mean of the 40 samples is not systematic (the mixer's design
+       note, section Results). The two offset rows stay in signoff/pending with their figures.
    * - 15
      - The LO buffer's power row and the offset rows cannot both close on the levers first named,
        because offset squared times LO drive is nearly a constant times the gain squared.
@@ -185,8 +186,9 @@ from our own reading of the plan and the specification before the second review.
        reference, the coupling ratio and the gain target as levers, and a miss is recorded under
        the three-attempts rule.
      - The sizing report's sections Attempts and Levers and its chart of offset against LO drive
-       for each reference law. LO_LINE The offset rows stay open, with the attempts in
-       signoff/pending and the mixer's design note, section Sizing.
+       for each reference law. The sized block takes 25.9 to 27.0 uW at the binding corners in
+       ``signoff run signoff/mixer.toml`` on commit 5f21f1f. The offset rows stay open, with the
+       three attempts in the mixer's design note, section The offset attempts.
    * - 16
      - The LO buffer would be signed off against the lighter schematic load of the mixer.
      - high
@@ -217,11 +219,11 @@ from our own reading of the plan and the specification before the second review.
      - medium
      - The bench takes the charge into each pin, which is minus the integral of the source's
        current, and fails on a figure at or under zero.
-     - The conversion bench prints rf_cin_ff at every corner under sign-off, RF_PIN.
-       tests/test_rf_input.py holds the figure to two kit cap_cmim capacitors (38.30 and
-       54.96 fF) within 2 %, and fails a negative, a zero and a missing figure. ``make
-       bench-checks`` holds the transient figure between .ac runs with the LO frozen at its
-       trough and crest.
+     - The conversion bench prints rf_cin_ff at every corner under sign-off, 73.6 to 76.6 fF on
+       the extracted netlist on commit 5f21f1f. tests/test_rf_input.py holds the figure to two
+       kit cap_cmim capacitors (38.30 and 54.96 fF) within 2 %, and fails a negative, a zero and
+       a missing figure. ``make bench-checks`` holds the transient figure between .ac runs with
+       the LO frozen at its trough and crest.
    * - 21
      - The skew row paired LO crossings in opposite directions, and the beta-multiplier
        reference was written as n UT ln K / R in place of UT ln K / R.

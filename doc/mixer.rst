@@ -212,7 +212,7 @@ writes no empty subcircuit of its own that would shadow mixer.spice. A test netl
 schematic that places it and holds the instance's pins to the subcircuit's order.
 
 The Verilog-A model multiplies the differential RF by the differential LO, scaled so that the gain
-at f_if is the signed-off 6.85 dB at 0.08 V of LO per side, and passes it through one pole. Its IF
+at f_if is the signed-off 6.20 dB at 0.065 V of LO per side, and passes it through one pole. Its IF
 pins are voltages referred to VDD, so the pole does not move with the IF load. It draws the supply
 current through the LO pins, as the switches do, loads each LO pin with the capacitance that the LO
 drive figure implies, and takes the offset and the LO feedthrough as parameters. Its figures are in
@@ -303,39 +303,77 @@ Results
 -------
 
 The sized block on the RC-extracted netlist gave the figures below in ``signoff run
-signoff/mixer.toml`` on commit 9a13966, run on four cores of the development machine. The area is
-78.5 by 92.855 um, which is 7,289 um2.
+signoff/mixer.toml`` on commit 5f21f1f, run on all eight cores of the development machine. The
+area is 78.5 by 90.285 um, which is 7,087 um2.
 
-=============== ======== ======== ========== ========== ========== ==========
-corner          supply   gain     bandwidth  LO at IF   cg_loss    LO drive
-                (uA)     (dB)     (MHz)      (dBc)      (dB)       (uW)
-=============== ======== ======== ========== ========== ========== ==========
-tt              6.47     6.85     13.9       -78.1      0.57       32.1
-ss_hot          7.49     7.03     12.8       -78.5      0.54       32.9
-ff_cold         5.15     6.49     15.1       -77.4      0.60       31.6
-ss_cold         4.68     7.89     12.6       -78.6      0.53       31.9
-ff_hot_1v08     7.93     5.30     15.3       -76.9      0.61       29.4
-ss_hot_low_r    7.59     5.29     15.1       -76.8      0.62       32.9
-ff_cold_high_r  5.11     8.34     12.7       -79.1      0.52       31.6
-tt_1v32         6.84     7.36     13.8       -78.7      0.57       35.3
-ss_hot_1v32     7.92     7.54     12.7       -79.2      0.54       36.2
-ff_cold_1v32    5.44     6.99     15.1       -78.0      0.61       34.8
-limit           10       4        10         -40        +-1        40
-=============== ======== ======== ========== ========== ========== ==========
+=============== ======== ======== ========== ========== ========== ========== ==========
+corner          supply   gain     bandwidth  LO at IF   cg_loss    LO drive   RF pin
+                (uA)     (dB)     (MHz)      (dBc)      (dB)       (uW)       (fF)
+=============== ======== ======== ========== ========== ========== ========== ==========
+tt              6.74     6.20     14.5       -79.7      0.57       26.3       75.1
+ss_hot          7.81     6.24     13.4       -80.0      0.54       27.0       76.2
+ff_cold         5.35     6.01     15.8       -79.1      0.60       25.9       74.0
+ss_cold         4.86     7.43     13.2       -80.3      0.53       26.2       75.0
+ff_hot_1v08     8.25     4.49     16.0       -78.3      0.61       24.1       75.4
+ss_hot_low_r    7.92     4.50     15.9       -78.3      0.62       27.0       73.6
+ff_cold_high_r  5.31     7.86     13.3       -80.8      0.52       25.9       76.6
+tt_1v32         7.12     6.71     14.5       -80.3      0.57       29.0       75.0
+ss_hot_1v32     8.25     6.75     13.4       -80.6      0.54       29.7       76.1
+ff_cold_1v32    5.66     6.52     15.8       -79.7      0.61       28.5       73.9
+limit           10       4        10         -40        +-1        40         100
+=============== ======== ======== ========== ========== ========== ========== ==========
 
 The supply current meets both its 80 uA row and the 10 uA budget row, and the gain, bandwidth,
-nominal feedthrough, gain loss and LO drive rows hold at every corner. Over the 40 Monte Carlo
-samples at tt the worst LO at the IF was -45.0 dBc, which meets its row.
+nominal feedthrough, gain loss, LO drive and RF input rows hold at every corner. The LO drive at
+the three binding corners is 25.9 to 27.0 uW, under the 28 uW that the LO buffer's power row
+leaves for the mixer's pins. Over the 40 Monte Carlo samples at tt the worst LO at the IF was
+-44.8 dBc, which meets its row.
 
-The two offset rows are missed. Over the 40 samples the offset sigma is 5.33 mV against 5 mV, and
-the mean plus and minus three sigma runs from -14.0 to +17.9 mV against +-15 mV. ``make mc
-RUNS=200`` on the same commit gives 5.10 mV and -14.3 to +16.3 mV (runs/mixer_mc.md), and the sizing
-model estimates 4.87 mV. The matching deck run directly in ngspice with the nominal models gives an
-offset of 0.02 mV, so the envelope follows from the sigma and not from a systematic offset. The
-layout before this one gave 5.49 mV over the 40 samples and 4.80 mV over 200, so the figure moves
-with the draw by about as much as the row's margin. Meeting the offset needs more switch area, and
-the next switch layout of the study doubles the width, which the LO drive row cannot afford. Both
-rows stay open in signoff/pending, with the attempts in the sizing report.
+The two offset rows are missed. Over the 40 samples the offset sigma is 5.35 mV against 5 mV, and
+the mean plus and minus three sigma runs from -14.1 to +18.0 mV against +-15 mV. The mean of the
+samples is 1.94 mV. The matching bench on the extracted netlist at tt without mismatch (``signoff
+sim signoff/mixer.toml matching --corner tt --samples 0``) gives an offset of 0.018 mV, so the RC
+extraction's LO and IF routing, coupling capacitances included, sets no systematic offset, and the
+envelope follows from the sigma.
+
+The offset attempts
+~~~~~~~~~~~~~~~~~~~
+
+Three sizings were carried to figures. The offset at tt goes as the gain at tt times the
+switches' threshold sigma, which falls as 1/sqrt(WL), while the LO drive grows nearly as WL. Within
+a fixed LO drive the offset therefore falls only with the gain at tt, and the levers of the plan
+lower that gain for a given gain at the worst corner.
+
+=========================== ============ ============== ============ ===============================
+attempt                     offset sigma envelope        LO drive at  what bounds it
+                            (40 samples) (40 samples)    the binding
+                                                         corners
+=========================== ============ ============== ============ ===============================
+first sizing (dd41020)      5.33 mV      -14.0 to +17.9  31.6 to      the 40 uW LO drive row
+                                         mV              32.9 uW
+levers without the          ATTEMPT2_SIGMA ATTEMPT2_ENV   ATTEMPT2_DRIVE VB settling of 3.1 us in every
+settling target                                                      bench
+this sizing (5f21f1f)       5.35 mV      -14.1 to +18.0  25.9 to      the 28 uW LO line and the
+                                         mV              27.0 uW      550 ns settling
+=========================== ============ ============== ============ ===============================
+
+The second attempt is the study's own choice without the settling target: a T/R reference,
+64 by 16 um coupling capacitors and the 5.12 dB gain target, at 16 um switches, L = 0.5 um and a
+0.065 V LO. Its model offset is 4.10 mV. The coupling capacitors load VB through the gate-bias
+resistors and its replica runs on 0.245 uA, so its VB time constant is about 500 ns and every
+bench must settle for 3.1 us in place of 0.55 us. ATTEMPT2_RUN
+
+The third attempt holds the settling to 550 ns, the time at which the benches fill the mixer's CI
+share of 22 minutes on two cores. That rules out the larger coupling capacitors, and with them the
+T/R law, whose current is lowest at cold with high-resistance passives, where it would slow VB
+further. PTAT comes out best, at a model offset of 4.89 mV, and the block gives 5.35 mV. It meets
+the LO line, which the first sizing missed by 5 uW, at the same offset.
+
+The rows are therefore out of reach within the LO line and the benches' settling time together.
+Closing them needs the coupling capacitors of the second attempt, and with them either benches
+that start VB from the sizing's value, so that they need not settle for six time constants, or a
+larger CI share for the mixer. Both are changes to the plan, proposed for review. The rows stay in
+signoff/pending with these figures.
 
 Where the LO charge goes
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -366,8 +404,9 @@ total                 16.3        18.9        6.55       6.24
 
 With the antiphase pair counted twice, the wiring fell from about 21 fF to about 7 fF a pin. Most
 of what is left towards the IF, the gates and IBIAS is the PCell's own Metal1 beside its poly, so
-routing cannot remove it. The sizing model adds 7 fF to each LO pin, and at ss_hot_1v32 it gives
-35.6 uW against the 36.2 uW of the extracted block.
+routing cannot remove it. The sizing model adds 7 fF to each LO pin of this quad. For the sizing of commit 5f21f1f it
+gives 29.3 uW at ss_hot_1v32 against the 29.7 uW of the extracted block, and 26.6 uW at ss_hot
+against 27.0 uW.
 
 Faults
 ------

@@ -36,7 +36,7 @@ def figures_file(tmp_path, text=GOOD):
 
 def test_committed_figures_load():
     figures = veriloga.load_figures()
-    assert "2042a76" in figures["run"] and figures["offset_samples"] == 40
+    assert "5f21f1f" in figures["run"] and figures["offset_samples"] == 40
 
 
 @pytest.mark.parametrize("bandwidth", [11e6, 13.8681e6, 16e6])

@@ -18,7 +18,7 @@ The device tables of sg13_lv_nmos and sg13_lv_pmos are built by `make tables` in
 
 `make size` sizes the mixer from the tables. It writes `designs/mixer/sizing.toml`, which the views and every bench read, and its report `runs/mixer_sizing.md`; `make sizing-checks` holds the sizing model against simulation in `runs/mixer_sizing_checks.md`.
 
-The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prelayout` writes the schematic gain that the extracted gain is compared with, `make bench-checks` holds the bench figures against hand calculations and second simulations, `make mc RUNS=N` runs the matching bench for N Monte Carlo samples (200 by default), and `make iip3-levels` measures IIP3 again from a second pair of levels. The last three run outside CI.
+The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prelayout` writes the schematic gain that the extracted gain is compared with, `make bench-checks` holds the bench figures against hand calculations and second simulations, `make mc RUNS=N` runs the matching bench for N Monte Carlo samples (200 by default), `make iip3-levels` measures IIP3 again from a second pair of levels, and `make noise-level` holds the white level of the noise bench's sources against their .noise sizing over 38 seeds. The last four run outside CI.
 
 The committed small views are in `views/mixer/`. `make datasheet` builds `build/mixer/datasheet.rst` from the last sign-off run, and `make test` builds it after sign-off. `make model-check` compiles the Verilog-A model with openvaf, runs it in the conversion and bandwidth benches at tt and compares it with the extracted block's figures of the last sign-off run.
 
