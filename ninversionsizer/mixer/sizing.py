@@ -573,7 +573,6 @@ def evaluate(model, corner, frame, if_side, matching=False):
         "pin_ff": charge / (2 * amplitude) * 1e15,
         "rf_pin_ff": coupling * gate / (coupling + gate) * 1e15,
         "settle_ns": 6 * vb_tau(model, corner, frame, vb, coupling) * 1e9,
-        "ibias_ua_corner": reference * 1e6,
     })
     figures.loc[bad] = np.nan
 
