@@ -351,8 +351,8 @@ attempt                     offset sigma envelope        LO drive at  what bound
 =========================== ============ ============== ============ ===============================
 first sizing (dd41020)      5.33 mV      -14.0 to +17.9  31.6 to      the 40 uW LO drive row
                                          mV              32.9 uW
-levers without the          ATTEMPT2_SIGMA ATTEMPT2_ENV   ATTEMPT2_DRIVE VB settling of 3.1 us in every
-settling target                                                      bench
+levers without the          4.18 mV      -11.5 to +13.6  26.3 uW at   VB settling of 3.1 us in every
+settling target (ceb060a)                mV              ss_hot       bench
 this sizing (5f21f1f)       5.35 mV      -14.1 to +18.0  25.9 to      the 28 uW LO line and the
                                          mV              27.0 uW      550 ns settling
 =========================== ============ ============== ============ ===============================
@@ -361,7 +361,13 @@ The second attempt is the study's own choice without the settling target: a T/R 
 64 by 16 um coupling capacitors and the 5.12 dB gain target, at 16 um switches, L = 0.5 um and a
 0.065 V LO. Its model offset is 4.10 mV. The coupling capacitors load VB through the gate-bias
 resistors and its replica runs on 0.245 uA, so its VB time constant is about 500 ns and every
-bench must settle for 3.1 us in place of 0.55 us. ATTEMPT2_RUN
+bench must settle for 3.1 us in place of 0.55 us. Its LO drive on the extracted netlist
+(``signoff sim signoff/mixer.toml lo_load --corner ss_hot`` on that sizing) is 26.3 uW at ss_hot,
+and its gain is 5.06 dB at ss_hot_low_r and 5.33 dB at ff_hot_1v08 (the conversion bench, the
+same way). The lo_load runs at tt and ff_cold did not finish within signoff's 30-minute limit of
+a run, so the drive at those two corners is not known. Scaled from the benches' run times in the
+two-core CI run of e254124, the mixer's sign-off would take about 75 to 80 minutes on two cores
+with this sizing, an estimate that was not run.
 
 The third attempt holds the settling to 550 ns, the time at which the benches fill the mixer's CI
 share of 22 minutes on two cores. That rules out the larger coupling capacitors, and with them the
