@@ -82,7 +82,7 @@ model-check: $(BUILD)/$(BLOCK).osdi
 datasheet: build/signoff/$(BLOCK)/report.json | $(STAMP)
 	$(PYTHON) -m ninversionsizer.$(BLOCK).datasheet
 
-# schematic gain that cg_loss is taken against
+# schematic gain that the extracted gain is taken against
 prelayout: export PDK = ihp-sg13g2
 prelayout: views
 	$(PYTHON) -m ninversionsizer.$(BLOCK).prelayout
@@ -97,8 +97,12 @@ $(EXTRACTED): export PDK = ihp-sg13g2
 $(EXTRACTED): $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).spice
 	signoff extract signoff/$(BLOCK).toml $(BLOCK)
 
+# The LNA's checks run on the schematic alone
+CHECKED_mixer = views $(EXTRACTED)
+CHECKED_lna = views
+
 bench-checks: export PDK = ihp-sg13g2
-bench-checks: views $(EXTRACTED) | $(STAMP)
+bench-checks: $(CHECKED_$(BLOCK)) | $(STAMP)
 	$(PYTHON) -m ninversionsizer.$(BLOCK).bench_checks
 
 mc: export PDK = ihp-sg13g2
