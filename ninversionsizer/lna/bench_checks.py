@@ -161,7 +161,7 @@ def bench_runs(folder):
     """The ac and noise benches as signoff runs them, on the schematic at tt."""
     out = Path(folder) / "signoff"
     command = ["signoff", "sim", CONFIG, "ac", "noise", "--corner", CORNER, "--schematic",
-               "--samples", "0", "-j", str(WORKERS), "--out", str(out)]
+               "--samples", "0", "-j", str(WORKERS), "--out", os.path.relpath(out, kit.ROOT)]
     shutil.rmtree(out, ignore_errors=True)
     env = dict(os.environ, **{post.PRELAYOUT_RUN: "1"})
     started = time.perf_counter()
