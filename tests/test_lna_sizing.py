@@ -76,7 +76,7 @@ def test_worst_takes_each_figure_from_its_own_corner(order):
 
 
 @pytest.mark.parametrize("field, value", [("k_min", 1.049), ("b1_min", 0.019),
-                                          ("s11_db", -10.49), ("idd_ua", 40.01)])
+                                          ("s11_db", -10.19), ("idd_ua", 40.01)])
 def test_feasible_just_past_each_target(field, value):
     row = figures(15.0, -11.0)
     assert sizing.feasible(row)
@@ -115,12 +115,6 @@ def test_rppd_segments_hold_the_resistance():
     assert length <= sizing.RPPD_SEGMENT_MAX
     total = segments * length / sizing.RPPD_WIDTH * sizing.RPPD_SHEET_OHMS
     assert total == pytest.approx(100e3, rel=0.01)
-
-
-def test_reference_finger_stays_on_the_fine_step():
-    width = sizing.reference_finger(10, 37.0)
-    assert 0.3 <= width <= 2.0
-    assert abs(width / sizing.FINE_STEP - round(width / sizing.FINE_STEP)) < 1e-9
 
 
 def test_run_fails_on_a_garbled_deck(tmp_path):

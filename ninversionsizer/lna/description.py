@@ -55,13 +55,14 @@ def block(sizing=None):
         split = sizing["gate_split"]
         match = sizing["match"]
         gate_bias = sizing["gate_bias"]
+        degeneration = sizing["degeneration"]
         reference = sizing["reference"]
         devices = []
 
         # core: the two transconductors share one current
         devices.append(Mos("MN", "OUT", "IN", "VSS", "VSS", TABLE_FINGER, nmos["length_um"],
                            nmos["fingers"], group="nmos"))
-        devices.append(Mos("MP", "OUT", "GP", "VDD", "VDD", TABLE_FINGER, pmos["length_um"],
+        devices.append(Mos("MP", "OUT", "GP", "SP", "VDD", TABLE_FINGER, pmos["length_um"],
                            pmos["fingers"], group="pmos", kind="sg13_lv_pmos"))
         devices.append(Resistor("RF", "OUT", "IN", feedback["width_um"],
                                 feedback["segment_length_um"], feedback["segments"],
@@ -70,6 +71,13 @@ def block(sizing=None):
                                  group="gate_split"))
         devices.append(Capacitor("CM2", "RFIN", "IN", match["width_um"], match["length_um"],
                                  group="match"))
+
+        # PMOS source degeneration against mirror mismatch, bypassed at RF
+        devices.append(Resistor("RSP", "VDD", "SP", degeneration["width_um"],
+                                degeneration["segment_length_um"], degeneration["segments"],
+                                group="degeneration"))
+        devices.append(Capacitor("CSP", "SP", "VDD", degeneration["capacitor_side_um"],
+                                 degeneration["capacitor_side_um"], group="degeneration"))
 
         # output damping leg
         if "damping" in sizing:
@@ -96,11 +104,15 @@ def block(sizing=None):
         devices.append(Resistor("RS", "RS", "VSS", reference["resistor_width_um"],
                                 reference["resistor_segment_length_um"],
                                 reference["resistor_segments"], group="reference"))
-        # A narrow finger sets the mirror ratio to the core's 2 um fingers
-        for name, drain in (("MB3", "NB"), ("MB4", "VBP")):
-            devices.append(Mos(name, drain, "VBP", "VDD", "VDD", reference["pmos_finger_width_um"],
-                               pmos["length_um"], 1, group="pmos", kind="sg13_lv_pmos",
+        # reference PMOS at the core's L, degenerated in the core's ratio
+        for name, drain, source in (("MB3", "NB", "S3"), ("MB4", "VBP", "S4")):
+            devices.append(Mos(name, drain, "VBP", source, "VDD",
+                               reference["pmos_finger_width_um"], pmos["length_um"],
+                               reference["pmos_fingers"], group="pmos", kind="sg13_lv_pmos",
                                sized=False))
+            devices.append(Resistor(f"R{source}", "VDD", source, reference["resistor_width_um"],
+                                    reference["mirror_segment_length_um"],
+                                    reference["mirror_segments"], group="reference"))
         devices.append(Capacitor("CB", "VBP", "VDD", reference["decoupling_side_um"],
                                  reference["decoupling_side_um"], group="reference"))
 
