@@ -55,8 +55,8 @@ def test_iip3_levels_and_window():
     values = parameters("iip3")
     low = engineering(values["tone_amp"])
     high = engineering(re.search(r"alterparam tone_amp = (\S+)", text("iip3")).group(1))
-    assert post.available_dbm(low) == pytest.approx(-40.0, abs=0.01)
-    assert post.available_dbm(high) == pytest.approx(-34.0, abs=0.01)
+    assert post.available_dbm(low) == pytest.approx(-50.0, abs=0.01)
+    assert post.available_dbm(high) == pytest.approx(-44.0, abs=0.01)
     window, points = engineering(values["window"]), int(values["points"])
     for frequency in (2.45e9, 2.45e9 + post.TONE_SPACING, post.TONE_SPACING):
         assert frequency * window == pytest.approx(round(frequency * window), abs=1e-6)

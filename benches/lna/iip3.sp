@@ -1,10 +1,11 @@
 LNA input third-order intercept from two tones at two levels
 * Tones at f_rf and f_rf + 1 MHz put whole cycles of both tones and of their difference in the
 * 1 us window, IM3 at f_rf - 1 MHz and f_rf + 2 MHz. tone_amp is the open-circuit peak of each
-* tone, -40 dBm available from 50 Ohm in the first run and -34 dBm in the second, and the level
-* node carries it into the data of each run.
-.param window = 1u points = 16384 settle = 200n
-.param tone_amp = 6.3246m
+* tone, -50 dBm available from 50 Ohm in the first run and -44 dBm in the second, and the level
+* node carries it into the data of each run. RB and CG hold the PMOS gate bias with a 0.2 us
+* time constant, so the window starts after 1 us.
+.param window = 1u points = 16384 settle = 1u
+.param tone_amp = 2.0m
 .param r_cmatch1 = {1 / (6.283185307179586 * f_rf * c_match1 * q_cap)}
 .param r_lmatch = {6.283185307179586 * f_rf * l_match / q_match}
 .param r_lbond = {6.283185307179586 * f_rf * l_bond / q_bond}
@@ -36,7 +37,7 @@ set wr_vecnames
 run
 linearize v(out) v(level)
 wrdata iip3_low.dat v(out) v(level)
-alterparam tone_amp = 12.619m
+alterparam tone_amp = 3.9905m
 reset
 run
 linearize v(out) v(level)

@@ -1,0 +1,122 @@
+LNA
+===
+
+The LNA is the current-reuse stage of the FD-SOI receiver front-end thesis (section 3.2) moved to
+SG13G2 at 1.2 V. An NMOS (MN) and a PMOS (MP) transconductor are stacked between the supplies and
+share one current, so both gm's amplify the RF for one bias current. Their drains form OUT. The
+RF reaches the NMOS gate (node IN) through the on-chip series capacitor Cmatch2 (CM2), and the PMOS
+gate (GP) through the gate-split capacitor CG. The feedback rppd RF from OUT to IN sets the DC
+level of IN at that of OUT, so the NMOS is a diode at DC and takes whatever current the PMOS
+delivers. SG13G2's NMOS sits in the substrate and has no forward body bias, so the bias goes
+through the gates.
+
+The PMOS's current comes from a mirror. A beta multiplier (MB1, eight units of MB2 and the
+reference rppd RS) sets a current of about UT ln 8 / RS in MB3 and MB4, and MP mirrors the diode
+MB4 through the 100 kOhm rppd RB. MP's source sits on RSP, bypassed at RF by CSP, and MB3 and MB4
+sit on rppds in the same ratio. That drop halves the effect of the mirror's threshold mismatch on
+the current: a narrow undegenerated mirror gave a current sigma of 16 % over 20 samples, this one
+3.5 to 4.6 %. Two long NMOS diodes in series from VBP to NB (MS1, MS2) start the loop. They
+conduct while the loop is off, when VBP is near VDD and NB near 0 V, and are off once it runs,
+because VBP minus NB (about 0.45 V) is under two thresholds.
+
+The gate-drain capacitance of the stage pulls Rollett's K under 1 between 1 and 3 GHz. The damping
+leg RD and CD from OUT to ground, and the low value of RF, hold K above 1 at the cost of gain and
+noise. The review's finding 22 found the same with its own design, and no loss that acts only
+outside the band can help, because K dips inside it.
+
+The matching network is off chip. It is the Reversed-Pad L-section of the thesis's Figure 3.12d:
+a shunt capacitor at the 50 Ohm side, a series inductor, then the 3 nH bond wire and the 250 fF
+pad. These are bench elements with the locked Q values, and their values come from
+designs/lna/sizing.toml, never retyped.
+
+Every size comes from designs/lna/sizing.toml, which ``make size BLOCK=lna`` writes, and the
+views and benches read it.
+
+Pins
+----
+
+======= ========= ============================================================================
+pin     direction function
+======= ========= ============================================================================
+RFIN    in        RF input from the pad, AC coupled inside through Cmatch2
+OUT     out       RF output at the shared drains, about 0.45 V DC, to be AC coupled by the load
+VDD     supply    1.2 V
+VSS     supply    ground, substrate and ptap ring tie
+======= ========= ============================================================================
+
+The block needs no bias pin. The network's shunt capacitor and series inductor are given by the
+sizing's [network] table (1.8929 pF and 12.5033 nH in the sizing of this release).
+
+Devices
+-------
+
+Connections are given as drain, gate and source for a transistor, and as the two ends for a
+resistor or capacitor. Resistors are rppd of 0.5 um width, and their values are nominal at
+260 Ohm a square.
+
+=========== ============= ===================== ================================== ============
+device      kind          connections           size                               group
+=========== ============= ===================== ================================== ============
+MN          sg13_lv_nmos  OUT, IN, VSS          9 x 2 um, L 0.13 um                nmos
+MP          sg13_lv_pmos  OUT, GP, SP           18 x 2 um, L 0.13 um               pmos
+RF          rppd          OUT, IN               14.425 um, 7.5 kOhm                feedback
+CG          cap_cmim      IN, GP                36 x 36 um                         gate_split
+CM2         cap_cmim      RFIN, IN              30 x 30 um (Cmatch2)               match
+RD, CD      rppd,         OUT, DMP and DMP, VSS 7.69 um (4 kOhm), 24 x 24 um       damping
+            cap_cmim
+RSP, CSP    rppd,         VDD, SP               7.69 um (4 kOhm), 30 x 30 um       degeneration
+            cap_cmim
+RB          rppd          VBP, GP               5 x 38.46 um, 100 kOhm             gate_bias
+MB1         sg13_lv_nmos  NB, NB, VSS           2 x 2 um, L 1 um                   nmos
+MB2_1 to 8  sg13_lv_nmos  VBP, NB, RS           2 x 2 um, L 1 um, each             nmos
+RS          rppd          RS, VSS               3 x 29.69 um, 46.3 kOhm            reference
+MB3, MB4    sg13_lv_pmos  NB or VBP, VBP, S3    1 x 2 um, L 0.13 um                pmos
+                          or S4
+RS3, RS4    rppd          VDD, S3 or S4         4 x 34.615 um, 72 kOhm             reference
+CB          cap_cmim      VBP, VDD              24 x 24 um                         reference
+MS1, MS2    sg13_lv_nmos  VBP, VBP, SX and SX,  0.3 um, L 4 um                     nmos
+                          SX, NB
+=========== ============= ===================== ================================== ============
+
+Sizing
+------
+
+``make size BLOCK=lna`` (python -m ninversionsizer.lna.sizing) looks up both devices in the gm/ID
+tables at ss and 85 C, where the gain is decided, for a core current of about 32 uA. For each L
+and inversion coefficient the tables give the number of 2 um fingers, gm/ID and fT. Every pair of
+NMOS and PMOS candidates is then built as the whole block, bias included, with each feedback and
+damping resistor. For each, ngspice gives the block's two-port from 0.1 to 10 GHz at the three
+corners with cload on OUT, the reference rppd is set so that the worst corner draws 37.5 uA, and
+the off-chip network is solved from the block's input impedance at f_rf and cascaded in numpy. The
+candidates that hold K of at least 1.05, B1 of at least 0.02 and S11 of at most -10.2 dB at every
+corner are ranked by their worst-corner gain. The report, runs/lna_sizing.md, gives the tables'
+figures, the best candidates with their noise figures, the chosen point and the finding-9 case of
+the review at 29 uA.
+
+The supply target of 37.5 uA sits under the 40 uA row by the spread of the 20 Monte Carlo samples
+(3.5 to 4.6 % sigma), so that the supply_current_mismatch row holds in every sample.
+
+Benches
+-------
+
+The benches are in benches/lna/. Each builds the same network: the 50 Ohm source, the shunt
+capacitor c_match1 with its series resistance at Q 76, the series inductor l_match at Q 400, the
+bond wire at Q 30 and the pad, with cload on OUT. Each inductor's and capacitor's loss is a series
+resistance fixed at f_rf.
+
+=========== ===================================================================================
+bench       figures
+=========== ===================================================================================
+ac          idd_ua at the operating point; s11_db, the largest S11 at the board over f_low to
+            f_high, with OUT loaded by cload only; gain_db, v(out) over half the source's
+            open-circuit voltage at f_rf; k_min and b1_min, the least Rollett K and B1 from 0.1 to
+            10 GHz with 50 Ohm ports, from two .ac runs; gain_loss_db, the schematic gain of
+            views/lna/prelayout.toml (``make prelayout BLOCK=lna``) minus the run's
+noise       nf_db at f_rf from .noise, the source resistor noiseless and its noise added at 290 K
+iip3        two tones at f_rf and f_rf + 1 MHz in a 1 us window at -40 and -34 dBm available, IM3
+            extrapolated, slopes held to 1 and 3 within 10 % (a stretch row)
+=========== ===================================================================================
+
+``make bench-checks BLOCK=lna`` compares S11, gain, K and B1 with a scikit-rf cascade of the
+network and the block's own S-parameters, and the noise figure with Friis's formula over the
+network's loss and the block's .noise. Its report is runs/lna_bench_checks.md.
