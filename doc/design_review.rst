@@ -7,7 +7,7 @@ showed it, the change we made and the test or run that covers it in this reposit
 whose part is not built yet says so, and its part stays open in signoff/pending.
 
 Findings 1 to 8 come from the first review, 9 to 13 from the second and 14 to 21 from the
-third. Findings P1 and P2 came
+third. Finding 22 came from a schematic LNA made apart from the project as a reference. Findings P1 and P2 came
 from our own reading of the plan and the specification before the second review.
 
 .. list-table::
@@ -103,7 +103,9 @@ from our own reading of the plan and the specification before the second review.
      - high
      - The LNA gets 40 uA (48 uW) of the front end, the mixer's LO drive row is 40 uW, and the
        off-chip parts take the Q of the thesis's parts.
-     - Not built yet (planned:lna:block). The mixer's LO drive row is in signoff/mixer.limits.toml.
+     - The LNA sizing report (runs/lna_sizing.md, section At 30 uA) runs the chosen LNA with its
+       reference set for 29 uA: 11.10 dB at ss_hot against 12.57 dB at the 37.5 uA target, so the
+       40 uA share stands. The mixer's LO drive row is in signoff/mixer.limits.toml.
    * - 10
      - The replica's least VDS is VB minus the LO crest, which falls under the tables' first point
        of 0.05 V and turns negative, so the model would stop at the amplitude floor it is meant
@@ -235,3 +237,17 @@ from our own reading of the plan and the specification before the second review.
        fixed K; tests/test_spice.py holds it to ibias times T/300.15 times the resistance ratio
        at tt, hot, cold and both resistor corners. The transistor-level reference comes with the
        tile (planned:tile:bias_reference).
+   * - 22
+     - The LNA's gain and noise rows are at risk once K, B1 and a real bias are held at every
+       corner. The reference design reached 12.6 dB of gain and 5.1 dB of noise figure at ss_hot
+       with a plain mirror, and 14.05 dB and 4.52 dB with a beta multiplier, while its damping for
+       K cost noise.
+     - high
+     - The LNA holds its current with a beta multiplier, and the sizing holds K, B1 and S11 at
+       every corner while it ranks candidates by gain. A noise or gain row it cannot close is
+       recorded with three attempts.
+     - runs/lna_sizing.md and the LNA's ac and noise benches at every corner. The gain and noise
+       rows are missed (12.57 dB and 5.11 dB at ss_hot on the schematic) and stand in
+       signoff/pending with their attempts. Holding the supply row in every Monte Carlo sample
+       needed a degenerated mirror that gives part of the current to the reference, which costs
+       about 0.5 dB against the first bias.
