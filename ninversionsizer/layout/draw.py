@@ -12,6 +12,10 @@ PAD = {"Metal1": 310, "Metal2": 380, "Metal3": 380, "Metal4": 380, "Metal5": 380
        "TopMetal1": 1640}
 TOP_VIA_LANDING = 620
 
+# Metal2 stub from a via landing to a Metal3 track
+STUB_WIDTH = 200
+STUB_END = 145
+
 
 def nm(value_um):
     value = int(round(value_um * 1000))
@@ -73,6 +77,21 @@ class Canvas:
             return self.box(metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half,
                             y1 - half + width, cell)
         raise ValueError("a wire runs along one axis")
+
+    def vertical(self, metal, x, y1, y2, width, cell=None):
+        return self.box(metal, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2), cell)
+
+    def horizontal(self, metal, x1, x2, y, width, cell=None):
+        """Wire along x whose ends reach half its width past both points."""
+        return self.box(metal, min(x1, x2) - width // 2, y - width // 2, max(x1, x2) + width // 2,
+                        y + width // 2, cell)
+
+    def stub(self, x, y_from, y_to, cell=None):
+        """Metal2 from a landing at y_from to a Via2 at y_to."""
+        direction = 1 if y_to > y_from else -1
+        self.box("Metal2", x - STUB_WIDTH // 2, y_from, x + STUB_WIDTH // 2,
+                 y_to + direction * STUB_END, cell)
+        self.centred("Via2", x, y_to, VIA_SIZE["Via2"], VIA_SIZE["Via2"], cell)
 
     def pcell(self, name, parameters):
         cell = self.layout.create_cell(name, "SG13_dev", parameters)

@@ -5,10 +5,12 @@ import pya
 from .draw import nm, shapes_of
 
 TERMINAL_OFFSET = 280
+LINK_HALF = 150
 RING_CONTACT_PITCH = 400
 CONTACT = 160
 PSD_GROWTH = 100
 TAP_HALF = 400
+WELL_ENCLOSURE = 400
 
 
 def rppd_cell(canvas, name, width, length):
@@ -21,6 +23,24 @@ def rppd_cell(canvas, name, width, length):
     centre = body_width // 2
     terminals = ((centre, -TERMINAL_OFFSET), (centre, body_length + TERMINAL_OFFSET))
     return cell, terminals
+
+
+def resistor_row(canvas, names, width, length, lefts, bottom, cell=None):
+    """Series rppd segments NAMES at the left edges given, bodies up from bottom, in chain order.
+
+    Neighbours are joined on Metal1, the first two over the top; returns the free terminals of
+    the first and the last segment.
+    """
+    ends = []
+    for name, left in zip(names, lefts):
+        segment, terminals = rppd_cell(canvas, name, width, length)
+        canvas.place(segment, left, bottom, parent=cell)
+        ends.append([(left + x, bottom + y) for x, y in terminals])
+    for index in range(len(ends) - 1):
+        end = 1 - index % 2
+        (x1, y), (x2, _) = ends[index][end], ends[index + 1][end]
+        canvas.box("Metal1", x1, y - LINK_HALF, x2, y + LINK_HALF, cell)
+    return ends[0][0], ends[-1][len(ends) % 2]
 
 
 def cmim_cell(canvas, name, width, length):
@@ -45,13 +65,20 @@ def ring_sides(x1, y1, x2, y2, width):
     ]
 
 
-def guard_ring(canvas, x1, y1, x2, y2, width, cell=None):
-    """Closed ptap ring of diffusion, contacts and Metal1 around the inner box."""
+def guard_ring(canvas, x1, y1, x2, y2, width, cell=None, well=False):
+    """Closed tap ring of diffusion, contacts and Metal1 around the inner box.
+
+    A ptap ring, or with well an ntap ring in one n-well that covers the ring and all inside it.
+    """
     for left, bottom, right, top in ring_sides(x1, y1, x2, y2, width):
         canvas.box("Activ", left, bottom, right, top, cell)
         canvas.box("Metal1", left, bottom, right, top, cell)
-        canvas.box("pSD", left - PSD_GROWTH, bottom - PSD_GROWTH, right + PSD_GROWTH,
-                   top + PSD_GROWTH, cell)
+        if not well:
+            canvas.box("pSD", left - PSD_GROWTH, bottom - PSD_GROWTH, right + PSD_GROWTH,
+                       top + PSD_GROWTH, cell)
+    if well:
+        outer = width + WELL_ENCLOSURE
+        canvas.box("NWell", x1 - outer, y1 - outer, x2 + outer, y2 + outer, cell)
 
     # contacts along the centre line
     half = width // 2

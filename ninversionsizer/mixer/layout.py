@@ -16,7 +16,6 @@ from ninversionsizer.layout.draw import GRID, Canvas, nm  # noqa: E402
 UNIT_GAP = 640
 TRACK_PITCH = 600
 TRACK_WIDTH = 300
-STUB_WIDTH = 200
 VIA = 190
 VIA_END = 145
 # Both rows turn their drains, the LO, to the channel between them, and their gates and sources
@@ -107,12 +106,6 @@ class Mixer:
         low, high = self.tracks.get(key, (x, x))
         self.tracks[key] = (min(low, x), max(high, x))
 
-    def stub(self, x, y_from, y_to):
-        direction = 1 if y_to > y_from else -1
-        self.canvas.box("Metal2", x - STUB_WIDTH // 2, y_from, x + STUB_WIDTH // 2,
-                        y_to + direction * VIA_END)
-        self.canvas.centred("Via2", x, y_to, VIA, VIA)
-
     def quad(self):
         canvas = self.canvas
         rows = quad_rows(self.block)
@@ -158,7 +151,7 @@ class Mixer:
         for points, net in ((ports.gate, device.gate), ([ports.source], device.source)):
             for point in points:
                 placed = transform * pya.Point(*point)
-                self.stub(placed.x, placed.y, self.outer_track_y(net, row))
+                self.canvas.stub(placed.x, placed.y, self.outer_track_y(net, row))
                 self.reach((net, row), placed.x)
 
     def lo_drains(self, drains, pitch):
@@ -272,12 +265,12 @@ class Mixer:
         # gate and bias joins of the two rows, outside the ring
         for net, x in (("GP", -self.gate_join), ("GN", self.gate_join)):
             top = max(self.outer_track_y(net, 0), CAP_PLATE_TM_Y)
-            self.vertical("Metal4", x, self.outer_track_y(net, 1), top, JOIN_WIDTH)
+            self.canvas.vertical("Metal4", x, self.outer_track_y(net, 1), top, JOIN_WIDTH)
             for row in (0, 1):
                 canvas.via(x, self.outer_track_y(net, row), "Metal3", "Metal4")
         for x in (-self.bias_join, self.bias_join):
             low, high = self.outer_track_y("IBIAS", 1), self.outer_track_y("IBIAS", 0)
-            self.vertical("Metal4", x, low, high, JOIN_WIDTH)
+            self.canvas.vertical("Metal4", x, low, high, JOIN_WIDTH)
             for row in (0, 1):
                 canvas.via(x, self.outer_track_y("IBIAS", row), "Metal3", "Metal4")
 
@@ -289,21 +282,14 @@ class Mixer:
             x = side * self.riser
             outer = side * self.if_side
             end = self.pin_top if straight else self.turn_y
-            self.vertical("Metal4", x, self.outer_track_y(net, 1), end, RISER_WIDTH)
+            self.canvas.vertical("Metal4", x, self.outer_track_y(net, 1), end, RISER_WIDTH)
             for row in (0, 1):
                 canvas.via(x, self.outer_track_y(net, row), "Metal3", "Metal4")
             if not straight:
-                self.horizontal("Metal4", x, outer, self.turn_y, RISER_WIDTH)
-                self.vertical("Metal4", outer, self.turn_y, self.pin_top, RISER_WIDTH)
+                self.canvas.horizontal("Metal4", x, outer, self.turn_y, RISER_WIDTH)
+                self.canvas.vertical("Metal4", outer, self.turn_y, self.pin_top, RISER_WIDTH)
             canvas.pin("Metal4", net, outer - RISER_WIDTH // 2, self.pin_top - PIN_LENGTH,
                        outer + RISER_WIDTH // 2, self.pin_top)
-
-    def vertical(self, metal, x, y1, y2, width):
-        self.canvas.box(metal, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2))
-
-    def horizontal(self, metal, x1, x2, y, width):
-        self.canvas.box(metal, min(x1, x2) - width // 2, y - width // 2, max(x1, x2) + width // 2,
-                        y + width // 2)
 
     # IF capacitor
     def if_capacitors(self):
@@ -337,13 +323,13 @@ class Mixer:
             cross = side * self.cross_riser
             tab_y = self.turn_y + TAB_GAP
             track = self.outer_track_y(far, 0)
-            self.vertical("Metal4", cross, track, tab_y, JOIN_WIDTH)
+            self.canvas.vertical("Metal4", cross, track, tab_y, JOIN_WIDTH)
             canvas.via(cross, track, "Metal3", "Metal4")
             canvas.via(cross, tab_y, "Metal4", "Metal5")
             low, high = sorted((inner, outer))
             tab_x = min(max(cross, low + PLATE_OVERLAP), high - PLATE_OVERLAP)
-            self.horizontal("Metal5", cross, tab_x, tab_y, SIDE_PIN)
-            self.vertical("Metal5", tab_x, tab_y, bottom, SIDE_PIN)
+            self.canvas.horizontal("Metal5", cross, tab_x, tab_y, SIDE_PIN)
+            self.canvas.vertical("Metal5", tab_x, tab_y, bottom, SIDE_PIN)
 
     # loads
     def loads(self):
@@ -375,7 +361,7 @@ class Mixer:
             points = [ends[segment.name][end], ends[following.name][end]]
             for x, y in points:
                 canvas.via(x, y, "Metal1", "Metal2")
-                self.stub(x, y, level)
+                self.canvas.stub(x, y, level)
             left, right = sorted(x for x, _ in points)
             canvas.box("Metal3", left - TRACK_WIDTH // 2, level - TRACK_WIDTH // 2,
                        right + TRACK_WIDTH // 2, level + TRACK_WIDTH // 2)
@@ -386,8 +372,8 @@ class Mixer:
         for x, y in points:
             canvas.via(x, y, "Metal1", "Metal4")
         y = points[0][1]
-        self.horizontal("Metal4", points[0][0], points[1][0], y, JOIN_WIDTH)
-        self.vertical("Metal4", 0, y, self.pin_top, JOIN_WIDTH)
+        self.canvas.horizontal("Metal4", points[0][0], points[1][0], y, JOIN_WIDTH)
+        self.canvas.vertical("Metal4", 0, y, self.pin_top, JOIN_WIDTH)
         canvas.pin("Metal4", "VDD", -JOIN_WIDTH // 2, self.pin_top - PIN_LENGTH, JOIN_WIDTH // 2,
                    self.pin_top)
 
@@ -398,7 +384,7 @@ class Mixer:
             side = -1 if segment.load == "RLP" else 1
             x, y = ends[segment.name][segment.if_end]
             canvas.via(x, y, "Metal1", "Metal4")
-            self.horizontal("Metal4", x, side * self.if_side, y, RISER_WIDTH)
+            self.canvas.horizontal("Metal4", x, side * self.if_side, y, RISER_WIDTH)
 
         # dummy segments tied to a substrate tap each
         for name, side in (("DUMMY_loads_left", -1), ("DUMMY_loads_right", 1)):
@@ -407,7 +393,7 @@ class Mixer:
             tap_y = y_low - TAP_DROP
             for y in (y_low, y_high):
                 canvas.box("Metal1", min(x, bar) - 150, y - 150, max(x, bar) + 150, y + 150)
-            self.vertical("Metal1", bar, tap_y, y_high + 150, 300)
+            self.canvas.vertical("Metal1", bar, tap_y, y_high + 150, 300)
             passive.tap(canvas, bar, tap_y)
 
     def load_extent(self):
@@ -440,7 +426,7 @@ class Mixer:
             for point, net in ((ends[-1]["bottom"], "IBIAS"), (ends[0]["bottom"], gate)):
                 x, y = point
                 canvas.via(x, y, "Metal1", "Metal2")
-                self.stub(x, y, self.outer_track_y(net, 1))
+                self.canvas.stub(x, y, self.outer_track_y(net, 1))
 
     # coupling and decoupling
     def coupling(self):
@@ -473,7 +459,7 @@ class Mixer:
         # bias node from row A's track onto the top plate
         landing = self.ring_extent[1] + LANDING_DROP
         track = self.outer_track_y("IBIAS", 0)
-        self.vertical("Metal4", 0, track, landing, JOIN_WIDTH)
+        self.canvas.vertical("Metal4", 0, track, landing, JOIN_WIDTH)
         canvas.via(0, track, "Metal3", "Metal4")
         canvas.via(0, landing, "Metal4", "TopMetal1")
         canvas.box("TopMetal1", -TM_HALF, landing - TM_HALF, TM_HALF,
