@@ -185,3 +185,90 @@ def test_main(tmp_path, monkeypatch, capsys):
     monkeypatch.delattr(mixer, "LAYOUT_MIRRORED")
     with pytest.raises(SystemExit, match="lacks LAYOUT_MIRRORED"):
         layout_check.main(["mixer", "--build", str(tmp_path)])
+
+
+NWELL = (31, 0)
+
+
+def draw_well(path, implant=False, well=(-4000, -4000, 14000, 6000), gap=0):
+    """A PMOS row in an ntap ring, the ring's right side cut by gap."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("wells")
+
+    def box(cell, layer, left, bottom, right, upper):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(left, bottom, right, upper))
+
+    for unit, x in (("MP1", 0), ("MP2", 5000)):
+        wrapper = layout.create_cell(unit)
+        box(wrapper, POLY, 0, 0, 1000, 2000)
+        box(wrapper, ACTIV, -300, 500, 1300, 1500)
+        box(wrapper, PSD, -480, 320, 1480, 1680)
+        top.insert(db.CellInstArray(wrapper.cell_index(), db.Trans(db.Vector(x, 0))))
+    for index, (left, bottom, right, upper) in enumerate(RING):
+        if index == len(RING) - 1:
+            bottom += gap
+        for layer in (ACTIV, METAL1) + ((PSD,) if implant else ()):
+            box(top, layer, left, bottom, right, upper)
+    for x in range(-2500, 12501, 500):
+        for y in (-2500, 4500):
+            box(top, CONT, x - 80, y - 80, x + 80, y + 80)
+    for y in range(-2500, 4501, 500):
+        for x in (-2500, 12500):
+            box(top, CONT, x - 80, y - 80, x + 80, y + 80)
+    if well:
+        box(top, NWELL, *well)
+    layout.write(str(path))
+    return path
+
+
+def describe_well(path, kinds=("sg13_lv_pmos", "sg13_lv_pmos")):
+    block = Block("wells", ("OUT", "VDD"), tuple(
+        Mos(name, "OUT", "OUT", "VDD", "VDD", 2.0, 0.13, 2, group="pmos", kind=kind)
+        for name, kind in zip(("MP1", "MP2"), kinds)))
+    path.write_text(block.check().to_json())
+    return path
+
+
+def run_well(tmp_path, kinds=("sg13_lv_pmos", "sg13_lv_pmos"), **options):
+    gds = draw_well(tmp_path / "wells.gds", **options)
+    return check(gds, describe_well(tmp_path / "wells.json", kinds), ("pmos",), (), ())
+
+
+def test_ntap_ring_passes(tmp_path):
+    assert run_well(tmp_path) == []
+
+
+def test_ntap_ring_gap(tmp_path):
+    problems = run_well(tmp_path, gap=5)
+    assert any(problem.startswith("pmos guard ring: tap diffusion is open near x=")
+               for problem in problems)
+
+
+def test_ptap_ring_around_pmos(tmp_path):
+    problems = run_well(tmp_path, implant=True)
+    assert problems[0].startswith("pmos guard ring: tap diffusion is open")
+
+
+def test_ntap_ring_out_of_the_well(tmp_path):
+    problems = run_well(tmp_path, well=None)
+    assert problems[0].startswith("pmos guard ring: tap diffusion is open")
+
+
+def test_well_only_under_the_ring(tmp_path):
+    gds = draw_well(tmp_path / "wells.gds", well=None)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    donut = db.Region(db.Box(-3500, -3500, 13500, 5500)) - db.Region(db.Box(-1500, -1500, 11500,
+                                                                            3500))
+    top.shapes(layout.layer(*NWELL)).insert(donut)
+    layout.write(str(gds))
+    problems = check(gds, describe_well(tmp_path / "wells.json"), ("pmos",), (), ())
+    assert problems == ["pmos guard ring: no one n-well holds the ring and all inside it "
+                        "(ring at x=5.000, y=1.000 um)"]
+
+
+def test_ring_group_of_both_kinds(tmp_path):
+    problems = run_well(tmp_path, kinds=("sg13_lv_pmos", "sg13_lv_nmos"))
+    assert problems == ["pmos: the group mixes NMOS and PMOS, so no one ring kind fits it"]

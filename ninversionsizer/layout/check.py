@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import layers
-from ..devices import Block, DescriptionError, Resistor
+from ..devices import Block, DescriptionError, Mos, Resistor
 from ..layers import LAYERS
 
 BUILD = Path(__file__).resolve().parents[2] / "build"
@@ -16,6 +16,7 @@ OPTIONS = ("LAYOUT_RINGS", "LAYOUT_MATCHED", "LAYOUT_MIRRORED")
 # GDS layers
 ACTIV = LAYERS["Activ"]
 PSD = LAYERS["pSD"]
+NWELL = LAYERS["NWell"]
 CONT = LAYERS["Cont"]
 METALS = tuple((name, LAYERS[name][0]) for name in layers.METALS)
 VIAS = tuple((name, LAYERS[name][0]) for name in layers.VIAS)
@@ -225,6 +226,23 @@ def ring_problems(group, extent, taps, metal, contacts, dbu):
     return problems, gap[0] if gap else None
 
 
+def ring_kind(block, group):
+    """ntap for a group of PMOS alone, ptap for any group without PMOS, None if it mixes them."""
+    pmos = [isinstance(device, Mos) and device.kind == "sg13_lv_pmos"
+            for device in block.group(group)]
+    if all(pmos):
+        return "ntap"
+    return None if any(pmos) else "ptap"
+
+
+def well_problems(group, ring, wells, dbu):
+    """The ring and all inside it lie in one n-well."""
+    if any((db.Region(ring) - db.Region(well)).is_empty() for well in wells.each_merged()):
+        return []
+    return [f"{group} guard ring: no one n-well holds the ring and all inside it "
+            f"(ring at {position(ring.center(), dbu)})"]
+
+
 def label_seeds(layout, top, net):
     seeds = []
     for level, (_, layer) in enumerate(METALS):
@@ -331,19 +349,28 @@ def check(gds_path, description_path, rings, matched, mirrored):
         if group in members:
             problems += row_problems(group, members[group], dbu)
 
-    # guard rings
-    taps = flat(layout, top, ACTIV) & flat(layout, top, PSD)
+    # guard rings, ptap around NMOS and ntap in an n-well around PMOS
+    diffusion = flat(layout, top, ACTIV)
+    implant = flat(layout, top, PSD)
+    wells = flat(layout, top, NWELL)
+    taps = {"ptap": diffusion & implant, "ntap": (diffusion & wells) - implant}
     metal = flat(layout, top, (METALS[0][1], 0))
     contacts = flat(layout, top, CONT)
     outline = None
     for group in rings:
         if group not in members:
             continue
+        kind = ring_kind(block, group)
+        if kind is None:
+            problems.append(f"{group}: the group mixes NMOS and PMOS, so no one ring kind fits it")
+            continue
         extent = db.Box()
         for unit in members[group]:
             extent += unit.box
-        found, ring = ring_problems(group, extent, taps, metal, contacts, dbu)
+        found, ring = ring_problems(group, extent, taps[kind], metal, contacts, dbu)
         problems += found
+        if ring is not None and kind == "ntap":
+            problems += well_problems(group, ring, wells, dbu)
         if ring is not None:
             outline = ring if outline is None else outline + ring
 
