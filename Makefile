@@ -4,14 +4,20 @@ STAMP = .venv/installed
 
 BLOCK = mixer
 BUILD = build/$(BLOCK)
-VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/bias.spice $(BUILD)/$(BLOCK).gds \
-	$(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym $(BUILD)/$(BLOCK).va
+
+# bench parameters of each block, and the Verilog-A model that only the mixer has
+PARAMETERS_mixer = bias.spice
+PARAMETERS_lna = network.spice
+MODEL_mixer = $(BUILD)/$(BLOCK).va
+MODEL_SOURCES_mixer = ninversionsizer/$(BLOCK)/veriloga.py designs/$(BLOCK)/model.toml
+
+VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/$(PARAMETERS_$(BLOCK)) \
+	$(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym $(MODEL_$(BLOCK))
 SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef.py) \
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/$(BLOCK)/description.py \
 	ninversionsizer/$(BLOCK)/layout.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py ninversionsizer/symbol.py \
-	designs/$(BLOCK)/sizing.toml ninversionsizer/$(BLOCK)/veriloga.py designs/$(BLOCK)/model.toml \
-	signoff/$(BLOCK).limits.toml
+	designs/$(BLOCK)/sizing.toml $(MODEL_SOURCES_$(BLOCK)) signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
 	prelayout bench-checks mc size sizing-checks model-check datasheet iip3-levels noise-level
@@ -35,7 +41,7 @@ $(VIEWS) &: $(SOURCES) | $(STAMP)
 
 update-views: views
 	mkdir -p views/$(BLOCK)
-	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym $(BUILD)/$(BLOCK).va views/$(BLOCK)/
+	cp $(BUILD)/$(BLOCK).spice $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym $(MODEL_$(BLOCK)) views/$(BLOCK)/
 
 # device tables
 TABLES = build/tables/.built

@@ -142,6 +142,22 @@ def bias_deck(sizing, header):
     return "\n".join(lines) + "\n"
 
 
+# off-chip matching network: sizing field, parameter name and SI prefix
+NETWORK_FIELDS = {"c_match1_pf": ("c_match1", "p"), "l_match_nh": ("l_match", "n")}
+
+
+def network_deck(sizing, header):
+    """The [network] of a sizing as ngspice parameters, for the benches of the block."""
+    section = sizing.get("network") if isinstance(sizing, dict) else None
+    if not isinstance(section, dict):
+        raise BiasError("the sizing has no [network]")
+    known_fields(section, NETWORK_FIELDS, "[network]")
+    lines = [f"* {header}"]
+    for field, (name, prefix) in NETWORK_FIELDS.items():
+        lines.append(f".param {name} = {positive_field(section, field, '[network]'):.10g}{prefix}")
+    return "\n".join(lines) + "\n"
+
+
 def deck_values(text):
     """Every plain .param value of a deck as written, by name."""
     values = {}

@@ -37,7 +37,9 @@ def test_deck_takes_the_bias_from_the_build(deck):
 def test_signoff_includes_the_bias_file():
     config = (kit.ROOT / kit.CONFIG).read_text()
     assert 'include = ["build/mixer/bias.spice"]' in config
-    assert "$(BUILD)/bias.spice" in (kit.ROOT / "Makefile").read_text()
+    makefile = (kit.ROOT / "Makefile").read_text()
+    assert "PARAMETERS_mixer = bias.spice" in makefile
+    assert "$(BUILD)/$(PARAMETERS_$(BLOCK))" in makefile
 
 
 @pytest.mark.parametrize("deck", ("conversion", "bandwidth"))

@@ -252,3 +252,19 @@ def test_corner_currents_measure_each_resistor_corner_and_temperature_once(monke
     assert found["ss_hot"][0] == pytest.approx(4e-6 * 358.15 / 300.15 * 5204 / 5800)
     assert spice.corner_currents(spice.read_bias(sizing("ptat")), corners)["ss_hot"][1] is None
     assert len(calls) == 2
+
+
+def test_network_deck():
+    sizing = {"network": {"c_match1_pf": 1.8, "l_match_nh": 14.0}}
+    assert spice.network_deck(sizing, "from the sizing") == (
+        "* from the sizing\n.param c_match1 = 1.8p\n.param l_match = 14n\n")
+
+
+@pytest.mark.parametrize("network, message", [
+    ({"c_match1_pf": 1.8}, r"\[network\] lacks l_match_nh"),
+    ({"c_match1_pf": 0, "l_match_nh": 14}, "c_match1_pf = 0 is not positive"),
+    ({"c_match1_pf": "1.8p", "l_match_nh": 14}, "is not a number"),
+    ({"c_match1_pf": 1.8, "l_match_nh": 14, "l_bond_nh": 3}, "unknown l_bond_nh")])
+def test_bad_network(network, message):
+    with pytest.raises(spice.BiasError, match=message):
+        spice.network_deck({"network": network}, "header")
