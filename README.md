@@ -22,8 +22,12 @@ The mixer's benches are in `benches/mixer/` and run under `signoff`. `make prela
 
 The committed small views are in `views/mixer/`. `make datasheet` builds `build/mixer/datasheet.rst` from the last sign-off run, and `make test` builds it after sign-off. `make model-check` compiles the Verilog-A model with openvaf, runs it in the conversion and bandwidth benches at tt and compares it with the extracted block's figures of the last sign-off run.
 
-`make layout-check` runs our own check of the layout style (closed guard rings, dummies at the row ends, mirrored IF routes), and `make lo-load` runs the lo_load bench on the schematic at tt, the drive power that the mixer's LO pins take from an LO buffer.
+`make layout-check` runs our own check of the layout style (closed guard rings, ptap around NMOS and ntap in one n-well around PMOS, dummies at the row ends, mirrored IF routes), and `make lo-load` runs the lo_load bench on the schematic at tt, the drive power that the mixer's LO pins take from an LO buffer.
 The design notes are in `doc/`.
+
+The second block, a current-reuse LNA, is described in `ninversionsizer/lna/` and sized in `designs/lna/sizing.toml`.
+The targets `views`, `update-views` (into `views/lna/`), `layout-check` and `signoff` take `BLOCK=lna`, as in `make views BLOCK=lna`.
+The LNA has no Verilog-A model yet, and its benches include `build/lna/network.spice`, the off-chip matching network of the sizing, in place of the mixer's `bias.spice`.
 
 ## Sign-off
 
