@@ -10,6 +10,7 @@ PARAMETERS_mixer = bias.spice
 PARAMETERS_lna = network.spice
 MODEL_mixer = $(BUILD)/$(BLOCK).va
 MODEL_SOURCES_mixer = ninversionsizer/$(BLOCK)/veriloga.py designs/$(BLOCK)/model.toml
+NETWORK_lna = designs/lna/network.toml
 
 VIEWS = $(BUILD)/$(BLOCK).json $(BUILD)/$(BLOCK).spice $(BUILD)/$(PARAMETERS_$(BLOCK)) \
 	$(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef $(BUILD)/$(BLOCK).sym $(MODEL_$(BLOCK))
@@ -17,10 +18,11 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	ninversionsizer/devices.py ninversionsizer/layers.py ninversionsizer/$(BLOCK)/description.py \
 	ninversionsizer/$(BLOCK)/layout.py ninversionsizer/netlist.py \
 	ninversionsizer/kit.py ninversionsizer/cli.py ninversionsizer/spice.py ninversionsizer/symbol.py \
-	designs/$(BLOCK)/sizing.toml $(MODEL_SOURCES_$(BLOCK)) signoff/$(BLOCK).limits.toml
+	designs/$(BLOCK)/sizing.toml $(MODEL_SOURCES_$(BLOCK)) $(NETWORK_$(BLOCK)) \
+	signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks mc size sizing-checks model-check datasheet iip3-levels noise-level
+	prelayout bench-checks match mc size sizing-checks model-check datasheet iip3-levels noise-level
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -103,6 +105,11 @@ $(EXTRACTED): export PDK = ihp-sg13g2
 $(EXTRACTED): $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).spice
 	signoff extract signoff/$(BLOCK).toml $(BLOCK)
 
+# off-chip network of the LNA solved again on its extracted block
+match: export PDK = ihp-sg13g2
+match: $(EXTRACTED) | $(STAMP)
+	$(PYTHON) -m ninversionsizer.$(BLOCK).match
+
 # The LNA's checks run on the schematic alone
 CHECKED_mixer = views $(EXTRACTED)
 CHECKED_lna = views
@@ -138,6 +145,8 @@ test: setup views tables
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory model-check
 	$(MAKE) --no-print-directory datasheet
+	$(MAKE) --no-print-directory layout-check BLOCK=lna
+	$(MAKE) --no-print-directory signoff BLOCK=lna
 
 # sizing model against simulation
 sizing-checks: export PDK = ihp-sg13g2

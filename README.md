@@ -2,13 +2,13 @@
 
 ninversionsizer sizes RF blocks whose transistors run in weak or moderate inversion on IHP SG13G2.
 From one typed description of every device it writes the SPICE netlist, the GDS (drawn with the kit's KLayout PCells), the LEF abstract, the xschem symbol and a Verilog-A behavioural model, so the views cannot drift apart.
-The first block is a double-balanced switched-transconductance mixer for a 2.4 GHz receiver.
+The first block is a double-balanced switched-transconductance mixer for a 2.4 GHz receiver, the second a current-reuse LNA for the same receiver.
 
 ## Use
 
     make          # builds the mixer's views with the kit installed on the machine, then checks and signs them off
     make test     # builds the device tables, runs the unit tests, the table proof, the layout check, sign-off
-                  # and the model check
+                  # and the model check of the mixer, then the layout check and sign-off of the LNA
 
 Both commands first create the Python environment in `.venv`, with numpy, scipy, pandas, spicelib, matplotlib and KLayout's Python module from PyPI, which serves all of them.
 The kit is found under `$PDK_ROOT/ihp-sg13g2`.
@@ -25,9 +25,11 @@ The committed small views are in `views/mixer/`. `make datasheet` builds `build/
 `make layout-check` runs our own check of the layout style (closed guard rings, ptap around NMOS and ntap in one n-well around PMOS, dummies at the row ends, mirrored IF routes), and `make lo-load` runs the lo_load bench on the schematic at tt, the drive power that the mixer's LO pins take from an LO buffer.
 The design notes are in `doc/`.
 
-The second block, a current-reuse LNA, is described in `ninversionsizer/lna/` and sized in `designs/lna/sizing.toml`.
-The targets `views`, `update-views` (into `views/lna/`), `layout-check` and `signoff` take `BLOCK=lna`, as in `make views BLOCK=lna`.
-The LNA has no Verilog-A model yet, and its benches include `build/lna/network.spice`, the off-chip matching network of the sizing, in place of the mixer's `bias.spice`.
+The second block, a current-reuse LNA, is described in `ninversionsizer/lna/`.
+`make size BLOCK=lna` sizes it from the tables and ngspice runs of the whole block, and writes `designs/lna/sizing.toml` and `runs/lna_sizing.md`.
+The targets `views`, `update-views` (into `views/lna/`), `layout-check`, `prelayout`, `bench-checks` and `signoff` take `BLOCK=lna`, as in `make views BLOCK=lna`.
+The LNA has no Verilog-A model yet, and its benches in `benches/lna/` include `build/lna/network.spice`, the off-chip matching network of the sizing, in place of the mixer's `bias.spice`.
+`make bench-checks BLOCK=lna` holds S11, gain, K, B1 and the noise figure against a scikit-rf cascade and a Friis calculation, outside CI.
 
 ## Sign-off
 
