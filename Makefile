@@ -22,7 +22,7 @@ SOURCES = $(wildcard ninversionsizer/layout/*.py) $(wildcard ninversionsizer/lef
 	signoff/$(BLOCK).limits.toml
 
 .PHONY: all setup views layout-check signoff update-views test lo-load tables proof charts speed \
-	prelayout bench-checks match mc size sizing-checks model-check datasheet iip3-levels noise-level
+	prelayout bench-checks match iip3 mc size sizing-checks model-check datasheet iip3-levels noise-level
 .DELETE_ON_ERROR:
 
 all: views layout-check signoff
@@ -109,6 +109,11 @@ $(EXTRACTED): $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).spice
 match: export PDK = ihp-sg13g2
 match: $(EXTRACTED) | $(STAMP)
 	$(PYTHON) -m ninversionsizer.$(BLOCK).match
+
+# LNA's two-tone bench on the extracted block at the binding corners, outside CI
+iip3: export PDK = ihp-sg13g2
+iip3: views
+	signoff sim signoff/$(BLOCK)_iip3.toml iip3 --corner tt,ss_hot,ff_cold --out build/iip3
 
 # The LNA's checks run on the schematic alone
 CHECKED_mixer = views $(EXTRACTED)

@@ -26,11 +26,17 @@ outside the band can help, because K dips inside it.
 
 The matching network is off chip. It is the Reversed-Pad L-section of the thesis's Figure 3.12d:
 a shunt capacitor at the 50 Ohm side, a series inductor, then the 3 nH bond wire and the 250 fF
-pad. These are bench elements with the locked Q values, and their values come from
-designs/lna/sizing.toml, never retyped.
+pad. These are bench elements with the locked Q values. The sizing solves the network on the
+schematic, but the extracted block's input carries some 40 fF more, so the network that the benches
+use is solved again on the RC-extracted block by ``make match BLOCK=lna``, which writes
+designs/lna/network.toml and runs/lna_match.md. The benches read the values from there, never
+retyped.
 
-Every size comes from designs/lna/sizing.toml, which ``make size BLOCK=lna`` writes, and the
-views and benches read it.
+Every device size comes from designs/lna/sizing.toml, which ``make size BLOCK=lna`` writes, and
+the views read it. The flow is therefore ``make size``, ``make views``, ``make match`` and
+``make prelayout``, each with BLOCK=lna. A change of the sizing or of the layout needs
+``make match`` again, because nothing checks network.toml against the extracted block that sign-off
+builds. The file records the digests of the two netlists it was solved on.
 
 Pins
 ----
@@ -44,8 +50,8 @@ VDD     supply    1.2 V
 VSS     supply    ground, substrate and ptap ring tie
 ======= ========= ============================================================================
 
-The block needs no bias pin. The network's shunt capacitor and series inductor are given by the
-sizing's [network] table (1.8929 pF and 12.5033 nH in the sizing of this release).
+The block needs no bias pin. The board needs the shunt capacitor and series inductor of
+designs/lna/network.toml (2.3083 pF and 9.7697 nH for this layout).
 
 Devices
 -------
@@ -113,8 +119,9 @@ ac          idd_ua at the operating point; s11_db, the largest S11 at the board 
             10 GHz with 50 Ohm ports, from two .ac runs; gain_loss_db, the schematic gain of
             views/lna/prelayout.toml (``make prelayout BLOCK=lna``) minus the run's
 noise       nf_db at f_rf from .noise, the source resistor noiseless and its noise added at 290 K
-iip3        two tones at f_rf and f_rf + 1 MHz in a 1 us window at -40 and -34 dBm available, IM3
-            extrapolated, slopes held to 1 and 3 within 10 % (a stretch row)
+iip3        two tones at f_rf and f_rf + 1 MHz in a 1 us window after 1 us of settling, at -50
+            and -44 dBm available, IM3 extrapolated, slopes held to 1 and 3 within 10 %
+            (a stretch row)
 =========== ===================================================================================
 
 ``make bench-checks BLOCK=lna`` compares S11, gain, K and B1 with a scikit-rf cascade of the

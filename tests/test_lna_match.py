@@ -80,3 +80,9 @@ def test_held_network_fails_when_no_network_holds_s11():
     ports = {"tt": port(300 - 900j), "ss_hot": port(5 - 900j)}
     with pytest.raises(match.MatchError, match="no network holds S11"):
         match.held_network(ports, corners)
+
+
+def test_corners_put_tt_first_then_the_crossings():
+    names = [item.name for item in match.corners()]
+    assert names[:3] == ["tt", "ss_hot", "ff_cold"]
+    assert set(names[3:]) == {"ss_cold", "ff_hot_1v08", "ss_hot_low_r", "ff_cold_high_r"}
