@@ -1,6 +1,6 @@
 # LNA sizing
 
-Made by `make size BLOCK=lna` on 321bc84 + uncommitted changes, reading the device tables in build/tables and running ngspice on the block's netlist.
+Made by `make size BLOCK=lna` on 885086d, reading the device tables in build/tables and running ngspice on the block's netlist.
 
 ## Method
 
