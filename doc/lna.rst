@@ -127,3 +127,74 @@ iip3        two tones at f_rf and f_rf + 1 MHz in a 1 us window after 1 us of se
 ``make bench-checks BLOCK=lna`` compares S11, gain, K and B1 with a scikit-rf cascade of the
 network and the block's own S-parameters, and the noise figure with Friis's formula over the
 network's loss and the block's .noise. Its report is runs/lna_bench_checks.md.
+
+Layout
+------
+
+ninversionsizer/lna/layout.py draws the block from the same description with the kit's PCells.
+The NMOS units sit in one row inside a ptap ring, facing up, and the PMOS units in one row inside
+an n-well with its ntap ring, facing down, so both rows turn their drains to the gap between the
+rings. The nets run on horizontal Metal2 tracks beside the rows and on vertical risers at the
+rows' left end. The resistor rows and the MIM capacitors sit beside the rings, with CG and CM2
+drawn together next to the core. Every pin is labelled on its metal in the top cell.
+``make layout-check BLOCK=lna`` checks the closed rings, and the ptap_ring_gap fault cuts the
+ptap ring to show that the check finds it. The block is 10950 um2 against the 20000 um2 row.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/lna.toml`` on commit 885086d, on the RC-extracted
+netlist, with the network of designs/lna/network.toml. DRC, LVS, the LEF and the rebuilt views
+pass. Besides the three binding corners, signoff/lna.toml adds the four crossings of the
+specification's ranges (slow and cold, fast and hot at 1.08 V, and the two passives-against-
+transistors corners), and every row holds the same limits there.
+
+============================== ======= ======= ======= ======= =========== ============ ==============
+figure                         tt      ss_hot  ff_cold ss_cold ff_hot_1v08 ss_hot_low_r ff_cold_high_r
+============================== ======= ======= ======= ======= =========== ============ ==============
+supply current (uA), max 40    35.88   36.41   33.61   23.21   49.22       44.71        27.54
+voltage gain (dB), min 14      10.04   9.91    10.13   9.36    10.52       10.42        9.65
+largest S11 (dB), max -10      -11.42  -11.15  -11.47  -10.60  -11.28      -10.53       -10.21
+noise figure (dB), max 4       5.35    5.79    4.74    4.70    5.87        5.91         4.62
+least K, min 1                 1.197   1.145   1.257   1.196   1.219       1.231        1.167
+least B1, min 0                0.084   0.074   0.095   0.076   0.095       0.093        0.076
+gain_loss (dB), -1 to 1        -1.98   -2.28   -1.64   -2.32   -1.64       -1.91        -1.97
+============================== ======= ======= ======= ======= =========== ============ ==============
+
+Over the 20 Monte Carlo samples at tt the supply current is 34.23 to 39.61 uA, which meets its
+row, and the gain 9.79 to 10.47 dB, which misses its row. The stability, match and area rows
+hold. The gain, the noise figure, gain_loss, the gain over mismatch and the supply current at two
+crossings miss, and signoff/pending lists them with these figures.
+
+The schematic with its own network reaches 12.57 dB and 5.11 dB of noise figure at ss_hot (the
+sizing report). The extraction costs about 2.7 dB of gain, because the wiring of IN adds about
+32 fF to VSS and a few fF to OUT, GP and RFIN, on top of the devices' own capacitance. With the
+sizing's network the extracted block is badly mismatched (S11 of -1.3 dB and 4.4 dB of gain at
+ss_hot), which is why the network is solved again on the extracted block (runs/lna_match.md).
+gain_loss compares the schematic and the extracted block with that same network, so it also
+carries the schematic's mismatch to it, and reads -1.6 to -2.3 dB.
+
+The supply current follows the beta multiplier's T/R law. Over the seven corners it spans
+23.2 uA (ss_cold) to 49.2 uA (ff_hot_1v08). Temperature alone gives a factor of 1.57 between
+ss_cold and ss_hot, and the resistor corner 1.23 between ss_hot and ss_hot_low_r. The sizing
+sets the current for the three binding corners, so the crossings exceed the 40 uA row. Holding
+it there with this law would leave about 30 uA at ss_hot, where the sizing's finding-9 case gives
+about 1.5 dB less gain. A reference with a flatter law over temperature is the open design
+question, and it belongs with the tile's bias reference.
+
+The noise and gain rows were already out of the schematic's reach. The review's finding 22 and
+the sizing's candidates show why: the damping that holds K above 1 costs both, and none of the
+54 candidates reaches 14 dB at every corner. The first sizing, with a narrow undegenerated mirror
+(commit 2f55b8b), gave 13.10 dB and 4.79 dB of noise figure at its worst corner on the schematic,
+but its current spread from 24 to 50 uA over the 20 Monte Carlo samples.
+
+Two-tone bench
+--------------
+
+The iip3 bench is a stretch row and runs outside CI, because its extracted transient takes
+about 9 minutes a corner with KLU (12.5 minutes without), which alone is more than the LNA's
+7-minute share of CI. ``make iip3 BLOCK=lna`` runs it at the three binding corners through
+signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. The sign-off run of 6958e15
+with the sizing's network measured -19.15 to -18.46 dBm on the extracted block, under the
+-16 dBm stretch row.
+

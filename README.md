@@ -28,8 +28,9 @@ The design notes are in `doc/`.
 The second block, a current-reuse LNA, is described in `ninversionsizer/lna/`.
 `make size BLOCK=lna` sizes it from the tables and ngspice runs of the whole block, and writes `designs/lna/sizing.toml` and `runs/lna_sizing.md`.
 The targets `views`, `update-views` (into `views/lna/`), `layout-check`, `prelayout`, `bench-checks` and `signoff` take `BLOCK=lna`, as in `make views BLOCK=lna`.
-The LNA has no Verilog-A model yet, and its benches in `benches/lna/` include `build/lna/network.spice`, the off-chip matching network of the sizing, in place of the mixer's `bias.spice`.
-`make bench-checks BLOCK=lna` holds S11, gain, K, B1 and the noise figure against a scikit-rf cascade and a Friis calculation, outside CI.
+`make match BLOCK=lna` solves the off-chip matching network again on the RC-extracted block and writes `designs/lna/network.toml` and `runs/lna_match.md`. Run it after any change of the sizing or the layout.
+The LNA has no Verilog-A model yet, and its benches in `benches/lna/` include `build/lna/network.spice`, written from `designs/lna/network.toml`, in place of the mixer's `bias.spice`.
+`make bench-checks BLOCK=lna` holds S11, gain, K, B1 and the noise figure against a scikit-rf cascade and a Friis calculation, and `make iip3 BLOCK=lna` runs the two-tone bench on the extracted block at the three binding corners. Both run outside CI.
 
 ## Sign-off
 
