@@ -177,9 +177,12 @@ carries the schematic's mismatch to it, and reads -1.6 to -2.3 dB.
 The supply current follows the beta multiplier's T/R law. Over the seven corners it spans
 23.2 uA (ss_cold) to 49.2 uA (ff_hot_1v08). Temperature alone gives a factor of 1.57 between
 ss_cold and ss_hot, and the resistor corner 1.23 between ss_hot and ss_hot_low_r. The sizing
-sets the current for the three binding corners, so the crossings exceed the 40 uA row. Holding
-it there with this law would leave about 30 uA at ss_hot, where the sizing's finding-9 case gives
-about 1.5 dB less gain. A reference with a flatter law over temperature is the open design
+sets the current for the three binding corners, so the crossings exceed the 40 uA row. A sizing
+run that held 39 uA at the worst of all seven corners (SUPPLY_TARGET_UA = 39 and a core estimate
+of 24.5 uA, on commit f6c3a76 with sizing.py changed and not kept) left about 28 uA at ss_hot, and
+none of its 54 candidates held S11 at -10.2 dB over the band at the binding corners. Its best
+schematic gain was 11.29 dB at an S11 of -9.31 dB, so it would trade the supply row for the match
+row and 1.3 dB more of gain. A reference with a flatter law over temperature is the open design
 question, and it belongs with the tile's bias reference.
 
 The noise and gain rows were already out of the schematic's reach. The review's finding 22 and
