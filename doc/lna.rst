@@ -197,7 +197,8 @@ Two-tone bench
 The iip3 bench is a stretch row and runs outside CI, because its extracted transient takes
 about 9 minutes a corner with KLU (12.5 minutes without), which alone is more than the LNA's
 7-minute share of CI. ``make iip3 BLOCK=lna`` runs it at the three binding corners through
-signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. The sign-off run of 6958e15
-with the sizing's network measured -19.15 to -18.46 dBm on the extracted block, under the
--16 dBm stretch row.
+signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. On 885086d it took 554 s with
+the three corners in parallel and measured -18.65 dBm at tt, -18.47 dBm at ss_hot and
+-19.17 dBm at ff_cold, under the -16 dBm stretch row, with tone slopes of 0.99 and IM3 slopes of
+3.09 to 3.14.
 
