@@ -1,7 +1,9 @@
 """Typed description of every device of a block; standard library only."""
 
 import json
+import tomllib
 from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
 
 MOS_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KINDS = MOS_KINDS + ("rppd", "cap_cmim")
@@ -22,6 +24,17 @@ TOLERANCE = 1e-9
 
 class DescriptionError(ValueError):
     pass
+
+
+def read_sizing(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise DescriptionError(f"sizing file {path} is missing") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"sizing file {path} is garbled: {error}") from error
 
 
 def on_step(value, step):

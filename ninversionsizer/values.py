@@ -40,3 +40,18 @@ def read_records(path, error=ValuesError):
     except (UnicodeDecodeError, csv.Error) as garbled:
         raise error(f"{path} is garbled: {garbled}") from None
     return records
+
+
+def schematic_values(path, row, corners, error=ValuesError):
+    """A row's schematic figure at every named corner; a corner without one fails."""
+    found = {}
+    for record in read_records(path, error):
+        if record.row != row or record.where not in corners:
+            continue
+        if record.netlist != "schematic":
+            raise error(f"{path}: {row} at {record.where} is not of the schematic")
+        found[record.where] = record.value
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise error(f"{path} has no {row} at {', '.join(missing)}")
+    return found

@@ -1,9 +1,9 @@
 """Current-reuse LNA with its own beta-multiplier bias."""
 
-import tomllib
 from pathlib import Path
 
-from ..devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor
+from ..devices import (TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor,
+                       read_sizing)
 
 NAME = "lna"
 PINS = ("RFIN", "OUT", "VDD", "VSS")
@@ -24,14 +24,7 @@ LAYOUT_MIRRORED = ()
 
 
 def load_sizing(path=SIZING):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError as error:
-        raise DescriptionError(f"sizing file {path} is missing") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"sizing file {path} is garbled: {error}") from error
+    return read_sizing(path)
 
 
 def check_sizing(sizing):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from ..values import read_records
+from ..values import schematic_values
 from .post import NETLIST, NETWORK, PRELAYOUT, PRELAYOUT_RUN, digest
 
 LIMITS = "signoff/lna.limits.toml"
@@ -26,18 +26,7 @@ class PrelayoutError(RuntimeError):
 
 def gains(values_path, corners):
     """Schematic gain of every corner from signoff's values.csv."""
-    path = Path(values_path)
-    found = {}
-    for record in read_records(path, PrelayoutError):
-        if record.row != ROW or record.where not in corners:
-            continue
-        if record.netlist != "schematic":
-            raise PrelayoutError(f"{path}: {ROW} at {record.where} is not of the schematic")
-        found[record.where] = record.value
-    missing = [corner for corner in corners if corner not in found]
-    if missing:
-        raise PrelayoutError(f"{path} has no {ROW} at {', '.join(missing)}")
-    return found
+    return schematic_values(values_path, ROW, corners, PrelayoutError)
 
 
 def conditions(corner):

@@ -1,9 +1,9 @@
 """Double-balanced switched-transconductance mixer."""
 
-import tomllib
 from pathlib import Path
 
-from ..devices import TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor
+from ..devices import (TABLE_FINGER, Block, Capacitor, DescriptionError, Mos, Resistor,
+                       read_sizing)
 
 NAME = "mixer"
 PINS = ("RFP", "RFN", "LOP", "LON", "IBIAS", "IFP", "IFN", "VDD", "VSS")
@@ -46,14 +46,7 @@ LAYOUT_MIRRORED = (("IFP", "IFN"),)
 
 
 def load_sizing(path=SIZING):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError as error:
-        raise DescriptionError(f"sizing file {path} is missing") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"sizing file {path} is garbled: {error}") from error
+    return read_sizing(path)
 
 
 def check_sizing(sizing):
