@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from ninversionsizer import kit
+from ninversionsizer import generated, kit
 from ninversionsizer.lna import post, prelayout
 from ninversionsizer.lna.post import BenchError
 
@@ -430,8 +430,8 @@ def schematic(tmp_path, monkeypatch):
     path = tmp_path / "prelayout.toml"
     corners = [{"name": "tt", "vdd": 1.2, "temp": 27, "params": {"cload": "100f",
                                                                 "f_rf": "2.45g"}}]
-    path.write_text(prelayout.text({"tt": 17.5}, corners, post.digest(netlist),
-                                   post.digest(network)))
+    path.write_text(prelayout.text({"tt": 17.5}, corners, generated.digest(netlist),
+                                   generated.digest(network)))
     monkeypatch.setattr(post, "PRELAYOUT", path)
     monkeypatch.setattr(post, "NETLIST", netlist)
     monkeypatch.setattr(post, "NETWORK", network)

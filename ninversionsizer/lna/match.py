@@ -1,7 +1,6 @@
 """Off-chip matching network solved again on the RC-extracted block."""
 
 import argparse
-import hashlib
 import sys
 import tomllib
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..generated import digest
 from . import description, sizing
 
 EXTRACTED = kit.ROOT / "build" / "extracted" / "lna.spice"
@@ -21,10 +21,6 @@ FIELDS = ("c_match1_pf", "l_match_nh")
 
 class MatchError(RuntimeError):
     pass
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
 def extracted_cell(path):

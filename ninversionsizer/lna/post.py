@@ -1,16 +1,15 @@
 """Figures of the LNA benches from the data that each deck writes."""
 
 import argparse
-import hashlib
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit
+from ..generated import read_made_from
 from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
 # Every figure is referred to a 50 Ohm source, its noise at 290 K
@@ -226,28 +225,11 @@ def stability(folder):
 
 
 # schematic gain that gain_loss_db is taken against
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
-
-
 def prelayout_record(corner, path=PRELAYOUT, netlist=NETLIST, network=NETWORK):
     """Schematic gain and conditions of a corner, from a file made from this netlist and network."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; make prelayout BLOCK=lna writes it")
-    for needed in (netlist, network):
-        if not Path(needed).is_file():
-            raise BenchError(f"{needed} is missing; make views writes it")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if data.get("netlist_sha256") != digest(netlist):
-        raise BenchError(f"{path} was made from another netlist than {netlist}; "
-                         "run make prelayout BLOCK=lna again")
-    if data.get("network_sha256") != digest(network):
-        raise BenchError(f"{path} was made with another network than {network}; "
-                         "run make prelayout BLOCK=lna again")
+    data = read_made_from(path, "make prelayout BLOCK=lna",
+                          {"netlist_sha256": (netlist, "from another netlist"),
+                           "network_sha256": (network, "with another network")}, BenchError)
     corners = data.get("corner")
     if not isinstance(corners, dict):
         raise BenchError(f"{path} has no [corner] tables")

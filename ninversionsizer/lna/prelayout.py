@@ -9,7 +9,8 @@ from pathlib import Path
 
 from .. import kit
 from ..values import schematic_values
-from .post import NETLIST, NETWORK, PRELAYOUT, PRELAYOUT_RUN, digest
+from ..generated import digest
+from .post import NETLIST, NETWORK, PRELAYOUT, PRELAYOUT_RUN
 
 LIMITS = "signoff/lna.limits.toml"
 CONFIG = "signoff/lna.toml"

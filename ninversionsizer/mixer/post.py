@@ -1,16 +1,15 @@
 """Figures of the mixer benches from the waveforms that each deck writes."""
 
 import argparse
-import hashlib
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit
+from ..generated import digest, read_made_from
 from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
 # IF tones of the bandwidth bench as multiples of f_if, the first one the reference. The others
@@ -147,26 +146,14 @@ def conversion(folder, environment, rf_pins=True):
 
 
 def netlist_digest(path=NETLIST):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+    return digest(path)
 
 
 def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST, bias=BIAS):
     """Schematic gain at a corner, from a file made from the committed netlist and the bias."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing; make prelayout writes it")
-    if not Path(bias).is_file():
-        raise BenchError(f"{bias} is missing; make views writes it")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is garbled: {error}") from None
-    if data.get("netlist_sha256") != netlist_digest(netlist):
-        raise BenchError(f"{path} was made from another netlist than {netlist}; "
-                         "run make prelayout again")
-    if data.get("bias_sha256") != netlist_digest(bias):
-        raise BenchError(f"{path} was made with another bias than {bias}; "
-                         "run make prelayout again")
+    data = read_made_from(path, "make prelayout",
+                          {"netlist_sha256": (netlist, "from another netlist"),
+                           "bias_sha256": (bias, "with another bias")}, BenchError)
     gains = data.get("cg_db")
     if not isinstance(gains, dict):
         raise BenchError(f"{path} has no [cg_db] table")
