@@ -1,14 +1,12 @@
 """Figures of the LNA benches from the data that each deck writes."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, postscript
 from ..generated import read_made_from
 from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
@@ -379,25 +377,8 @@ BENCHES = {"ac": ac, "noise": noise, "iip3": iip3}
 
 
 def main(arguments=None, environment=None):
-    parser = argparse.ArgumentParser(prog="python -m ninversionsizer.lna.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    options = parser.parse_args(arguments)
-    environment = dict(os.environ if environment is None else environment)
-    try:
-        folder = environment.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        figures = BENCHES[options.bench](folder, environment)
-    except (BenchError, SpectrumError, OSError) as error:
-        print(f"post {options.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"post {options.bench}: {name} is {value}, not a number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return postscript.run("python -m ninversionsizer.lna.post", BENCHES,
+                          (BenchError, SpectrumError, OSError), arguments, environment)
 
 
 if __name__ == "__main__":
