@@ -69,7 +69,8 @@ def block(sizing=None):
                                 group="feedback"))
         devices.append(Capacitor("CG", "IN", "GP", split["width_um"], split["length_um"],
                                  group="gate_split"))
-        devices.append(Capacitor("CM2", "RFIN", "IN", match["width_um"], match["length_um"],
+        # the input capacitor's bottom plate, the larger parasitic, on the pad side
+        devices.append(Capacitor("CM2", "IN", "RFIN", match["width_um"], match["length_um"],
                                  group="match"))
 
         # PMOS source degeneration against mirror mismatch, bypassed at RF

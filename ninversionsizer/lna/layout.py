@@ -39,7 +39,6 @@ STRAP_MARGIN = 1250
 TAB_WIDTH = 1000
 MIN_STRAPPED_SIDE = 2500
 TM_SPACE = 2500
-TOP_VIA_HALF = 310
 PIN_LENGTH = 1000
 
 # Supply tracks, tied to their own ring on both sides
@@ -314,30 +313,35 @@ class Lna:
         self.reach(self.channel_of(net), net, x)
         return y
 
-    def input_pair(self):
-        """Gate split next to the core, top plate on the gate node and bottom plate on the PMOS
-        gate, then the input capacitor with its bottom plate on the split's top plate."""
+    def input_pair(self, x):
+        """Gate split and input capacitor from x on, their top plates joined on the gate node, the
+        split's bottom plate on the PMOS gate and the input capacitor's on the RF input."""
         canvas = self.canvas
         split, match = self.block.device(SPLIT), self.block.device(INPUT)
-        gate = self.outer_x[1] + ROW_GAP
+        gate = x + ROW_GAP
         bottom_stack = gate + STACK_GAP
-        mim = self.capacitor(SPLIT, bottom_stack + PLATE_CLEARANCE + PLATE_GROWTH,
-                             self.track_y(split.plus))
+        gate_y = self.track_y(split.plus)
+        mim = self.capacitor(SPLIT, bottom_stack + PLATE_CLEARANCE + PLATE_GROWTH, gate_y)
         self.top_strap(gate, self.stack(gate, split.plus, "TopMetal1"), mim)
         self.bottom_tab(bottom_stack, self.stack(bottom_stack, split.minus, "Metal5"), mim)
 
-        link_y = min(max(self.track_y(split.plus), mim.bottom + STRAP_MARGIN),
-                     mim.top - STRAP_MARGIN)
-        link = mim.right + PLATE_GROWTH + PLATE_CLEARANCE + TOP_VIA_HALF
-        self.top_strap(link, link_y, mim)
-        canvas.via(link, link_y, "Metal5", "TopMetal1")
-        self.input_mim = self.capacitor(INPUT, link + TM_SPACE, link_y)
-        self.bottom_tab(link, link_y, self.input_mim)
-        self.input_net = match.plus
-        return self.input_mim.right + PLATE_GROWTH
+        # top plates bridged on TopMetal1 over the gap between the bottom plates
+        self.input_mim = self.capacitor(INPUT, mim.right + 2 * PLATE_GROWTH + PLATE_CLEARANCE,
+                                        gate_y)
+        canvas.box("TopMetal1", mim.right - PLATE_INSET - PLATE_OVERLAP, gate_y - TM_HALF,
+                   self.input_mim.left + PLATE_INSET + PLATE_OVERLAP, gate_y + TM_HALF)
+
+        # bottom plate up to the TopMetal1 lead of the RF input, drawn with the pins
+        feed = self.input_mim.right + TM_SPACE
+        feed_y = self.input_mim.bottom - PLATE_GROWTH + TAB_WIDTH // 2
+        self.bottom_tab(feed, feed_y, self.input_mim)
+        canvas.via(feed, feed_y, "Metal5", "TopMetal1")
+        self.feed = (feed, feed_y, match.minus)
+        return feed + TM_HALF
 
     def side(self, devices, x, direction):
-        """Resistor rows and capacitors outwards from x, to the right for direction 1.
+        """Resistor rows and capacitors outwards from x, to the right for direction 1; returns
+        where the last one ends.
 
         A capacitor's top plate is strapped from a stack on its net's track, and its bottom
         plate tabbed from a stack nearer the plate.
@@ -360,18 +364,25 @@ class Lna:
             self.top_strap(top, self.stack(top, device.plus, "TopMetal1"), mim)
             self.bottom_tab(bottom, self.stack(bottom, device.minus, "Metal5"), mim)
             x = mim.right + PLATE_GROWTH if direction > 0 else mim.left - PLATE_GROWTH
+        return x
 
     def sides(self):
-        """Groups that reach the core's own nets to the right, beyond the input pair and those
-        on the output first, and the reference's to the left."""
+        """Resistors on the input pair's inner nets next to the core, then the pair, then the
+        groups that reach the core's own nets with those on the output first; the reference's
+        groups go to the left."""
         core = {net for name in CORE for net in self.block.device(name).nets}
         core -= set(TIES)
         output = self.block.device(CORE[0]).drain
+        pair = {net for name in (SPLIT, INPUT) for net in self.block.device(name).nets}
+        pair -= set(self.block.pins)
         right = {device.group for device in self.passives if core & set(device.nets)}
         first = {device.group for device in self.passives if output in device.nets}
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
-        x = self.input_pair()
-        self.side(sorted((device for device in others if device.group in right),
+        near = [device for device in others
+                if isinstance(device, Resistor) and pair & set(device.nets)]
+        x = self.input_pair(self.side(near, self.outer_x[1], 1))
+        self.side(sorted((device for device in others
+                          if device.group in right and device not in near),
                          key=lambda device: device.group not in first), x, 1)
         self.side([device for device in others if device.group not in right], self.outer_x[0],
                   -1)
@@ -393,15 +404,14 @@ class Lna:
         canvas.pin("Metal2", "VSS", middle - STUB_WIDTH // 2, box.bottom,
                    middle + STUB_WIDTH // 2, box.bottom + PIN_LENGTH)
 
-        # output down its riser beside the core, and the RF input down from its plate
+        # output down its riser beside the core, and the RF input down from its feed
         riser = self.risers["OUT"][0]
         canvas.vertical("Metal4", riser, box.bottom, self.track_y("OUT"), RISER_WIDTH)
         canvas.pin("Metal4", "OUT", riser - RISER_WIDTH // 2, box.bottom, riser + RISER_WIDTH // 2,
                    box.bottom + PIN_LENGTH)
-        middle = snap(self.input_mim.center().x)
-        inside = self.input_mim.bottom + PLATE_INSET + PLATE_OVERLAP
-        canvas.vertical("TopMetal1", middle, box.bottom, inside, 2 * TM_HALF)
-        canvas.pin("TopMetal1", self.input_net, middle - TM_HALF, box.bottom, middle + TM_HALF,
+        feed, feed_y, net = self.feed
+        canvas.vertical("TopMetal1", feed, box.bottom, feed_y + TM_HALF, 2 * TM_HALF)
+        canvas.pin("TopMetal1", net, feed - TM_HALF, box.bottom, feed + TM_HALF,
                    box.bottom + PIN_LENGTH)
 
     def draw(self):
