@@ -367,19 +367,19 @@ class Lna:
         return x
 
     def sides(self):
-        """Resistors on the input pair's inner nets next to the core, then the pair, then the
-        groups that reach the core's own nets with those on the output first; the reference's
-        groups go to the left."""
+        """Resistors on the output and on the input pair's inner nets next to the core, then the
+        pair, then the groups that reach the core's own nets with those on the output first; the
+        reference's groups go to the left."""
         core = {net for name in CORE for net in self.block.device(name).nets}
         core -= set(TIES)
         output = self.block.device(CORE[0]).drain
-        pair = {net for name in (SPLIT, INPUT) for net in self.block.device(name).nets}
-        pair -= set(self.block.pins)
+        signal = {net for name in (SPLIT, INPUT) for net in self.block.device(name).nets}
+        signal = (signal - set(self.block.pins)) | {output}
         right = {device.group for device in self.passives if core & set(device.nets)}
         first = {device.group for device in self.passives if output in device.nets}
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
         near = [device for device in others
-                if isinstance(device, Resistor) and pair & set(device.nets)]
+                if isinstance(device, Resistor) and signal & set(device.nets)]
         x = self.input_pair(self.side(near, self.outer_x[1], 1))
         self.side(sorted((device for device in others
                           if device.group in right and device not in near),
