@@ -46,8 +46,9 @@ TIES = {"VSS": ("nmos", "gate"), "VDD": ("pmos", "gate")}
 CHANNEL_ORDER = (("nmos", "gate"), ("nmos", "drain"), ("pmos", "drain"), ("pmos", "gate"))
 # Nets that no unit lands on run on tracks between the two rings
 BAND = ("band", "")
-# nearest the row first
-TRACK_ORDER = ("OUT", "IN", "GP", "VSS", "VDD", "VBP", "NB", "RS", "SX")
+# Nearest the row first. The bias track, which stops at the core's resistors, sits between the
+# input or gate track and the supply, so the supply runs a track further from them beyond.
+TRACK_ORDER = ("OUT", "IN", "GP", "VBP", "VSS", "VDD", "NB", "RS", "SX")
 # gate split and input capacitor, drawn together next to the core
 SPLIT = "CG"
 INPUT = "CM2"
@@ -367,23 +368,23 @@ class Lna:
         return x
 
     def sides(self):
-        """Resistors on the output and on the input pair's inner nets next to the core, then the
-        pair, then the groups that reach the core's own nets with those on the output first; the
-        reference's groups go to the left."""
+        """Passives on the core's own nets next to the core, the PMOS source's last with its
+        bypass capacitor first, then the input pair and the rest of their groups; the reference's
+        groups go to the left.
+
+        Only the input pair's tracks run past the others, so the output track and the bypass
+        path stay short.
+        """
         core = {net for name in CORE for net in self.block.device(name).nets}
         core -= set(TIES)
-        output = self.block.device(CORE[0]).drain
-        signal = {net for name in (SPLIT, INPUT) for net in self.block.device(name).nets}
-        signal = (signal - set(self.block.pins)) | {output}
+        source = self.block.device(CORE[1]).source
         right = {device.group for device in self.passives if core & set(device.nets)}
-        first = {device.group for device in self.passives if output in device.nets}
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
-        near = [device for device in others
-                if isinstance(device, Resistor) and signal & set(device.nets)]
+        near = sorted((device for device in others if core & set(device.nets)),
+                      key=lambda device: (source in device.nets, isinstance(device, Resistor)))
         x = self.input_pair(self.side(near, self.outer_x[1], 1))
-        self.side(sorted((device for device in others
-                          if device.group in right and device not in near),
-                         key=lambda device: device.group not in first), x, 1)
+        self.side([device for device in others if device.group in right and device not in near],
+                  x, 1)
         self.side([device for device in others if device.group not in right], self.outer_x[0],
                   -1)
 
