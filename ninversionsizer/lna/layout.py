@@ -7,8 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import pya  # noqa: E402
 
 from ninversionsizer.devices import Block, Resistor  # noqa: E402
+from ninversionsizer.layers import METALS  # noqa: E402
 from ninversionsizer.layout import mos, passive  # noqa: E402
-from ninversionsizer.layout.draw import GRID, STUB_WIDTH, Canvas, nm, shapes_of  # noqa: E402
+from ninversionsizer.layout.draw import GRID, PAD, STUB_WIDTH, Canvas, nm, shapes_of  # noqa: E402
 
 # Floorplan, nm. Each ring holds one row of units; the NMOS row faces up with its drains and the
 # PMOS row above it faces down, so both rows turn their drains to the gap between the rings.
@@ -24,6 +25,10 @@ RISER_WIDTH = 300
 RING_WIDTH = 600
 RING_CLEARANCE = 500
 WELL_SPACE = 1000
+
+# Supply and bypass paths carry several cuts a level, because a single cut is about 9 Ohm
+CUTS = 3
+CUT_PITCH = 420
 
 # Resistor rows and capacitors beside the rings
 SEGMENT_GAP = 1100
@@ -223,8 +228,17 @@ class Lna:
         for net, channel in TIES.items():
             y = self.track_y(net)
             for x in self.ring_x:
-                self.canvas.via(x, y, "Metal1", "Metal3")
+                self.via_row(x, y, "Metal1", "Metal3", 1 if x == self.ring_x[0] else -1, 2)
                 self.reach(channel, net, x)
+
+    def via_row(self, x, y, bottom, top, direction, count=CUTS):
+        """Stacked vias at x and further cut pitches towards direction, their pads joined."""
+        xs = [x + direction * index * CUT_PITCH for index in range(count)]
+        for at in xs:
+            self.canvas.via(at, y, bottom, top)
+        for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            half = PAD[metal] // 2
+            self.canvas.box(metal, min(xs) - half, y - half, max(xs) + half, y + half)
 
     def routes(self):
         canvas = self.canvas
@@ -307,10 +321,16 @@ class Lna:
             canvas.vertical("Metal5", edge + half if x < mim.left else edge - half, y, into,
                             TAB_WIDTH)
 
-    def stack(self, x, net, top):
-        """Vias from the net's track up to the metal top, on the track."""
+    def stack(self, x, net, top, direction=0):
+        """Vias from the net's track up to the metal top, on the track; with a direction, a row
+        of cuts that way up to Metal5."""
         y = self.track_y(net)
-        self.canvas.via(x, y, "Metal3", top)
+        if direction:
+            self.via_row(x, y, "Metal3", "Metal5", direction)
+            if top != "Metal5":
+                self.canvas.via(x, y, "Metal5", top)
+        else:
+            self.canvas.via(x, y, "Metal3", top)
         self.reach(self.channel_of(net), net, x)
         return y
 
@@ -362,8 +382,8 @@ class Lna:
             clearance = PLATE_CLEARANCE + PLATE_GROWTH
             left = bottom + clearance if direction > 0 else bottom - clearance - width
             mim = self.capacitor(device.name, left, self.track_y(device.plus))
-            self.top_strap(top, self.stack(top, device.plus, "TopMetal1"), mim)
-            self.bottom_tab(bottom, self.stack(bottom, device.minus, "Metal5"), mim)
+            self.top_strap(top, self.stack(top, device.plus, "TopMetal1", -direction), mim)
+            self.bottom_tab(bottom, self.stack(bottom, device.minus, "Metal5", direction), mim)
             x = mim.right + PLATE_GROWTH if direction > 0 else mim.left - PLATE_GROWTH
         return x
 
@@ -395,12 +415,12 @@ class Lna:
 
         # supplies from the rings to the top and bottom edges
         ring_top = self.inner_y["pmos"][1] + RING_WIDTH // 2
-        canvas.via(middle, ring_top, "Metal1", "Metal2")
+        self.via_row(middle - CUT_PITCH, ring_top, "Metal1", "Metal2", 1)
         canvas.vertical("Metal2", middle, ring_top, box.top, STUB_WIDTH)
         canvas.pin("Metal2", "VDD", middle - STUB_WIDTH // 2, box.top - PIN_LENGTH,
                    middle + STUB_WIDTH // 2, box.top)
         ring_bottom = self.inner_y["nmos"][0] - RING_WIDTH // 2
-        canvas.via(middle, ring_bottom, "Metal1", "Metal2")
+        self.via_row(middle - CUT_PITCH, ring_bottom, "Metal1", "Metal2", 1)
         canvas.vertical("Metal2", middle, box.bottom, ring_bottom, STUB_WIDTH)
         canvas.pin("Metal2", "VSS", middle - STUB_WIDTH // 2, box.bottom,
                    middle + STUB_WIDTH // 2, box.bottom + PIN_LENGTH)
