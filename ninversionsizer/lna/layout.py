@@ -77,6 +77,7 @@ class Lna:
         self.canvas = Canvas(self.layout, self.top)
         self.tracks = {}
         self.stubs = {}
+        self.far_sources = []
 
     # rows
     def core_box(self, cell):
@@ -143,6 +144,13 @@ class Lna:
                 points = [("drain", device.drain, point) for point in ports.drain]
                 points += [("gate", device.gate, point) for point in ports.gate]
                 points += [("gate", device.source, ports.source)]
+
+                # A core unit that ends on a source lands its source bar at both ends, which
+                # halves the bar and landing in the PMOS source's RF path.
+                if device.name in CORE and device.fingers % 2 == 0:
+                    far = (ports.width - ports.source[0], ports.source[1])
+                    points.append(("gate", device.source, far))
+                    self.far_sources.append((group, x + far[0], far[1]))
                 for side, net, (px, py) in points:
                     self.stubs.setdefault((group, side), []).append((net, x + px, py))
 
@@ -208,6 +216,9 @@ class Lna:
         for group in ("nmos", "pmos"):
             for _, cell, _, x in self.units[group]["placed"]:
                 self.canvas.place(cell, x, self.row_y[group], mirror_y=group == "pmos")
+        for group, x, y in self.far_sources:
+            sign = -1 if group == "pmos" else 1
+            mos.landing(self.canvas, self.top, x, self.row_y[group] + sign * y)
 
         # stubs to the tracks
         for (group, side), stubs in self.stubs.items():
@@ -343,8 +354,8 @@ class Lna:
         bottom_stack = gate + STACK_GAP
         gate_y = self.track_y(split.plus)
         mim = self.capacitor(SPLIT, bottom_stack + PLATE_CLEARANCE + PLATE_GROWTH, gate_y)
-        self.top_strap(gate, self.stack(gate, split.plus, "TopMetal1"), mim)
-        self.bottom_tab(bottom_stack, self.stack(bottom_stack, split.minus, "Metal5"), mim)
+        self.top_strap(gate, self.stack(gate, split.plus, "TopMetal1", -1), mim)
+        self.bottom_tab(bottom_stack, self.stack(bottom_stack, split.minus, "Metal5", 1), mim)
 
         # top plates bridged on TopMetal1 over the gap between the bottom plates
         self.input_mim = self.capacitor(INPUT, mim.right + 2 * PLATE_GROWTH + PLATE_CLEARANCE,
