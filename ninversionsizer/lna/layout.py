@@ -186,21 +186,19 @@ class Lna:
         highest = self.channel_y("pmos", "gate", counts["pmos", "gate"] - 1)
         self.inner_y["pmos"] = (pmos_inner, highest + TRACK_WIDTH // 2 + RING_CLEARANCE)
 
-        # risers join a net's tracks in several channels, at the end of the rows nearer its landings
+        # Risers join a net's tracks in several channels. Only the core's nets rise beside the
+        # core, so the reference's risers and tracks stay clear of the output's.
         channels = {}
         for channel, nets in self.channel_nets.items():
             for net in nets:
                 channels.setdefault(net, []).append(channel)
+        core = {net for name in CORE for net in self.block.device(name).nets}
         rows_left = min(nmos["left"], pmos["left"])
-        middle = rows_left / 2
         self.risers = {}
         sides = {"left": [], "right": []}
         for net in sorted(channels, key=track_rank):
-            if len(channels[net]) < 2:
-                continue
-            xs = [x for stubs in self.stubs.values() for name, x, _ in stubs if name == net]
-            side = "right" if xs and sum(xs) / len(xs) > middle else "left"
-            sides[side].append(net)
+            if len(channels[net]) > 1:
+                sides["right" if net in core else "left"].append(net)
         for index, net in enumerate(sides["right"]):
             self.risers[net] = (RISER_GAP + index * RISER_PITCH, channels[net])
         for index, net in enumerate(sides["left"]):
