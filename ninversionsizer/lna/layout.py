@@ -397,25 +397,20 @@ class Lna:
         return x
 
     def sides(self):
-        """Passives on the core's own nets next to the core, the PMOS source's last with its
-        bypass capacitor first, then the input pair and the rest of their groups; the reference's
-        groups go to the left.
+        """Passives on the core's own nets to the right, the PMOS source's last with its bypass
+        capacitor first, then the input pair; all others go to the left.
 
         Only the input pair's tracks run past the others, so the output track and the bypass
-        path stay short.
+        path stay short, and no track runs under the pair's plates.
         """
         core = {net for name in CORE for net in self.block.device(name).nets}
         core -= set(TIES)
         source = self.block.device(CORE[1]).source
-        right = {device.group for device in self.passives if core & set(device.nets)}
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
         near = sorted((device for device in others if core & set(device.nets)),
                       key=lambda device: (source in device.nets, isinstance(device, Resistor)))
-        x = self.input_pair(self.side(near, self.outer_x[1], 1))
-        self.side([device for device in others if device.group in right and device not in near],
-                  x, 1)
-        self.side([device for device in others if device.group not in right], self.outer_x[0],
-                  -1)
+        self.input_pair(self.side(near, self.outer_x[1], 1))
+        self.side([device for device in others if device not in near], self.outer_x[0], -1)
 
     def pins(self):
         canvas = self.canvas
