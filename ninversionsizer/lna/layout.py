@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import pya  # noqa: E402
 
-from ninversionsizer.devices import Block, Resistor  # noqa: E402
+from ninversionsizer.devices import Block, Capacitor, Resistor  # noqa: E402
 from ninversionsizer.layers import METALS  # noqa: E402
 from ninversionsizer.layout import mos, passive  # noqa: E402
 from ninversionsizer.layout.draw import GRID, PAD, STUB_WIDTH, Canvas, nm, shapes_of  # noqa: E402
@@ -29,6 +29,7 @@ WELL_SPACE = 1000
 # Supply and bypass paths carry several cuts a level, because a single cut is about 9 Ohm
 CUTS = 3
 CUT_PITCH = 420
+BYPASS_WIDTH = 1200
 
 # Resistor rows and capacitors beside the rings
 SEGMENT_GAP = 1100
@@ -265,6 +266,30 @@ class Lna:
             self.canvas.box("Metal3", low - TRACK_END, y - TRACK_WIDTH // 2, high + TRACK_END,
                             y + TRACK_WIDTH // 2)
 
+    def bypass(self):
+        """Metal4 over the tracks that join the PMOS source's bypass capacitor to the source and
+        to the ring, because their resistance would degenerate the PMOS at RF.
+
+        The source's strap is wide; the supply's starts at the ring and stays a track wide,
+        clear of the tracks beside it.
+        """
+        source = self.block.device(CORE[1]).source
+        capacitor = next(device for device in self.passives
+                         if isinstance(device, Capacitor) and source in device.nets)
+        for net in capacitor.nets:
+            channel = self.channel_of(net)
+            low, high = self.tracks[channel, net]
+            if net in TIES:
+                xs, width = [self.ring_x[1], high], TRACK_WIDTH
+            else:
+                xs = [x for name, x, _ in self.stubs[channel] if name == net] + [high]
+                width = BYPASS_WIDTH
+            y = self.track_y(net)
+            for x in xs:
+                self.canvas.via(x, y, "Metal3", "Metal4")
+            self.canvas.box("Metal4", min(xs) - TRACK_END, y - width // 2, high + TRACK_END,
+                            y + width // 2)
+
     # resistors and capacitors
     @staticmethod
     def row_width(device):
@@ -452,6 +477,7 @@ class Lna:
         self.routes()
         self.sides()
         self.draw_tracks()
+        self.bypass()
         self.pins()
 
     def write(self, path):
