@@ -141,15 +141,17 @@ class Lna:
     def terminals(self):
         """Landings of every unit by channel and net, in the units' own coordinates."""
         for group in ("nmos", "pmos"):
-            for device, _, ports, x in self.units[group]["placed"]:
+            for device, cell, ports, x in self.units[group]["placed"]:
                 points = [("drain", device.drain, point) for point in ports.drain]
                 points += [("gate", device.gate, point) for point in ports.gate]
                 points += [("gate", device.source, ports.source)]
 
-                # A core unit that ends on a source lands its source bar at both ends, which
-                # halves the bar and landing in the PMOS source's RF path.
-                if device.name in CORE and device.fingers % 2 == 0:
-                    far = (ports.width - ports.source[0], ports.source[1])
+                # A core unit lands its source bar at the last source too, which halves the bar
+                # and landing in the source's RF path.
+                if device.name in CORE:
+                    sources = mos.strips(self.layout, next(cell.each_inst()).cell)[0::2]
+                    inset = ports.source[0] - sources[0].left
+                    far = (sources[-1].right - inset, ports.source[1])
                     points.append(("gate", device.source, far))
                     self.far_sources.append((group, x + far[0], far[1]))
                 for side, net, (px, py) in points:
