@@ -195,13 +195,12 @@ class Lna:
         for channel, nets in self.channel_nets.items():
             for net in nets:
                 channels.setdefault(net, []).append(channel)
-        core = {net for name in CORE for net in self.block.device(name).nets}
         rows_left = min(nmos["left"], pmos["left"])
         self.risers = {}
         sides = {"left": [], "right": []}
         for net in sorted(channels, key=track_rank):
             if len(channels[net]) > 1:
-                sides["right" if net in core else "left"].append(net)
+                sides["right" if net in self.core else "left"].append(net)
         for index, net in enumerate(sides["right"]):
             self.risers[net] = (RISER_GAP + index * RISER_PITCH, channels[net])
         for index, net in enumerate(sides["left"]):
@@ -322,6 +321,11 @@ class Lna:
         self.canvas.stub(riser, y, y_to)
         return riser
 
+    def core_riser(self, end, net):
+        """Length of the riser from a resistor end to the net's track, for the core's nets."""
+        (_, y), _ = end
+        return abs(y - self.track_y(net)) if net in self.core else 0
+
     def to_track(self, end, net):
         riser = self.jog(end, self.track_y(net))
         self.reach(self.channel_of(net), net, riser)
@@ -400,14 +404,19 @@ class Lna:
         """Resistor rows and capacitors outwards from x, to the right for direction 1; returns
         where the last one ends.
 
-        A capacitor's top plate is strapped from a stack on its net's track, and its bottom
-        plate tabbed from a stack nearer the plate.
+        A resistor is turned so that the risers of the core's nets are the shorter. A
+        capacitor's top plate is strapped from a stack on its net's track, and its bottom plate
+        tabbed from a stack nearer the plate.
         """
         for device in devices:
             if isinstance(device, Resistor):
                 width = self.row_width(device)
                 left = x + ROW_GAP - JOG if direction > 0 else x - ROW_GAP + JOG - width
                 ends = self.resistor_row(device, left, direction > 0)
+                (first_net, first), (last_net, last) = ends.items()
+                if (self.core_riser(first, last_net) + self.core_riser(last, first_net)
+                        < self.core_riser(first, first_net) + self.core_riser(last, last_net)):
+                    ends = {last_net: first, first_net: last}
                 for net, end in ends.items():
                     self.to_track(end, net)
                 x = left + width if direction > 0 else left
@@ -430,11 +439,9 @@ class Lna:
         Only the input pair's tracks run past the others, so the output track and the bypass
         path stay short, and no track runs under the pair's plates.
         """
-        core = {net for name in CORE for net in self.block.device(name).nets}
-        core -= set(TIES)
         source = self.block.device(CORE[1]).source
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
-        near = sorted((device for device in others if core & set(device.nets)),
+        near = sorted((device for device in others if self.core & set(device.nets)),
                       key=lambda device: (source in device.nets, isinstance(device, Resistor)))
         self.input_pair(self.side(near, self.outer_x[1], 1))
         self.side([device for device in others if device not in near], self.outer_x[0], -1)
@@ -469,6 +476,7 @@ class Lna:
     def draw(self):
         self.passives = [device for device in self.block.devices
                          if device.group not in ("nmos", "pmos")]
+        self.core = {net for name in CORE for net in self.block.device(name).nets} - set(TIES)
         self.rows()
         self.terminals()
         self.plan_rings()
