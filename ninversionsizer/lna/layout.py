@@ -398,7 +398,6 @@ class Lna:
         self.bottom_tab(feed, feed_y, self.input_mim)
         canvas.via(feed, feed_y, "Metal5", "TopMetal1")
         self.feed = (feed, feed_y, match.minus)
-        return feed + TM_HALF
 
     def side(self, devices, x, direction):
         """Resistor rows and capacitors outwards from x, to the right for direction 1; returns
