@@ -1,6 +1,6 @@
 # LNA matching network on the extracted block
 
-Made by `make match BLOCK=lna` on 3eab341 + uncommitted changes from the RC-extracted netlist that `signoff extract signoff/lna.toml lna` writes. The sizing's network was solved on the schematic, whose input the extraction loads with wiring capacitance, so the off-chip network is solved again on the extracted block's two-port with the sizing's cascade (match at f_rf at tt, then the most gain at the worst corner with the largest S11 in the band at or under -10.2 dB at every corner).
+Made by `make match BLOCK=lna` on 1fb3460 + uncommitted changes from the RC-extracted netlist that `signoff extract signoff/lna.toml lna` writes. The sizing's network was solved on the schematic, whose input the extraction loads with wiring capacitance, so the off-chip network is solved again on the extracted block's two-port with the sizing's cascade (match at f_rf at tt, then the most gain at the worst corner with the largest S11 in the band at or under -10.2 dB at every corner).
 
 The matched network is C_match1 = 2.4908 pF and L_match = 10.5959 nH, against 1.8929 pF and 12.5033 nH from the sizing.
 
