@@ -6,9 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import pya  # noqa: E402
 
-from ninversionsizer.devices import Block, Resistor  # noqa: E402
+from ninversionsizer.devices import Block, Capacitor, Resistor  # noqa: E402
+from ninversionsizer.layers import METALS  # noqa: E402
 from ninversionsizer.layout import mos, passive  # noqa: E402
-from ninversionsizer.layout.draw import GRID, STUB_WIDTH, Canvas, nm, shapes_of  # noqa: E402
+from ninversionsizer.layout.draw import GRID, PAD, STUB_WIDTH, Canvas, nm, shapes_of  # noqa: E402
 
 # Floorplan, nm. Each ring holds one row of units; the NMOS row faces up with its drains and the
 # PMOS row above it faces down, so both rows turn their drains to the gap between the rings.
@@ -25,6 +26,11 @@ RING_WIDTH = 600
 RING_CLEARANCE = 500
 WELL_SPACE = 1000
 
+# Supply and bypass paths carry several cuts a level, because a single cut is about 9 Ohm
+CUTS = 3
+CUT_PITCH = 420
+BYPASS_WIDTH = 1200
+
 # Resistor rows and capacitors beside the rings
 SEGMENT_GAP = 1100
 JOG = 1000
@@ -39,7 +45,6 @@ STRAP_MARGIN = 1250
 TAB_WIDTH = 1000
 MIN_STRAPPED_SIDE = 2500
 TM_SPACE = 2500
-TOP_VIA_HALF = 310
 PIN_LENGTH = 1000
 
 # Supply tracks, tied to their own ring on both sides
@@ -47,8 +52,9 @@ TIES = {"VSS": ("nmos", "gate"), "VDD": ("pmos", "gate")}
 CHANNEL_ORDER = (("nmos", "gate"), ("nmos", "drain"), ("pmos", "drain"), ("pmos", "gate"))
 # Nets that no unit lands on run on tracks between the two rings
 BAND = ("band", "")
-# nearest the row first
-TRACK_ORDER = ("OUT", "IN", "GP", "VSS", "VDD", "VBP", "NB", "RS", "SX")
+# Nearest the row first. The bias track, which stops at the core's resistors, sits between the
+# input or gate track and the supply, so the supply runs a track further from them beyond.
+TRACK_ORDER = ("OUT", "IN", "GP", "VBP", "VSS", "VDD", "NB", "RS", "SX")
 # gate split and input capacitor, drawn together next to the core
 SPLIT = "CG"
 INPUT = "CM2"
@@ -72,6 +78,7 @@ class Lna:
         self.canvas = Canvas(self.layout, self.top)
         self.tracks = {}
         self.stubs = {}
+        self.far_sources = []
 
     # rows
     def core_box(self, cell):
@@ -134,10 +141,19 @@ class Lna:
     def terminals(self):
         """Landings of every unit by channel and net, in the units' own coordinates."""
         for group in ("nmos", "pmos"):
-            for device, _, ports, x in self.units[group]["placed"]:
+            for device, cell, ports, x in self.units[group]["placed"]:
                 points = [("drain", device.drain, point) for point in ports.drain]
                 points += [("gate", device.gate, point) for point in ports.gate]
                 points += [("gate", device.source, ports.source)]
+
+                # A core unit lands its source bar at the last source too, which halves the bar
+                # and landing in the source's RF path.
+                if device.name in CORE:
+                    sources = mos.strips(self.layout, next(cell.each_inst()).cell)[0::2]
+                    inset = ports.source[0] - sources[0].left
+                    far = (sources[-1].right - inset, ports.source[1])
+                    points.append(("gate", device.source, far))
+                    self.far_sources.append((group, x + far[0], far[1]))
                 for side, net, (px, py) in points:
                     self.stubs.setdefault((group, side), []).append((net, x + px, py))
 
@@ -173,21 +189,18 @@ class Lna:
         highest = self.channel_y("pmos", "gate", counts["pmos", "gate"] - 1)
         self.inner_y["pmos"] = (pmos_inner, highest + TRACK_WIDTH // 2 + RING_CLEARANCE)
 
-        # risers join a net's tracks in several channels, at the end of the rows nearer its landings
+        # Risers join a net's tracks in several channels. Only the core's nets rise beside the
+        # core, so the reference's risers and tracks stay clear of the output's.
         channels = {}
         for channel, nets in self.channel_nets.items():
             for net in nets:
                 channels.setdefault(net, []).append(channel)
         rows_left = min(nmos["left"], pmos["left"])
-        middle = rows_left / 2
         self.risers = {}
         sides = {"left": [], "right": []}
         for net in sorted(channels, key=track_rank):
-            if len(channels[net]) < 2:
-                continue
-            xs = [x for stubs in self.stubs.values() for name, x, _ in stubs if name == net]
-            side = "right" if xs and sum(xs) / len(xs) > middle else "left"
-            sides[side].append(net)
+            if len(channels[net]) > 1:
+                sides["right" if net in self.core else "left"].append(net)
         for index, net in enumerate(sides["right"]):
             self.risers[net] = (RISER_GAP + index * RISER_PITCH, channels[net])
         for index, net in enumerate(sides["left"]):
@@ -203,6 +216,9 @@ class Lna:
         for group in ("nmos", "pmos"):
             for _, cell, _, x in self.units[group]["placed"]:
                 self.canvas.place(cell, x, self.row_y[group], mirror_y=group == "pmos")
+        for group, x, y in self.far_sources:
+            sign = -1 if group == "pmos" else 1
+            mos.landing(self.canvas, self.top, x, self.row_y[group] + sign * y)
 
         # stubs to the tracks
         for (group, side), stubs in self.stubs.items():
@@ -223,8 +239,17 @@ class Lna:
         for net, channel in TIES.items():
             y = self.track_y(net)
             for x in self.ring_x:
-                self.canvas.via(x, y, "Metal1", "Metal3")
+                self.via_row(x, y, "Metal1", "Metal3", 1 if x == self.ring_x[0] else -1, 2)
                 self.reach(channel, net, x)
+
+    def via_row(self, x, y, bottom, top, direction, count=CUTS):
+        """Stacked vias at x and further cut pitches towards direction, their pads joined."""
+        xs = [x + direction * index * CUT_PITCH for index in range(count)]
+        for at in xs:
+            self.canvas.via(at, y, bottom, top)
+        for metal in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+            half = PAD[metal] // 2
+            self.canvas.box(metal, min(xs) - half, y - half, max(xs) + half, y + half)
 
     def routes(self):
         canvas = self.canvas
@@ -241,6 +266,30 @@ class Lna:
             y = self.track_y(net, channel)
             self.canvas.box("Metal3", low - TRACK_END, y - TRACK_WIDTH // 2, high + TRACK_END,
                             y + TRACK_WIDTH // 2)
+
+    def bypass(self):
+        """Metal4 over the tracks that join the PMOS source's bypass capacitor to the source and
+        to the ring, because their resistance would degenerate the PMOS at RF.
+
+        The source's strap is wide; the supply's starts at the ring and stays a track wide,
+        clear of the tracks beside it.
+        """
+        source = self.block.device(CORE[1]).source
+        capacitor = next(device for device in self.passives
+                         if isinstance(device, Capacitor) and source in device.nets)
+        for net in capacitor.nets:
+            channel = self.channel_of(net)
+            low, high = self.tracks[channel, net]
+            if net in TIES:
+                xs, width = [self.ring_x[1], high], TRACK_WIDTH
+            else:
+                xs = [x for name, x, _ in self.stubs[channel] if name == net] + [high]
+                width = BYPASS_WIDTH
+            y = self.track_y(net)
+            for x in xs:
+                self.canvas.via(x, y, "Metal3", "Metal4")
+            self.canvas.box("Metal4", min(xs) - TRACK_END, y - width // 2, high + TRACK_END,
+                            y + width // 2)
 
     # resistors and capacitors
     @staticmethod
@@ -271,6 +320,11 @@ class Lna:
         self.canvas.horizontal("Metal2", x, riser, y, STUB_WIDTH)
         self.canvas.stub(riser, y, y_to)
         return riser
+
+    def core_riser(self, end, net):
+        """Length of the riser from a resistor end to the net's track, for the core's nets."""
+        (_, y), _ = end
+        return abs(y - self.track_y(net)) if net in self.core else 0
 
     def to_track(self, end, net):
         riser = self.jog(end, self.track_y(net))
@@ -307,46 +361,61 @@ class Lna:
             canvas.vertical("Metal5", edge + half if x < mim.left else edge - half, y, into,
                             TAB_WIDTH)
 
-    def stack(self, x, net, top):
-        """Vias from the net's track up to the metal top, on the track."""
+    def stack(self, x, net, top, direction=0):
+        """Vias from the net's track up to the metal top, on the track; with a direction, a row
+        of cuts that way up to Metal5."""
         y = self.track_y(net)
-        self.canvas.via(x, y, "Metal3", top)
+        if direction:
+            self.via_row(x, y, "Metal3", "Metal5", direction)
+            if top != "Metal5":
+                self.canvas.via(x, y, "Metal5", top)
+        else:
+            self.canvas.via(x, y, "Metal3", top)
         self.reach(self.channel_of(net), net, x)
         return y
 
-    def input_pair(self):
-        """Gate split next to the core, top plate on the gate node and bottom plate on the PMOS
-        gate, then the input capacitor with its bottom plate on the split's top plate."""
+    def input_pair(self, x):
+        """Gate split and input capacitor from x on, their top plates joined on the gate node, the
+        split's bottom plate on the PMOS gate and the input capacitor's on the RF input."""
         canvas = self.canvas
         split, match = self.block.device(SPLIT), self.block.device(INPUT)
-        gate = self.outer_x[1] + ROW_GAP
+        gate = x + ROW_GAP
         bottom_stack = gate + STACK_GAP
-        mim = self.capacitor(SPLIT, bottom_stack + PLATE_CLEARANCE + PLATE_GROWTH,
-                             self.track_y(split.plus))
-        self.top_strap(gate, self.stack(gate, split.plus, "TopMetal1"), mim)
-        self.bottom_tab(bottom_stack, self.stack(bottom_stack, split.minus, "Metal5"), mim)
+        gate_y = self.track_y(split.plus)
+        mim = self.capacitor(SPLIT, bottom_stack + PLATE_CLEARANCE + PLATE_GROWTH, gate_y)
+        self.top_strap(gate, self.stack(gate, split.plus, "TopMetal1", -1), mim)
+        self.bottom_tab(bottom_stack, self.stack(bottom_stack, split.minus, "Metal5", 1), mim)
 
-        link_y = min(max(self.track_y(split.plus), mim.bottom + STRAP_MARGIN),
-                     mim.top - STRAP_MARGIN)
-        link = mim.right + PLATE_GROWTH + PLATE_CLEARANCE + TOP_VIA_HALF
-        self.top_strap(link, link_y, mim)
-        canvas.via(link, link_y, "Metal5", "TopMetal1")
-        self.input_mim = self.capacitor(INPUT, link + TM_SPACE, link_y)
-        self.bottom_tab(link, link_y, self.input_mim)
-        self.input_net = match.plus
-        return self.input_mim.right + PLATE_GROWTH
+        # top plates bridged on TopMetal1 over the gap between the bottom plates
+        self.input_mim = self.capacitor(INPUT, mim.right + 2 * PLATE_GROWTH + PLATE_CLEARANCE,
+                                        gate_y)
+        canvas.box("TopMetal1", mim.right - PLATE_INSET - PLATE_OVERLAP, gate_y - TM_HALF,
+                   self.input_mim.left + PLATE_INSET + PLATE_OVERLAP, gate_y + TM_HALF)
+
+        # bottom plate up to the TopMetal1 lead of the RF input, drawn with the pins
+        feed = self.input_mim.right + TM_SPACE
+        feed_y = self.input_mim.bottom - PLATE_GROWTH + TAB_WIDTH // 2
+        self.bottom_tab(feed, feed_y, self.input_mim)
+        canvas.via(feed, feed_y, "Metal5", "TopMetal1")
+        self.feed = (feed, feed_y, match.minus)
 
     def side(self, devices, x, direction):
-        """Resistor rows and capacitors outwards from x, to the right for direction 1.
+        """Resistor rows and capacitors outwards from x, to the right for direction 1; returns
+        where the last one ends.
 
-        A capacitor's top plate is strapped from a stack on its net's track, and its bottom
-        plate tabbed from a stack nearer the plate.
+        A resistor is turned so that the risers of the core's nets are the shorter. A
+        capacitor's top plate is strapped from a stack on its net's track, and its bottom plate
+        tabbed from a stack nearer the plate.
         """
         for device in devices:
             if isinstance(device, Resistor):
                 width = self.row_width(device)
                 left = x + ROW_GAP - JOG if direction > 0 else x - ROW_GAP + JOG - width
                 ends = self.resistor_row(device, left, direction > 0)
+                (first_net, first), (last_net, last) = ends.items()
+                if (self.core_riser(first, last_net) + self.core_riser(last, first_net)
+                        < self.core_riser(first, first_net) + self.core_riser(last, last_net)):
+                    ends = {last_net: first, first_net: last}
                 for net, end in ends.items():
                     self.to_track(end, net)
                 x = left + width if direction > 0 else left
@@ -357,24 +426,24 @@ class Lna:
             clearance = PLATE_CLEARANCE + PLATE_GROWTH
             left = bottom + clearance if direction > 0 else bottom - clearance - width
             mim = self.capacitor(device.name, left, self.track_y(device.plus))
-            self.top_strap(top, self.stack(top, device.plus, "TopMetal1"), mim)
-            self.bottom_tab(bottom, self.stack(bottom, device.minus, "Metal5"), mim)
+            self.top_strap(top, self.stack(top, device.plus, "TopMetal1", -direction), mim)
+            self.bottom_tab(bottom, self.stack(bottom, device.minus, "Metal5", direction), mim)
             x = mim.right + PLATE_GROWTH if direction > 0 else mim.left - PLATE_GROWTH
+        return x
 
     def sides(self):
-        """Groups that reach the core's own nets to the right, beyond the input pair and those
-        on the output first, and the reference's to the left."""
-        core = {net for name in CORE for net in self.block.device(name).nets}
-        core -= set(TIES)
-        output = self.block.device(CORE[0]).drain
-        right = {device.group for device in self.passives if core & set(device.nets)}
-        first = {device.group for device in self.passives if output in device.nets}
+        """Passives on the core's own nets to the right, the PMOS source's last with its bypass
+        capacitor first, then the input pair; all others go to the left.
+
+        Only the input pair's tracks run past the others, so the output track and the bypass
+        path stay short, and no track runs under the pair's plates.
+        """
+        source = self.block.device(CORE[1]).source
         others = [device for device in self.passives if device.name not in (SPLIT, INPUT)]
-        x = self.input_pair()
-        self.side(sorted((device for device in others if device.group in right),
-                         key=lambda device: device.group not in first), x, 1)
-        self.side([device for device in others if device.group not in right], self.outer_x[0],
-                  -1)
+        near = sorted((device for device in others if self.core & set(device.nets)),
+                      key=lambda device: (source in device.nets, isinstance(device, Resistor)))
+        self.input_pair(self.side(near, self.outer_x[1], 1))
+        self.side([device for device in others if device not in near], self.outer_x[0], -1)
 
     def pins(self):
         canvas = self.canvas
@@ -383,30 +452,30 @@ class Lna:
 
         # supplies from the rings to the top and bottom edges
         ring_top = self.inner_y["pmos"][1] + RING_WIDTH // 2
-        canvas.via(middle, ring_top, "Metal1", "Metal2")
+        self.via_row(middle - CUT_PITCH, ring_top, "Metal1", "Metal2", 1)
         canvas.vertical("Metal2", middle, ring_top, box.top, STUB_WIDTH)
         canvas.pin("Metal2", "VDD", middle - STUB_WIDTH // 2, box.top - PIN_LENGTH,
                    middle + STUB_WIDTH // 2, box.top)
         ring_bottom = self.inner_y["nmos"][0] - RING_WIDTH // 2
-        canvas.via(middle, ring_bottom, "Metal1", "Metal2")
+        self.via_row(middle - CUT_PITCH, ring_bottom, "Metal1", "Metal2", 1)
         canvas.vertical("Metal2", middle, box.bottom, ring_bottom, STUB_WIDTH)
         canvas.pin("Metal2", "VSS", middle - STUB_WIDTH // 2, box.bottom,
                    middle + STUB_WIDTH // 2, box.bottom + PIN_LENGTH)
 
-        # output down its riser beside the core, and the RF input down from its plate
+        # output down its riser beside the core, and the RF input down from its feed
         riser = self.risers["OUT"][0]
         canvas.vertical("Metal4", riser, box.bottom, self.track_y("OUT"), RISER_WIDTH)
         canvas.pin("Metal4", "OUT", riser - RISER_WIDTH // 2, box.bottom, riser + RISER_WIDTH // 2,
                    box.bottom + PIN_LENGTH)
-        middle = snap(self.input_mim.center().x)
-        inside = self.input_mim.bottom + PLATE_INSET + PLATE_OVERLAP
-        canvas.vertical("TopMetal1", middle, box.bottom, inside, 2 * TM_HALF)
-        canvas.pin("TopMetal1", self.input_net, middle - TM_HALF, box.bottom, middle + TM_HALF,
+        feed, feed_y, net = self.feed
+        canvas.vertical("TopMetal1", feed, box.bottom, feed_y + TM_HALF, 2 * TM_HALF)
+        canvas.pin("TopMetal1", net, feed - TM_HALF, box.bottom, feed + TM_HALF,
                    box.bottom + PIN_LENGTH)
 
     def draw(self):
         self.passives = [device for device in self.block.devices
                          if device.group not in ("nmos", "pmos")]
+        self.core = {net for name in CORE for net in self.block.device(name).nets} - set(TIES)
         self.rows()
         self.terminals()
         self.plan_rings()
@@ -417,6 +486,7 @@ class Lna:
         self.routes()
         self.sides()
         self.draw_tracks()
+        self.bypass()
         self.pins()
 
     def write(self, path):
