@@ -27,7 +27,7 @@ outside the band can help, because K dips inside it.
 The matching network is off chip. It is the Reversed-Pad L-section of the thesis's Figure 3.12d:
 a shunt capacitor at the 50 Ohm side, a series inductor, then the 3 nH bond wire and the 250 fF
 pad. These are bench elements with the locked Q values. The sizing solves the network on the
-schematic, but the extracted block's input carries some 40 fF more, so the network that the benches
+schematic, but the extracted block's input carries some 25 fF more, so the network that the benches
 use is solved again on the RC-extracted block by ``make match BLOCK=lna``, which writes
 designs/lna/network.toml and runs/lna_match.md. The benches read the values from there, never
 retyped.
@@ -51,13 +51,13 @@ VSS     supply    ground, substrate and ptap ring tie
 ======= ========= ============================================================================
 
 The block needs no bias pin. The board needs the shunt capacitor and series inductor of
-designs/lna/network.toml (2.3083 pF and 9.7697 nH for this layout).
+designs/lna/network.toml (2.1033 pF and 10.7549 nH for this layout).
 
 Devices
 -------
 
-Connections are given as drain, gate and source for a transistor, and as the two ends for a
-resistor or capacitor. Resistors are rppd of 0.5 um width, and their values are nominal at
+Connections are given as drain, gate and source for a transistor, as the two ends for a
+resistor, and as top and bottom plate for a capacitor. Resistors are rppd of 0.5 um width, and their values are nominal at
 260 Ohm a square.
 
 =========== ============= ===================== ================================== ============
@@ -67,7 +67,7 @@ MN          sg13_lv_nmos  OUT, IN, VSS          9 x 2 um, L 0.13 um             
 MP          sg13_lv_pmos  OUT, GP, SP           18 x 2 um, L 0.13 um               pmos
 RF          rppd          OUT, IN               14.425 um, 7.5 kOhm                feedback
 CG          cap_cmim      IN, GP                36 x 36 um                         gate_split
-CM2         cap_cmim      RFIN, IN              30 x 30 um (Cmatch2)               match
+CM2         cap_cmim      IN, RFIN              30 x 30 um (Cmatch2)               match
 RD, CD      rppd,         OUT, DMP and DMP, VSS 7.69 um (4 kOhm), 24 x 24 um       damping
             cap_cmim
 RSP, CSP    rppd,         VDD, SP               7.69 um (4 kOhm), 30 x 30 um       degeneration
@@ -134,50 +134,64 @@ Layout
 ninversionsizer/lna/layout.py draws the block from the same description with the kit's PCells.
 The NMOS units sit in one row inside a ptap ring, facing up, and the PMOS units in one row inside
 an n-well with its ntap ring, facing down, so both rows turn their drains to the gap between the
-rings. The nets run on horizontal Metal2 tracks beside the rows and on vertical risers at the
-rows' left end. The resistor rows and the MIM capacitors sit beside the rings, with CG and CM2
-drawn together next to the core. Every pin is labelled on its metal in the top cell.
-``make layout-check BLOCK=lna`` checks the closed rings, and the ptap_ring_gap fault cuts the
-ptap ring to show that the check finds it. The block is 10950 um2 against the 20000 um2 row.
+rings. The nets run on horizontal Metal3 tracks beside the rows and on vertical risers at the
+rows' ends. Every pin is labelled on its metal in the top cell. ``make layout-check BLOCK=lna``
+checks the closed rings, and the ptap_ring_gap fault cuts the ptap ring to show that the check
+finds it. The block is 10968 um2 against the 20000 um2 row.
+
+The input decides the layout, because every fF on IN lowers the input's parallel resistance and
+with it the network's step-up. The passives on the core's nets sit to the right of the rings in
+the order RF, RD, RB, CSP and RSP, followed by the input pair CG and CM2, so only the IN and GP
+tracks run past them. CM2 is turned so that its bottom plate, which carries the larger parasitic,
+sits on RFIN, where the pad's 250 fF already loads the node. The two capacitors' top plates join
+on TopMetal1. VBP's track lies between the IN or GP track and the supply, and the risers of the
+reference's nets sit at the far end of the rows, clear of OUT. The supply ties, the capacitor
+stacks and the PMOS source bars carry rows of cuts, because the extractor counts about 9 Ohm a
+cut, which appears as source degeneration at RF.
+
+The first layout put 32.4 fF from IN to VSS and 60 fF on GP, and its re-matched gain at ss_hot
+was 9.92 dB. This one puts 14.7 fF from IN to VSS (24.4 fF on IN in all) and 32.4 fF on GP, and
+reaches 11.15 dB. Of the 1.4 dB that the extraction still costs against the schematic, the
+Metal1 fingers inside the shared MOS unit cell on OUT take about 0.7 dB. The mixer draws the same
+cell, so it was left unchanged. The extractor's substrate capacitance of CG's two plates takes
+most of the rest, and via and gate resistance about 0.45 dB.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/lna.toml`` on commit 885086d, on the RC-extracted
-netlist, with the network of designs/lna/network.toml. DRC, LVS, the LEF and the rebuilt views
-pass. Besides the three binding corners, signoff/lna.toml adds the four crossings of the
-specification's ranges (slow and cold, fast and hot at 1.08 V, and the two passives-against-
-transistors corners), and every row holds the same limits there.
+The figures below are from ``signoff run signoff/lna.toml`` on the RC-extracted netlist of the
+commit that brings this note, with the network of designs/lna/network.toml. DRC, LVS, the LEF
+and the rebuilt views pass. Besides the three binding corners, signoff/lna.toml adds the four
+crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, and the two
+passives-against-transistors corners), and every row holds the same limits there.
 
 ============================== ======= ======= ======= ======= =========== ============ ==============
 figure                         tt      ss_hot  ff_cold ss_cold ff_hot_1v08 ss_hot_low_r ff_cold_high_r
 ============================== ======= ======= ======= ======= =========== ============ ==============
-supply current (uA), max 40    35.88   36.41   33.61   23.21   49.22       44.71        27.54
-voltage gain (dB), min 14      10.04   9.91    10.13   9.36    10.52       10.42        9.65
-largest S11 (dB), max -10      -11.42  -11.15  -11.47  -10.60  -11.28      -10.53       -10.21
-noise figure (dB), max 4       5.35    5.79    4.74    4.70    5.87        5.91         4.62
-least K, min 1                 1.197   1.145   1.257   1.196   1.219       1.231        1.167
-least B1, min 0                0.084   0.074   0.095   0.076   0.095       0.093        0.076
-gain_loss (dB), -1 to 1        -1.98   -2.28   -1.64   -2.32   -1.64       -1.91        -1.97
+supply current (uA), max 40    36.27   36.77   34.00   23.43   49.82       45.24        27.81
+voltage gain (dB), min 14      11.28   11.15   11.36   10.54   11.79       11.69        10.85
+largest S11 (dB), max -10      -11.61  -11.51  -11.56  -10.88  -12.02      -11.76       -10.34
+noise figure (dB), max 4       5.15    5.56    4.56    4.52    5.66        5.70         4.43
+least K, min 1                 1.193   1.140   1.253   1.189   1.218       1.236        1.155
+least B1, min 0                0.083   0.073   0.095   0.075   0.094       0.094        0.074
+gain_loss (dB), -1 to 1        -0.90   -1.14   -0.64   -1.09   -0.69       -0.94        -0.79
 ============================== ======= ======= ======= ======= =========== ============ ==============
 
-Over the 20 Monte Carlo samples at tt the supply current is 34.23 to 39.61 uA, which meets its
-row, and the gain 9.79 to 10.47 dB, which misses its row. The stability, match and area rows
+Over the 20 Monte Carlo samples at tt the supply current is 33.55 to 38.96 uA, which meets its
+row, and the gain 10.84 to 11.63 dB, which misses its row. The stability, match and area rows
 hold. The gain, the noise figure, gain_loss, the gain over mismatch and the supply current at two
 crossings miss, and signoff/pending lists them with these figures.
 
 The schematic with its own network reaches 12.57 dB and 5.11 dB of noise figure at ss_hot (the
-sizing report). The extraction costs about 2.7 dB of gain, because the wiring of IN adds about
-32 fF to VSS and a few fF to OUT, GP and RFIN, on top of the devices' own capacitance. With the
-sizing's network the extracted block is badly mismatched (S11 of -1.3 dB and 4.4 dB of gain at
-ss_hot), which is why the network is solved again on the extracted block (runs/lna_match.md).
-gain_loss compares the schematic and the extracted block with that same network, so it also
-carries the schematic's mismatch to it, and reads -1.6 to -2.3 dB.
+sizing report). With the sizing's network the extracted block is badly mismatched, which is why
+the network is solved again on the extracted block (runs/lna_match.md). gain_loss compares the
+schematic and the extracted block with that same network, so it also carries the schematic's
+mismatch to it.
 
 The supply current follows the beta multiplier's T/R law. Over the seven corners it spans
-23.2 uA (ss_cold) to 49.2 uA (ff_hot_1v08). Temperature alone gives a factor of 1.57 between
+23.4 uA (ss_cold) to 49.8 uA (ff_hot_1v08). Temperature alone gives a factor of 1.57 between
 ss_cold and ss_hot, and the resistor corner 1.23 between ss_hot and ss_hot_low_r. The sizing
-sets the current for the three binding corners, so the crossings exceed the 40 uA row. A sizing
+sets the current for the three binding corners, so two crossings exceed the 40 uA row. A sizing
 run that held 39 uA at the worst of all seven corners (SUPPLY_TARGET_UA = 39 and a core estimate
 of 24.5 uA, on commit f6c3a76 with sizing.py changed and not kept) left about 28 uA at ss_hot, and
 none of its 54 candidates held S11 at -10.2 dB over the band at the binding corners. Its best
@@ -197,8 +211,8 @@ Two-tone bench
 The iip3 bench is a stretch row and runs outside CI, because its extracted transient takes
 about 9 minutes a corner with KLU (12.5 minutes without), which alone is more than the LNA's
 7-minute share of CI. ``make iip3 BLOCK=lna`` runs it at the three binding corners through
-signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. On 885086d it took 554 s with
-the three corners in parallel and measured -18.65 dBm at tt, -18.47 dBm at ss_hot and
+signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. On 885086d, with the first
+layout and its network, it took 554 s with the three corners in parallel and measured -18.65 dBm at tt, -18.47 dBm at ss_hot and
 -19.17 dBm at ff_cold, under the -16 dBm stretch row, with tone slopes of 0.99 and IM3 slopes of
 3.09 to 3.14.
 
