@@ -211,8 +211,10 @@ Two-tone bench
 The iip3 bench is a stretch row and runs outside CI, because its extracted transient takes
 about 9 minutes a corner with KLU (12.5 minutes without), which alone is more than the LNA's
 7-minute share of CI. ``make iip3 BLOCK=lna`` runs it at the three binding corners through
-signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. On 885086d, with the first
-layout and its network, it took 554 s with the three corners in parallel and measured -18.65 dBm at tt, -18.47 dBm at ss_hot and
--19.17 dBm at ff_cold, under the -16 dBm stretch row, with tone slopes of 0.99 and IM3 slopes of
-3.09 to 3.14.
+signoff/lna_iip3.toml, which adds the bench to signoff/lna.toml. On 68799cc it took 607 s with
+the three corners in parallel and measured -19.56 dBm at tt, -19.36 dBm at ss_hot and
+-20.13 dBm at ff_cold, under the -16 dBm stretch row, with tone slopes of 0.99 and IM3 slopes of
+2.97 to 2.98. The first layout measured -18.47 to -19.17 dBm on 885086d. This layout has about
+1.2 dB more gain, so the output swings further for the same input, which is the likely cause of
+the 0.9 dB lower intercept.
 
