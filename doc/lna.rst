@@ -57,7 +57,8 @@ Devices
 -------
 
 Connections are given as drain, gate and source for a transistor, as the two ends for a
-resistor, and as top and bottom plate for a capacitor. Resistors are rppd of 0.5 um width, and their values are nominal at
+resistor, and as top and bottom plate for a capacitor. Resistors are rppd of 0.5 um width, and
+their values are nominal at
 260 Ohm a square.
 
 =========== ============= ===================== ================================== ============
@@ -159,8 +160,8 @@ most of the rest, and via and gate resistance about 0.45 dB.
 Results
 -------
 
-The figures below are from ``signoff run signoff/lna.toml`` on the RC-extracted netlist of the
-commit that brings this note, with the network of designs/lna/network.toml. DRC, LVS, the LEF
+The figures below are from ``signoff run signoff/lna.toml`` on the RC-extracted netlist of
+9830886, with the network of designs/lna/network.toml, and CI gave the same figures on eb2a24b. DRC, LVS, the LEF
 and the rebuilt views pass. Besides the three binding corners, signoff/lna.toml adds the four
 crossings of the specification's ranges (slow and cold, fast and hot at 1.08 V, and the two
 passives-against-transistors corners), and every row holds the same limits there.
