@@ -83,6 +83,6 @@ def test_held_network_fails_when_no_network_holds_s11():
 
 
 def test_corners_put_tt_first_then_the_crossings():
-    names = [item.name for item in match.corners()]
+    names = [item.name for item in sizing.corners(crossings=True)]
     assert names[:3] == ["tt", "ss_hot", "ff_cold"]
     assert set(names[3:]) == {"ss_cold", "ff_hot_1v08", "ss_hot_low_r", "ff_cold_high_r"}

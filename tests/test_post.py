@@ -8,6 +8,7 @@ import sys
 import numpy as np
 import pytest
 
+from ninversionsizer import generated
 from ninversionsizer.mixer import post
 from ninversionsizer.mixer.post import BenchError
 
@@ -388,9 +389,9 @@ def netlist(tmp_path):
 def prelayout(tmp_path, netlist, digest=None, gains="{tt = 11.0, ss_hot = 9.5, ff_cold = 12.0}",
               bias_digest=None):
     path = tmp_path / "prelayout.toml"
-    digest = post.netlist_digest(netlist) if digest is None else digest
+    digest = generated.digest(netlist) if digest is None else digest
     if bias_digest is None:
-        bias_digest = post.netlist_digest(tmp_path / "bias.spice")
+        bias_digest = generated.digest(tmp_path / "bias.spice")
     path.write_text(f'netlist_sha256 = "{digest}"\nbias_sha256 = "{bias_digest}"\n'
                     f'cg_db = {gains}\n')
     return path

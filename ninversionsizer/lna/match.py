@@ -15,7 +15,6 @@ EXTRACTED = kit.ROOT / "build" / "extracted" / "lna.spice"
 NETLIST = kit.ROOT / "build" / "lna" / "lna.spice"
 NETWORK = kit.ROOT / "designs" / "lna" / "network.toml"
 REPORT = kit.ROOT / "runs" / "lna_match.md"
-CONFIG = "signoff/lna.toml"
 FIELDS = ("c_match1_pf", "l_match_nh")
 
 
@@ -115,19 +114,8 @@ def held_network(ports, corner_list, steps=STEPS):
     return best[1:]
 
 
-def corners():
-    """Binding corners, tt first, then the crossings that sign-off adds."""
-    try:
-        found = kit.all_corners(sizing.LIMITS, CONFIG)
-    except kit.KitError as error:
-        raise MatchError(str(error)) from None
-    return [sizing.Corner(entry["name"], entry["process"], float(entry["temp"]),
-                          float(entry["vdd"]), entry["res"], entry["cap"], entry["params"])
-            for entry in found]
-
-
 def study(extracted, sizing_path=sizing.SIZING, netlist=NETLIST):
-    corner_list = corners()
+    corner_list = sizing.corners(crossings=True)
     cell = extracted_cell(extracted)
     if not Path(netlist).is_file():
         raise MatchError(f"{netlist} is missing; make views BLOCK=lna writes it")

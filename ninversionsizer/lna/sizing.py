@@ -17,6 +17,7 @@ from ..tables import lookup
 from . import description
 
 LIMITS = "signoff/lna.limits.toml"
+CONFIG = "signoff/lna.toml"
 SIZING = kit.ROOT / "designs" / "lna" / "sizing.toml"
 REPORT = kit.ROOT / "runs" / "lna_sizing.md"
 
@@ -98,9 +99,10 @@ def engineering(text):
     return float(text)
 
 
-def corners():
+def corners(crossings=False):
+    """Binding corners, tt first, and with crossings those that sign-off adds."""
     try:
-        found = kit.corners(LIMITS)
+        found = kit.all_corners(LIMITS, CONFIG) if crossings else kit.corners(LIMITS)
     except kit.KitError as error:
         raise SizingError(str(error)) from None
     return [Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, postscript
-from ..generated import digest, read_made_from
+from ..generated import read_made_from
 from ..spectrum import Spectrum, SpectrumError, decibels, engineering, read_data
 
 # IF tones of the bandwidth bench as multiples of f_if, the first one the reference. The others
@@ -141,10 +141,6 @@ def conversion(folder, environment, rf_pins=True):
         pins = rf_capacitances(time, columns, f_lo, f_rf, str(path))
         figures["rf_cin_ff"] = max(pins.values()) * 1e15
     return figures
-
-
-def netlist_digest(path=NETLIST):
-    return digest(path)
 
 
 def prelayout_gain(corner, path=PRELAYOUT, netlist=NETLIST, bias=BIAS):

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .. import kit
 from ..values import schematic_values
-from .post import BIAS, NETLIST, PRELAYOUT, PRELAYOUT_RUN, netlist_digest
+from ..generated import digest
+from .post import BIAS, NETLIST, PRELAYOUT, PRELAYOUT_RUN
 
 COMMAND = ("signoff", "sim", kit.CONFIG, "conversion", "--schematic")
 VALUES = kit.ROOT / "build" / "signoff" / "mixer.sim.conversion" / "spec" / "values.csv"
@@ -45,7 +46,7 @@ def main(arguments=None):
         VALUES.unlink(missing_ok=True)
         subprocess.run(COMMAND, cwd=kit.ROOT, env=env)
         found = gains(VALUES, corners)
-        options.out.write_text(text(found, netlist_digest(NETLIST), netlist_digest(BIAS)))
+        options.out.write_text(text(found, digest(NETLIST), digest(BIAS)))
     except (PrelayoutError, kit.KitError, OSError) as error:
         print(f"prelayout: {error}", file=sys.stderr)
         return 1
